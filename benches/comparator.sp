@@ -1,0 +1,59 @@
+* comparator: offset and decision time against Vcm
+
+* parameters
+.param supply={vdd}
+.csparam supply={vdd}
+.param vcm=0.7 vin=1m
+
+* sources
+vdd vdd 0 {supply}
+vclk clk 0 pulse(0 {supply} 100p 20p 20p 1n 2n)
+vinp inp 0 {vcm+vin/2}
+vinn inn 0 {vcm-vin/2}
+vcalp calp 0 {supply/2}
+vcalm calm 0 {supply/2}
+
+* device under test, with matched output loads
+xdut clk inp inn calp calm outp outn vdd 0 catkin_cmp_c5
+cloadp outp 0 5f
+cloadn outn 0 5f
+
+.control
+let half = supply/2
+let threshold = 0.7*supply
+set search_steps = 14
+
+* sweep Vcm from 0.5 V to 1.1 V
+foreach tag 050 060 070 080 090 100 110
+  let common = $tag/100
+  alterparam vcm = $&common
+
+  * decision time at 1 mV, clk at half supply to outp at 0.7 VDD
+  alterparam vin = 1m
+  reset
+  tran 1p 1.4n
+  meas tran decision trig v(clk) val=$&half rise=1 targ v(outp) val=$&threshold rise=1
+  let decision_ps = decision*1e12
+  echo "decision_ps_vcm$tag = $&decision_ps"
+
+  * offset by bisection of the input, ends at the window edge if no flip
+  set low = -0.1
+  set high = 0.1
+  repeat $search_steps
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    alterparam vin = $middle
+    reset
+    tran 2p 1.1n
+    let final = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
+    if final > 0
+      set high = "$middle"
+    else
+      set low = "$middle"
+    end
+  end
+  let offset_mv = ($low + $high)/2*1000
+  echo "offset_mv_vcm$tag = $&offset_mv"
+end
+.endc
+.end

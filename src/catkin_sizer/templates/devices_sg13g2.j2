@@ -1,0 +1,4 @@
+{#- SG13G2 device instances -#}
+{%- macro mos(name, drain, gate, source, bulk, device) -%}
+X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[device.type] }} w={{ "%.3f" % device.w }}u l={{ "%.3f" % device.l }}u ng={{ device.ng }}
+{%- endmacro %}

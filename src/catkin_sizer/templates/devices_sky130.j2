@@ -1,0 +1,4 @@
+{#- SKY130 device instances -#}
+{%- macro mos(name, drain, gate, source, bulk, device) -%}
+X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}[device.type] }} w={{ "%.3f" % device.w }} l={{ "%.3f" % device.l }} nf={{ device.ng }}
+{%- endmacro %}
