@@ -8,7 +8,7 @@ KITS := sg13g2
 CONFIGS := $(wildcard signoff/catkin_*.toml signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout test signoff clean
+.PHONY: all netlists layout test signoff clean hand-sizing
 
 all: netlists layout
 
@@ -32,3 +32,11 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Operating point behind the comparator's hand sizing, at tt and at ss, 85 C, 1.08 V
+hand-sizing:
+	mkdir -p build/hand_sizing
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/hand_sizing/
+	cp benches/integrating_stage.sp build/hand_sizing/tt.sp
+	sed 's/mos_tt/mos_ss/; s/supply=1.2/supply=1.08/; s/^\.control/.temp 85\n.control/' benches/integrating_stage.sp > build/hand_sizing/ss_hot.sp
+	cd build/hand_sizing && for corner in tt ss_hot; do echo "== $$corner"; PDK=ihp-sg13g2 ngspice -b $$corner.sp 2>&1 | grep -E '^[a-z_]+ = ' ; done

@@ -3,11 +3,11 @@
 * parameters
 .param supply={vdd}
 .csparam supply={vdd}
-.param vcm=0.7 vin=1m
+.param vcm=0.7 vin=1m extra_load=0
 
 * sources
 vdd vdd 0 {supply}
-vclk clk 0 pulse(0 {supply} 100p 20p 20p 1n 2n)
+vclk clk 0 pulse(0 {supply} 100p 20p 20p 3n 6n)
 vinp inp 0 {vcm+vin/2}
 vinn inn 0 {vcm-vin/2}
 vcalp calp 0 {supply/2}
@@ -15,7 +15,7 @@ vcalm calm 0 {supply/2}
 
 * device under test, with matched output loads
 xdut clk inp inn calp calm outp outn vdd 0 catkin_cmp_c5
-cloadp outp 0 5f
+cloadp outp 0 {5f+extra_load}
 cloadn outn 0 5f
 
 .control
@@ -31,10 +31,15 @@ foreach tag 050 060 070 080 090 100 110
   * decision time at 1 mV, clk at half supply to outp at 0.7 VDD
   alterparam vin = 1m
   reset
-  tran 1p 1.4n
+  tran 1p 3n
+  let decision = 0
   meas tran decision trig v(clk) val=$&half rise=1 targ v(outp) val=$&threshold rise=1
-  let decision_ps = decision*1e12
-  echo "decision_ps_vcm$tag = $&decision_ps"
+  if decision > 0
+    let decision_ps = decision*1e12
+    echo "decision_ps_vcm$tag = $&decision_ps"
+  else
+    echo "undecided_vcm$tag = 1"
+  end
 
   * offset by bisection of the input, ends at the window edge if no flip
   set low = -0.1
@@ -44,7 +49,7 @@ foreach tag 050 060 070 080 090 100 110
     set middle = "$&middle"
     alterparam vin = $middle
     reset
-    tran 2p 1.1n
+    tran 2p 1.5n
     let final = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
     if final > 0
       set high = "$middle"

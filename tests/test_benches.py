@@ -1,0 +1,74 @@
+"""Comparator bench measurement tests"""
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+COMPARATOR = (ROOT / "benches" / "comparator.sp").read_text()
+TRIM = (ROOT / "benches" / "trim.sp").read_text()
+SOURCE_LINE = "vinp inp 0 {vcm+vin/2}"
+
+
+def shifted(deck, millivolts):
+    """Plant a fixed offset: a source in series with inp lifts it by the given amount."""
+    assert SOURCE_LINE in deck
+    planted = f"vinp inp_source 0 {{vcm+vin/2}}\nvshift inp inp_source {millivolts}m"
+    return deck.replace(SOURCE_LINE, planted)
+
+
+def only_own_vcm(deck):
+    assert "foreach tag 050 060 070 080 090 100 110" in deck
+    return deck.replace("foreach tag 050 060 070 080 090 100 110", "foreach tag 070")
+
+
+def crossing(time, values, level):
+    index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0][0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def test_decision_time_against_waveform(run_bench):
+    print("comparator: decision time from meas against the waveform read in Python")
+    deck = only_own_vcm(COMPARATOR).replace("  tran 1p 3n\n", "  tran 1p 3n\n  wrdata decision_wave.txt v(clk) v(outp)\n", 1)
+    figures, folder = run_bench(deck)
+    wave = np.loadtxt(folder / "decision_wave.txt")
+    time, clock, output = wave[:, 0], wave[:, 1], wave[:, 3]
+    expected = (crossing(time, output, 0.7 * 1.2) - crossing(time, clock, 0.6)) * 1e12
+    print(f"comparator: bench {figures['decision_ps_vcm070']:.1f} ps, waveform {expected:.1f} ps")
+    assert figures["decision_ps_vcm070"] == pytest.approx(expected, rel=0.02)
+    assert 100 < expected < 1000
+
+
+@pytest.mark.parametrize("planted", [8, -8])
+def test_offset_sign_and_scale(run_bench, planted):
+    print(f"comparator: a planted {planted} mV shift on inp reads as {-planted} mV offset")
+    figures, _ = run_bench(only_own_vcm(shifted(COMPARATOR, planted)))
+    assert figures["offset_mv_vcm070"] == pytest.approx(-planted, abs=0.3)
+
+
+def test_offset_search_ends_at_window(run_bench):
+    print("comparator: an offset just past the 100 mV window ends at the window edge")
+    figures, _ = run_bench(only_own_vcm(shifted(COMPARATOR, 105)))
+    assert figures["offset_mv_vcm070"] == pytest.approx(-100, abs=0.1)
+
+
+@pytest.mark.parametrize("planted", [10, -10])
+def test_trim_range_picks_weaker_side(run_bench, planted):
+    print(f"trim: a planted {planted} mV shift narrows the reach on one side, in both orders")
+    plain, _ = run_bench(TRIM)
+    figures, _ = run_bench(shifted(TRIM, planted))
+    assert figures["offset_mid_mv"] == pytest.approx(-planted, abs=0.3)
+    # The varactor's pull shifts by a few percent with the input level, so the ends move by the shift within 1 mV
+    assert figures["offset_max_mv"] == pytest.approx(plain["offset_max_mv"] - planted, abs=1.0)
+    assert figures["offset_min_mv"] == pytest.approx(plain["offset_min_mv"] - planted, abs=1.0)
+    weaker = min(figures["offset_max_mv"], -figures["offset_min_mv"])
+    assert figures["range_c5_mv"] == pytest.approx(weaker, abs=1e-6)
+    assert figures["range_c5_mv"] == pytest.approx(plain["range_c5_mv"] - abs(planted), abs=1.0)
+
+
+def test_trim_search_past_window(run_bench):
+    print("trim: an offset just past the 150 mV window ends at the edge and reports it")
+    figures, _ = run_bench(shifted(TRIM, 155))
+    assert figures["offset_mid_mv"] == pytest.approx(-150, abs=0.1)
+    assert figures["range_c5_mv"] < 0

@@ -1,0 +1,46 @@
+# catkin-sizer
+
+catkin-sizer sizes a 6-bit loop-unrolled SAR ADC for the open PDKs SG13G2 (1.2 V, 200 MS/s) and SKY130 (1.8 V, 80 MS/s), writes its netlists from templates, lays it out on SG13G2 and signs it off. It follows A 0.95-mW 6-b 700-MS/s Single-Channel Loop-Unrolled SAR ADC in 40-nm CMOS (Sections II and III). The same tool will size a charge-sensitive amplifier with a CR-RC shaper that drives the converter.
+
+The first block is the converter's first comparator, catkin_cmp_c5, on SG13G2. Its design and figures are in doc/comparator.md.
+
+## Set-up and tests
+
+You need the machine's open-PDK tools on PATH (ngspice, KLayout, Magic, Netgen) and the kits under `$PDK_ROOT`. Two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make` | makes a virtual environment in .venv, installs the package, and builds every netlist (designs/) and layout (build/gds/) from source |
+| `make test` | makes the same environment and runs the tests with pytest |
+
+Other targets are `make netlists`, `make layout` and `make signoff`.
+
+## Sign-off
+
+Sign-off needs the command `signoff`, which is installed on the machine and is not part of this project. `make signoff` builds everything and runs `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+The pending list is signoff/pending. It holds every row of the specification that is not met yet and every part that is not built yet, and CI prints it. No release is cut while it holds a row. The limits files in signoff/*.limits.toml are the specification's table, copied unchanged.
+
+## Command line
+
+| Command | Output |
+|---|---|
+| `catkin-sizer netlist --kit sg13g2` | designs/sg13g2/*.spice from designs/sg13g2/design.json |
+| `catkin-sizer layout --kit sg13g2` | build/gds/*.gds |
+
+The kit names are sg13g2 and sky130. Any other name is refused.
+
+## Packages
+
+The package depends on numpy, scipy, sympy, jinja2, spicelib and pytest as the specification names them, and on laygo2 0.6.9 and klayout for the layout. All of them are served by PyPI.
+
+## Folders
+
+| Folder | Holds |
+|---|---|
+| src/catkin_sizer/ | the tool: kits, design points, templates, layout generators |
+| designs/KIT/ | design points and generated netlists |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configurations, the specification's limits, the pending list |
+| doc/ | design documents and the design review |
+| tests/cases/, tests/fixtures/ | test inputs written here, and files taken from elsewhere |
