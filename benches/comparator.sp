@@ -3,7 +3,7 @@
 * parameters
 .param supply={vdd}
 .csparam supply={vdd}
-.param vcm=0.7 vin=1m extra_load=0
+.param vcm=0.7 vin=0 extra_load=0
 
 * sources
 vdd vdd 0 {supply}
@@ -28,19 +28,6 @@ foreach tag 050 060 070 080 090 100 110
   let common = $tag/100
   alterparam vcm = $&common
 
-  * decision time at 1 mV, clk at half supply to outp at 0.7 VDD
-  alterparam vin = 1m
-  reset
-  tran 1p 3n
-  let decision = 0
-  meas tran decision trig v(clk) val=$&half rise=1 targ v(outp) val=$&threshold rise=1
-  if decision > 0
-    let decision_ps = decision*1e12
-    echo "decision_ps_vcm$tag = $&decision_ps"
-  else
-    echo "undecided_vcm$tag = 1"
-  end
-
   * offset by bisection of the input, ends at the window edge if no flip
   set low = -0.1
   set high = 0.1
@@ -57,8 +44,23 @@ foreach tag 050 060 070 080 090 100 110
       set low = "$middle"
     end
   end
-  let offset_mv = ($low + $high)/2*1000
+  let offset = ($low + $high)/2
+  let offset_mv = offset*1000
   echo "offset_mv_vcm$tag = $&offset_mv"
+
+  * decision time 1 mV past the offset, clk at half supply to outp at 0.7 VDD
+  let overdrive = offset + 1m
+  alterparam vin = $&overdrive
+  reset
+  tran 1p 3n
+  let decision = 0
+  meas tran decision trig v(clk) val=$&half rise=1 targ v(outp) val=$&threshold rise=1
+  if decision > 0
+    let decision_ps = decision*1e12
+    echo "decision_ps_vcm$tag = $&decision_ps"
+  else
+    echo "undecided_vcm$tag = 1"
+  end
 end
 .endc
 .end

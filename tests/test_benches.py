@@ -30,7 +30,8 @@ def crossing(time, values, level):
 
 def test_decision_time_against_waveform(run_bench):
     print("comparator: decision time from meas against the waveform read in Python")
-    deck = only_own_vcm(COMPARATOR).replace("  tran 1p 3n\n", "  tran 1p 3n\n  wrdata decision_wave.txt v(clk) v(outp)\n", 1)
+    assert COMPARATOR.count("  tran 1p 3n\n") == 1
+    deck = only_own_vcm(COMPARATOR).replace("  tran 1p 3n\n", "  tran 1p 3n\n  wrdata decision_wave.txt v(clk) v(outp)\n")
     figures, folder = run_bench(deck)
     wave = np.loadtxt(folder / "decision_wave.txt")
     time, clock, output = wave[:, 0], wave[:, 1], wave[:, 3]
@@ -43,8 +44,12 @@ def test_decision_time_against_waveform(run_bench):
 @pytest.mark.parametrize("planted", [8, -8])
 def test_offset_sign_and_scale(run_bench, planted):
     print(f"comparator: a planted {planted} mV shift on inp reads as {-planted} mV offset")
+    plain, _ = run_bench(only_own_vcm(COMPARATOR))
     figures, _ = run_bench(only_own_vcm(shifted(COMPARATOR, planted)))
     assert figures["offset_mv_vcm070"] == pytest.approx(-planted, abs=0.3)
+
+    # The decision is timed 1 mV past the offset, so a shifted comparator still decides as fast
+    assert figures["decision_ps_vcm070"] == pytest.approx(plain["decision_ps_vcm070"], rel=0.05)
 
 
 def test_offset_search_ends_at_window(run_bench):

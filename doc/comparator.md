@@ -49,7 +49,17 @@ The operating point of the integrating stage comes from `make hand-sizing`, whic
 
 At 0.70 V the input pair keeps more than 200 mV of overdrive at ss and 85 C, so its gm/ID of about 8 /V gives the preamplifier gain that suppresses the latch's offset (Section III.A of the paper).
 
-The kit gives a threshold mismatch of 3.9 mV um for one sg13_lv_nmos and 2.2 mV um for one sg13_lv_pmos. For the input pair (W L = 0.52 um2) the pair's sigma(dVT) is 1.41 x 3.9 / 0.72 = 7.6 mV. The latch NMOS pair (0.26 um2) adds 10.8 mV and the latch PMOS pair 6.1 mV before the preamplifier gain, which is about 4 at this gm/ID and integration time, so the comparator's offset sigma is expected near 8 mV. Three sigmas are then about 25 mV, which the varactors must reach in both directions. The measured reach is 43.5 mV (below), so there is room for a sigma up to 14.5 mV. The Monte Carlo sigma comes with the mismatch bench.
+The kit gives a threshold mismatch of 3.9 mV um for one sg13_lv_nmos and 2.2 mV um for one sg13_lv_pmos. For the input pair (W L = 0.52 um2) the pair's sigma(dVT) is 1.41 x 3.9 / 0.72 = 7.6 mV. The drains integrate until the latch NMOS devices turn on, about one latch threshold below vdd, so the preamplifier gain is gm/ID times that threshold, 8.0 x 0.54 = 4.3 at tt. The latch NMOS pair (0.26 um2) adds 10.8 mV and the latch PMOS pair 6.1 mV before that gain, so the comparator's offset sigma is expected near sqrt(7.6^2 + 2.5^2 + 1.4^2) = 8.1 mV. Three sigmas are then about 25 mV, which the varactors must reach in both directions. The measured reach is 43.5 mV (below), so there is room for a sigma up to 14.5 mV. The Monte Carlo sigma comes with the mismatch bench.
+
+## Layout
+
+`catkin-sizer layout --kit sg13g2` (or `make layout`) writes build/gds/catkin_cmp_c5.gds from the design point, so a new sizing gives a new layout. The cell is 7.92 um wide and 18.5 um tall (146.6 um2).
+
+The devices sit in five rows. From the bottom, they are the varactors, output-inverter NMOS and tail, then the input pair, the latch NMOS, the latch PMOS in their own n-well, and the reset devices with the output-inverter PMOS in a second n-well. Each input device is split into two halves placed ABBA in one orientation, so the pair is common-centroid along the row. The input pair and the whole latch sit inside a closed p-tap guard ring tied to vss, and each n-well has its own 1 um n-tap tied to vdd. Ports clk, inp, inn, calp, calm, outp, outn and vdd are labelled on Metal2, and vss is labelled on the ring's Metal1.
+
+Every transistor, tap and contact is an instance of the kit's own KLayout PCells (library SG13_dev: nmos, pmos, ptap1, ntap1 and via_stack), drawn once per size into build/gds/primitives/sg13g2_primitives.gds. laygo2 places every device, n-well tap and contact and the four sides of the guard ring on its grids, and routes all the wiring. The routing grids are built for each layout from the pins of the placed devices. The poly straps, the n-well covers and the ring's Metal1 are laygo2 rectangles placed directly rather than routed on a grid. klayout.db only draws the kit's PCells and writes the laygo2 design to GDS, because laygo2 0.6.9's own writer needs gdspy and leaves out instance transforms. No part of the cell falls back to klayout.db drawing.
+
+Three hazards shape the layout. Magic joins two via cuts that are exactly the kit's via space apart into one contact, so Metal2 tracks are one 10 nm step wider than that. The kit's ntap1 draws nBuLay, and Magic reads P+ Activ over it as a parasitic pnp, so PMOS devices stay 0.3 um from an n-well tap. The kit's PCell library writes temporary files under fixed names when it is imported, so each build imports it in a private temporary folder.
 
 ## Results
 
