@@ -3,11 +3,12 @@
 import json
 from pathlib import Path
 
-import laygo2
 import numpy as np
+from laygo2.object.database import TemplateLibrary
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin
 from laygo2.object.template import NativeInstanceTemplate
+from laygo2.util.transform import Mt
 
 from catkin_sizer.layout.sg13g2.primitives import PrimitiveLibrary, kit_klayout_folder
 
@@ -73,7 +74,7 @@ class Technology:
         rules_path = kit_klayout_folder() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
         self.rules = json.loads(rules_path.read_text())["drc_rules"]
         self.primitives = PrimitiveLibrary(self.layers)
-        self.templates = laygo2.object.database.TemplateLibrary(name=LIBRARY)
+        self.templates = TemplateLibrary(name=LIBRARY)
         self.outlines = {}
 
     def rule(self, name):
@@ -121,18 +122,15 @@ class Technology:
         return box.width(), box.height()
 
     def outline(self, instance, layer):
-        """The box of a layer of a placed template, as [[left, bottom], [right, top]], or None."""
-        box = self.outlines[instance.cellname].get(layer)
-        if box is None:
-            return None
+        """The box of a layer of a placed template, as [[left, bottom], [right, top]]."""
+        box = self.outlines[instance.cellname][layer]
         corners = np.array([[box.left, box.bottom], [box.right, box.top]])
-        corners = instance.xy + corners @ laygo2.util.transform.Mt(instance.transform).T
-        return np.sort(corners, axis=0)
+        return np.sort(instance.xy + corners @ Mt(instance.transform).T, axis=0)
 
     def placement_grid(self):
         """Places instances on the kit's manufacturing grid."""
-        return PlacementGrid(name="placement", vgrid=self._axis("placement_x", [0], MANUFACTURING_GRID),
-                             hgrid=self._axis("placement_y", [0], MANUFACTURING_GRID))
+        return PlacementGrid(name="placement", vgrid=self._axis("placement_x", [0], 0, MANUFACTURING_GRID),
+                             hgrid=self._axis("placement_y", [0], 0, MANUFACTURING_GRID))
 
     def routing_grid(self, name, xs, ys):
         """A routing grid whose vertical tracks lie at xs and horizontal tracks at ys, in nm from the cell's origin."""
@@ -148,8 +146,8 @@ class Technology:
 
         return RoutingGrid(
             name=name,
-            vgrid=self._axis(f"{name}_x", xs, xs[-1] + 1),
-            hgrid=self._axis(f"{name}_y", ys, ys[-1] + 1),
+            vgrid=self._axis(f"{name}_x", xs, xs[0], xs[-1] + 1),
+            hgrid=self._axis(f"{name}_y", ys, ys[0], ys[-1] + 1),
             vwidth=repeat(self.rule(WIDTH_RULES[vertical]), len(xs)),
             hwidth=repeat(self.rule(WIDTH_RULES[horizontal]), len(ys)),
             vextension=repeat(0, len(xs)),
@@ -185,5 +183,5 @@ class Technology:
         return Pin(xy=[[box.left, box.bottom], [box.right, box.top]], layer=[layer, "drawing"], netname=name)
 
     @staticmethod
-    def _axis(name, elements, period):
-        return OneDimGrid(name=name, scope=[0, period], elements=elements)
+    def _axis(name, elements, start, stop):
+        return OneDimGrid(name=name, scope=[start, stop], elements=elements)

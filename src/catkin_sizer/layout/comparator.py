@@ -1,0 +1,612 @@
+"""StrongARM comparator layout"""
+
+import math
+from collections import defaultdict
+from dataclasses import dataclass
+
+from laygo2.object.database import Design
+from laygo2.object.physical import Rect
+
+from catkin_sizer.design import DesignError
+from catkin_sizer.layout.sg13g2 import LIBRARY, MANUFACTURING_GRID, snap
+
+PORTS = ("clk", "inp", "inn", "calp", "calm", "outp", "outn", "vdd", "vss")
+RING_NET = "vss"
+SUPPLY_NET = "vdd"
+
+# Nets of the left half and their partners in the right half; the other nets are shared by both halves
+PARTNERS = {"inp": "inn", "drain_p": "drain_n", "latch_p": "latch_n", "outp": "outn", "calp": "calm"}
+MIRRORED = PARTNERS | {right: left for left, right in PARTNERS.items()}
+
+# Devices of the left half and the centre line: design-point size, gate net, net of the even strips, net of the odd
+# strips. Each left-half device, named ...P, has its partner ...N in the right half, drawn as its mirror image with
+# every net swapped for its partner.
+DEVICES = {
+    "XTAIL": ("tail", "clk", "vss", "tail"),
+    "XINP": ("input", "inp", "tail", "drain_p"),
+    "XVARP": ("varactor", "calp", "drain_p", "drain_p"),
+    "XLATCHNP": ("latch_n", "latch_n", "drain_p", "latch_p"),
+    "XLATCHPP": ("latch_p", "latch_n", "vdd", "latch_p"),
+    "XRESETDP": ("reset", "clk", "vdd", "drain_p"),
+    "XRESETLP": ("reset", "clk", "vdd", "latch_p"),
+    "XINVNP": ("inverter_n", "latch_p", "outp", "vss"),
+    "XINVPP": ("inverter_p", "latch_p", "outp", "vdd"),
+}
+
+# Rows from the bottom up: the left half's members from the edge inwards, then the member on the centre line
+ROWS = (
+    (("XINVNP",), "XTAIL"),
+    (("XINP",), None),
+    (("XVARP", "XLATCHNP"), None),
+    (("XRESETDP", "XLATCHPP"), "ntap"),
+    (("XINVPP", "XRESETLP"), "ntap"),
+)
+RING_ROWS = (1, 2, 3)
+
+# Turn the latch NMOS row upside down, so that its strips share the input pair's drain channel
+FLIPPED_ROWS = (2,)
+
+# Run the clock's trunks on the outermost columns, away from the drains in the middle
+EDGE_NETS = ("clk",)
+
+# Geometry in nm
+DEVICE_SPACE = 210  # Activ to Activ in a row (Act.b); under twice pSD's 0.18 um overhang, so PMOS implants merge
+TIE_SPACE = 300  # beside an n-well tie, clear of the nBuLay its PCell draws; Magic takes P+ Activ over it for a pnpMPA
+CONTACT_DEPTH = 315  # gate contact centre below the Activ
+STRAP = (150, 465)  # poly strap's top and bottom below the Activ
+STUB_OVERLAP = 160  # how far a stub reaches into its strip
+FIRST_STRIP_TRACK = 300  # first strip track beyond the row's tallest Activ, a Metal1 space past an n-well tie's Metal1
+RING_WIDTH = 500  # p-tap across the guard ring
+NTAP_SIZE = 1.0  # um; the kit's ntap1 draws nBuLay, which NBL.a wants at least 1 um wide
+
+# Placement transforms by (mirrored, flipped)
+TRANSFORMS = {(False, False): "R0", (True, False): "MY", (False, True): "MX", (True, True): "R180"}
+
+# A side of the ring in the stack of rows
+RING = "ring"
+
+
+@dataclass
+class Member:
+    """A device or an n-well tie in a row; a mirrored member is the mirror image of its template."""
+
+    name: str
+    template: object
+    kind: str
+    gate: str = ""
+    even: str = ""
+    odd: str = ""
+    x: int = 0
+    mirrored: bool = False
+
+    @property
+    def width(self):
+        return int(self.template.width())
+
+
+@dataclass
+class Terminal:
+    """A Metal1 stub from a member to its net's track; start is relative to the row's bottom."""
+
+    net: str
+    x: int
+    start: int
+    row: int
+    channel: int
+    rising: bool
+
+
+@dataclass
+class Segment:
+    """A Metal2 wire of one net on one track of a channel."""
+
+    net: str
+    left: int
+    right: int
+    channel: int
+    track: int = 0
+
+
+def partner_name(name):
+    return name[:-1] + "N"
+
+
+class ComparatorLayout:
+    """The comparator's rows, guard ring and wiring on laygo2 grids, planned first and then drawn.
+
+    The right half is the mirror image of the left half about x = 0, and each of its nets is the partner of the left
+    half's net at the same place. Only the cross-coupled latch nets must cross the centre line: they run on two
+    adjacent tracks between two ground wires. Channels run between the rows and the ring's sides, and are numbered
+    from the bottom.
+    """
+
+    def __init__(self, tech, cell, devices):
+        self.tech, self.cell, self.devices = tech, cell, devices
+        self.grid = tech.placement_grid()
+
+        # Space the tracks one 10 nm step wider than the via space.
+        # Magic's GDS input joins two via cuts exactly that space apart into one contact, which shorts the tracks.
+        wire_pitch = tech.rule("Mn_a") + tech.rule("Mn_b")
+        self.pitch = max(wire_pitch, tech.rule("V1_a") + tech.rule("V1_b") + 2 * MANUFACTURING_GRID)
+
+        # Size wires and columns by the vias' pads
+        self.pad_half = tech.via_pad("via_m1_m2", "Metal1")[1] // 2
+        self.segment_half = tech.via_pad("via_m1_m2", "Metal2")[0] // 2
+        self.segment_space = 2 * self.segment_half + tech.rule("Mn_b")
+        self.column_pitch = tech.via_pad("via_m2_m3", "Metal3")[0] + tech.rule("Mn_b")
+
+        # Keep stubs from opposite sides of a channel apart by a via pad and a Metal1 space
+        self.stub_clash = tech.via_pad("via_m1_m2", "Metal1")[0] + tech.rule("M1_b")
+
+        # Find the shortest Metal2 wire of the minimum area
+        length = round(tech.rules["Mn_d"] / tech.rules["Mn_a"] * 1000 / MANUFACTURING_GRID, 6)
+        self.shortest = MANUFACTURING_GRID * math.ceil(length)
+
+        # Run the ring's Metal1 over its contacts with the endcap on both sides
+        reach = tech.rule("Cnt_a") // 2 + tech.rule("M1_c1")
+        self.ring_metal = (RING_WIDTH // 2 - reach, RING_WIDTH // 2 + reach)
+
+        # Stack the rows and the ring's sides; channel i runs under item i
+        self.items = []
+        for row in range(len(ROWS)):
+            if row > 0 and (row in RING_ROWS) != (row - 1 in RING_ROWS):
+                self.items.append(RING)
+            self.items.append(row)
+        self.row_item = {item: index for index, item in enumerate(self.items) if item != RING}
+        self.ring_channel = self.items.index(RING)
+
+        self.rows = [self.row(left, centre, row) for row, (left, centre) in enumerate(ROWS)]
+        self.height = [max(int(member.template.height()) for member in row) for row in self.rows]
+
+    def member(self, entry, row):
+        if entry == "ntap":
+            return Member(f"ntap{row}", self.tech.tap("ntap1", NTAP_SIZE, NTAP_SIZE), "ntap")
+        size, gate, even, odd = DEVICES[entry]
+        if size not in self.devices:
+            raise DesignError(f"{self.cell}: the design point has no device '{size}'")
+        device = self.devices[size]
+        template = self.tech.transistor(device["type"], device["w"], device["l"], device["ng"])
+        return Member(entry, template, device["type"], gate, even, odd)
+
+    def row(self, left, centre, row):
+        """A row's members from left to right: the left half, the centre member and the left half's mirror image."""
+        half = [self.member(entry, row) for entry in left]
+        middle = self.member(centre, row) if centre else None
+
+        def space(one, other):
+            return TIE_SPACE if "ntap" in (one.kind, other.kind) else DEVICE_SPACE
+
+        # Lay the left half from the centre line outwards
+        if middle:
+            if middle.width % (2 * MANUFACTURING_GRID):
+                raise ValueError(f"{self.cell}: {middle.name} is {middle.width} nm wide and cannot be centred "
+                                 f"on the {MANUFACTURING_GRID} nm grid")
+            middle.x = -middle.width // 2
+            edge = middle.x - space(half[-1], middle)
+        else:
+            edge = -DEVICE_SPACE // 2
+        inwards = half[::-1]
+        for index, member in enumerate(inwards):
+            member.x = edge - member.width
+            if index + 1 < len(inwards):
+                edge = member.x - space(member, inwards[index + 1])
+
+        # Mirror the left half into the right half
+        mirror = [Member(partner_name(member.name), member.template, member.kind,
+                         *(MIRRORED.get(net, net) for net in (member.gate, member.even, member.odd)),
+                         -member.x - member.width, True) for member in half]
+        return half + ([middle] if middle else []) + mirror[::-1]
+
+    def place(self, member, row, x, y):
+        """A point of a member's template in the cell's x and in y from its row's bottom."""
+        x = member.width - x if member.mirrored else x
+        y = self.height[row] - y if row in FLIPPED_ROWS else y
+        return member.x + x, y
+
+    def place_box(self, member, row, box):
+        """A box (left, bottom, right, top) of a member's template in the cell's x and in y from its row's bottom."""
+        corners = [self.place(member, row, x, y) for x, y in ((box[0], box[1]), (box[2], box[3]))]
+        xs, ys = sorted(corner[0] for corner in corners), sorted(corner[1] for corner in corners)
+        return xs[0], ys[0], xs[1], ys[1]
+
+    def plan(self):
+        """Work out every position before anything is drawn."""
+        self.collect_terminals()
+        self.place_ring_sides()
+        self.choose_trunks()
+        self.assign_tracks()
+        self.stack()
+
+    @staticmethod
+    def pins(member, prefix):
+        """A member's pins named prefix and a number, as boxes from left to right in the template's coordinates."""
+        boxes = [pin.bbox for key, pin in member.template.pins().items() if key.rstrip("0123456789") == prefix]
+        return sorted(boxes, key=lambda box: box[0][0])
+
+    def contact_x(self, member):
+        """The gate contact's x in the template, on the strap's middle."""
+        gates = self.pins(member, "g")
+        return snap((gates[0][0][0] + gates[-1][1][0]) / 2)
+
+    def strap(self, member):
+        """The poly under the gates and the contact, as (left, bottom, right, top) in the template."""
+        gates = self.pins(member, "g")
+        pad = self.tech.via_pad("via_poly_m1", "GatPoly")[0] // 2
+        left = min(gates[0][0][0], self.contact_x(member) - pad)
+        right = max(gates[-1][1][0], self.contact_x(member) + pad)
+        return left, -STRAP[1], right, -STRAP[0]
+
+    def channels(self, row):
+        """The channels on a row's gate side and on its strip side."""
+        below = self.row_item[row]
+        return (below + 1, below) if row in FLIPPED_ROWS else (below, below + 1)
+
+    def collect_terminals(self):
+        """Find where each net leaves each member."""
+        self.terminals = []
+        for row, members in enumerate(self.rows):
+            gate_channel, strip_channel = self.channels(row)
+
+            def add(net, point, channel):
+                x, start = self.place(member, row, *point)
+                self.terminals.append(Terminal(net, x, start, row, channel, channel > self.row_item[row]))
+
+            for member in members:
+                # Tie an n-well to the supply from its Metal1
+                if member.kind == "ntap":
+                    tie = member.template.pins()["tie"].bbox
+                    add(SUPPLY_NET, ((tie[0][0] + tie[1][0]) // 2, tie[1][1] - STUB_OVERLAP), strip_channel)
+                    continue
+
+                # Leave the gate from its contact, and each strip from its end
+                add(member.gate, (self.contact_x(member), -CONTACT_DEPTH), gate_channel)
+                for index, strip in enumerate(self.pins(member, "sd")):
+                    net = member.even if index % 2 == 0 else member.odd
+                    add(net, ((strip[0][0] + strip[1][0]) // 2, strip[1][1] - STUB_OVERLAP), strip_channel)
+
+        # Tie the ring to ground from the channel under it
+        stray = [terminal for terminal in self.terminals if terminal.net == RING_NET and
+                 terminal.channel != self.ring_channel]
+        if stray:
+            raise ValueError(f"{self.cell}: {RING_NET} reaches the ring only from the channel under it, "
+                             f"not from row {stray[0].row}")
+        self.ring_stubs = [terminal for terminal in self.terminals if terminal.net == RING_NET]
+
+    def keepout(self, member, row, y=0):
+        """The box (left, bottom, right, top) that the ring's Activ avoids around a member of a row starting at y."""
+        outline = self.tech.outlines[member.template.cellname]
+        rule = self.tech.rule
+
+        def grow(box, dx, dy):
+            return box.left - dx, box.bottom - dy, box.right + dx, box.top + dy
+
+        if member.kind == "ntap":
+            parts = [grow(outline["NWell"], rule("NW_f"), rule("NW_f")),
+                     grow(outline["nBuLay"], rule("NBL_f"), rule("NBL_f"))]
+        else:
+            left, bottom, right, top = self.strap(member)
+            parts = [(left - rule("Gat_d"), bottom - rule("Gat_d"), right + rule("Gat_d"), top)]
+            parts.append(grow(outline["GatPoly"], rule("Gat_d"), rule("Gat_d")))
+            if member.kind == "pmos":
+                parts.append(grow(outline["NWell"], rule("NW_f"), rule("NW_f")))
+            else:
+                implant = rule("pSD_c1")
+                parts.append(grow(outline["Activ"], rule("pSD_d") + implant, rule("pSD_j") + implant))
+        parts = [self.place_box(member, row, part) for part in parts]
+        return (min(part[0] for part in parts), y + min(part[1] for part in parts),
+                max(part[2] for part in parts), y + max(part[3] for part in parts))
+
+    def place_ring_sides(self):
+        """Set the ring's left and right sides around the inner rows and over the ground stubs under it."""
+        inner = [self.keepout(member, row) for row in RING_ROWS for member in self.rows[row]]
+        reach = self.tech.rule("M1_a") // 2 + self.ring_metal[0]
+        self.ring_right = max(max(box[2] for box in inner) + RING_WIDTH,
+                              max(terminal.x for terminal in self.ring_stubs) + reach)
+        self.ring_left = -self.ring_right
+
+    def choose_trunks(self):
+        """Give each net that spans channels a Metal3 trunk: a shared net on the centre line or on a mirrored pair of
+        columns, a left-half net on a left column near its terminals and its partner on the mirrored column."""
+        found = defaultdict(set)
+        for terminal in self.terminals:
+            found[terminal.net].add(terminal.channel)
+        spans = {net: (min(channels), max(channels)) for net, channels in found.items() if len(channels) > 1}
+
+        # Lay the columns symmetrically over the ring
+        count = (self.ring_right - self.column_pitch // 2) // self.column_pitch
+        columns = [k * self.column_pitch for k in range(-count, count + 1)]
+
+        # Place the longest trunks first
+        taken, self.trunks = defaultdict(list), {}
+        for net in sorted(spans, key=lambda net: (spans[net][0] - spans[net][1], net)):
+            if net in PARTNERS.values():
+                continue
+            low, high = spans[net]
+            free = [x for x in columns if all(high < start or low > end for start, end in taken[x])]
+            pairs = [x for x in free if x < 0 and -x in free]
+            xs = [terminal.x for terminal in self.terminals if terminal.net == net]
+            shared = net not in PARTNERS
+            if shared and net not in EDGE_NETS and 0 in free:
+                chosen = [0]
+            elif not pairs:
+                raise ValueError(f"{self.cell}: no free pair of Metal3 columns for the trunks of {net}")
+            elif net in EDGE_NETS:
+                chosen = [pairs[0], -pairs[0]]
+            else:
+                middle = sum(-abs(x) for x in xs) / len(xs) if shared else sum(xs) / len(xs)
+                left = min(pairs, key=lambda x: abs(x - middle))
+                chosen = [left, -left]
+            for x in chosen:
+                taken[x].append((low, high))
+            if shared:
+                self.trunks[net] = chosen
+            else:
+                self.trunks[net], self.trunks[PARTNERS[net]] = [chosen[0]], [chosen[1]]
+
+    def grow(self, left, right):
+        """Lengthen a short wire to the Metal2 minimum area."""
+        grow = self.shortest - 2 * self.segment_half - (right - left)
+        if grow > 0:
+            half = MANUFACTURING_GRID * math.ceil(grow / 2 / MANUFACTURING_GRID)
+            left, right = left - half, right + half
+        return left, right
+
+    def wires(self, net, xs, channel):
+        """A net's Metal2 wires in a channel: one over its terminals and trunks, or one in each half for a shared net
+        whose trunks are a pair and whose terminals keep off the centre line."""
+        xs = xs + self.trunks.get(net, [])
+        if len(self.trunks.get(net, [])) == 2 and 0 not in xs:
+            left, right = self.grow(min(xs), max(x for x in xs if x < 0))
+            if 2 * right + self.segment_space <= 0:
+                return [Segment(net, left, right, channel), Segment(net, -right, -left, channel)]
+        return [Segment(net, *self.grow(min(xs), max(xs)), channel)]
+
+    def assign_tracks(self):
+        """Lay the wires of each channel on tracks from the bottom up, a wire and its mirror image on one track
+        (left-edge channel routing with vertical constraints).
+
+        A left-half wire that would touch its partner crosses the centre line. The two then take two whole tracks
+        between two ground wires across the ring, so that both see the same neighbours.
+        """
+        found = defaultdict(lambda: defaultdict(list))
+        below = defaultdict(set)
+        for terminal in self.terminals:
+            found[terminal.channel][terminal.net].append(terminal.x)
+
+        # Put a net whose stub rises into a channel under one whose stub falls close to it
+        for rising in self.terminals:
+            for falling in self.terminals:
+                if (rising.rising and not falling.rising and rising.channel == falling.channel and
+                        rising.net != falling.net and abs(rising.x - falling.x) < self.stub_clash):
+                    below[rising.channel, falling.net].add(rising.net)
+
+        self.segments, self.tracks = [], {}
+        for channel, nets in found.items():
+            groups = []
+            for net, xs in nets.items():
+                if net in PARTNERS.values():
+                    continue
+                group = self.wires(net, xs, channel)
+                if net in PARTNERS:
+                    group += self.wires(PARTNERS[net], nets[PARTNERS[net]], channel)
+
+                # Shield a pair that crosses the centre line
+                if net in PARTNERS and group[0].right + self.segment_space > group[1].left:
+                    group = [self.shield(channel), *group, self.shield(channel)]
+                groups.append(group)
+            self.segments += [segment for group in groups for segment in group]
+            self.tracks[channel] = self.route_channel(channel, groups, below)
+
+    def shield(self, channel):
+        """A ground wire across a channel inside the ring, from one side of the ring's Metal1 to the other."""
+        inner = [self.row_item[row] + 1 for row in RING_ROWS[:-1]]
+        if channel not in inner:
+            raise ValueError(f"{self.cell}: wires cross the centre line in channel {channel}, outside the ring")
+        reach = self.ring_right - RING_WIDTH // 2
+        return Segment(RING_NET, -reach, reach, channel)
+
+    def route_channel(self, channel, groups, below):
+        """Give each group of wires its track; return the channel's track count."""
+        occupied = defaultdict(list)
+        placed = {}
+
+        def fits(left, right, track):
+            return all(right + self.segment_space <= start or end + self.segment_space <= left
+                       for start, end in occupied[track])
+
+        def ready(group):
+            tracks = placed | {segment.net: segment.track for segment in group}
+            return all(net in tracks and tracks[net] < segment.track
+                       for segment in group for net in below[channel, segment.net])
+
+        waiting = sorted(groups, key=lambda group: (min(segment.left for segment in group), group[0].net))
+        track = 0
+        while waiting:
+            if track > 4 * len(groups):
+                raise ValueError(f"{self.cell}: the wires of channel {channel} constrain each other in a cycle")
+            for group in list(waiting):
+                # Stack a shielded crossing pair on four whole tracks, the pair in the order that the stubs allow
+                spans = [(segment.left, segment.right, segment) for segment in group]
+                if len(group) == 4:
+                    for offset, segment in enumerate(group):
+                        segment.track = track + offset
+                    if not ready(group):
+                        group[1].track, group[2].track = track + 2, track + 1
+                    spans = [(group[0].left, group[0].right, segment) for segment in group]
+                else:
+                    for segment in group:
+                        segment.track = track
+                if ready(group) and all(fits(left, right, segment.track) for left, right, segment in spans):
+                    for left, right, segment in spans:
+                        occupied[segment.track].append((left, right))
+                        placed[segment.net] = segment.track
+                    waiting.remove(group)
+            track += 1
+        return max(segment.track for group in groups for segment in group) + 1
+
+    def facing(self, row, channel):
+        """How far a row's nearest track in a channel must stay from the row's Activ."""
+        return CONTACT_DEPTH + self.pitch if channel == self.channels(row)[0] else FIRST_STRIP_TRACK
+
+    def stack(self):
+        """Stack the channels, rows and ring sides from the bottom up, each as close as the tracks, the ring and the
+        wells allow."""
+        space = self.tech.rule("M1_b")
+        self.base, self.y, self.ring_y = {}, [0] * len(self.rows), []
+        level = self.pad_half
+        for index, item in enumerate(self.items):
+            self.base[index] = level
+            top_track = level + self.pitch * (max(1, self.tracks.get(index, 0)) - 1)
+
+            # Run a ring side over the channel and clear of the row under it
+            if item == RING:
+                row = self.items[index - 1]
+                clear = [self.keepout(member, row, self.y[row])[3] for member in self.rows[row]]
+                side = max(top_track + self.pad_half + space - self.ring_metal[0], *clear)
+                self.ring_y.append(side)
+                level = side + self.ring_metal[1] + space + self.pad_half
+                continue
+
+            # Otherwise set the row over the channel and clear of a ring side under it
+            wanted = [top_track + self.facing(item, index)]
+            if index > 0 and self.items[index - 1] == RING:
+                wanted.append(self.ring_y[-1] + RING_WIDTH - min(self.keepout(member, item)[1]
+                                                                  for member in self.rows[item]))
+            self.y[item] = max(wanted)
+            level = self.y[item] + self.height[item] + self.facing(item, index + 1)
+        self.base[len(self.items)] = level
+
+    def track_y(self, segment):
+        return self.base[segment.channel] + self.pitch * segment.track
+
+    def draw(self):
+        """Draw the planned layout into a laygo2 design."""
+        self.design = Design(name=self.cell, libname=LIBRARY)
+        self.draw_devices()
+        self.draw_wells()
+        outer = (self.ring_left, self.ring_y[0], self.ring_right, self.ring_y[1] + RING_WIDTH)
+        draw_guard_ring(self.design, self.tech, self.grid, outer, self.ring_metal, RING_NET)
+        self.draw_wiring()
+        return self.design
+
+    def draw_devices(self):
+        contact = self.tech.via("via_poly_m1")
+        for row, members in enumerate(self.rows):
+            flipped = row in FLIPPED_ROWS
+            for member in members:
+                # Place the member's template with its origin where the mirror and the flip put it
+                transform = TRANSFORMS[member.mirrored, flipped]
+                origin = [member.x + (member.width if member.mirrored else 0),
+                          self.y[row] + (self.height[row] if flipped else 0)]
+                instance = member.template.generate(name=member.name, transform=transform)
+                self.design.place(instance, self.grid, self.grid.mn(origin))
+                if member.kind == "ntap":
+                    continue
+
+                # Join the gates with a poly strap and contact it
+                left, bottom, right, top = self.place_box(member, row, self.strap(member))
+                corners = [[left, self.y[row] + bottom], [right, self.y[row] + top]]
+                self.design.append(Rect(xy=corners, layer=["GatPoly", "drawing"]))
+                x, y = self.place(member, row, self.contact_x(member), -CONTACT_DEPTH)
+                centre = self.grid.mn([x, self.y[row] + y])
+                self.design.place(contact.generate(name=f"{member.name}_contact"), self.grid, centre)
+
+    def draw_wells(self):
+        """Cover each row of PMOS devices and n-well ties with one n-well."""
+        for members in self.rows:
+            wells = [self.tech.outline(self.design.elements[member.name], "NWell")
+                     for member in members if member.kind != "nmos"]
+            if wells:
+                left, bottom = min(well[0][0] for well in wells), min(well[0][1] for well in wells)
+                right, top = max(well[1][0] for well in wells), max(well[1][1] for well in wells)
+                self.design.append(Rect(xy=[[left, bottom], [right, top]], layer=["NWell", "drawing"]))
+
+    def draw_wiring(self):
+        """Route stubs on Metal1, wires on Metal2 and trunks on Metal3 through laygo2 routing grids."""
+        ring_metal_y = self.ring_y[0] + sum(self.ring_metal) // 2
+        tracks = [self.track_y(segment) for segment in self.segments]
+        starts = [self.y[terminal.row] + terminal.start for terminal in self.terminals]
+        xs = [terminal.x for terminal in self.terminals]
+        xs += [x for segment in self.segments for x in (segment.left, segment.right)]
+        metal12 = self.tech.routing_grid("m1m2", xs, starts + tracks + [ring_metal_y])
+        trunk_xs = [x for columns in self.trunks.values() for x in columns]
+        metal23 = self.tech.routing_grid("m2m3", trunk_xs, tracks)
+
+        def at(grid, x, y):
+            found = grid.mn([x, y])
+            if found is None or None in list(found):
+                raise ValueError(f"{self.cell}: ({x}, {y}) is off the grid {grid.name}")
+            return found
+
+        def wire_y(channel, net, x):
+            segment = next(segment for segment in self.segments if segment.channel == channel and
+                           segment.net == net and segment.left <= x <= segment.right)
+            return self.track_y(segment)
+
+        # Run each terminal's stub to its net's track, with a via onto the wire
+        for terminal, start in zip(self.terminals, starts):
+            end = wire_y(terminal.channel, terminal.net, terminal.x)
+            ends = [at(metal12, terminal.x, start), at(metal12, terminal.x, end)]
+            self.design.route(metal12, ends, via_tag=[False, True])
+
+        # Run the ground stubs on up into the ring's Metal1
+        for terminal in self.ring_stubs:
+            end = wire_y(terminal.channel, terminal.net, terminal.x)
+            self.design.route(metal12, [at(metal12, terminal.x, end), at(metal12, terminal.x, ring_metal_y)])
+
+        # Draw the wires; a ground wire inside the ring lands on the ring's Metal1 at both ends
+        for segment in self.segments:
+            y = self.track_y(segment)
+            shield = segment.net == RING_NET and segment.channel != self.ring_channel
+            ends = [at(metal12, segment.left, y), at(metal12, segment.right, y)]
+            self.design.route(metal12, ends, via_tag=[shield, shield])
+
+        # Join each net's wires with its trunks
+        for net, columns in self.trunks.items():
+            for x in columns:
+                ys = sorted(self.track_y(segment) for segment in self.segments
+                            if segment.net == net and segment.left <= x <= segment.right)
+                self.design.route(metal23, [at(metal23, x, ys[0]), at(metal23, x, ys[-1])])
+                self.design.via(metal23, [at(metal23, x, y) for y in ys])
+
+        # Label each port on its lowest wire, the ground port on the wire under the ring
+        for net in PORTS:
+            segment = min((segment for segment in self.segments if segment.net == net),
+                          key=lambda segment: (segment.channel, segment.left))
+            y = self.track_y(segment)
+            ends = [at(metal12, segment.left, y), at(metal12, segment.right, y)]
+            self.design.pin(name=net, grid=metal12, mn=ends, netname=net)
+
+
+def draw_guard_ring(design, tech, grid, outer, metal, net):
+    """Draw the closed p-tap guard ring around the input pair and the latch, and tie it to net on Metal1.
+
+    outer is the ring's outer box (left, bottom, right, top) in nm; metal gives where its Metal1 runs across a side.
+    """
+    left, bottom, right, top = outer
+    across = tech.tap("ptap1", (right - left) / 1000, RING_WIDTH / 1000)
+    upright = tech.tap("ptap1", RING_WIDTH / 1000, (top - bottom - 2 * RING_WIDTH) / 1000)
+
+    # Place the four sides of p-tap; the upright sides sit between the others
+    sides = (("ring_bottom", across, left, bottom),
+             ("ring_top", across, left, top - RING_WIDTH),
+             ("ring_left", upright, left, bottom + RING_WIDTH),
+             ("ring_right", upright, right - RING_WIDTH, bottom + RING_WIDTH))
+    for name, template, x, y in sides:
+        design.place(template.generate(name=name), grid, grid.mn([x, y]))
+
+    # Close the Metal1 over the contacts around the corners
+    low, high = metal
+    metals = ([[left + low, bottom + low], [right - low, bottom + high]],
+              [[left + low, top - high], [right - low, top - low]],
+              [[left + low, bottom + low], [left + high, top - low]],
+              [[right - high, bottom + low], [right - low, top - low]])
+    for corners in metals:
+        design.append(Rect(xy=corners, layer=["Metal1", "drawing"], netname=net))
+
+
+def draw_comparator(tech, cell, devices):
+    """The laygo2 design of a comparator cell from its design-point devices."""
+    layout = ComparatorLayout(tech, cell, devices)
+    layout.plan()
+    return layout.draw()
