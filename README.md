@@ -13,7 +13,7 @@ You need the machine's open-PDK tools on PATH (ngspice, KLayout, Magic, Netgen) 
 | `make` | makes a virtual environment in .venv, installs the package, and builds every netlist (designs/) and layout (build/gds/) from source |
 | `make test` | makes the same environment and runs the tests with pytest |
 
-Other targets are `make netlists`, `make layout` and `make signoff`.
+Other targets are `make netlists`, `make layout`, `make signoff`, and `make hand-sizing`, which prints the operating point behind the comparator's hand sizing.
 
 ## Sign-off
 
