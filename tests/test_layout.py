@@ -4,15 +4,19 @@ import re
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 from catkin_sizer.cli import main
-from catkin_sizer.design import load_design
+from catkin_sizer.design import DesignError, load_design
 from catkin_sizer.layout import build_layouts
 from catkin_sizer.layout.comparator import MIRRORED, RING_NET, ComparatorLayout
 from catkin_sizer.layout.sg13g2 import Technology
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "catkin_cmp_c5"
+
+# Nets that join the two halves, and so cross the centre line in pairs
+CROSSING = {"latch_p", "latch_n", "drain_p", "drain_n", "inp", "inn"}
 
 
 def schematic_ports(cell):
@@ -60,10 +64,15 @@ def mirror_net(net):
     return MIRRORED.get(net, net)
 
 
-def test_comparator_halves_mirror_each_other():
+def planned_layout():
     devices = load_design("sg13g2", ROOT)["cells"][CELL]["devices"]
     layout = ComparatorLayout(Technology(), CELL, devices)
     layout.plan()
+    return layout
+
+
+def test_comparator_halves_mirror_each_other():
+    layout = planned_layout()
 
     # Check that each member has its mirror image with the partner nets
     for row, members in enumerate(layout.rows):
@@ -85,7 +94,7 @@ def test_comparator_halves_mirror_each_other():
                                                            -segment.right, -segment.left) not in wires]
     print(f"layout: {len(wires)} wires, {len(crossing)} cross the centre line: "
           f"{[(segment.net, segment.channel, segment.track) for segment in crossing]}")
-    assert {segment.net for segment in crossing} == {"latch_p", "latch_n"}
+    assert {segment.net for segment in crossing} == CROSSING
 
     # Check that each crossing pair lies on adjacent tracks between two ground wires
     for segment in crossing:
@@ -99,3 +108,39 @@ def test_comparator_halves_mirror_each_other():
         print(f"layout: {segment.net} on track {segment.track} of channel {segment.channel}, "
               f"ground on tracks {sorted(shields)}")
         assert {low - 1, high + 1} <= shields
+
+
+def test_input_pair_is_common_centroid():
+    layout = planned_layout()
+
+    # Find the centre of each input device's halves from the planned placement
+    halves = {"inp": [], "inn": []}
+    for row, members in enumerate(layout.rows):
+        for member in members:
+            if member.kind == "nmos" and member.gate in halves:
+                outline = (0, 0, member.width, int(member.template.height()))
+                left, bottom, right, top = layout.place_box(member, row, outline)
+                centre = ((left + right) / 2, layout.y[row] + (bottom + top) / 2)
+                print(f"layout: {member.name} ({member.gate}) in row {row}, centred at {centre} nm")
+                halves[member.gate].append(centre)
+
+    # Check that each device's halves have their centroid on the centre line, both devices at one height
+    centroids = {}
+    for gate, centres in halves.items():
+        assert len(centres) == 2
+        centroids[gate] = tuple(sum(axis) / 2 for axis in zip(*centres))
+        print(f"layout: the {gate} device's centroid is at {centroids[gate]} nm")
+        assert centroids[gate][0] == 0
+    assert centroids["inp"][1] == centroids["inn"][1]
+
+
+def test_input_halves_must_be_legal():
+    devices = load_design("sg13g2", ROOT)["cells"][CELL]["devices"]
+
+    # Ask for the halves of an input device with an odd number of fingers
+    odd = devices | {"input": devices["input"] | {"w": 3.0, "ng": 3}}
+    print(f"layout: planning {CELL} with an input device of {odd['input']['ng']} fingers")
+    with pytest.raises(DesignError) as error:
+        ComparatorLayout(Technology(), CELL, odd)
+    print(f"layout: refused with {error.value}")
+    assert "input" in str(error.value) and "halves" in str(error.value)

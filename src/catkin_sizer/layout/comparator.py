@@ -1,6 +1,7 @@
 """StrongARM comparator layout"""
 
 import math
+import re
 from collections import defaultdict
 from dataclasses import dataclass
 
@@ -19,11 +20,12 @@ PARTNERS = {"inp": "inn", "drain_p": "drain_n", "latch_p": "latch_n", "outp": "o
 MIRRORED = PARTNERS | {right: left for left, right in PARTNERS.items()}
 
 # Devices of the left half and the centre line: design-point size, gate net, net of the even strips, net of the odd
-# strips. Each left-half device, named ...P, has its partner ...N in the right half, drawn as its mirror image with
-# every net swapped for its partner.
+# strips. Each left-half device has its partner in the right half, drawn as its mirror image with every net swapped
+# for its partner; the partner's name swaps the side letter P or N, which ends the name or comes before a half's A or B.
 DEVICES = {
     "XTAIL": ("tail", "clk", "vss", "tail"),
-    "XINP": ("input", "inp", "tail", "drain_p"),
+    "XINPA": ("input", "inp", "tail", "drain_p"),
+    "XINNB": ("input", "inn", "tail", "drain_n"),
     "XVARP": ("varactor", "calp", "drain_p", "drain_p"),
     "XLATCHNP": ("latch_n", "latch_n", "drain_p", "latch_p"),
     "XLATCHPP": ("latch_p", "latch_n", "vdd", "latch_p"),
@@ -33,18 +35,29 @@ DEVICES = {
     "XINVPP": ("inverter_p", "latch_p", "outp", "vdd"),
 }
 
-# Rows from the bottom up: the left half's members from the edge inwards, then the member on the centre line
+# Devices drawn as one of two equal halves of their design-point device
+HALVES = ("XINPA", "XINNB")
+
+# Rows from the bottom up: the left half's members from the edge inwards, then the member on the centre line.
+# The input pair is a cross-quad of halves on two rows, INP over INN at the left and INN over INP at the right, so
+# that both input devices have their centroid on the centre line at the same height.
 ROWS = (
     (("XINVNP",), "XTAIL"),
-    (("XINP",), None),
+    (("XINNB",), None),
+    (("XINPA",), None),
     (("XVARP", "XLATCHNP"), None),
     (("XRESETDP", "XLATCHPP"), "ntap"),
     (("XINVPP", "XRESETLP"), "ntap"),
 )
-RING_ROWS = (1, 2, 3)
+RING_ROWS = (1, 2, 3, 4)
 
-# Turn the latch NMOS row upside down, so that its strips share the input pair's drain channel
-FLIPPED_ROWS = (2,)
+# Turn the lower input row upside down, so that the input rows' gates share the channel between them, and the latch
+# NMOS row, so that its strips share the upper input row's drain channel
+FLIPPED_ROWS = (1, 3)
+
+# Contact the lower input row's gates over their outer finger and the upper row's over their inner finger.
+# Contacts in the devices' middles would meet across the channel between the rows, where inp and inn cross.
+CONTACT_FINGERS = {1: 0, 2: -1}
 
 # Run the clock's trunks on the outermost columns, away from the drains in the middle
 EDGE_NETS = ("clk",)
@@ -58,6 +71,9 @@ STUB_OVERLAP = 160  # how far a stub reaches into its strip
 FIRST_STRIP_TRACK = 300  # first strip track beyond the row's tallest Activ, a Metal1 space past an n-well tie's Metal1
 RING_WIDTH = 500  # p-tap across the guard ring
 NTAP_SIZE = 1.0  # um; the kit's ntap1 draws nBuLay, which NBL.a wants at least 1 um wide
+
+# Side letters of a device's name and its partner's
+SIDES = {"P": "N", "N": "P"}
 
 # Placement transforms by (mirrored, flipped)
 TRANSFORMS = {(False, False): "R0", (True, False): "MY", (False, True): "MX", (True, True): "R180"}
@@ -107,17 +123,25 @@ class Segment:
     track: int = 0
 
 
+def clearance(x, beside):
+    """How far a column at x is from the trunks beside it and from its own mirror image."""
+    others = beside + ([-x] if x else [])
+    return min((abs(x - other) for other in others), default=math.inf)
+
+
 def partner_name(name):
-    return name[:-1] + "N"
+    stem, side, half = re.fullmatch(r"(.*)([PN])([AB]?)", name).groups()
+    return stem + SIDES[side] + half
 
 
 class ComparatorLayout:
     """The comparator's rows, guard ring and wiring on laygo2 grids, planned first and then drawn.
 
     The right half is the mirror image of the left half about x = 0, and each of its nets is the partner of the left
-    half's net at the same place. Only the cross-coupled latch nets must cross the centre line: they run on two
-    adjacent tracks between two ground wires. Channels run between the rows and the ring's sides, and are numbered
-    from the bottom.
+    half's net at the same place. Only nets that join both halves cross the centre line: the cross-coupled latch nets,
+    and the input-pair drains and gates that join the two halves of the cross-quad. Each such pair runs on two adjacent
+    tracks between two ground wires. Channels run between the rows and the ring's sides, and are numbered from the
+    bottom.
     """
 
     def __init__(self, tech, cell, devices):
@@ -165,8 +189,20 @@ class ComparatorLayout:
         if size not in self.devices:
             raise DesignError(f"{self.cell}: the design point has no device '{size}'")
         device = self.devices[size]
-        template = self.tech.transistor(device["type"], device["w"], device["l"], device["ng"])
+        width, fingers = device["w"], device["ng"]
+        if entry in HALVES:
+            width, fingers = self.half(entry, size, device)
+        template = self.tech.transistor(device["type"], width, device["l"], fingers)
         return Member(entry, template, device["type"], gate, even, odd)
+
+    def half(self, entry, size, device):
+        """Width and fingers of one of two equal halves of a design-point device."""
+        # Refuse an odd finger count, and halves of one finger.
+        # The two input rows contact their gates over different fingers, so each half needs two.
+        if device["ng"] % 2 or device["ng"] < 4:
+            raise DesignError(f"{self.cell}: {entry} is half of the '{size}' device, whose ng = {device['ng']} does "
+                              f"not split into two equal halves of at least two fingers")
+        return device["w"] / 2, device["ng"] // 2
 
     def row(self, left, centre, row):
         """A row's members from left to right: the left half, the centre member and the left half's mirror image."""
@@ -223,17 +259,19 @@ class ComparatorLayout:
         boxes = [pin.bbox for key, pin in member.template.pins().items() if key.rstrip("0123456789") == prefix]
         return sorted(boxes, key=lambda box: box[0][0])
 
-    def contact_x(self, member):
-        """The gate contact's x in the template, on the strap's middle."""
+    def contact_x(self, member, row):
+        """The gate contact's x in the template, on the strap's middle or over the row's contact finger."""
         gates = self.pins(member, "g")
+        if row in CONTACT_FINGERS:
+            gates = [gates[CONTACT_FINGERS[row]]]
         return snap((gates[0][0][0] + gates[-1][1][0]) / 2)
 
-    def strap(self, member):
+    def strap(self, member, row):
         """The poly under the gates and the contact, as (left, bottom, right, top) in the template."""
         gates = self.pins(member, "g")
         pad = self.tech.via_pad("via_poly_m1", "GatPoly")[0] // 2
-        left = min(gates[0][0][0], self.contact_x(member) - pad)
-        right = max(gates[-1][1][0], self.contact_x(member) + pad)
+        left = min(gates[0][0][0], self.contact_x(member, row) - pad)
+        right = max(gates[-1][1][0], self.contact_x(member, row) + pad)
         return left, -STRAP[1], right, -STRAP[0]
 
     def channels(self, row):
@@ -259,7 +297,7 @@ class ComparatorLayout:
                     continue
 
                 # Leave the gate from its contact, and each strip from its end
-                add(member.gate, (self.contact_x(member), -CONTACT_DEPTH), gate_channel)
+                add(member.gate, (self.contact_x(member, row), -CONTACT_DEPTH), gate_channel)
                 for index, strip in enumerate(self.pins(member, "sd")):
                     net = member.even if index % 2 == 0 else member.odd
                     add(net, ((strip[0][0] + strip[1][0]) // 2, strip[1][1] - STUB_OVERLAP), strip_channel)
@@ -284,7 +322,7 @@ class ComparatorLayout:
             parts = [grow(outline["NWell"], rule("NW_f"), rule("NW_f")),
                      grow(outline["nBuLay"], rule("NBL_f"), rule("NBL_f"))]
         else:
-            left, bottom, right, top = self.strap(member)
+            left, bottom, right, top = self.strap(member, row)
             parts = [(left - rule("Gat_d"), bottom - rule("Gat_d"), right + rule("Gat_d"), top)]
             parts.append(grow(outline["GatPoly"], rule("Gat_d"), rule("Gat_d")))
             if member.kind == "pmos":
@@ -306,35 +344,46 @@ class ComparatorLayout:
 
     def choose_trunks(self):
         """Give each net that spans channels a Metal3 trunk: a shared net on the centre line or on a mirrored pair of
-        columns, a left-half net on a left column near its terminals and its partner on the mirrored column."""
+        columns, a left-half net on a left column near its terminals and its partner on the mirrored column.
+
+        Columns lie on a half-pitch grid. A trunk keeps at least a column pitch from the trunks beside it, and two
+        pitches where a column allows, since Metal3 trunks couple strongly along their length.
+        """
         found = defaultdict(set)
         for terminal in self.terminals:
             found[terminal.net].add(terminal.channel)
         spans = {net: (min(channels), max(channels)) for net, channels in found.items() if len(channels) > 1}
 
-        # Lay the columns symmetrically over the ring
-        count = (self.ring_right - self.column_pitch // 2) // self.column_pitch
-        columns = [k * self.column_pitch for k in range(-count, count + 1)]
-
-        # Place the longest trunks first
-        taken, self.trunks = defaultdict(list), {}
-        for net in sorted(spans, key=lambda net: (spans[net][0] - spans[net][1], net)):
-            if net in PARTNERS.values():
-                continue
-            low, high = spans[net]
-            free = [x for x in columns if all(high < start or low > end for start, end in taken[x])]
-            pairs = [x for x in free if x < 0 and -x in free]
+        # Find the middle of each net's terminals, of a shared net's in the left half
+        middles = {}
+        for net in spans:
             xs = [terminal.x for terminal in self.terminals if terminal.net == net]
+            middles[net] = sum(xs) / len(xs) if net in PARTNERS else sum(-abs(x) for x in xs) / len(xs)
+
+        # Lay the columns symmetrically over the ring
+        step = snap(self.column_pitch / 2)
+        count = (self.ring_right - self.column_pitch // 2) // step
+        columns = [k * step for k in range(-count, count + 1)]
+
+        # Place the edge trunks first, then the left-half nets' from the centre line outwards, then the shared nets',
+        # which take the centre line where it is a pitch clear
+        taken, self.trunks = defaultdict(list), {}
+        order = sorted((net for net in spans if net not in PARTNERS.values()),
+                       key=lambda net: (net not in EDGE_NETS, net not in PARTNERS, abs(middles[net]), net))
+        for net in order:
+            low, high = spans[net]
+            beside = [x for x, ranges in taken.items() if any(low <= end and start <= high for start, end in ranges)]
+            pairs = [x for x in columns if x < 0 and clearance(x, beside) >= self.column_pitch]
             shared = net not in PARTNERS
-            if shared and net not in EDGE_NETS and 0 in free:
+            if shared and net not in EDGE_NETS and clearance(0, beside) >= self.column_pitch:
                 chosen = [0]
             elif not pairs:
                 raise ValueError(f"{self.cell}: no free pair of Metal3 columns for the trunks of {net}")
             elif net in EDGE_NETS:
                 chosen = [pairs[0], -pairs[0]]
             else:
-                middle = sum(-abs(x) for x in xs) / len(xs) if shared else sum(xs) / len(xs)
-                left = min(pairs, key=lambda x: abs(x - middle))
+                roomy = [x for x in pairs if clearance(x, beside) >= 2 * self.column_pitch]
+                left = min(roomy or pairs, key=lambda x: abs(x - middles[net]))
                 chosen = [left, -left]
             for x in chosen:
                 taken[x].append((low, high))
@@ -366,7 +415,8 @@ class ComparatorLayout:
         (left-edge channel routing with vertical constraints).
 
         A left-half wire that would touch its partner crosses the centre line. The two then take two whole tracks
-        between two ground wires across the ring, so that both see the same neighbours.
+        between two ground wires across the ring, so that both see the same neighbours, and every stub and trunk of
+        either runs across both tracks, so that neither reaches further than the other.
         """
         found = defaultdict(lambda: defaultdict(list))
         below = defaultdict(set)
@@ -380,7 +430,7 @@ class ComparatorLayout:
                         rising.net != falling.net and abs(rising.x - falling.x) < self.stub_clash):
                     below[rising.channel, falling.net].add(rising.net)
 
-        self.segments, self.tracks = [], {}
+        self.segments, self.tracks, self.crossings = [], {}, {}
         for channel, nets in found.items():
             groups = []
             for net, xs in nets.items():
@@ -392,14 +442,32 @@ class ComparatorLayout:
 
                 # Shield a pair that crosses the centre line
                 if net in PARTNERS and group[0].right + self.segment_space > group[1].left:
+                    self.check_crossing(channel, net)
                     group = [self.shield(channel), *group, self.shield(channel)]
                 groups.append(group)
             self.segments += [segment for group in groups for segment in group]
             self.tracks[channel] = self.route_channel(channel, groups, below)
 
+            # Note the two tracks of each crossing pair
+            for group in groups:
+                if len(group) == 4:
+                    pair = tuple(sorted(segment.track for segment in group[1:3]))
+                    self.crossings |= {(channel, segment.net): pair for segment in group[1:3]}
+
+    def check_crossing(self, channel, net):
+        """Refuse a crossing pair whose stubs meet from opposite sides of the channel, where a stub run across both
+        tracks would touch the other net's via."""
+        stubs = [terminal for terminal in self.terminals if terminal.channel == channel and
+                 terminal.net in (net, PARTNERS[net])]
+        for one in stubs:
+            for other in stubs:
+                if one.rising != other.rising and one.net != other.net and abs(one.x - other.x) < self.stub_clash:
+                    raise ValueError(f"{self.cell}: stubs of {one.net} and {other.net} meet at x = {one.x} nm "
+                                     f"in channel {channel}, where the two cross the centre line")
+
     def shield(self, channel):
         """A ground wire across a channel inside the ring, from one side of the ring's Metal1 to the other."""
-        inner = [self.row_item[row] + 1 for row in RING_ROWS[:-1]]
+        inner = range(self.row_item[RING_ROWS[0]], self.row_item[RING_ROWS[-1]] + 2)
         if channel not in inner:
             raise ValueError(f"{self.cell}: wires cross the centre line in channel {channel}, outside the ring")
         reach = self.ring_right - RING_WIDTH // 2
@@ -442,7 +510,16 @@ class ComparatorLayout:
                         placed[segment.net] = segment.track
                     waiting.remove(group)
             track += 1
-        return max(segment.track for group in groups for segment in group) + 1
+        count = max(segment.track for group in groups for segment in group) + 1
+
+        # Turn a channel upside down when all its stubs fall into it and a pair crosses in it, so that the pair,
+        # laid first, lies next to the row that its stubs come from
+        falling = all(not terminal.rising for terminal in self.terminals if terminal.channel == channel)
+        if falling and any(len(group) == 4 for group in groups):
+            for group in groups:
+                for segment in group:
+                    segment.track = count - 1 - segment.track
+        return count
 
     def facing(self, row, channel):
         """How far a row's nearest track in a channel must stay from the row's Activ."""
@@ -504,10 +581,10 @@ class ComparatorLayout:
                     continue
 
                 # Join the gates with a poly strap and contact it
-                left, bottom, right, top = self.place_box(member, row, self.strap(member))
+                left, bottom, right, top = self.place_box(member, row, self.strap(member, row))
                 corners = [[left, self.y[row] + bottom], [right, self.y[row] + top]]
                 self.design.append(Rect(xy=corners, layer=["GatPoly", "drawing"]))
-                x, y = self.place(member, row, self.contact_x(member), -CONTACT_DEPTH)
+                x, y = self.place(member, row, self.contact_x(member, row), -CONTACT_DEPTH)
                 centre = self.grid.mn([x, self.y[row] + y])
                 self.design.place(contact.generate(name=f"{member.name}_contact"), self.grid, centre)
 
@@ -521,16 +598,47 @@ class ComparatorLayout:
                 right, top = max(well[1][0] for well in wells), max(well[1][1] for well in wells)
                 self.design.append(Rect(xy=[[left, bottom], [right, top]], layer=["NWell", "drawing"]))
 
+    def wire_y(self, channel, net, x):
+        segment = next(segment for segment in self.segments if segment.channel == channel and
+                       segment.net == net and segment.left <= x <= segment.right)
+        return self.track_y(segment)
+
+    def past_pair(self, channel, net, end, rising, pad_half):
+        """Where a stub or trunk that meets its net's track at end stops: there, or for a net of a crossing pair, as
+        far past the pair's far track as the far net's via pad reaches, so that both nets' metal is the same."""
+        pair = self.crossings.get((channel, net))
+        if not pair:
+            return end
+        ys = [self.base[channel] + self.pitch * track for track in pair]
+        return max(ys) + pad_half if rising else min(ys) - pad_half
+
     def draw_wiring(self):
         """Route stubs on Metal1, wires on Metal2 and trunks on Metal3 through laygo2 routing grids."""
         ring_metal_y = self.ring_y[0] + sum(self.ring_metal) // 2
         tracks = [self.track_y(segment) for segment in self.segments]
         starts = [self.y[terminal.row] + terminal.start for terminal in self.terminals]
+        ends = [self.wire_y(terminal.channel, terminal.net, terminal.x) for terminal in self.terminals]
+        fars = [self.past_pair(terminal.channel, terminal.net, end, terminal.rising, self.pad_half)
+                for terminal, end in zip(self.terminals, ends)]
+
+        # Find each trunk's ends, past a crossing pair at either end
+        trunk_pad_half = self.tech.via_pad("via_m2_m3", "Metal3")[1] // 2
+        trunk_spans = {}
+        for net, columns in self.trunks.items():
+            for x in columns:
+                joined = sorted((segment for segment in self.segments if segment.net == net and
+                                 segment.left <= x <= segment.right), key=self.track_y)
+                ys = [self.track_y(segment) for segment in joined]
+                bottom = self.past_pair(joined[0].channel, net, ys[0], False, trunk_pad_half)
+                top = self.past_pair(joined[-1].channel, net, ys[-1], True, trunk_pad_half)
+                trunk_spans[net, x] = (ys, bottom, top)
+
         xs = [terminal.x for terminal in self.terminals]
         xs += [x for segment in self.segments for x in (segment.left, segment.right)]
-        metal12 = self.tech.routing_grid("m1m2", xs, starts + tracks + [ring_metal_y])
+        metal12 = self.tech.routing_grid("m1m2", xs, starts + tracks + fars + [ring_metal_y])
         trunk_xs = [x for columns in self.trunks.values() for x in columns]
-        metal23 = self.tech.routing_grid("m2m3", trunk_xs, tracks)
+        trunk_ends = [y for _, bottom, top in trunk_spans.values() for y in (bottom, top)]
+        metal23 = self.tech.routing_grid("m2m3", trunk_xs, tracks + trunk_ends)
 
         def at(grid, x, y):
             found = grid.mn([x, y])
@@ -538,20 +646,14 @@ class ComparatorLayout:
                 raise ValueError(f"{self.cell}: ({x}, {y}) is off the grid {grid.name}")
             return found
 
-        def wire_y(channel, net, x):
-            segment = next(segment for segment in self.segments if segment.channel == channel and
-                           segment.net == net and segment.left <= x <= segment.right)
-            return self.track_y(segment)
-
-        # Run each terminal's stub to its net's track, with a via onto the wire
-        for terminal, start in zip(self.terminals, starts):
-            end = wire_y(terminal.channel, terminal.net, terminal.x)
-            ends = [at(metal12, terminal.x, start), at(metal12, terminal.x, end)]
-            self.design.route(metal12, ends, via_tag=[False, True])
+        # Run each terminal's stub to its net's track, with a via onto the wire, and on across a crossing pair
+        for terminal, start, end, far in zip(self.terminals, starts, ends, fars):
+            self.design.route(metal12, [at(metal12, terminal.x, start), at(metal12, terminal.x, far)])
+            self.design.via(metal12, [at(metal12, terminal.x, end)])
 
         # Run the ground stubs on up into the ring's Metal1
         for terminal in self.ring_stubs:
-            end = wire_y(terminal.channel, terminal.net, terminal.x)
+            end = self.wire_y(terminal.channel, terminal.net, terminal.x)
             self.design.route(metal12, [at(metal12, terminal.x, end), at(metal12, terminal.x, ring_metal_y)])
 
         # Draw the wires; a ground wire inside the ring lands on the ring's Metal1 at both ends
@@ -562,12 +664,9 @@ class ComparatorLayout:
             self.design.route(metal12, ends, via_tag=[shield, shield])
 
         # Join each net's wires with its trunks
-        for net, columns in self.trunks.items():
-            for x in columns:
-                ys = sorted(self.track_y(segment) for segment in self.segments
-                            if segment.net == net and segment.left <= x <= segment.right)
-                self.design.route(metal23, [at(metal23, x, ys[0]), at(metal23, x, ys[-1])])
-                self.design.via(metal23, [at(metal23, x, y) for y in ys])
+        for (net, x), (ys, bottom, top) in trunk_spans.items():
+            self.design.route(metal23, [at(metal23, x, bottom), at(metal23, x, top)])
+            self.design.via(metal23, [at(metal23, x, y) for y in ys])
 
         # Label each port on its lowest wire, the ground port on the wire under the ring
         for net in PORTS:
