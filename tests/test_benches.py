@@ -64,12 +64,13 @@ def test_trim_range_picks_weaker_side(run_bench, planted):
     plain, _ = run_bench(TRIM)
     figures, _ = run_bench(shifted(TRIM, planted))
     assert figures["offset_mid_mv"] == pytest.approx(-planted, abs=0.3)
-    # The varactor's pull shifts by a few percent with the input level, so the ends move by the shift within 1 mV
-    assert figures["offset_max_mv"] == pytest.approx(plain["offset_max_mv"] - planted, abs=1.0)
-    assert figures["offset_min_mv"] == pytest.approx(plain["offset_min_mv"] - planted, abs=1.0)
+    # The varactor's pull changes with the input level, so the ends move by the shift within 2.5% of the reach
+    slack = 0.025 * plain["range_c5_mv"]
+    assert figures["offset_max_mv"] == pytest.approx(plain["offset_max_mv"] - planted, abs=slack)
+    assert figures["offset_min_mv"] == pytest.approx(plain["offset_min_mv"] - planted, abs=slack)
     weaker = min(figures["offset_max_mv"], -figures["offset_min_mv"])
     assert figures["range_c5_mv"] == pytest.approx(weaker, abs=1e-6)
-    assert figures["range_c5_mv"] == pytest.approx(plain["range_c5_mv"] - abs(planted), abs=1.0)
+    assert figures["range_c5_mv"] == pytest.approx(plain["range_c5_mv"] - abs(planted), abs=slack)
 
 
 def test_trim_search_past_window(run_bench):
