@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the plan now carries. A second review of the plan added cases S1 to S3. A row whose test is not built yet says so, and its part keeps its ``unbuilt:`` row in signoff/pending.
+Before design work, the plan of the converter was broken against concrete cases by readers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the plan now carries. A second reading of the plan added cases S1 to S3. A row whose test is not built yet says so, and its part keeps its ``unbuilt:`` row in signoff/pending.
 
 Findings of the first review
 ----------------------------
