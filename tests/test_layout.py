@@ -9,7 +9,7 @@ import pytest
 from catkin_sizer.cli import main
 from catkin_sizer.design import DesignError, load_design
 from catkin_sizer.layout import build_layouts
-from catkin_sizer.layout.comparator import MIRRORED, RING_NET, ComparatorLayout
+from catkin_sizer.layout.comparator import MIRRORED, RING_NET, RING_WIDTH, ComparatorLayout
 from catkin_sizer.layout.sg13g2 import Technology
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,6 +17,14 @@ CELL = "catkin_cmp_c5"
 
 # Nets that join the two halves, and so cross the centre line in pairs
 CROSSING = {"latch_p", "latch_n", "drain_p", "drain_n", "inp", "inn"}
+
+# The latch's nodes and devices, and the nets that the clock keeps away from
+LATCH_NETS = {"latch_p", "latch_n"}
+LATCH_DEVICES = {"XLATCHNP", "XLATCHNN", "XLATCHPP", "XLATCHPN"}
+QUIET_NETS = LATCH_NETS | {"drain_p", "drain_n"}
+
+# Devices that the guard ring encloses at least: the input pair's halves and the latch
+GUARDED = re.compile(r"X(INP|INN|LATCH)")
 
 
 def schematic_ports(cell):
@@ -144,3 +152,54 @@ def test_input_halves_must_be_legal():
         ComparatorLayout(Technology(), CELL, odd)
     print(f"layout: refused with {error.value}")
     assert "input" in str(error.value) and "halves" in str(error.value)
+
+
+def test_latch_nodes_stay_beside_the_latch():
+    layout = planned_layout()
+
+    # Find the rows of the latch and of every member on a latch node
+    latch_rows = {row for row, members in enumerate(layout.rows) for member in members if member.name in LATCH_DEVICES}
+    on_latch = {member.name: row for row, members in enumerate(layout.rows) for member in members
+                if LATCH_NETS & {member.gate, member.even, member.odd}}
+    print(f"layout: latch rows {sorted(latch_rows)}, members on a latch node by row {on_latch}")
+    assert all(min(latch_rows) - 1 <= row <= max(latch_rows) + 1 for row in on_latch.values())
+
+    # Check that the latch nodes' wires and trunks stay in the channels between those members' rows
+    lowest, highest = layout.row_item[min(on_latch.values())], layout.row_item[max(on_latch.values())]
+    channels = {segment.channel for segment in layout.segments if segment.net in LATCH_NETS}
+    for net in LATCH_NETS:
+        for x in layout.trunks[net]:
+            low, high = layout.reach[net, x]
+            channels |= set(range(low, high + 1))
+    print(f"layout: latch nodes in channels {sorted(channels)}, rows span channels {lowest + 1} to {highest}")
+    assert all(lowest < channel <= highest for channel in channels)
+
+
+def test_clock_keeps_off_the_drains_and_latch_nodes():
+    layout = planned_layout()
+
+    # Check that no channel carries the clock beside a drain or latch wire
+    for channel in sorted({segment.channel for segment in layout.segments}):
+        nets = {segment.net for segment in layout.segments if segment.channel == channel}
+        print(f"layout: channel {channel} carries {sorted(nets)}")
+        assert "clk" not in nets or not nets & QUIET_NETS
+
+    # Check that the clock's trunks run over the ring's sides, outside every other trunk
+    others = max(abs(x) for net, columns in layout.trunks.items() if net != "clk" for x in columns)
+    print(f"layout: clock trunks at {layout.trunks['clk']}, other trunks within {others} nm of the centre line")
+    assert all(abs(x) > max(others, layout.ring_right - RING_WIDTH) for x in layout.trunks["clk"])
+
+
+def test_ring_encloses_the_input_pair_and_the_latch():
+    layout = planned_layout()
+
+    # Check that each guarded device lies inside the ring's inner edge
+    inner = (layout.ring_left + RING_WIDTH, layout.ring_y[0] + RING_WIDTH, layout.ring_right - RING_WIDTH,
+             layout.ring_y[1])
+    print(f"layout: the ring's inner edge is {inner} nm")
+    for row, members in enumerate(layout.rows):
+        for member in members:
+            if GUARDED.match(member.name):
+                box = (member.x, layout.y[row], member.x + member.width, layout.y[row] + layout.height[row])
+                print(f"layout: {member.name} in row {row} at {box} nm")
+                assert inner[0] <= box[0] and inner[1] <= box[1] and box[2] <= inner[2] and box[3] <= inner[3]

@@ -29,44 +29,57 @@ DEVICES = {
     "XVARP": ("varactor", "calp", "drain_p", "drain_p"),
     "XLATCHNP": ("latch_n", "latch_n", "drain_p", "latch_p"),
     "XLATCHPP": ("latch_p", "latch_n", "vdd", "latch_p"),
-    "XRESETDP": ("reset", "clk", "vdd", "drain_p"),
-    "XRESETLP": ("reset", "clk", "vdd", "latch_p"),
-    "XINVNP": ("inverter_n", "latch_p", "outp", "vss"),
-    "XINVPP": ("inverter_p", "latch_p", "outp", "vdd"),
+    "XRESETDP": ("reset", "clk", "drain_p", "vdd"),
+    "XRESETLP": ("reset", "clk", "latch_p", "vdd"),
+    "XINVNN": ("inverter_n", "latch_n", "vss", "outn"),
+    "XINVPN": ("inverter_p", "latch_n", "vdd", "outn"),
 }
+
+# Devices whose gate runs on in poly to the strap of the device beside them towards the centre line, which has the
+# same gate net and carries the contact for both
+STRAPPED = ("XINVNN", "XINVPN")
 
 # Devices drawn as one of two equal halves of their design-point device
 HALVES = ("XINPA", "XINNB")
 
 # Rows from the bottom up: the left half's members from the edge inwards, then the member on the centre line.
 # The input pair is a cross-quad of halves on two rows, INP over INN at the left and INN over INP at the right, so
-# that both input devices have their centroid on the centre line at the same height.
+# that both input devices have their centroid on the centre line at the same height. Each output inverter sits
+# beside the latch devices whose gate net it shares, outn's at the left, and the resets sit over the latch PMOS with
+# the latch reset's strip over the latch's middle strips. Only the reset row has n-well ties; the latch PMOS row's
+# well joins its well.
 ROWS = (
-    (("XINVNP",), "XTAIL"),
+    ((), "XTAIL"),
     (("XINNB",), None),
-    (("XINPA",), None),
-    (("XVARP", "XLATCHNP"), None),
-    (("XRESETDP", "XLATCHPP"), "ntap"),
-    (("XINVPP", "XRESETLP"), "ntap"),
+    (("XVARP", "XINPA"), None),
+    (("XINVNN", "XLATCHNP"), None),
+    (("XINVPN", "XLATCHPP"), None),
+    (("XRESETDP", "ntap", "XRESETLP"), None),
 )
-RING_ROWS = (1, 2, 3, 4)
+RING_ROWS = (1, 2, 3, 4, 5)
 
-# Turn the lower input row upside down, so that the input rows' gates share the channel between them, and the latch
-# NMOS row, so that its strips share the upper input row's drain channel
-FLIPPED_ROWS = (1, 3)
+# Turn the lower input row upside down, so that the input rows' gates share the channel between them, the latch
+# NMOS row, so that its strips share the upper input row's drain channel and its gates the latch PMOS row's, and
+# the reset row, so that its strips share the latch PMOS row's channel and its gates face the ring
+FLIPPED_ROWS = (1, 3, 5)
 
 # Contact the lower input row's gates over their outer finger and the upper row's over their inner finger.
 # Contacts in the devices' middles would meet across the channel between the rows, where inp and inn cross.
-CONTACT_FINGERS = {1: 0, 2: -1}
+# Contact the latch rows' gates over their inner finger, so that the latch nodes cross the centre line briefly.
+CONTACT_FINGERS = {1: 0, 2: -1, 3: -1, 4: -1}
 
-# Run the clock's trunks on the outermost columns, away from the drains in the middle
+# Run the clock's trunks over the ring's sides, away from the drains in the middle
 EDGE_NETS = ("clk",)
+
+# Land the trunks of the latch nodes and the outputs on their strips through via stacks, without stubs and wires in
+# the strip channels; each net's strips lie in one column
+LANDED_NETS = ("latch_p", "latch_n", "outp", "outn")
 
 # Geometry in nm
 DEVICE_SPACE = 210  # Activ to Activ in a row (Act.b); under twice pSD's 0.18 um overhang, so PMOS implants merge
 TIE_SPACE = 300  # beside an n-well tie, clear of the nBuLay its PCell draws; Magic takes P+ Activ over it for a pnpMPA
 CONTACT_DEPTH = 315  # gate contact centre below the Activ
-STRAP = (150, 465)  # poly strap's top and bottom below the Activ
+STRAP = (150, 280)  # poly strap's top and bottom below the Activ; the contact's pad reaches further
 STUB_OVERLAP = 160  # how far a stub reaches into its strip
 FIRST_STRIP_TRACK = 300  # first strip track beyond the row's tallest Activ, a Metal1 space past an n-well tie's Metal1
 RING_WIDTH = 500  # p-tap across the guard ring
@@ -84,7 +97,8 @@ RING = "ring"
 
 @dataclass
 class Member:
-    """A device or an n-well tie in a row; a mirrored member is the mirror image of its template."""
+    """A device or an n-well tie in a row; a mirrored member is the mirror image of its template, and a strapped
+    member's gate runs on in poly to the contact of the member beside it towards the centre line."""
 
     name: str
     template: object
@@ -94,6 +108,7 @@ class Member:
     odd: str = ""
     x: int = 0
     mirrored: bool = False
+    strapped: bool = False
 
     @property
     def width(self):
@@ -113,6 +128,16 @@ class Terminal:
 
 
 @dataclass
+class Landing:
+    """A via stack from a strip up to its net's trunk; y is relative to the row's bottom."""
+
+    net: str
+    x: int
+    y: int
+    row: int
+
+
+@dataclass
 class Segment:
     """A Metal2 wire of one net on one track of a channel."""
 
@@ -129,6 +154,11 @@ def clearance(x, beside):
     return min((abs(x - other) for other in others), default=math.inf)
 
 
+def strip_middle(strip):
+    """The middle of a strip's Metal1 along its length, on the manufacturing grid."""
+    return snap((strip[0][1] + strip[1][1]) / 2)
+
+
 def partner_name(name):
     stem, side, half = re.fullmatch(r"(.*)([PN])([AB]?)", name).groups()
     return stem + SIDES[side] + half
@@ -141,7 +171,8 @@ class ComparatorLayout:
     half's net at the same place. Only nets that join both halves cross the centre line: the cross-coupled latch nets,
     and the input-pair drains and gates that join the two halves of the cross-quad. Each such pair runs on two adjacent
     tracks between two ground wires. Channels run between the rows and the ring's sides, and are numbered from the
-    bottom.
+    bottom. Stubs run on Metal1 from the members to Metal2 wires in the channels, and trunks on Metal3 join a net's
+    wires in different channels; a landed net's trunk picks up its strips directly.
     """
 
     def __init__(self, tech, cell, devices):
@@ -172,19 +203,21 @@ class ComparatorLayout:
 
         # Stack the rows and the ring's sides; channel i runs under item i
         self.items = []
-        for row in range(len(ROWS)):
-            if row > 0 and (row in RING_ROWS) != (row - 1 in RING_ROWS):
+        for row in range(len(ROWS) + 1):
+            if (row in RING_ROWS) != (row - 1 in RING_ROWS):
                 self.items.append(RING)
-            self.items.append(row)
+            if row < len(ROWS):
+                self.items.append(row)
         self.row_item = {item: index for index, item in enumerate(self.items) if item != RING}
         self.ring_channel = self.items.index(RING)
 
         self.rows = [self.row(left, centre, row) for row, (left, centre) in enumerate(ROWS)]
         self.height = [max(int(member.template.height()) for member in row) for row in self.rows]
 
-    def member(self, entry, row):
+    def member(self, entry, row, side=""):
+        """A row's member for an entry of ROWS; an n-well tie in a half takes the half's side letter."""
         if entry == "ntap":
-            return Member(f"ntap{row}", self.tech.tap("ntap1", NTAP_SIZE, NTAP_SIZE), "ntap")
+            return Member(f"ntap{row}{side}", self.tech.tap("ntap1", NTAP_SIZE, NTAP_SIZE), "ntap")
         size, gate, even, odd = DEVICES[entry]
         if size not in self.devices:
             raise DesignError(f"{self.cell}: the design point has no device '{size}'")
@@ -206,7 +239,7 @@ class ComparatorLayout:
 
     def row(self, left, centre, row):
         """A row's members from left to right: the left half, the centre member and the left half's mirror image."""
-        half = [self.member(entry, row) for entry in left]
+        half = [self.member(entry, row, "P") for entry in left]
         middle = self.member(centre, row) if centre else None
 
         def space(one, other):
@@ -218,7 +251,8 @@ class ComparatorLayout:
                 raise ValueError(f"{self.cell}: {middle.name} is {middle.width} nm wide and cannot be centred "
                                  f"on the {MANUFACTURING_GRID} nm grid")
             middle.x = -middle.width // 2
-            edge = middle.x - space(half[-1], middle)
+            if half:
+                edge = middle.x - space(half[-1], middle)
         else:
             edge = -DEVICE_SPACE // 2
         inwards = half[::-1]
@@ -231,7 +265,15 @@ class ComparatorLayout:
         mirror = [Member(partner_name(member.name), member.template, member.kind,
                          *(MIRRORED.get(net, net) for net in (member.gate, member.even, member.odd)),
                          -member.x - member.width, True) for member in half]
+        for member in half + mirror:
+            member.strapped = member.name in STRAPPED or partner_name(member.name) in STRAPPED
         return half + ([middle] if middle else []) + mirror[::-1]
+
+    def inner_neighbour(self, member, row):
+        """The member beside a member on its side towards the centre line."""
+        members = self.rows[row]
+        index = members.index(member)
+        return members[index - 1 if member.mirrored else index + 1]
 
     def place(self, member, row, x, y):
         """A point of a member's template in the cell's x and in y from its row's bottom."""
@@ -269,9 +311,10 @@ class ComparatorLayout:
     def strap(self, member, row):
         """The poly under the gates and the contact, as (left, bottom, right, top) in the template."""
         gates = self.pins(member, "g")
-        pad = self.tech.via_pad("via_poly_m1", "GatPoly")[0] // 2
-        left = min(gates[0][0][0], self.contact_x(member, row) - pad)
-        right = max(gates[-1][1][0], self.contact_x(member, row) + pad)
+        left, right = gates[0][0][0], gates[-1][1][0]
+        if not member.strapped:
+            pad = self.tech.via_pad("via_poly_m1", "GatPoly")[0] // 2
+            left, right = min(left, self.contact_x(member, row) - pad), max(right, self.contact_x(member, row) + pad)
         return left, -STRAP[1], right, -STRAP[0]
 
     def channels(self, row):
@@ -281,7 +324,7 @@ class ComparatorLayout:
 
     def collect_terminals(self):
         """Find where each net leaves each member."""
-        self.terminals = []
+        self.terminals, self.landings = [], []
         for row, members in enumerate(self.rows):
             gate_channel, strip_channel = self.channels(row)
 
@@ -296,19 +339,27 @@ class ComparatorLayout:
                     add(SUPPLY_NET, ((tie[0][0] + tie[1][0]) // 2, tie[1][1] - STUB_OVERLAP), strip_channel)
                     continue
 
-                # Leave the gate from its contact, and each strip from its end
-                add(member.gate, (self.contact_x(member, row), -CONTACT_DEPTH), gate_channel)
+                # Leave the gate from its contact, unless it shares its neighbour's, and each strip from its end, or from
+                # its middle up to the trunk for a landed net
+                if not member.strapped:
+                    add(member.gate, (self.contact_x(member, row), -CONTACT_DEPTH), gate_channel)
                 for index, strip in enumerate(self.pins(member, "sd")):
                     net = member.even if index % 2 == 0 else member.odd
-                    add(net, ((strip[0][0] + strip[1][0]) // 2, strip[1][1] - STUB_OVERLAP), strip_channel)
+                    x = (strip[0][0] + strip[1][0]) // 2
+                    if net in LANDED_NETS:
+                        x, y = self.place(member, row, x, strip_middle(strip))
+                        self.landings.append(Landing(net, int(x), int(y), row))
+                    else:
+                        add(net, (x, strip[1][1] - STUB_OVERLAP), strip_channel)
 
-        # Tie the ring to ground from the channel under it
+        # Tie the ring to ground from the channel under it, and from the channels inside it on wires to its sides
         stray = [terminal for terminal in self.terminals if terminal.net == RING_NET and
-                 terminal.channel != self.ring_channel]
+                 terminal.channel != self.ring_channel and terminal.channel not in self.inner_channels()]
         if stray:
-            raise ValueError(f"{self.cell}: {RING_NET} reaches the ring only from the channel under it, "
-                             f"not from row {stray[0].row}")
-        self.ring_stubs = [terminal for terminal in self.terminals if terminal.net == RING_NET]
+            raise ValueError(f"{self.cell}: {RING_NET} reaches the ring only from the channel under it or from "
+                             f"inside it, not from row {stray[0].row}")
+        self.ring_stubs = [terminal for terminal in self.terminals if terminal.net == RING_NET and
+                           terminal.channel == self.ring_channel]
 
     def keepout(self, member, row, y=0):
         """The box (left, bottom, right, top) that the ring's Activ avoids around a member of a row starting at y."""
@@ -323,6 +374,8 @@ class ComparatorLayout:
                      grow(outline["nBuLay"], rule("NBL_f"), rule("NBL_f"))]
         else:
             left, bottom, right, top = self.strap(member, row)
+            if not member.strapped:
+                bottom = min(bottom, -CONTACT_DEPTH - self.tech.via_pad("via_poly_m1", "GatPoly")[1] // 2)
             parts = [(left - rule("Gat_d"), bottom - rule("Gat_d"), right + rule("Gat_d"), top)]
             parts.append(grow(outline["GatPoly"], rule("Gat_d"), rule("Gat_d")))
             if member.kind == "pmos":
@@ -343,36 +396,64 @@ class ComparatorLayout:
         self.ring_left = -self.ring_right
 
     def choose_trunks(self):
-        """Give each net that spans channels a Metal3 trunk: a shared net on the centre line or on a mirrored pair of
-        columns, a left-half net on a left column near its terminals and its partner on the mirrored column.
+        """Give each net that spans channels Metal3 trunks, one for each pair of successive channels that it has
+        terminals in, merged where they share a column: a shared net's on the centre line or on a mirrored pair of
+        columns, a net of one half on a column of that half near the terminals that the trunk joins, and its partner's
+        on the mirrored column. A landed net has one trunk over its strips.
 
-        Columns lie on a half-pitch grid. A trunk keeps at least a column pitch from the trunks beside it, and two
-        pitches where a column allows, since Metal3 trunks couple strongly along their length.
+        Columns lie on a half-pitch grid, and the edge trunks over the ring's sides. A trunk keeps at least a column
+        pitch from the trunks beside it, and two pitches where a column allows, since Metal3 trunks couple strongly
+        along their length.
         """
         found = defaultdict(set)
         for terminal in self.terminals:
-            found[terminal.net].add(terminal.channel)
-        spans = {net: (min(channels), max(channels)) for net, channels in found.items() if len(channels) > 1}
+            if terminal.net != RING_NET or terminal.channel == self.ring_channel:
+                found[terminal.net].add(terminal.channel)
+        self.trunks, self.reach, taken = {}, {}, defaultdict(list)
 
-        # Find the middle of each net's terminals, of a shared net's in the left half
-        middles = {}
-        for net in spans:
-            xs = [terminal.x for terminal in self.terminals if terminal.net == net]
-            middles[net] = sum(xs) / len(xs) if net in PARTNERS else sum(-abs(x) for x in xs) / len(xs)
+        def add(net, x, low, high):
+            columns = self.trunks.setdefault(net, [])
+            if x in columns:
+                low, high = min(low, self.reach[net, x][0]), max(high, self.reach[net, x][1])
+            else:
+                columns.append(x)
+            self.reach[net, x] = (low, high)
+            taken[x].append((low, high, net))
+
+        # Land each landed net's trunk over its strips, before the other trunks take their columns; it spans the
+        # channels between its lowest and highest strips
+        for net in LANDED_NETS:
+            columns = {landing.x for landing in self.landings if landing.net == net}
+            if len(columns) != 1:
+                raise ValueError(f"{self.cell}: the strips of {net} lie at {sorted(columns)}, not in one column")
+            rows = [landing.row for landing in self.landings if landing.net == net]
+            channels = found[net] | {self.row_item[min(rows)] + 1, self.row_item[max(rows)]}
+            add(net, columns.pop(), min(channels), max(channels))
+
+        # Link each pair of successive channels of a net, and find the middle of the link's terminals, of a shared
+        # net's folded into the left half
+        links = []
+        for net, channels in found.items():
+            if net in LANDED_NETS or net in PARTNERS.values():
+                continue
+            channels = sorted(channels)
+            for low, high in zip(channels, channels[1:]):
+                xs = [terminal.x for terminal in self.terminals
+                      if terminal.net == net and terminal.channel in (low, high)]
+                middle = sum(xs) / len(xs) if net in PARTNERS else sum(-abs(x) for x in xs) / len(xs)
+                links.append((net, low, high, middle))
 
         # Lay the columns symmetrically over the ring
         step = snap(self.column_pitch / 2)
         count = (self.ring_right - self.column_pitch // 2) // step
         columns = [k * step for k in range(-count, count + 1)]
 
-        # Place the edge trunks first, then the left-half nets' from the centre line outwards, then the shared nets',
-        # which take the centre line where it is a pitch clear
-        taken, self.trunks = defaultdict(list), {}
-        order = sorted((net for net in spans if net not in PARTNERS.values()),
-                       key=lambda net: (net not in EDGE_NETS, net not in PARTNERS, abs(middles[net]), net))
-        for net in order:
-            low, high = spans[net]
-            beside = [x for x, ranges in taken.items() if any(low <= end and start <= high for start, end in ranges)]
+        # Place the edge trunks first, then the trunks of one half's nets from the centre line outwards, then the shared
+        # nets', which take the centre line where it is a pitch clear of other nets' trunks
+        order = sorted(links, key=lambda link: (link[0] not in EDGE_NETS, link[0] not in PARTNERS, abs(link[3]), link))
+        for net, low, high, middle in order:
+            beside = [x for x, ranges in taken.items()
+                      if any(low <= end and start <= high and owner != net for start, end, owner in ranges)]
             pairs = [x for x in columns if x < 0 and clearance(x, beside) >= self.column_pitch]
             shared = net not in PARTNERS
             if shared and net not in EDGE_NETS and clearance(0, beside) >= self.column_pitch:
@@ -380,17 +461,18 @@ class ComparatorLayout:
             elif not pairs:
                 raise ValueError(f"{self.cell}: no free pair of Metal3 columns for the trunks of {net}")
             elif net in EDGE_NETS:
-                chosen = [pairs[0], -pairs[0]]
+                edge = self.ring_right - self.column_pitch // 2
+                chosen = [-edge, edge]
             else:
                 roomy = [x for x in pairs if clearance(x, beside) >= 2 * self.column_pitch]
-                left = min(roomy or pairs, key=lambda x: abs(x - middles[net]))
-                chosen = [left, -left]
-            for x in chosen:
-                taken[x].append((low, high))
+                left = min(roomy or pairs, key=lambda x: abs(x + abs(middle)))
+                chosen = [left, -left] if middle <= 0 else [-left, left]
             if shared:
-                self.trunks[net] = chosen
+                for x in chosen:
+                    add(net, x, low, high)
             else:
-                self.trunks[net], self.trunks[PARTNERS[net]] = [chosen[0]], [chosen[1]]
+                add(net, chosen[0], low, high)
+                add(PARTNERS[net], chosen[1], low, high)
 
     def grow(self, left, right):
         """Lengthen a short wire to the Metal2 minimum area."""
@@ -402,9 +484,17 @@ class ComparatorLayout:
 
     def wires(self, net, xs, channel):
         """A net's Metal2 wires in a channel: one over its terminals and trunks, or one in each half for a shared net
-        whose trunks are a pair and whose terminals keep off the centre line."""
-        xs = xs + self.trunks.get(net, [])
-        if len(self.trunks.get(net, [])) == 2 and 0 not in xs:
+        whose trunks are a pair and whose terminals keep off the centre line. Ground inside the ring runs in each half
+        from the ring's side to its terminals."""
+        if net == RING_NET and channel != self.ring_channel:
+            right = max((x for x in xs if x < 0), default=0)
+            if 2 * right + self.segment_space > 0:
+                raise ValueError(f"{self.cell}: {RING_NET} has a terminal near the centre line in channel {channel}, "
+                                 f"where its wires from the two sides of the ring would meet")
+            return [Segment(net, -self.ring_reach(), right, channel), Segment(net, -right, self.ring_reach(), channel)]
+        trunks = [x for x in self.trunks.get(net, []) if self.reach[net, x][0] <= channel <= self.reach[net, x][1]]
+        xs = xs + trunks
+        if net not in MIRRORED and len(trunks) == 2 and 0 not in xs:
             left, right = self.grow(min(xs), max(x for x in xs if x < 0))
             if 2 * right + self.segment_space <= 0:
                 return [Segment(net, left, right, channel), Segment(net, -right, -left, channel)]
@@ -430,7 +520,7 @@ class ComparatorLayout:
                         rising.net != falling.net and abs(rising.x - falling.x) < self.stub_clash):
                     below[rising.channel, falling.net].add(rising.net)
 
-        self.segments, self.tracks, self.crossings = [], {}, {}
+        self.segments, self.tracks, self.crossings, self.shield_tracks = [], {}, {}, set()
         for channel, nets in found.items():
             groups = []
             for net, xs in nets.items():
@@ -441,18 +531,23 @@ class ComparatorLayout:
                     group += self.wires(PARTNERS[net], nets[PARTNERS[net]], channel)
 
                 # Shield a pair that crosses the centre line
-                if net in PARTNERS and group[0].right + self.segment_space > group[1].left:
+                if net in PARTNERS and self.touch(group[0], group[-1]):
                     self.check_crossing(channel, net)
                     group = [self.shield(channel), *group, self.shield(channel)]
                 groups.append(group)
             self.segments += [segment for group in groups for segment in group]
             self.tracks[channel] = self.route_channel(channel, groups, below)
 
-            # Note the two tracks of each crossing pair
+            # Note the two tracks of each crossing pair and the tracks of its shields
             for group in groups:
                 if len(group) == 4:
                     pair = tuple(sorted(segment.track for segment in group[1:3]))
                     self.crossings |= {(channel, segment.net): pair for segment in group[1:3]}
+                    self.shield_tracks |= {(channel, group[0].track), (channel, group[3].track)}
+
+    def touch(self, one, other):
+        """Whether two wires on one track would come closer than the Metal2 space."""
+        return one.left < other.right + self.segment_space and other.left < one.right + self.segment_space
 
     def check_crossing(self, channel, net):
         """Refuse a crossing pair whose stubs meet from opposite sides of the channel, where a stub run across both
@@ -465,13 +560,19 @@ class ComparatorLayout:
                     raise ValueError(f"{self.cell}: stubs of {one.net} and {other.net} meet at x = {one.x} nm "
                                      f"in channel {channel}, where the two cross the centre line")
 
+    def inner_channels(self):
+        """The channels inside the ring."""
+        return range(self.row_item[RING_ROWS[0]], self.row_item[RING_ROWS[-1]] + 2)
+
+    def ring_reach(self):
+        """How far from the centre line a ground wire inside the ring lands on the middle of the ring's Metal1."""
+        return self.ring_right - RING_WIDTH // 2
+
     def shield(self, channel):
         """A ground wire across a channel inside the ring, from one side of the ring's Metal1 to the other."""
-        inner = range(self.row_item[RING_ROWS[0]], self.row_item[RING_ROWS[-1]] + 2)
-        if channel not in inner:
+        if channel not in self.inner_channels():
             raise ValueError(f"{self.cell}: wires cross the centre line in channel {channel}, outside the ring")
-        reach = self.ring_right - RING_WIDTH // 2
-        return Segment(RING_NET, -reach, reach, channel)
+        return Segment(RING_NET, -self.ring_reach(), self.ring_reach(), channel)
 
     def route_channel(self, channel, groups, below):
         """Give each group of wires its track; return the channel's track count."""
@@ -521,9 +622,12 @@ class ComparatorLayout:
                     segment.track = count - 1 - segment.track
         return count
 
-    def facing(self, row, channel):
-        """How far a row's nearest track in a channel must stay from the row's Activ."""
-        return CONTACT_DEPTH + self.pitch if channel == self.channels(row)[0] else FIRST_STRIP_TRACK
+    def facing(self, row, channel, track):
+        """How far a row's nearest track in a channel must stay from the row's Activ: a pitch past the gate contacts,
+        or over them for a shield, which has no via there; past the strips' ends on the other side."""
+        if channel != self.channels(row)[0]:
+            return FIRST_STRIP_TRACK
+        return CONTACT_DEPTH if (channel, track) in self.shield_tracks else CONTACT_DEPTH + self.pitch
 
     def stack(self):
         """Stack the channels, rows and ring sides from the bottom up, each as close as the tracks, the ring and the
@@ -544,14 +648,25 @@ class ComparatorLayout:
                 level = side + self.ring_metal[1] + space + self.pad_half
                 continue
 
-            # Otherwise set the row over the channel and clear of a ring side under it
-            wanted = [top_track + self.facing(item, index)]
+            # Otherwise set the row over the channel, clear of a ring side under it and with its n-well clear of the
+            # n-well of the row under it
+            wanted = [top_track + self.facing(item, index, max(1, self.tracks.get(index, 0)) - 1)]
             if index > 0 and self.items[index - 1] == RING:
                 wanted.append(self.ring_y[-1] + RING_WIDTH - min(self.keepout(member, item)[1]
                                                                   for member in self.rows[item]))
+            elif index > 0 and self.well(item) and self.well(self.items[index - 1]):
+                under = self.items[index - 1]
+                wanted.append(self.y[under] + self.well(under)[1] + self.tech.rule("NW_b") - self.well(item)[0])
             self.y[item] = max(wanted)
-            level = self.y[item] + self.height[item] + self.facing(item, index + 1)
+            level = self.y[item] + self.height[item] + self.facing(item, index + 1, 0)
         self.base[len(self.items)] = level
+
+    def well(self, row):
+        """The bottom and top of a row's n-wells relative to the row's bottom, or None for a row without."""
+        outlines = [(member, self.tech.outlines[member.template.cellname]["NWell"])
+                    for member in self.rows[row] if member.kind != "nmos"]
+        spans = [self.place_box(member, row, (box.left, box.bottom, box.right, box.top)) for member, box in outlines]
+        return (min(span[1] for span in spans), max(span[3] for span in spans)) if spans else None
 
     def track_y(self, segment):
         return self.base[segment.channel] + self.pitch * segment.track
@@ -580,23 +695,54 @@ class ComparatorLayout:
                 if member.kind == "ntap":
                     continue
 
-                # Join the gates with a poly strap and contact it
+                # Join the gates with a poly strap, run on to the neighbour's strap where the two share a contact
                 left, bottom, right, top = self.place_box(member, row, self.strap(member, row))
+                if member.strapped:
+                    neighbour = self.inner_neighbour(member, row)
+                    if neighbour.gate != member.gate:
+                        raise ValueError(f"{self.cell}: {member.name} cannot share the gate contact of "
+                                         f"{neighbour.name}, whose gate is {neighbour.gate}")
+                    beside = self.place_box(neighbour, row, self.strap(neighbour, row))
+                    left, right = min(left, beside[0]), max(right, beside[2])
                 corners = [[left, self.y[row] + bottom], [right, self.y[row] + top]]
                 self.design.append(Rect(xy=corners, layer=["GatPoly", "drawing"]))
+                if member.strapped:
+                    continue
                 x, y = self.place(member, row, self.contact_x(member, row), -CONTACT_DEPTH)
                 centre = self.grid.mn([x, self.y[row] + y])
                 self.design.place(contact.generate(name=f"{member.name}_contact"), self.grid, centre)
 
     def draw_wells(self):
-        """Cover each row of PMOS devices and n-well ties with one n-well."""
-        for members in self.rows:
+        """Cover each row of PMOS devices and n-well ties with one n-well. A row without a tie of its own joins the
+        well of a tied row beside it at both outer ends, so that one tie taps both; one well over both rows and the
+        channel between them would be wide enough for the DRC deck to generate nBuLay in it."""
+        # Find the box around each row's wells
+        boxes = {}
+        for row, members in enumerate(self.rows):
             wells = [self.tech.outline(self.design.elements[member.name], "NWell")
                      for member in members if member.kind != "nmos"]
             if wells:
-                left, bottom = min(well[0][0] for well in wells), min(well[0][1] for well in wells)
-                right, top = max(well[1][0] for well in wells), max(well[1][1] for well in wells)
-                self.design.append(Rect(xy=[[left, bottom], [right, top]], layer=["NWell", "drawing"]))
+                boxes[row] = [min(well[0][0] for well in wells), min(well[0][1] for well in wells),
+                              max(well[1][0] for well in wells), max(well[1][1] for well in wells)]
+
+        # Join an untied row's well to a tied row's beside it on the same side of the ring, widened to the same extent
+        tied = {row for row, members in enumerate(self.rows) if any(member.kind == "ntap" for member in members)}
+        width = self.tech.rule("NW_a")
+        for row in sorted(set(boxes) - tied):
+            other = next((other for other in (row + 1, row - 1)
+                          if other in tied and (other in RING_ROWS) == (row in RING_ROWS)), None)
+            if other is None:
+                raise ValueError(f"{self.cell}: the n-well of row {row} has no tie and no tied row beside it")
+            low, high = sorted((boxes[row], boxes[other]), key=lambda box: box[1])
+            left, right = min(low[0], high[0]), max(low[2], high[2])
+            for box in (low, high):
+                box[0], box[2] = left, right
+            for x in (left, right - width):
+                self.design.append(Rect(xy=[[x, low[3]], [x + width, high[1]]], layer=["NWell", "drawing"]))
+
+        # Draw the rows' wells
+        for left, bottom, right, top in boxes.values():
+            self.design.append(Rect(xy=[[left, bottom], [right, top]], layer=["NWell", "drawing"]))
 
     def wire_y(self, channel, net, x):
         segment = next(segment for segment in self.segments if segment.channel == channel and
@@ -621,24 +767,29 @@ class ComparatorLayout:
         fars = [self.past_pair(terminal.channel, terminal.net, end, terminal.rising, self.pad_half)
                 for terminal, end in zip(self.terminals, ends)]
 
-        # Find each trunk's ends, past a crossing pair at either end
+        # Find each trunk's ends, past a crossing pair at either end and over its landings
         trunk_pad_half = self.tech.via_pad("via_m2_m3", "Metal3")[1] // 2
+        landed = [self.y[landing.row] + landing.y for landing in self.landings]
         trunk_spans = {}
         for net, columns in self.trunks.items():
             for x in columns:
+                low, high = self.reach[net, x]
                 joined = sorted((segment for segment in self.segments if segment.net == net and
-                                 segment.left <= x <= segment.right), key=self.track_y)
+                                 segment.left <= x <= segment.right and low <= segment.channel <= high),
+                                key=self.track_y)
                 ys = [self.track_y(segment) for segment in joined]
-                bottom = self.past_pair(joined[0].channel, net, ys[0], False, trunk_pad_half)
-                top = self.past_pair(joined[-1].channel, net, ys[-1], True, trunk_pad_half)
-                trunk_spans[net, x] = (ys, bottom, top)
+                span = [y for landing, y in zip(self.landings, landed) if landing.net == net and landing.x == x]
+                if joined:
+                    span.append(self.past_pair(joined[0].channel, net, ys[0], False, trunk_pad_half))
+                    span.append(self.past_pair(joined[-1].channel, net, ys[-1], True, trunk_pad_half))
+                trunk_spans[net, x] = (ys, min(span), max(span))
 
-        xs = [terminal.x for terminal in self.terminals]
+        xs = [terminal.x for terminal in self.terminals] + [landing.x for landing in self.landings]
         xs += [x for segment in self.segments for x in (segment.left, segment.right)]
-        metal12 = self.tech.routing_grid("m1m2", xs, starts + tracks + fars + [ring_metal_y])
+        metal12 = self.tech.routing_grid("m1m2", xs, starts + tracks + fars + landed + [ring_metal_y])
         trunk_xs = [x for columns in self.trunks.values() for x in columns]
         trunk_ends = [y for _, bottom, top in trunk_spans.values() for y in (bottom, top)]
-        metal23 = self.tech.routing_grid("m2m3", trunk_xs, tracks + trunk_ends)
+        metal23 = self.tech.routing_grid("m2m3", trunk_xs, tracks + trunk_ends + landed)
 
         def at(grid, x, y):
             found = grid.mn([x, y])
@@ -646,35 +797,77 @@ class ComparatorLayout:
                 raise ValueError(f"{self.cell}: ({x}, {y}) is off the grid {grid.name}")
             return found
 
-        # Run each terminal's stub to its net's track, with a via onto the wire, and on across a crossing pair
+        # Run each terminal's stub to its net's track, and on across a crossing pair
+        meetings = defaultdict(set)
         for terminal, start, end, far in zip(self.terminals, starts, ends, fars):
             self.design.route(metal12, [at(metal12, terminal.x, start), at(metal12, terminal.x, far)])
-            self.design.via(metal12, [at(metal12, terminal.x, end)])
+            meetings[terminal.net, end].add(terminal.x)
+
+        # Put a via where each stub meets its wire. Stubs of one net closer than a via pitch share one via, the one
+        # nearest the centre line so that the halves stay mirror images. Metal1 joins the pads of stubs closer than
+        # the pad and the Metal1 space, which would leave a notch.
+        pad_width, pad_height = self.tech.via_pad("via_m1_m2", "Metal1")
+        via_pitch = self.tech.rule("V1_a") + self.tech.rule("V1_b")
+        for (net, y), xs in meetings.items():
+            xs = sorted(xs)
+            clusters = [[xs[0]]]
+            for left, right in zip(xs, xs[1:]):
+                if right - left < via_pitch:
+                    clusters[-1].append(right)
+                else:
+                    clusters.append([right])
+                if right - left < pad_width + self.tech.rule("M1_b"):
+                    corners = [[left - pad_width // 2, y - pad_height // 2],
+                               [right + pad_width // 2, y + pad_height // 2]]
+                    self.design.append(Rect(xy=corners, layer=["Metal1", "drawing"]))
+            for cluster in clusters:
+                nearest = sorted(cluster, key=abs)
+                if len(nearest) > 1 and abs(nearest[0]) == abs(nearest[1]) != 0:
+                    raise ValueError(f"{self.cell}: stubs of {net} at x = {nearest[0]} and {nearest[1]} nm share a "
+                                     f"via that cannot lie on the centre line")
+                self.design.via(metal12, [at(metal12, nearest[0], y)])
 
         # Run the ground stubs on up into the ring's Metal1
         for terminal in self.ring_stubs:
             end = self.wire_y(terminal.channel, terminal.net, terminal.x)
             self.design.route(metal12, [at(metal12, terminal.x, end), at(metal12, terminal.x, ring_metal_y)])
 
-        # Draw the wires; a ground wire inside the ring lands on the ring's Metal1 at both ends
+        # Draw the wires; a ground wire inside the ring lands on the ring's Metal1 at each end that reaches it
         for segment in self.segments:
             y = self.track_y(segment)
-            shield = segment.net == RING_NET and segment.channel != self.ring_channel
+            inside = segment.net == RING_NET and segment.channel != self.ring_channel
+            lands = [inside and abs(x) == self.ring_reach() for x in (segment.left, segment.right)]
             ends = [at(metal12, segment.left, y), at(metal12, segment.right, y)]
-            self.design.route(metal12, ends, via_tag=[shield, shield])
+            self.design.route(metal12, ends, via_tag=lands)
 
         # Join each net's wires with its trunks
         for (net, x), (ys, bottom, top) in trunk_spans.items():
             self.design.route(metal23, [at(metal23, x, bottom), at(metal23, x, top)])
-            self.design.via(metal23, [at(metal23, x, y) for y in ys])
+            if ys:
+                self.design.via(metal23, [at(metal23, x, y) for y in ys])
 
-        # Label each port on its lowest wire, the ground port on the wire under the ring
+        # Stack vias from each landed strip to its trunk, on a Metal2 pad of the minimum area
+        half_width = self.tech.via_pad("via_m2_m3", "Metal2")[0] // 2
+        area = self.tech.rules["Mn_d"] * 1e6
+        half_height = MANUFACTURING_GRID * math.ceil(area / (4 * half_width * MANUFACTURING_GRID))
+        for landing, y in zip(self.landings, landed):
+            self.design.via(metal12, [at(metal12, landing.x, y)])
+            self.design.via(metal23, [at(metal23, landing.x, y)])
+            corners = [[landing.x - half_width, y - half_height], [landing.x + half_width, y + half_height]]
+            self.design.append(Rect(xy=corners, layer=["Metal2", "drawing"]))
+
+        # Label each port on its lowest wire, the ground port on the wire under the ring, or else on its trunk
         for net in PORTS:
-            segment = min((segment for segment in self.segments if segment.net == net),
-                          key=lambda segment: (segment.channel, segment.left))
-            y = self.track_y(segment)
-            ends = [at(metal12, segment.left, y), at(metal12, segment.right, y)]
-            self.design.pin(name=net, grid=metal12, mn=ends, netname=net)
+            wires = [segment for segment in self.segments if segment.net == net]
+            if wires:
+                segment = min(wires, key=lambda segment: (segment.channel, segment.left))
+                y = self.track_y(segment)
+                ends = [at(metal12, segment.left, y), at(metal12, segment.right, y)]
+                self.design.pin(name=net, grid=metal12, mn=ends, netname=net)
+            else:
+                (x,) = self.trunks[net]
+                _, bottom, top = trunk_spans[net, x]
+                self.design.pin(name=net, grid=metal23, mn=[at(metal23, x, bottom), at(metal23, x, top)], netname=net)
 
 
 def draw_guard_ring(design, tech, grid, outer, metal, net):
