@@ -44,7 +44,7 @@ Findings of the first review
      - At Vcm_in = VDD/2, comparator 5 sits at 0.54 V at VDD - 10% and takes 593 ps at ss_hot and 1192 ps at the ss, -40 C crossing.
      - High
      - Vcm_in has a floor of 0.70 V, set by comparator 5 at ss and -40 C, and the sampling pulse is 800 ps.
-     - Comparator 5 is sized at 0.70 V and 1.08 V. Its decision time against Vcm is printed by the comparator bench at every corner, and the stretch row decision_c5 holds it. doc/comparator.md gives the crossing run.
+     - Comparator 5 is sized at 0.70 V and 1.08 V. Its decision time against Vcm is printed by the comparator bench at every corner, and the stretch row decision_c5 holds it (met at tt and ff_cold, missed at ss_hot with 533 ps). doc/comparator.md gives the crossing runs.
    * - R7
      - A trim search past the trim range finds no crossing, which voids the run and turns the skewed-pair fault into a crash.
      - Medium to high
@@ -88,5 +88,5 @@ These cases were found by reading the plan. Each was run in the shortest simulat
    * - S3
      - Each d pin is a bare comparator output that also drives the DAC switches and the OR gate, and no bench loads it.
      - Medium
-     - The comparator has matched inverters on both outputs, so an uneven load does not reach the latch. With 20 fF more on outp than on outn at ss_hot, the offset moved by 0.05 mV, but the decision seen at outp slowed from 458 ps to 610 ps. The converter must drive d through its own matched buffers, apart from the DAC drive, with a stated maximum load on d and ready that every converter bench applies.
+     - The comparator has matched inverters on both outputs, so an uneven load barely reaches the latch. With 20 fF more on outp than on outn at ss_hot, on the extracted layout, the offset moved by at most 0.6 mV, but the decision seen at outp slowed from 533 ps to 691 ps. The converter must drive d through its own matched buffers, apart from the DAC drive, with a stated maximum load on d and ready that every converter bench applies.
      - The comparator part: benches/comparator.sp loads both outputs equally. The load run is in doc/comparator.md. The converter part is not built yet (``unbuilt:adc:clock_ready``).

@@ -29,7 +29,7 @@ The comparator is sized for its own Vcm of 0.70 V at VDD = 1.08 V, the slow supp
 | latch NMOS | LATCHNP, LATCHNN | 2.0 | 0.13 | 2 | regeneration |
 | latch PMOS | LATCHPP, LATCHPN | 2.0 | 0.13 | 2 | regeneration |
 | reset | RESETLP, RESETLN, RESETDP, RESETDN | 0.5 | 0.13 | 1 | reset within the 800 ps sampling pulse |
-| varactor | VARP, VARN | 1.0 | 0.5 | 1 | trim reach above three offset sigmas |
+| varactor | VARP, VARN | 1.0 | 1.0 | 1 | trim reach above three offset sigmas after extraction |
 | output inverter | INVNP, INVNN / INVPP, INVPN | 0.5 / 1.0 | 0.13 | 1 | matched loads on both latch nodes |
 
 The design point is designs/sg13g2/design.json, written by hand from this sizing until the sizer exists. `catkin-sizer netlist --kit sg13g2` renders it into designs/sg13g2/catkin_cmp_c5.spice.
@@ -47,60 +47,80 @@ The operating point of the integrating stage comes from `make hand-sizing`, whic
 | Latch NMOS threshold | 542 mV | 570 mV |
 | Tail node | 27 mV | 28 mV |
 
-At 0.70 V the input pair keeps more than 200 mV of overdrive at ss and 85 C, so its gm/ID of about 8 /V gives the preamplifier gain that suppresses the latch's offset (Section III.A of the paper).
+At 0.70 V the input pair keeps 215 mV of overdrive at tt and 185 mV at ss and 85 C, so its gm/ID of about 8 /V gives the preamplifier gain that suppresses the latch's offset (Section III.A of the paper).
 
-The kit gives a threshold mismatch of 3.9 mV um for one sg13_lv_nmos and 2.2 mV um for one sg13_lv_pmos. For the input pair (W L = 0.52 um2) the pair's sigma(dVT) is 1.41 x 3.9 / 0.72 = 7.6 mV. The drains integrate until the latch NMOS devices turn on, about one latch threshold below vdd, so the preamplifier gain is gm/ID times that threshold, 8.0 x 0.54 = 4.3 at tt. The latch NMOS pair (0.26 um2) adds 10.8 mV and the latch PMOS pair 6.1 mV before that gain, so the comparator's offset sigma is expected near sqrt(7.6^2 + 2.5^2 + 1.4^2) = 8.1 mV. Three sigmas are then about 25 mV, which the varactors must reach in both directions. The measured reach is 43.5 mV (below), so there is room for a sigma up to 14.5 mV. The Monte Carlo sigma comes with the mismatch bench.
+The kit gives a threshold mismatch of 3.9 mV um for one sg13_lv_nmos and 2.2 mV um for one sg13_lv_pmos. For the input pair (W L = 0.52 um2) the pair's sigma(dVT) is 1.41 x 3.9 / 0.72 = 7.6 mV. The drains integrate until the latch NMOS devices turn on, about one latch threshold below vdd, so the preamplifier gain is gm/ID times that threshold, 8.0 x 0.54 = 4.3 at tt. The latch NMOS pair (0.26 um2) adds 10.8 mV and the latch PMOS pair 6.1 mV before that gain, so the comparator's offset sigma is expected near sqrt(7.6^2 + 2.5^2 + 1.4^2) = 8.1 mV. Three sigmas are then about 25 mV, which the varactors must reach in both directions. A 1 um by 0.5 um varactor reached 43.5 mV on the schematic, but the wiring of the first layout on the drains halved that, so the varactors are 1 um long. The extracted reach is now 51.1 mV at tt (below), which leaves room for a sigma up to 17 mV. The Monte Carlo sigma comes with the mismatch bench.
 
 ## Layout
 
-`catkin-sizer layout --kit sg13g2` (or `make layout`) writes build/gds/catkin_cmp_c5.gds from the design point, so a new sizing gives a new layout. The cell is 7.92 um wide and 18.5 um tall (146.6 um2).
+`catkin-sizer layout --kit sg13g2` (or `make layout`) writes build/gds/catkin_cmp_c5.gds from the design point, so a new sizing gives a new layout. The cell is 8.81 um wide and 19.61 um tall (172.8 um2).
 
-The devices sit in five rows. From the bottom, they are the varactors, output-inverter NMOS and tail, then the input pair, the latch NMOS, the latch PMOS in their own n-well, and the reset devices with the output-inverter PMOS in a second n-well. Each input device is split into two halves placed ABBA in one orientation, so the pair is common-centroid along the row. The input pair and the whole latch sit inside a closed p-tap guard ring tied to vss, and each n-well has its own 1 um n-tap tied to vdd. Ports clk, inp, inn, calp, calm, outp, outn and vdd are labelled on Metal2, and vss is labelled on the ring's Metal1.
+| Row, from the bottom | Devices, left to right |
+|---|---|
+| 0, outside the ring | TAIL |
+| 1 | INN half b, INP half b |
+| 2 | VARP, INP half a, INN half a, VARN |
+| 3 | INVNN, LATCHNP, LATCHNN, INVNP |
+| 4, n-well | INVPN, LATCHPP, LATCHPN, INVPP |
+| 5, n-well | RESETDP, n-tap, RESETLP, RESETLN, n-tap, RESETDN |
 
-Every transistor, tap and contact is an instance of the kit's own KLayout PCells (library SG13_dev: nmos, pmos, ptap1, ntap1 and via_stack), drawn once per size into build/gds/primitives/sg13g2_primitives.gds. laygo2 places every device, n-well tap and contact and the four sides of the guard ring on its grids, and routes all the wiring. The routing grids are built for each layout from the pins of the placed devices. The poly straps, the n-well covers and the ring's Metal1 are laygo2 rectangles placed directly rather than routed on a grid. klayout.db only draws the kit's PCells and writes the laygo2 design to GDS, because laygo2 0.6.9's own writer needs gdspy and leaves out instance transforms. No part of the cell falls back to klayout.db drawing.
+Each input device is split into two halves of 2 um and two fingers, placed as a cross-quad on rows 1 and 2, so both devices have their centroid on the centre line at the same height. The right half of the cell is the mirror image of the left half with every net swapped for its partner (inp and inn, drain_p and drain_n, latch_p and latch_n, outp and outn, calp and calm). The shared nets tail and vdd run on the centre line, and clk runs as a mirrored pair over the ring's sides, away from the drains and latch nodes. Only the input gates, the input-pair drains and the latch nodes cross the centre line. Each of these pairs crosses once, on two adjacent Metal2 tracks between two ground wires, so both nets of a pair see the same neighbours. Each output inverter shares its poly gate with the latch device that drives it, so everything on a latch node sits in rows 3 to 5.
+
+A closed p-tap guard ring tied to vss encloses rows 1 to 5, so the input pair, the latch, the inverters and the resets sit inside it. The n-wells of rows 4 and 5 are joined and tapped with 1 um n-taps tied to vdd. Ports clk, inp, inn, calp, calm and vdd are labelled on Metal2, outp and outn on their Metal3 trunks, and vss on a Metal2 ground wire that joins the tail's ground under the ring.
+
+Every transistor, tap and contact is an instance of the kit's own KLayout PCells (library SG13_dev: nmos, pmos, ptap1, ntap1 and via_stack), drawn once per size into build/gds/primitives/sg13g2_primitives.gds. laygo2 places every device, n-well tap, contact and side of the guard ring on its grids, and routes all the wiring. The routing grids are built for each layout from the pins of the placed devices. The poly straps, the n-well covers and the ring's Metal1 are laygo2 rectangles placed directly rather than routed on a grid. klayout.db only draws the kit's PCells and writes the laygo2 design to GDS, because laygo2 0.6.9's own writer needs gdspy and leaves out instance transforms. No part of the cell falls back to klayout.db drawing.
 
 Three hazards shape the layout. Magic joins two via cuts that are exactly the kit's via space apart into one contact, so Metal2 tracks are one 10 nm step wider than that. The kit's ntap1 draws nBuLay, and Magic reads P+ Activ over it as a parasitic pnp, so PMOS devices stay 0.3 um from an n-well tap. The kit's PCell library writes temporary files under fixed names when it is imported, so each build imports it in a private temporary folder.
 
 ## Results
 
-Every figure below is from `signoff sim signoff/catkin_sg13g2.toml BENCH --corner CORNER --schematic`, on the schematic netlist. The comparator drives 5 fF on each output.
+Every figure below comes from `signoff sim signoff/catkin_sg13g2.toml BENCH --corner CORNER`, which simulates the netlist that Magic extracts from the layout, with its wiring capacitance (29.2 fF in all). The runs are named in each table. The comparator drives 5 fF on each output.
 
-### Decision time at 1 mV
+### Decision time and offset against Vcm
 
-The decision time runs from clk crossing vdd/2 to outp reaching 0.7 vdd, with 1 mV at the input (benches/comparator.sp).
+benches/comparator.sp first finds the offset at each Vcm by bisection of the input. It then applies 1 mV past that offset and times the decision from clk crossing vdd/2 to outp reaching 0.7 vdd. The runs are `comparator --corner tt`, `--corner ss_hot`, `--corner ff_cold`, and the two crossings `--corner ss_hot --at temp=-40` (ss, -40 C, 1.08 V) and `--corner ff_cold --at temp=85 --at vdd=1.08` (ff, 85 C, 1.08 V).
 
-| Vcm (V) | tt (ps) | ss_hot (ps) | ff_cold (ps) | ss, -40 C, 1.08 V (ps) |
-|---|---|---|---|---|
-| 0.50 | 837 | 1313 | 608 | no decision within 3 ns |
-| 0.60 | 379 | 598 | 275 | 1147 |
-| 0.70 | 272 | 458 | 186 | 710 |
-| 0.80 | 242 | 430 | 159 | 667 |
-| 0.90 | 234 | 432 | 150 | 694 |
-| 1.00 | 235 | 444 | 147 | 739 |
-| 1.10 | 239 | 460 | 148 | 787 |
+| Vcm (V) | tt (ps) | ss_hot (ps) | ff_cold (ps) | ss, -40 C, 1.08 V (ps) | ff, 85 C, 1.08 V (ps) |
+|---|---|---|---|---|---|
+| 0.50 | 1094 | 1779 | 767 | no decision within 3 ns | 480 |
+| 0.60 | 484 | 753 | 347 | 1474 | 317 |
+| 0.70 | 321 | 533 | 222 | 801 | 264 |
+| 0.80 | 272 | 480 | 180 | 718 | 246 |
+| 0.90 | 256 | 473 | 164 | 738 | 241 |
+| 1.00 | 253 | 482 | 158 | 782 | 242 |
+| 1.10 | 256 | 496 | 157 | 833 | 245 |
 
-The last column is the crossing of slow transistors with the cold temperature, run with `--corner ss_hot --at temp=-40`. At its own Vcm the comparator meets the stretch row decision_c5 (470 ps) at the three sign-off corners. At the crossing it takes 710 ps, over the 633 ps that a sixth of the 3800 ps conversion budget allows. The crossing's timing is carried by the converter's corner study (unbuilt:study:corner_crossings in signoff/pending).
+The systematic offset lies between -0.15 mV and +0.01 mV at every Vcm and corner, because the layout is mirror-symmetric. On the schematic the decision at 0.70 V took 272 ps at tt and 465 ps at ss_hot, so the wiring adds about 15%.
 
-The systematic offset is below 0.01 mV at every Vcm and corner.
+At its own Vcm the comparator misses the stretch row decision_c5 (470 ps) at ss_hot, with 533 ps, and meets it at tt and ff_cold. A sixth of the 3800 ps conversion budget is 633 ps, so at ss_hot the OR delay keeps 100 ps of it instead of the 160 ps that the plan assumed. At the ss, -40 C crossing the decision takes 801 ps, over the whole 633 ps. The crossing's timing is carried by the converter's corner study (unbuilt:study:corner_crossings in signoff/pending). Most of the wiring's cost is on the latch nodes (3.1 fF each) and the input-pair drains (5.5 fF each).
 
 ### Trim
 
-With no mismatch, the offset at the trim ends is -43.5 mV (t = -1) and +43.5 mV (t = 1) at tt (benches/trim.sp). The trim range, the smaller of the two reaches, is 43.5 mV.
-
-### Input capacitance and kickback
-
-benches/loading.sp steps inp by 10 mV once in reset and once after the decision and integrates the charge drawn. A second copy of the comparator sits on two floating 60 fF sources at 0.70 V and is fired once.
+The runs are `trim --corner tt`, `--corner ss_hot` and `--corner ff_cold` (benches/trim.sp), with no mismatch.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Input capacitance in reset | 3.5 fF | 3.4 fF | 3.6 fF |
-| Input capacitance while firing, after the decision | 6.4 fF | 6.0 fF | 6.8 fF |
-| Common-mode step on a 60 fF source when it fires | -58 mV | -52 mV | -65 mV |
-| Charge onto the 60 fF source | 3.5 fC | 3.1 fC | 3.9 fC |
-| Differential step, 1 mV input | -0.02 mV | -0.03 mV | -0.02 mV |
+| Offset at t = -1 | -51.2 mV | -44.5 mV | -57.4 mV |
+| Offset at t = 0 | -0.05 mV | -0.05 mV | -0.05 mV |
+| Offset at t = 1 | +51.1 mV | +44.4 mV | +57.3 mV |
+| Trim range, the smaller reach | 51.1 mV | 44.4 mV | 57.3 mV |
 
-The kickback is larger than the 40 mV of the plan's trial comparator, so the Vcm model of the sizer must take this comparator's whole gate charge (design review R9).
+The schematic reaches 81 mV at tt. The wiring on the drains takes part of the varactors' pull. The extracted netlist also gives each varactor a source area of 2.19 pm2 and a source perimeter of 29.1 um, against 0.34 pm2 and 2.68 um for its drain, which looks like the whole drain node's diffusion counted again. That extra junction capacitance on the drains slows the comparator and narrows the trim range a little, so the figures here err on the safe side.
+
+### Input capacitance and kickback
+
+benches/loading.sp steps inp by 10 mV once in reset and once after the decision and integrates the charge drawn. A second copy of the comparator sits on two floating 60 fF sources at 0.70 V and is fired once with 1 mV across them. The runs are `loading --corner tt`, `--corner ss_hot` and `--corner ff_cold`.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Input capacitance in reset | 5.5 fF | 5.4 fF | 5.5 fF |
+| Input capacitance after the decision | 7.3 fF | 7.1 fF | 7.6 fF |
+| Common-mode step on a 60 fF source when it fires | -59.6 mV | -54.0 mV | -65.8 mV |
+| Charge onto the 60 fF source | 3.6 fC | 3.2 fC | 3.9 fC |
+| Differential step, 1 mV input | +0.12 mV | +0.14 mV | +0.14 mV |
+
+The input capacitance in reset is 1.6 fF above the 3.85 fF a comparator that the plan's Cp budget allows (design review R8), so the unit capacitor's full-scale bound must use the extracted figure. The kickback is larger than the plan's trial comparator gave (40 mV), so the sizer's Vcm model must take this comparator's whole gate charge (design review R9).
 
 ### Output load
 
-With 20 fF more on outp than on outn, at ss_hot (`--at extra_load=20f`), the offset at 0.70 V moved by 0.05 mV but rose to 1.3 mV at 1.10 V, and the decision seen at outp slowed from 458 ps to 610 ps. The converter must therefore drive its data pins through buffers of their own (design review S3).
+The run `comparator --corner ss_hot --at extra_load=20f` puts 20 fF more on outp than on outn. The offset stayed within 0.6 mV of the balanced case at every Vcm, but the decision seen at outp slowed from 533 ps to 691 ps at 0.70 V. The converter must therefore drive its data pins through buffers of their own (design review S3).
