@@ -5,10 +5,13 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 KITS := sg13g2
+JOBS ?= 4
+CALIBRATE_SAMPLES ?= 4
+MC_SAMPLES ?= 300
 CONFIGS := $(wildcard signoff/catkin_*.toml signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout test signoff clean hand-sizing
+.PHONY: all netlists layout check-guard-rings test signoff clean hand-sizing calibrate mc
 
 all: netlists layout
 
@@ -23,6 +26,12 @@ netlists: $(STAMP)
 
 layout: $(STAMP)
 	$(BIN)/catkin-sizer layout --kit sg13g2 --out build/gds
+
+# Check each comparator's guard ring
+check-guard-rings: $(STAMP)
+	@layouts="$$(ls build/gds/catkin_cmp_*.gds 2>/dev/null)"; \
+	if [ -z "$$layouts" ]; then echo "check-guard-rings: no build/gds/catkin_cmp_*.gds; run make layout" >&2; exit 1; fi; \
+	$(BIN)/python -m catkin_sizer.checks.guard_ring $$layouts
 
 test: $(STAMP)
 	$(BIN)/pytest tests
@@ -40,3 +49,28 @@ hand-sizing:
 	cp benches/integrating_stage.sp build/hand_sizing/tt.sp
 	sed 's/mos_tt/mos_ss/; s/supply=1.2/supply=1.08/; s/^\.control/.temp 85\n.control/' benches/integrating_stage.sp > build/hand_sizing/ss_hot.sp
 	cd build/hand_sizing && for corner in tt ss_hot; do echo "== $$corner"; PDK=ihp-sg13g2 ngspice -b $$corner.sp 2>&1 | grep -E '^[a-z_]+ = ' ; done
+
+# Calibrate comparator 5 both ways at tt on mismatch samples, outside CI: the full form with noise sized by the
+# noise bench, and the short form. signoff sim exits 1 here for the other comparators' rows, so each step checks
+# the figures that it needs instead.
+calibrate: layout
+	mkdir -p build/calibrate
+	signoff sim signoff/catkin_sg13g2.toml noise --corner tt --out build/calibrate/noise > build/calibrate/noise.txt || true
+	rms=$$(sed -n 's/.*source_rms_uv=\([0-9.]*\).*/\1/p' build/calibrate/noise.txt); \
+	test -n "$$rms" || { echo "calibrate: the noise bench printed no source_rms_uv"; exit 1; }; \
+	echo "calibrate: noise source rms $$rms uV on each input"; \
+	signoff sim signoff/catkin_sg13g2.toml calibration --samples $(CALIBRATE_SAMPLES) -j $(JOBS) --at noise=$${rms}u --out build/calibrate/full || true
+	signoff sim signoff/catkin_sg13g2.toml trim --samples $(CALIBRATE_SAMPLES) -j $(JOBS) --out build/calibrate/short || true
+	for sample in $$(seq 1 $(CALIBRATE_SAMPLES)); do \
+	  full=$$(grep -h -E '^(trim_setting_full|residual_full_mv) =' build/calibrate/full/spec/calibration/tt_*sample_$$sample/run.log | tr '\n' ' '); \
+	  short=$$(grep -h -E '^(trim_setting|residual_mv) =' build/calibrate/short/spec/trim/tt_sample_$$sample/run.log | tr '\n' ' '); \
+	  test -n "$$full" -a -n "$$short" || { echo "calibrate: sample $$sample has no result"; exit 1; }; \
+	  echo "calibrate: sample $$sample full: $$full"; \
+	  echo "calibrate: sample $$sample short: $$short"; \
+	done
+
+# Run the comparator's mismatch bench on more samples than CI does; signoff sim exits 1 for the other comparators' rows
+mc: layout
+	mkdir -p build
+	signoff sim signoff/catkin_sg13g2.toml mismatch --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc > build/mc.txt || true
+	grep -E 'offset_c5_mv|offset_sigma_c5, measured' build/mc.txt || { echo "mc: no offset sigma of comparator 5"; exit 1; }

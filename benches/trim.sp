@@ -1,4 +1,4 @@
-* trim: comparator offset at its own Vcm with the trim at each end
+* trim: comparator offset at its own Vcm with the trim at each end, and its short calibration
 
 * parameters
 .param supply={vdd}
@@ -20,6 +20,7 @@ cloadn outn 0 5f
 
 .control
 set search_steps = 14
+set trim_steps = 12
 set window = 0.15
 
 * offset at trim -1, 0 and 1, by bisection of the input
@@ -61,5 +62,50 @@ echo "offset_min_mv = $&offset_min_mv"
 echo "offset_mid_mv = $&offset_mid_mv"
 echo "offset_max_mv = $&offset_max_mv"
 echo "range_c5_mv = $&range_c5_mv"
+
+* calibrate, short form: bisect the trim on the decision at zero input, ends at a limit if nothing flips
+alterparam vin = 0
+set low = -1
+set high = 1
+repeat $trim_steps
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam trim = $middle
+  reset
+  tran 2p 1.1n
+  let final = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
+  if final > 0
+    set low = "$middle"
+  else
+    set high = "$middle"
+  end
+end
+let trim_setting = ($low + $high)/2
+set trim_setting = "$&trim_setting"
+alterparam trim = $trim_setting
+
+* offset left at the calibrated setting
+let low = -$window
+let high = $window
+set low = "$&low"
+set high = "$&high"
+repeat $search_steps
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam vin = $middle
+  reset
+  tran 2p 1.1n
+  let final = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
+  if final > 0
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+end
+let offset_left_mv = ($low + $high)/2*1000
+let residual_mv = abs(offset_left_mv)
+echo "trim_setting = $trim_setting"
+echo "offset_left_mv = $&offset_left_mv"
+echo "residual_mv = $&residual_mv"
 .endc
 .end

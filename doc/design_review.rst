@@ -19,7 +19,7 @@ Findings of the first review
      - Calibration at the full rate: through a 2.7 kohm S0 the top plates still differ by 12.6 mV 250 ps after the 8 Cu step, and near-zero inputs make the six decisions about 700 ps longer at ss_hot, so the trims settle on residues and unfinished conversions.
      - High
      - Calibration runs at fs/8 or slower with VB at its calibration setting, so every OR delay exceeds eight S0 time constants. The calibration bench prints the top-plate difference at each firing.
-     - Not built yet (``unbuilt:bench:calibration``).
+     - The comparator alone calibrates at a 2 ns clock in both forms (doc/comparator.md). The converter's calibration mode is not built yet (``unbuilt:bench:calibration``).
    * - R2
      - A 64-point FFT record: an ideal 6-bit quantiser gives 40.8 to 46.9 dB SFDR depending on the input phase, so a perfect converter can fail the sfdr row.
      - High
@@ -39,7 +39,7 @@ Findings of the first review
      - CI over 60 minutes: the plan's own figures add to 55 minutes on 8 cores and 100 on 2.
      - High
      - Budgets are kept in CPU-minutes with a 2-core column, searches are noise-free bisections, noise changes once a conversion, and CI prints the wall and CPU time of every step.
-     - .ci/run prints each step's times. The comparator's offset and trim searches are noise-free bisections (benches/comparator.sp, benches/trim.sp).
+     - .ci/run prints each step's times. The comparator's offset, trim, calibration and mismatch searches in CI are noise-free bisections (benches/comparator.sp, benches/trim.sp, benches/mismatch.sp), and the noise bench sizes the sources once. The full calibration with noise runs outside CI (``make calibrate``), as does the 300-sample mismatch run (``make mc``).
    * - R6
      - At Vcm_in = VDD/2, comparator 5 sits at 0.54 V at VDD - 10% and takes 593 ps at ss_hot and 1192 ps at the ss, -40 C crossing.
      - High
@@ -49,7 +49,7 @@ Findings of the first review
      - A trim search past the trim range finds no crossing, which voids the run and turns the skewed-pair fault into a crash.
      - Medium to high
      - Every search ends at its limits and prints the offset left, and measures that may find no crossing are listed in the bench's may_fail.
-     - benches/comparator.sp and benches/trim.sp end at their windows, and the decision measure is in may_fail. tests/test_benches.py plants offsets just past each window.
+     - benches/comparator.sp, benches/trim.sp, benches/mismatch.sp and benches/calibration.sp end at their windows or trim limits and print the offset left, and the decision measure is in may_fail. tests/test_benches.py plants offsets just past each window and past the trim reach in both directions.
    * - R8
      - The smallest MIM leaves Cp over budget: with 33 fF of fixed top-plate load, beta falls to 0.51 and the full scale to 1.23 V.
      - High

@@ -23,28 +23,41 @@ def read_figures(text):
     return figures
 
 
+def simulate(deck_text, folder, cells=("catkin_cmp_c5",), vdd=1.2, temp=27, section="mos_tt"):
+    """Run a bench deck at one corner on the schematic, the way signoff composes it."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    includes = "\n".join(f".include {ROOT / 'designs' / 'sg13g2' / (cell + '.spice')}" for cell in cells)
+    body = deck_text.split("\n", 1)[1]
+    header = (
+        f"* test run at {section}, {vdd} V, {temp} C\n"
+        f".lib {MODELS / 'cornerMOSlv.lib'} {section}\n"
+        f".temp {temp}\n.param vdd={vdd}\n{includes}\n"
+    )
+    (folder / "run.sp").write_text(header + body)
+    print(f"ngspice: running {folder / 'run.sp'}")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment, timeout=600)
+    (folder / "run.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "Error" in result.stdout:
+        pytest.fail(f"ngspice failed, see {folder / 'run.out'}")
+    return read_figures(result.stdout), folder
+
+
 @pytest.fixture
 def run_bench(tmp_path):
-    """Run a bench deck at tt on the schematic, the way signoff composes it."""
+    """Run a bench deck in this test's own folder."""
 
-    def run(deck_text, cells=("catkin_cmp_c5",), vdd=1.2, temp=27, section="mos_tt"):
-        if shutil.which("ngspice") is None:
-            pytest.fail("ngspice is not on PATH")
-        shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
-        includes = "\n".join(f".include {ROOT / 'designs' / 'sg13g2' / (cell + '.spice')}" for cell in cells)
-        body = deck_text.split("\n", 1)[1]
-        header = (
-            f"* test run at {section}, {vdd} V, {temp} C\n"
-            f".lib {MODELS / 'cornerMOSlv.lib'} {section}\n"
-            f".temp {temp}\n.param vdd={vdd}\n{includes}\n"
-        )
-        (tmp_path / "run.sp").write_text(header + body)
-        print(f"ngspice: running {tmp_path / 'run.sp'}")
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, env=environment, timeout=600)
-        (tmp_path / "run.out").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "Error" in result.stdout:
-            pytest.fail(f"ngspice failed, see {tmp_path / 'run.out'}")
-        return read_figures(result.stdout), tmp_path
+    def run(deck_text, **corner):
+        return simulate(deck_text, tmp_path, **corner)
 
     return run
+
+
+@pytest.fixture(scope="module")
+def plain_trim(tmp_path_factory):
+    """The trim bench's figures without any planted offset, shared by a module's tests."""
+    print("trim: running the plain bench once for this module")
+    figures, _ = simulate((ROOT / "benches" / "trim.sp").read_text(), tmp_path_factory.mktemp("plain_trim"))
+    return figures

@@ -1,5 +1,9 @@
 """Comparator bench measurement tests"""
 
+import json
+import math
+import re
+
 import numpy as np
 import pytest
 
@@ -7,6 +11,8 @@ from conftest import ROOT
 
 COMPARATOR = (ROOT / "benches" / "comparator.sp").read_text()
 TRIM = (ROOT / "benches" / "trim.sp").read_text()
+MISMATCH = (ROOT / "benches" / "mismatch.sp").read_text()
+NOISE = (ROOT / "benches" / "noise.sp").read_text()
 SOURCE_LINE = "vinp inp 0 {vcm+vin/2}"
 
 
@@ -59,9 +65,9 @@ def test_offset_search_ends_at_window(run_bench):
 
 
 @pytest.mark.parametrize("planted", [10, -10])
-def test_trim_range_picks_weaker_side(run_bench, planted):
+def test_trim_range_picks_weaker_side(run_bench, plain_trim, planted):
     print(f"trim: a planted {planted} mV shift narrows the reach on one side, in both orders")
-    plain, _ = run_bench(TRIM)
+    plain = plain_trim
     figures, _ = run_bench(shifted(TRIM, planted))
     assert figures["offset_mid_mv"] == pytest.approx(-planted, abs=0.3)
     # The varactor's pull changes with the input level, so the ends move by the shift within 2.5% of the reach
@@ -78,3 +84,59 @@ def test_trim_search_past_window(run_bench):
     figures, _ = run_bench(shifted(TRIM, 155))
     assert figures["offset_mid_mv"] == pytest.approx(-150, abs=0.1)
     assert figures["range_c5_mv"] < 0
+
+
+@pytest.mark.parametrize("planted", [20, -20])
+def test_short_calibration_cancels_offset(run_bench, plain_trim, planted):
+    print(f"trim: the short calibration cancels a planted {planted} mV shift")
+    figures, _ = run_bench(shifted(TRIM, planted))
+    expected = planted / plain_trim["range_c5_mv"]
+    assert figures["trim_setting"] == pytest.approx(expected, abs=0.1)
+    assert figures["residual_mv"] < 0.5
+    assert figures["residual_mv"] == pytest.approx(abs(figures["offset_left_mv"]), abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_short_calibration_ends_at_limit(run_bench, plain_trim, sign):
+    # The shift also moves the pair's common mode, which changes the reach by several mV, so plant 15 mV past it
+    planted = sign * round(plain_trim["range_c5_mv"] + 15)
+    print(f"trim: a planted {planted} mV shift, past the reach, leaves the trim at its limit")
+    figures, _ = run_bench(shifted(TRIM, planted))
+    assert figures["trim_setting"] == pytest.approx(sign, abs=0.002)
+    end = figures["offset_max_mv"] if sign > 0 else figures["offset_min_mv"]
+    assert figures["offset_left_mv"] == pytest.approx(end, abs=0.2)
+    assert figures["residual_mv"] > 3
+
+
+@pytest.mark.parametrize("planted", [8, -8])
+def test_mismatch_offset_sign_and_scale(run_bench, planted):
+    print(f"mismatch: a planted {planted} mV shift on inp reads as {-planted} mV offset")
+    figures, _ = run_bench(shifted(MISMATCH, planted))
+    assert figures["offset_c5_mv"] == pytest.approx(-planted, abs=0.3)
+
+
+def test_noise_against_hand_calculation(run_bench):
+    print("noise: the .noise density against the thermal noise of the input pair, 8 k T / gm")
+    figures, _ = run_bench(NOISE)
+    boltzmann, temperature = 1.380649e-23, 300.15
+    hand = math.sqrt(8 * boltzmann * temperature / (figures["input_gm_ms"] * 1e-3)) * 1e9
+    ratio = figures["noise_density_nv"] / hand
+    print(f"noise: {figures['noise_density_nv']:.2f} nV/rtHz from .noise, {hand:.2f} nV/rtHz by hand, ratio {ratio:.2f}")
+
+    # The ratio is the square root of the excess noise factor, between 0.56 and 1.7 for this channel length
+    assert 0.75 < ratio < 1.3
+
+    # Check the window and the split between the two inputs
+    window = figures["noise_density_nv"] * 1e-9 * math.sqrt(1 / (2 * figures["integration_ps"] * 1e-12)) * 1e6
+    assert figures["noise_rms_uv"] == pytest.approx(window, rel=0.01)
+    assert figures["source_rms_uv"] == pytest.approx(figures["noise_rms_uv"] / math.sqrt(2), rel=0.01)
+    assert 20 < figures["integration_ps"] < 200
+
+
+def test_noise_stage_matches_design_point():
+    print("noise: the integrating stage in the noise deck has the design point's sizes")
+    devices = json.loads((ROOT / "designs" / "sg13g2" / "design.json").read_text())["cells"]["catkin_cmp_c5"]["devices"]
+    for line, size in (("xtail tail", "tail"), ("xinp drain_p", "input"), ("xinn drain_n", "input"), ("xlatch vdd", "latch_n")):
+        device = devices[size]
+        pattern = rf"^{line} .* w={device['w']:g}u l={device['l']:g}u ng={device['ng']}$"
+        assert re.search(pattern, NOISE, re.M), f"{line} differs from the design point's {size}"

@@ -17,6 +17,9 @@ TRANSFORMS = {
     "MXY": db.Trans.M45,
 }
 
+# GDS property attribute that carries an instance's name, the one that Magic writes
+INSTANCE_NAME = 61
+
 
 def box(corners, horizontal=0, vertical=0):
     (left, bottom), (right, top) = np.sort(np.asarray(corners), axis=0)
@@ -25,6 +28,7 @@ def box(corners, horizontal=0, vertical=0):
 
 def write_design(design, layers, library, path):
     """Write a laygo2 design as the one top cell of a GDS file, with the primitive cells of the GDS library merged in.
+    Each instance carries its laygo2 name in the property INSTANCE_NAME.
 
     layers maps laygo2 layer names and purposes to GDS layers and datatypes. Coordinates are nm.
     """
@@ -37,7 +41,7 @@ def write_design(design, layers, library, path):
         return layout.layer(*layers[name][purpose])
 
     for name, element in design.items():
-        # Place an instance of a primitive cell
+        # Place an instance of a primitive cell, named by a property
         if type(element) is Instance:
             if element.shape is not None:
                 raise ValueError(f"{name}: arrayed instances are not written")
@@ -45,7 +49,8 @@ def write_design(design, layers, library, path):
             if cell is None:
                 raise ValueError(f"{name}: the library {library} has no cell {element.cellname}")
             x, y = (int(value) for value in element.xy)
-            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y) * TRANSFORMS[element.transform]))
+            placement = db.CellInstArray(cell.cell_index(), db.Trans(x, y) * TRANSFORMS[element.transform])
+            top.insert(placement, layout.properties_id({INSTANCE_NAME: name}))
 
         # Draw a wire or a shape
         elif type(element) is Rect:

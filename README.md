@@ -13,7 +13,16 @@ You need the machine's open-PDK tools on PATH (ngspice, KLayout, Magic, Netgen) 
 | `make` | makes a virtual environment in .venv, installs the package, and builds every netlist (designs/) and layout (build/gds/) from source |
 | `make test` | makes the same environment and runs the tests with pytest |
 
-Other targets are `make netlists`, `make layout`, `make signoff`, and `make hand-sizing`, which prints the operating point behind the comparator's hand sizing.
+Other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make netlists`, `make layout` | builds the netlists or the layouts alone |
+| `make signoff` | builds everything and runs `signoff run` on every configuration |
+| `make check-guard-rings` | checks that every comparator's input pair and latch sit in a closed p-tap ring tied to vss |
+| `make hand-sizing` | prints the operating point behind the comparator's hand sizing |
+| `make calibrate` | calibrates comparator 5 in the full form with noise and in the short form, outside CI |
+| `make mc` | runs the comparator's mismatch bench on 300 samples, outside CI |
 
 ## Sign-off
 

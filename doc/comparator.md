@@ -124,3 +124,51 @@ The input capacitance in reset is 1.6 fF above the 3.85 fF a comparator that the
 ### Output load
 
 The run `comparator --corner ss_hot --at extra_load=20f` puts 20 fF more on outp than on outn. The offset stayed within 0.6 mV of the balanced case at every Vcm, but the decision seen at outp slowed from 533 ps to 691 ps at 0.70 V. The converter must therefore drive its data pins through buffers of their own (design review S3).
+
+### Noise
+
+benches/noise.sp runs .noise on the integrating stage at the design point's sizes, with the tail on and the drains held at 0.9 V, and reads the differential drain current as a voltage. It divides the white density at 1 GHz by the stage's gain and integrates it over a noise bandwidth of 1/(2 t), where t is the integration time of the comparator cell in the same deck (clk at vdd/2 to drain_p one latch threshold below vdd). The runs are `noise --corner tt`, `--corner ss_hot` and `--corner ff_cold`.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| gm of one input device | 1.25 mS | 0.97 mS | 1.56 mS |
+| Input-referred density | 4.78 nV/rtHz | 6.04 nV/rtHz | 3.70 nV/rtHz |
+| Integration time | 54 ps | 79 ps | 39 ps |
+| Input-referred rms | 462 uV | 479 uV | 420 uV |
+| rms of each input's noise source | 327 uV | 339 uV | 297 uV |
+
+By hand, the pair's thermal noise is sqrt(8 k T / gm) = 5.14 nV/rtHz at tt, so .noise gives 0.93 of it, an excess noise factor of 0.87. In transient runs the noise enters as one trnoise source in series with each input, at the last row's rms, with a new value every clock period. trnoise interpolates linearly between its values, so the clock rises 30 ps after each new value and the integration, over by 90 ps, sees that value within 5% of the next one.
+
+### Calibration
+
+The comparator is calibrated alone at its own Vcm until the converter exists. Both forms set the input to zero and end at a trim limit when no setting flips the comparator, and then print the offset left there.
+
+- The short form (benches/trim.sp, in CI at every corner) takes no noise. It bisects the trim setting over 12 steps on the sign of one decision a step, then finds the offset left at that setting by bisection of the input, and prints it as residual_mv.
+- The full form (benches/calibration.sp, by `make calibrate`) follows the paper (Section III.C). It adds the noise sources, steps the trim by bisection over 8 steps on the share of ones in 200 firings at a 2 ns clock, and finds the offset left without noise.
+
+`make calibrate` ran both forms on the first four mismatch samples at tt, with 327 uV a source from the noise bench.
+
+| Sample | Offset before (mV) | Trim, full form | Trim, short form | Offset left, full form (mV) | Offset left, short form (mV) |
+|---|---|---|---|---|---|
+| 1 | 1.14 | -0.0195 | -0.0193 | 0.009 | 0.009 |
+| 2 | -3.73 | 0.0664 | 0.0657 | 0.027 | 0.009 |
+| 3 | -10.34 | 0.1914 | 0.1863 | 0.302 | 0.009 |
+| 4 | -17.86 | 0.3242 | 0.3201 | 0.229 | 0.009 |
+
+The two forms agree within 0.005 of trim, about 0.25 mV. The full form's last trim step is 0.0078, so its offset left is up to 0.4 mV. Both are far inside the cal_residual row (5.468 mV). Without mismatch the short form leaves 0.009 mV at tt, ss_hot and ff_cold (signoff run).
+
+### Mismatch
+
+benches/mismatch.sp finds the offset at 0.70 V by a noise-free bisection of the input, one mismatch sample a run. CI runs it on signoff's 40 fixed samples for the row offset_sigma_c5, and `make mc` runs 300.
+
+| Run | Samples | Offset sigma | Range |
+|---|---|---|---|
+| `make mc` (`mismatch --samples 300`) | 300 | 8.01 mV | -25.8 mV to +21.0 mV |
+| `signoff run`, the row offset_sigma_c5 | 40 | 7.92 mV | |
+
+The hand estimate was 8.1 mV. With the trim range of 51.1 mV at tt, the trim covers 2.15 times three sigmas in the signoff run (the goal trim_over_3sigma_c5).
+
+### Guard-ring check
+
+`make check-guard-rings` runs src/catkin_sizer/checks/guard_ring.py on every comparator GDS in build/gds. For each cell named catkin_cmp_*, it finds the input-pair halves and the latch devices by the instance names that the GDS writer attaches (GDS property 61), and requires every gate of theirs to lie in the hole of a closed ring of p+ tap, contacted to Metal1 and joined through the metal stack to the vss label. It prints one verdict line a cell and exits non-zero on any failure, on a missing or unreadable file, and on a file with no comparator cell. The fault guard_ring removes the ring from the generator, and the check then fails with `guard ring catkin_cmp_c5: FAIL (no closed p-tap ring around ...)`.
+
