@@ -49,7 +49,7 @@ Findings of the first review
      - A trim search past the trim range finds no crossing, which voids the run and turns the skewed-pair fault into a crash.
      - Medium to high
      - Every search ends at its limits and prints the offset left, and measures that may find no crossing are listed in the bench's may_fail.
-     - benches/comparator.sp, benches/trim.sp, benches/mismatch.sp and benches/calibration.sp end at their windows or trim limits and print the offset left, and the decision measure is in may_fail. tests/test_benches.py plants offsets just past each window and past the trim reach in both directions.
+     - benches/comparator.sp, benches/trim.sp, benches/mismatch.sp and benches/calibration.sp end at their windows or trim limits and print the offset left, and the decision measure is in may_fail. tests/test_benches.py plants offsets just past each window and past the trim reach in both directions, and the fault skewed_pair is caught by the row cal_residual with 80.8 to 89.3 mV left (signoff run).
    * - R8
      - The smallest MIM leaves Cp over budget: with 33 fF of fixed top-plate load, beta falls to 0.51 and the full scale to 1.23 V.
      - High

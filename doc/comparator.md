@@ -172,3 +172,14 @@ The hand estimate was 8.1 mV. With the trim range of 51.1 mV at tt, the trim cov
 
 `make check-guard-rings` runs src/catkin_sizer/checks/guard_ring.py on every comparator GDS in build/gds. For each cell named catkin_cmp_*, it finds the input-pair halves and the latch devices by the instance names that the GDS writer attaches (GDS property 61), and requires every gate of theirs to lie in the hole of a closed ring of p+ tap, contacted to Metal1 and joined through the metal stack to the vss label. It prints one verdict line a cell and exits non-zero on any failure, on a missing or unreadable file, and on a file with no comparator cell. The fault guard_ring removes the ring from the generator, and the check then fails with `guard ring catkin_cmp_c5: FAIL (no closed p-tap ring around ...)`.
 
+### Faults
+
+Two faults of the specification are planted in copies of the project by signoff run, and each must turn a passing item into a failing one.
+
+| Fault | Patch | Caught by | Run |
+|---|---|---|---|
+| guard_ring | tests/faults/guard_ring.patch removes the ring from the generator | `make check-guard-rings` prints `guard ring catkin_cmp_c5: FAIL (no closed p-tap ring around XINNA, ...)` | signoff run |
+| skewed_pair | tests/faults/skewed_pair.patch draws INN three times as wide as INP (12 um against 4 um) in the design point, the netlist template and the generator | the row cal_residual: the trim ends at its limit with 80.8 to 89.3 mV left | signoff run |
+
+The skewed layout stays clean in DRC and LVS, so the fault is caught by the calibration's residual and not by a crash of the bench.
+
