@@ -56,7 +56,7 @@ hand-sizing:
 calibrate: layout
 	mkdir -p build/calibrate
 	signoff sim signoff/catkin_sg13g2.toml noise --corner tt --out build/calibrate/noise > build/calibrate/noise.txt || true
-	rms=$$(sed -n 's/.*source_rms_uv=\([0-9.]*\).*/\1/p' build/calibrate/noise.txt); \
+	rms=$$(sed -n 's/.*source_rms_uv=\([0-9][0-9.]*\).*/\1/p' build/calibrate/noise.txt); \
 	test -n "$$rms" || { echo "calibrate: the noise bench printed no source_rms_uv"; exit 1; }; \
 	echo "calibrate: noise source rms $$rms uV on each input"; \
 	signoff sim signoff/catkin_sg13g2.toml calibration --samples $(CALIBRATE_SAMPLES) -j $(JOBS) --at noise=$${rms}u --out build/calibrate/full || true
@@ -73,4 +73,4 @@ calibrate: layout
 mc: layout
 	mkdir -p build
 	signoff sim signoff/catkin_sg13g2.toml mismatch --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc > build/mc.txt || true
-	grep -E 'offset_c5_mv|offset_sigma_c5, measured' build/mc.txt || { echo "mc: no offset sigma of comparator 5"; exit 1; }
+	grep -E 'row offset_sigma_c5, measured: [0-9][0-9.]* mV' build/mc.txt || { echo "mc: no offset sigma of comparator 5"; exit 1; }

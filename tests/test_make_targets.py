@@ -1,0 +1,53 @@
+"""Make target tests"""
+
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+
+def fake_signoff(folder, output):
+    """A stand-in for signoff that prints the given text and exits 1, as signoff sim does for unmeasured rows."""
+    script = folder / "signoff"
+    script.write_text(f"#!/bin/sh\ncat <<'TEXT'\n{output}\nTEXT\nexit 1\n")
+    script.chmod(0o755)
+
+
+def run_make(folder, target):
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH")
+    environment = dict(os.environ, PATH=f"{folder}:{os.environ['PATH']}")
+    command = ["make", "-C", str(ROOT), "-o", "layout", "-o", ".venv/.installed", target]
+    print(f"make: running {' '.join(command)} with a stand-in signoff")
+    return subprocess.run(command, capture_output=True, text=True, env=environment, timeout=120)
+
+
+@pytest.mark.parametrize("output", ["", "noise tt: source_rms_uv=garbled", "noise tt: source_rms_uv=."])
+def test_calibrate_fails_without_noise_figure(tmp_path, output):
+    print(f"calibrate: a noise run that prints {output!r} stops the target")
+    fake_signoff(tmp_path, output)
+    result = run_make(tmp_path, "calibrate")
+    assert result.returncode != 0
+    assert "the noise bench printed no source_rms_uv" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize(
+    "output",
+    ["", "mismatch tt mismatch: offset_c4_mv=1..2(sigma 3)", "row offset_sigma_c5, measured: nan mV (no limit) at tt"],
+)
+def test_mc_fails_without_sigma(tmp_path, output):
+    print(f"mc: a run that prints {output!r} fails the target")
+    fake_signoff(tmp_path, output)
+    result = run_make(tmp_path, "mc")
+    assert result.returncode != 0
+    assert "no offset sigma of comparator 5" in result.stdout + result.stderr
+
+
+def test_mc_passes_with_sigma(tmp_path):
+    print("mc: a run that prints the sigma of comparator 5 passes the target")
+    fake_signoff(tmp_path, "row offset_sigma_c5, measured: 8.009904 mV (no limit) at tt, sigma of 300 samples")
+    result = run_make(tmp_path, "mc")
+    assert result.returncode == 0, result.stdout + result.stderr
