@@ -58,10 +58,11 @@ def test_offset_sign_and_scale(run_bench, planted):
     assert figures["decision_ps_vcm070"] == pytest.approx(plain["decision_ps_vcm070"], rel=0.05)
 
 
-def test_offset_search_ends_at_window(run_bench):
-    print("comparator: an offset just past the 100 mV window ends at the window edge")
-    figures, _ = run_bench(only_own_vcm(shifted(COMPARATOR, 105)))
-    assert figures["offset_mv_vcm070"] == pytest.approx(-100, abs=0.1)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_search_ends_at_window(run_bench, sign):
+    print(f"comparator: an offset just past the {-sign * 100} mV window edge ends at that edge")
+    figures, _ = run_bench(only_own_vcm(shifted(COMPARATOR, sign * 105)))
+    assert figures["offset_mv_vcm070"] == pytest.approx(-sign * 100, abs=0.1)
 
 
 @pytest.mark.parametrize("planted", [10, -10])
@@ -79,10 +80,11 @@ def test_trim_range_picks_weaker_side(run_bench, plain_trim, planted):
     assert figures["range_c5_mv"] == pytest.approx(plain["range_c5_mv"] - abs(planted), abs=slack)
 
 
-def test_trim_search_past_window(run_bench):
-    print("trim: an offset just past the 150 mV window ends at the edge and reports it")
-    figures, _ = run_bench(shifted(TRIM, 155))
-    assert figures["offset_mid_mv"] == pytest.approx(-150, abs=0.1)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_search_past_window(run_bench, sign):
+    print(f"trim: an offset just past the {-sign * 150} mV window edge ends at that edge and reports it")
+    figures, _ = run_bench(shifted(TRIM, sign * 155))
+    assert figures["offset_mid_mv"] == pytest.approx(-sign * 150, abs=0.1)
     assert figures["range_c5_mv"] < 0
 
 
@@ -106,6 +108,13 @@ def test_short_calibration_ends_at_limit(run_bench, plain_trim, sign):
     end = figures["offset_max_mv"] if sign > 0 else figures["offset_min_mv"]
     assert figures["offset_left_mv"] == pytest.approx(end, abs=0.2)
     assert figures["residual_mv"] > 3
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mismatch_search_ends_at_window(run_bench, sign):
+    print(f"mismatch: an offset just past the {-sign * 150} mV window edge ends at that edge")
+    figures, _ = run_bench(shifted(MISMATCH, sign * 155))
+    assert figures["offset_c5_mv"] == pytest.approx(-sign * 150, abs=0.1)
 
 
 @pytest.mark.parametrize("planted", [8, -8])
