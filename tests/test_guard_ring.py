@@ -46,6 +46,13 @@ def edited(built, tmp_path, edit):
     return path
 
 
+def assert_edit_fails(built, tmp_path, edit, reason):
+    """The check fails an edited copy with the given reason."""
+    status, output = run_check(edited(built, tmp_path, edit))
+    assert status == 1
+    assert f"guard ring {CELL}: FAIL ({reason})" in output
+
+
 def ring_sides(top):
     return [instance for instance in top.each_inst() if instance.cell.name.startswith("ptap1")]
 
@@ -62,9 +69,7 @@ def test_removed_ring_fails(built, tmp_path):
         for side in ring_sides(top):
             side.delete()
 
-    status, output = run_check(edited(built, tmp_path, remove))
-    assert status == 1
-    assert f"guard ring {CELL}: FAIL (no closed p-tap ring around {GUARDED})" in output
+    assert_edit_fails(built, tmp_path, remove, f"no closed p-tap ring around {GUARDED}")
 
 
 def test_ring_with_a_gap_fails(built, tmp_path):
@@ -86,9 +91,7 @@ def test_ring_with_a_gap_fails(built, tmp_path):
             shapes.clear(db.Shapes.SRegions)
             shapes.insert(kept)
 
-    status, output = run_check(edited(built, tmp_path, cut))
-    assert status == 1
-    assert f"guard ring {CELL}: FAIL (no closed p-tap ring around {GUARDED})" in output
+    assert_edit_fails(built, tmp_path, cut, f"no closed p-tap ring around {GUARDED}")
 
 
 def test_ring_not_tied_to_vss_fails(built, tmp_path):
@@ -103,9 +106,7 @@ def test_ring_not_tied_to_vss_fails(built, tmp_path):
         assert vss.layer == clock.layer
         vss.text_trans = clock.text_trans
 
-    status, output = run_check(edited(built, tmp_path, relabel))
-    assert status == 1
-    assert f"guard ring {CELL}: FAIL (the ring around {GUARDED} is not tied to vss)" in output
+    assert_edit_fails(built, tmp_path, relabel, f"the ring around {GUARDED} is not tied to vss")
 
 
 def test_device_outside_the_ring_fails(built, tmp_path):
@@ -116,9 +117,7 @@ def test_device_outside_the_ring_fails(built, tmp_path):
         print(f"guard ring: moving XINPA from {device.bbox()} by {shift}")
         device.transform(shift)
 
-    status, output = run_check(edited(built, tmp_path, move))
-    assert status == 1
-    assert f"guard ring {CELL}: FAIL (no closed p-tap ring around XINPA)" in output
+    assert_edit_fails(built, tmp_path, move, "no closed p-tap ring around XINPA")
 
 
 def test_unnamed_devices_fail(built, tmp_path):
@@ -140,9 +139,7 @@ def test_missing_vss_label_fails(built, tmp_path):
                 if shape.text_string == "vss":
                     shape.delete()
 
-    status, output = run_check(edited(built, tmp_path, unlabel))
-    assert status == 1
-    assert f"guard ring {CELL}: FAIL (no vss label on metal in the top cell)" in output
+    assert_edit_fails(built, tmp_path, unlabel, "no vss label on metal in the top cell")
 
 
 def test_missing_file_fails(tmp_path):

@@ -25,25 +25,23 @@ def run_make(folder, target):
     return subprocess.run(command, capture_output=True, text=True, env=environment, timeout=120)
 
 
-@pytest.mark.parametrize("output", ["", "noise tt: source_rms_uv=garbled", "noise tt: source_rms_uv=."])
-def test_calibrate_fails_without_noise_figure(tmp_path, output):
-    print(f"calibrate: a noise run that prints {output!r} stops the target")
-    fake_signoff(tmp_path, output)
-    result = run_make(tmp_path, "calibrate")
-    assert result.returncode != 0
-    assert "the noise bench printed no source_rms_uv" in result.stdout + result.stderr
-
-
 @pytest.mark.parametrize(
-    "output",
-    ["", "mismatch tt mismatch: offset_c4_mv=1..2(sigma 3)", "row offset_sigma_c5, measured: nan mV (no limit) at tt"],
+    "target, output, message",
+    [
+        ("calibrate", "", "the noise bench printed no source_rms_uv"),
+        ("calibrate", "noise tt: source_rms_uv=garbled", "the noise bench printed no source_rms_uv"),
+        ("calibrate", "noise tt: source_rms_uv=.", "the noise bench printed no source_rms_uv"),
+        ("mc", "", "no offset sigma of comparator 5"),
+        ("mc", "mismatch tt mismatch: offset_c4_mv=1..2(sigma 3)", "no offset sigma of comparator 5"),
+        ("mc", "row offset_sigma_c5, measured: nan mV (no limit) at tt", "no offset sigma of comparator 5"),
+    ],
 )
-def test_mc_fails_without_sigma(tmp_path, output):
-    print(f"mc: a run that prints {output!r} fails the target")
+def test_target_fails_without_its_figure(tmp_path, target, output, message):
+    print(f"{target}: a run that prints {output!r} fails the target")
     fake_signoff(tmp_path, output)
-    result = run_make(tmp_path, "mc")
+    result = run_make(tmp_path, target)
     assert result.returncode != 0
-    assert "no offset sigma of comparator 5" in result.stdout + result.stderr
+    assert message in result.stdout + result.stderr
 
 
 def test_mc_passes_with_sigma(tmp_path):

@@ -49,11 +49,11 @@ The operating point of the integrating stage comes from `make hand-sizing`, whic
 
 At 0.70 V the input pair keeps 215 mV of overdrive at tt and 185 mV at ss and 85 C, so its gm/ID of about 8 /V gives the preamplifier gain that suppresses the latch's offset (Section III.A of the paper).
 
-The kit gives a threshold mismatch of 3.9 mV um for one sg13_lv_nmos and 2.2 mV um for one sg13_lv_pmos. For the input pair (W L = 0.52 um2) the pair's sigma(dVT) is 1.41 x 3.9 / 0.72 = 7.6 mV. The drains integrate until the latch NMOS devices turn on, about one latch threshold below vdd, so the preamplifier gain is gm/ID times that threshold, 8.0 x 0.54 = 4.3 at tt. The latch NMOS pair (0.26 um2) adds 10.8 mV and the latch PMOS pair 6.1 mV before that gain, so the comparator's offset sigma is expected near sqrt(7.6^2 + 2.5^2 + 1.4^2) = 8.1 mV. Three sigmas are then about 25 mV, which the varactors must reach in both directions. A 1 um by 0.5 um varactor reached 43.5 mV on the schematic, but the wiring of the first layout on the drains halved that, so the varactors are 1 um long. The extracted reach is now 51.1 mV at tt (below), which leaves room for a sigma up to 17 mV. The Monte Carlo sigma comes with the mismatch bench.
+The kit gives a threshold mismatch of 3.9 mV um for one sg13_lv_nmos and 2.2 mV um for one sg13_lv_pmos. For the input pair (W L = 0.52 um2) the pair's sigma(dVT) is 1.41 x 3.9 / 0.72 = 7.6 mV. The drains integrate until the latch NMOS devices turn on, about one latch threshold below vdd, so the preamplifier gain is gm/ID times that threshold, 8.0 x 0.54 = 4.3 at tt. The latch NMOS pair (0.26 um2) adds 10.8 mV and the latch PMOS pair 6.1 mV before that gain, so the comparator's offset sigma is expected near sqrt(7.6^2 + 2.5^2 + 1.4^2) = 8.1 mV. Three sigmas are then about 25 mV, which the varactors must reach in both directions. A 1 um by 0.5 um varactor reached 43.5 mV on the schematic (`trim --corner tt --schematic` at that size), but in the signoff run of the first layout the span between the trim ends fell from 87 mV to 44 mV, because of the wiring on the drains, so the varactors are 1 um long. The extracted reach is now 51.1 mV at tt (below), which leaves room for a sigma up to 17 mV. The Monte Carlo sigma comes with the mismatch bench.
 
 ## Layout
 
-`catkin-sizer layout --kit sg13g2` (or `make layout`) writes build/gds/catkin_cmp_c5.gds from the design point, so a new sizing gives a new layout. The cell is 8.81 um wide and 19.61 um tall (172.8 um2).
+`catkin-sizer layout --kit sg13g2` (or `make layout`) writes build/gds/catkin_cmp_c5.gds from the design point, so a new sizing gives a new layout. The cell is 8.81 um wide and 19.61 um tall (172.8 um2, the figure catkin_cmp_c5.area_um2 of signoff run).
 
 | Row, from the bottom | Devices, left to right |
 |---|---|
@@ -74,7 +74,7 @@ Three hazards shape the layout. Magic joins two via cuts that are exactly the ki
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/catkin_sg13g2.toml BENCH --corner CORNER`, which simulates the netlist that Magic extracts from the layout, with its wiring capacitance (29.2 fF in all). The runs are named in each table. The comparator drives 5 fF on each output.
+Every figure below comes from `signoff sim signoff/catkin_sg13g2.toml BENCH --corner CORNER`, which simulates the netlist that Magic extracts from the layout, with its wiring capacitance (29.2 fF in all, the figure catkin_cmp_c5.wiring_fF of signoff run). The runs are named in each table. The comparator drives 5 fF on each output.
 
 ### Decision time and offset against Vcm
 
@@ -90,7 +90,7 @@ benches/comparator.sp first finds the offset at each Vcm by bisection of the inp
 | 1.00 | 253 | 482 | 158 | 782 | 242 |
 | 1.10 | 256 | 496 | 157 | 833 | 245 |
 
-The systematic offset lies between -0.15 mV and +0.01 mV at every Vcm and corner, because the layout is mirror-symmetric. On the schematic the decision at 0.70 V took 272 ps at tt and 465 ps at ss_hot, so the wiring adds about 15%.
+The systematic offset lies between -0.15 mV and +0.01 mV at every Vcm and corner, because the layout is mirror-symmetric. On the schematic (`comparator --corner tt --schematic` and `--corner ss_hot --schematic`) the decision at 0.70 V takes 277 ps at tt and 465 ps at ss_hot, so the wiring adds about 15%.
 
 At its own Vcm the comparator misses the stretch row decision_c5 (470 ps) at ss_hot, with 533 ps, and meets it at tt and ff_cold. A sixth of the 3800 ps conversion budget is 633 ps, so at ss_hot the OR delay keeps 100 ps of it instead of the 160 ps that the plan assumed. At the ss, -40 C crossing the decision takes 801 ps, over the whole 633 ps. The crossing's timing is carried by the converter's corner study (unbuilt:study:corner_crossings in signoff/pending). Most of the wiring's cost is on the latch nodes (3.1 fF each) and the input-pair drains (5.5 fF each).
 
@@ -105,7 +105,7 @@ The runs are `trim --corner tt`, `--corner ss_hot` and `--corner ff_cold` (bench
 | Offset at t = 1 | +51.1 mV | +44.4 mV | +57.3 mV |
 | Trim range, the smaller reach | 51.1 mV | 44.4 mV | 57.3 mV |
 
-The schematic reaches 81 mV at tt. The wiring on the drains takes part of the varactors' pull. The extracted netlist also gives each varactor a source area of 2.19 pm2 and a source perimeter of 29.1 um, against 0.34 pm2 and 2.68 um for its drain, which looks like the whole drain node's diffusion counted again. That extra junction capacitance on the drains slows the comparator and narrows the trim range a little, so the figures here err on the safe side.
+The schematic reaches 81 mV at tt (`trim --corner tt --schematic`). The wiring on the drains takes part of the varactors' pull. The extracted netlist also gives each varactor a source area of 2.19 pm2 and a source perimeter of 29.1 um, against 0.34 pm2 and 2.68 um for its drain, which looks like the whole drain node's diffusion counted again. That extra junction capacitance on the drains slows the comparator and narrows the trim range a little, so the figures here err on the safe side.
 
 ### Input capacitance and kickback
 
