@@ -11,7 +11,7 @@ MC_SAMPLES ?= 300
 CONFIGS := $(wildcard signoff/catkin_*.toml signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout check-guard-rings test signoff clean hand-sizing calibrate mc
+.PHONY: all netlists layout tables tables-sizer gmid-plots check-guard-rings test signoff clean hand-sizing calibrate mc
 
 all: netlists layout
 
@@ -26,6 +26,18 @@ netlists: $(STAMP)
 
 layout: $(STAMP)
 	$(BIN)/catkin-sizer layout --kit sg13g2 --out build/gds
+
+# gm/ID tables and Pelgrom coefficients of both kits, every point
+tables: $(STAMP)
+	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer tables --kit $$kit --grid full || exit 1; done
+
+# Only the points that the sizer reads, as CI builds them
+tables-sizer: $(STAMP)
+	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer tables --kit $$kit --grid sizer || exit 1; done
+
+# Figures of doc/gmid.md, from the full tables
+gmid-plots: $(STAMP)
+	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer plots --kit $$kit || exit 1; done
 
 # Check each comparator's guard ring
 check-guard-rings: $(STAMP)

@@ -5,6 +5,8 @@ import sys
 
 from catkin_sizer.design import DesignError
 from catkin_sizer.kits import KIT_NAMES, KitError
+from catkin_sizer.simulate import SimulationError
+from catkin_sizer.tables import TableError
 
 
 def command_netlist(arguments):
@@ -12,6 +14,21 @@ def command_netlist(arguments):
 
     for path in write_netlists(arguments.kit, arguments.root, arguments.out):
         print(f"netlist: wrote {path}")
+
+
+def command_tables(arguments):
+    from catkin_sizer.mismatch import build_pelgrom
+    from catkin_sizer.tables import build_tables
+
+    out = arguments.out or f"build/tables/{arguments.kit}"
+    build_tables(arguments.kit, arguments.grid, out, arguments.workers)
+    build_pelgrom(arguments.kit, out, arguments.workers)
+
+
+def command_plots(arguments):
+    from catkin_sizer.plots import plot_kit
+
+    plot_kit(arguments.kit, arguments.tables, arguments.out)
 
 
 def command_layout(arguments):
@@ -31,6 +48,19 @@ def parser():
     netlist.add_argument("--out", default=None, help="output folder (default designs/KIT)")
     netlist.set_defaults(handler=command_netlist)
 
+    tables = commands.add_parser("tables", help="build gm/ID tables and Pelgrom coefficients from ngspice sweeps")
+    tables.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
+    tables.add_argument("--grid", default="full", choices=("full", "sizer"), help="every point, or the points the sizer reads")
+    tables.add_argument("--out", default=None, help="output folder (default build/tables/KIT)")
+    tables.add_argument("--workers", type=int, default=None, help="ngspice runs at a time (default: the cores)")
+    tables.set_defaults(handler=command_tables)
+
+    plots = commands.add_parser("plots", help="plot gm/ID, fT and intrinsic gain of every device at tt")
+    plots.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
+    plots.add_argument("--tables", default="build/tables", help="folder of the tables")
+    plots.add_argument("--out", default="doc/figures", help="output folder")
+    plots.set_defaults(handler=command_plots)
+
     layout = commands.add_parser("layout", help="run the layout generators")
     layout.add_argument("--kit", default="sg13g2", help="only sg13g2 has layout generators")
     layout.add_argument("--root", default=".", help="project folder")
@@ -43,7 +73,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.handler(arguments)
-    except (DesignError, KitError) as error:
+    except (DesignError, KitError, SimulationError, TableError) as error:
         print(f"catkin-sizer: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,334 @@
+"""gm/ID tables from batch ngspice sweeps"""
+
+import json
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+from catkin_sizer.kits import load_kit
+from catkin_sizer.simulate import SimulationError, expand, ngspice_version, prepare_folder, run_decks
+
+QUANTITIES = ("id", "gm", "gds", "gmb", "vt", "cgg", "cgs", "cgd", "cdd", "sth", "sfl")
+VGS_STEP = 0.01
+PROCESSES = ("tt", "ss", "ff")
+GRIDS = ("full", "sizer")
+
+# Operating-point variables saved from each kit's device model
+SAVED = {
+    "sg13g2": ("ids", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "sid", "sfl"),
+    "sky130": ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "capbd"),
+}
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sweep:
+    device: str
+    process: str
+    temperature: int
+    length: float
+    vsb: float
+
+    @property
+    def name(self):
+        return f"{self.device}_{self.process}_{self.temperature}C_L{self.length:g}_VSB{self.vsb:g}"
+
+
+@dataclass(frozen=True)
+class Grid:
+    """The corners, lengths and source-bulk voltages of one device's tables."""
+    corners: tuple
+    lengths: tuple
+    vsb: tuple
+
+
+def device_settings(kit_data, device):
+    devices = kit_data["tables"]["devices"]
+    if device not in devices:
+        raise TableError(f"kit {kit_data['name']} has no table device {device!r}: it has {', '.join(devices)}")
+    return devices[device]
+
+
+def grid_of(kit_data, device, grid):
+    """The points of a named grid: 'full' for every point, 'sizer' for the points that the sizer reads."""
+    settings = device_settings(kit_data, device)
+    tables = kit_data["tables"]
+    if grid == "full":
+        corners = tuple((process, temperature) for process in PROCESSES for temperature in tables["temperatures"])
+        return Grid(corners, tuple(settings["lengths"]), tuple(tables["vsb"]))
+    if grid == "sizer":
+        corners = tuple((process, temperature) for process, temperature in tables["sizer_corners"])
+        return Grid(corners, tuple(settings["sizer_lengths"]), tuple(settings["sizer_vsb"]))
+    raise TableError(f"unknown grid {grid!r}: the grids are {', '.join(GRIDS)}")
+
+
+def vgs_axis(settings):
+    count = int(round(settings["vgs_max"] / VGS_STEP)) + 1
+    return np.round(np.arange(count) * VGS_STEP, 6)
+
+
+def table_name(device, process, temperature):
+    return f"{device}_{process}_{temperature}C.npz"
+
+
+def model_lines(kit_data, device, process, mismatch=False):
+    """The model statements of one device at one process corner, and the files that they read."""
+    settings = device_settings(kit_data, device)
+    root = Path(expand(kit_data["model_root"]))
+    if kit_data["name"] == "sg13g2":
+        section = settings["mismatch_section"] if mismatch else f"mos_{process}"
+        library = root / settings["model_file"]
+        return [f".lib {library} {section}"], [str(library)]
+    includes = kit_data["tables"]["includes"]
+    files = [root / name for name in includes[process] + includes["common"]]
+    lines = [
+        f".param mc_mm_switch={1 if mismatch else 0}",
+        ".param mc_pr_switch=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    lines += [f".include {path}" for path in files]
+    return lines, [str(path) for path in files]
+
+
+def instance_line(kit_data, device, name, drain, gate, source, bulk, width, length):
+    if kit_data["name"] == "sg13g2":
+        return f"{name} {drain} {gate} {source} {bulk} {device} w={width:g}u l={length:g}u ng=1"
+    return f"{name} {drain} {gate} {source} {bulk} {device} w={width:g} l={length:g} nf=1"
+
+
+def sweep_deck(kit_data, sweep):
+    """One ngspice deck: eight devices at the eight VDS values, VGS swept, at one L and VSB."""
+    settings = device_settings(kit_data, sweep.device)
+    sign = 1 if settings["polarity"] == "n" else -1
+    vds_values = settings["vds"]
+    models, _ = model_lines(kit_data, sweep.device, sweep.process)
+    lines = [f"* gm/ID sweep of {sweep.device} at {sweep.process}, {sweep.temperature} C, L = {sweep.length:g} um, VSB = {sweep.vsb:g} V"]
+    lines += models
+    lines.append(f".temp {sweep.temperature}")
+
+    # Devices and drains
+    for index, vds in enumerate(vds_values, 1):
+        lines.append(instance_line(kit_data, sweep.device, f"x{index}", f"d{index}", "g", "0", "b", 1, sweep.length))
+        lines.append(f"vd{index} d{index} 0 {sign * vds:g}")
+    lines.append("vg g 0 dc 0 ac 1")
+    lines.append(f"vb b 0 {-sign * sweep.vsb:g}")
+
+    # Drain currents summed into one output for the noise analyses
+    lines.append("h1 o1 0 vd1 1")
+    for index in range(2, len(vds_values) + 1):
+        lines.append(f"h{index} o{index} o{index - 1} vd{index} 1")
+
+    # Sweep and save
+    saves = " ".join(f"@{settings['instance'].format(name=f'x{index}')}[{name}]"
+                     for index in range(1, len(vds_values) + 1) for name in SAVED[kit_data["name"]])
+    lines.append(".control")
+    lines.append(f"save {saves}")
+    lines.append(f"dc vg 0 {sign * settings['vgs_max']:g} {sign * VGS_STEP:g}")
+    lines.append("write run.raw")
+    if kit_data["tables"]["noise"] == "analysis":
+        lines += noise_loop(kit_data, sweep, settings, sign)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_loop(kit_data, sweep, settings, sign):
+    """A noise analysis at every VGS; each device's channel and flicker parts are read at 1 Hz."""
+    count = len(vgs_axis(settings))
+    devices = range(1, len(settings["vds"]) + 1)
+    names = []
+    for index in devices:
+        instance = settings["instance"].format(name=f"x{index}")
+        names += [f"onoise.{instance}.id", f"onoise.{instance}.1overf"]
+
+    # Save only the parts that are read, which makes each analysis ten times faster
+    lines = ["delete all", f"save onoise_total {' '.join(names)}", "set sqrnoise", "set appendwrite", "set wr_singlescale"]
+    lines += ["setplot const", "let point = 0", f"while point < {count}",
+              f"  alter vg dc = {sign * VGS_STEP:g} * point",
+              f"  noise v(o{len(settings['vds'])}) vg lin 2 1 2 1",
+              "  setplot previous",
+              f"  wrdata noise.txt {' '.join(names)}",
+              "  destroy all",
+              "  setplot const",
+              "  let point = point + 1",
+              "end"]
+    return lines
+
+
+def plain_name(name):
+    """A vector's name without ngspice's i( ), v( ) and @ decorations."""
+    name = name.strip().lower()
+    if name[:2] in ("i(", "v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name.lstrip("@")
+
+
+def read_raw(path, names, points):
+    """Read the saved vectors of a sweep, and fail on a file that is missing, short or garbled."""
+    path = Path(path)
+    if not path.exists():
+        raise TableError(f"{path}: no raw file")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        traces = {plain_name(name): raw.get_wave(name) for name in raw.get_trace_names()}
+    except Exception as error:
+        raise TableError(f"{path}: unreadable raw file ({error.__class__.__name__}: {error})") from error
+    values = {}
+    for name in names:
+        key = plain_name(name)
+        if key not in traces:
+            raise TableError(f"{path}: no vector {name}")
+        wave = np.real(np.asarray(traces[key]))
+        if wave.shape != (points,):
+            raise TableError(f"{path}: vector {name} has {wave.size} points, not {points}")
+        if not np.all(np.isfinite(wave)):
+            raise TableError(f"{path}: vector {name} holds values that are not finite")
+        values[name] = wave
+    return values
+
+
+def read_noise(path, devices, points):
+    """Read the noise analyses' text: two rows a VGS point, at 1 Hz and 2 Hz, each with a channel and a
+    flicker density (A2/Hz) a device. The kit can give a negative channel density, which is kept as it is."""
+    path = Path(path)
+    if not path.exists():
+        raise TableError(f"{path}: no noise results")
+    lines = path.read_text().splitlines()
+    if len(lines) != 2 * points:
+        raise TableError(f"{path}: {len(lines)} lines, not {2 * points}")
+    thermal = np.zeros((devices, points))
+    flicker = np.zeros((devices, points))
+    for number, line in enumerate(lines):
+        try:
+            fields = [float(field) for field in line.split()]
+            if len(fields) != 1 + 2 * devices or fields[0] != 1 + number % 2:
+                raise ValueError
+        except ValueError:
+            raise TableError(f"{path}:{number + 1}: unparsed line {line[:80]!r}") from None
+        if number % 2 == 0:
+            values = np.array(fields[1:])
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{path}:{number + 1}: a density that is not finite")
+            thermal[:, number // 2] = values[0::2]
+            flicker[:, number // 2] = values[1::2]
+    return thermal, flicker
+
+
+def read_sweep(kit_data, sweep, folder):
+    """The quantities of one sweep, shaped (VDS, VGS), per 1 um of width."""
+    settings = device_settings(kit_data, sweep.device)
+    points = len(vgs_axis(settings))
+    devices = len(settings["vds"])
+    names = SAVED[kit_data["name"]]
+    saved = [f"{settings['instance'].format(name=f'x{index}')}[{name}]" for index in range(1, devices + 1) for name in names]
+    raw = read_raw(Path(folder) / "run.raw", saved, points)
+
+    # Gather each operating-point variable into (VDS, VGS)
+    def variable(name):
+        return np.array([raw[f"{settings['instance'].format(name=f'x{index}')}[{name}]"] for index in range(1, devices + 1)])
+
+    result = {}
+    if kit_data["name"] == "sg13g2":
+        result["id"] = np.abs(variable("ids"))
+        result["gmb"] = variable("gmb")
+        result["cgg"] = variable("cgg") + variable("cgsol") + variable("cgdol")
+        result["cgs"] = variable("cgs") + variable("cgsol")
+        result["cgd"] = variable("cgd") + variable("cgdol")
+        result["cdd"] = variable("cdd") + variable("cgdol") + variable("cjd")
+        result["sth"] = variable("sid")
+        result["sfl"] = variable("sfl")
+    else:
+        # BSIM4 gives cgs and cgd as matrix terms, negative for a positive capacitance
+        result["id"] = np.abs(variable("id"))
+        result["gmb"] = variable("gmbs")
+        result["cgg"] = variable("cgg") + variable("cgso") + variable("cgdo")
+        result["cgs"] = -variable("cgs") + variable("cgso")
+        result["cgd"] = -variable("cgd") + variable("cgdo")
+        result["cdd"] = variable("cdd") + variable("cgdo") + variable("capbd")
+        result["sth"], result["sfl"] = read_noise(Path(folder) / "noise.txt", devices, points)
+    result["gm"] = variable("gm")
+    result["gds"] = variable("gds")
+    result["vt"] = np.abs(variable("vth"))
+    return result
+
+
+def build_tables(kit, grid="sizer", out=None, workers=None, devices=None, custom_grid=None, progress=print, generator=None):
+    """Sweep every device of a kit at every corner of a grid, and write a table per device and corner."""
+    kit_data = load_kit(kit)
+    out = Path(out or Path("build") / "tables" / kit)
+    devices = devices or list(kit_data["tables"]["devices"])
+    version = ngspice_version()
+    generator = generator or f"catkin-sizer tables --kit {kit} --grid {grid}"
+    plans = {device: custom_grid or grid_of(kit_data, device, grid) for device in devices}
+    if custom_grid is not None:
+        grid = "custom"
+
+    # Write every deck in a folder of its own
+    decks = []
+    sweeps = []
+    for device, points in plans.items():
+        for process, temperature in points.corners:
+            for length in points.lengths:
+                for vsb in points.vsb:
+                    sweep = Sweep(device, process, temperature, length, vsb)
+                    folder = prepare_folder(out / "runs" / sweep.name, kit_data)
+                    for stale in ("run.raw", "noise.txt", "run.log"):
+                        (folder / stale).unlink(missing_ok=True)
+                    (folder / "deck.sp").write_text(sweep_deck(kit_data, sweep))
+                    decks.append(folder / "deck.sp")
+                    sweeps.append((sweep, folder))
+    progress(f"tables: {len(decks)} ngspice runs for {kit} on the {grid} grid, {workers or os.cpu_count()} at a time")
+    run_decks(decks, kit_data, workers, progress, label="tables")
+
+    # Gather each device and corner into one table
+    written = []
+    for device, points in plans.items():
+        settings = device_settings(kit_data, device)
+        for process, temperature in points.corners:
+            shape = (len(points.lengths), len(points.vsb), len(settings["vds"]), len(vgs_axis(settings)))
+            arrays = {name: np.zeros(shape) for name in QUANTITIES}
+            for sweep, folder in sweeps:
+                if (sweep.device, sweep.process, sweep.temperature) != (device, process, temperature):
+                    continue
+                position = (points.lengths.index(sweep.length), points.vsb.index(sweep.vsb))
+                for name, values in read_sweep(kit_data, sweep, folder).items():
+                    arrays[name][position] = values
+            _, files = model_lines(kit_data, device, process)
+            header = {
+                "generator": generator,
+                "kit": kit,
+                "device": device,
+                "polarity": settings["polarity"],
+                "process": process,
+                "temperature": temperature,
+                "grid": grid,
+                "model_files": files,
+                "ngspice": version,
+                "noise": kit_data["tables"]["noise"],
+                "width_um": 1.0,
+                "units": {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vt": "V", "cgg": "F", "cgs": "F", "cgd": "F",
+                          "cdd": "F", "sth": "A2/Hz", "sfl": "A2/Hz at 1 Hz"},
+            }
+            path = out / table_name(device, process, temperature)
+            out.mkdir(parents=True, exist_ok=True)
+            np.savez_compressed(path, header=np.array(json.dumps(header)), length=np.array(points.lengths, dtype=float),
+                                vsb=np.array(points.vsb, dtype=float), vds=np.array(settings["vds"], dtype=float),
+                                vgs=vgs_axis(settings), **arrays)
+            progress(f"tables: wrote {path}")
+            written.append(path)
+
+    # Drop the raw files once read, which hold most of a full build's gigabyte
+    for _, folder in sweeps:
+        (folder / "run.raw").unlink(missing_ok=True)
+    return written
+
+
+__all__ = ["QUANTITIES", "TableError", "SimulationError", "Sweep", "Grid", "build_tables", "grid_of", "sweep_deck",
+           "read_raw", "read_noise", "read_sweep", "model_lines", "table_name"]

@@ -18,6 +18,9 @@ Other targets are listed below.
 | Target | What it does |
 |---|---|
 | `make netlists`, `make layout` | builds the netlists or the layouts alone |
+| `make tables` | builds the gm/ID tables and Pelgrom coefficients of both kits, every point (doc/gmid.md) |
+| `make tables-sizer` | builds only the table points that the sizer reads, as CI does |
+| `make gmid-plots` | draws the gm/ID figures of doc/gmid.md from the full tables |
 | `make signoff` | builds everything and runs `signoff run` on every configuration |
 | `make check-guard-rings` | checks that every comparator's input pair and latch sit in a closed p-tap ring tied to vss |
 | `make hand-sizing` | prints the operating point behind the comparator's hand sizing |
@@ -34,6 +37,8 @@ The pending list is signoff/pending. It holds every row of the specification tha
 
 | Command | Output |
 |---|---|
+| `catkin-sizer tables --kit sg13g2` | build/tables/sg13g2/*.npz and pelgrom.json, from ngspice sweeps (`--grid sizer` for the sizer's points) |
+| `catkin-sizer plots --kit sg13g2` | doc/figures/gmid_*.png from the tables |
 | `catkin-sizer netlist --kit sg13g2` | designs/sg13g2/*.spice from designs/sg13g2/design.json |
 | `catkin-sizer layout --kit sg13g2` | build/gds/*.gds |
 
