@@ -1,6 +1,6 @@
 # catkin-sizer build
 
-PYTHON ?= python3
+PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
@@ -16,6 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: netlists layout
 
 $(STAMP): pyproject.toml
+	@command -v $(PYTHON) >/dev/null || { echo "make: $(PYTHON) not found; catkin-sizer needs Python 3.11 (set PYTHON=...)" >&2; exit 1; }
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test]'
@@ -58,6 +59,7 @@ clean:
 hand-sizing:
 	mkdir -p build/hand_sizing
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/hand_sizing/
+	echo "set num_threads=1" >> build/hand_sizing/.spiceinit
 	cp benches/integrating_stage.sp build/hand_sizing/tt.sp
 	sed 's/mos_tt/mos_ss/; s/supply=1.2/supply=1.08/; s/^\.control/.temp 85\n.control/' benches/integrating_stage.sp > build/hand_sizing/ss_hot.sp
 	cd build/hand_sizing && for corner in tt ss_hot; do echo "== $$corner"; PDK=ihp-sg13g2 ngspice -b $$corner.sp 2>&1 | grep -E '^[a-z_]+ = ' ; done

@@ -1,12 +1,13 @@
 * calibration: full form, trim stepped until the comparator gives ones half the time, with noise
 
-* parameters, noise is the rms of each input's source from the noise bench
+* parameters, noise from the noise testbench
 .param supply={vdd}
 .csparam supply={vdd}
 .param vcm=0.7 vin=0 trim=0 noise=327u period=2n
 .csparam period=2n
 
-* zero input with one noise value a firing; trnoise draws a new value every period and the clock rises just after it
+* zero input with noise
+* Let trnoise draw one value a period and raise the clock just after it, so that each firing sees one value.
 vnoisep inp inp_source trnoise({noise} {period} 0 0)
 vnoisen inn inn_source trnoise({noise} {period} 0 0)
 vinp inp_source 0 {vcm+vin/2}
@@ -28,7 +29,7 @@ set search_steps = 14
 let record = $firings*period
 set record = "$&record"
 
-* step the trim by bisection on the share of ones over the firings
+* bisect the trim on the share of ones
 set low = -1
 set high = 1
 repeat $trim_steps
@@ -59,7 +60,7 @@ meas tran high_n avg v(outn)
 let ones_final = high_p/(high_p + high_n)
 set ones_final = "$&ones_final"
 
-* offset left at the final setting, without noise
+* offset left, without noise
 alterparam noise = 0
 set low = -0.15
 set high = 0.15

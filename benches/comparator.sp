@@ -28,7 +28,8 @@ foreach tag 050 060 070 080 090 100 110
   let common = $tag/100
   alterparam vcm = $&common
 
-  * offset by bisection of the input, ends at the window edge if no flip
+  * bisect the input for the offset
+  * End at the window edge when nothing flips, so that the run stays valid.
   set low = -0.1
   set high = 0.1
   repeat $search_steps
@@ -48,7 +49,7 @@ foreach tag 050 060 070 080 090 100 110
   let offset_mv = offset*1000
   echo "offset_mv_vcm$tag = $&offset_mv"
 
-  * decision time 1 mV past the offset, clk at half supply to outp at 0.7 VDD
+  * time the decision 1 mV past the offset
   let overdrive = offset + 1m
   alterparam vin = $&overdrive
   reset

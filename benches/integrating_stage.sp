@@ -2,7 +2,7 @@
 .lib cornerMOSlv.lib mos_tt
 .param supply=1.2 vcm=0.7
 
-* one half of the pair with the tail on and the drain held mid-integration
+* pair half with the tail on
 vdd vdd 0 {supply}
 vclk clk 0 {supply}
 vin in 0 {vcm}

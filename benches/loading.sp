@@ -5,7 +5,8 @@
 .csparam supply={vdd}
 .param vcm=0.7 step=10m csource=60f
 
-* sources, inp stepped once in reset and once after the decision
+* sources
+* step inp in reset and after the decision
 vdd vdd 0 {supply}
 vclk clk 0 pulse(0 {supply} 1n 20p 20p 2n 6n)
 vinp inp 0 pwl(0 {vcm} 0.5n {vcm} 0.52n {vcm+step} 2.5n {vcm+step} 2.52n {vcm+2*step})
@@ -16,7 +17,8 @@ xdut clk inp inn calp calm outp outn vdd 0 catkin_cmp_c5
 cloadp outp 0 5f
 cloadn outn 0 5f
 
-* second copy on floating 60 fF sources held near Vcm only through 1 Tohm
+* second copy on floating 60 fF sources
+* Hold the sources near Vcm through 1 Tohm only, so that each kick stays on its source.
 vcommon common 0 {vcm}
 rsourcep common sourcep 1e12
 rsourcen common sourcen 1e12
@@ -31,13 +33,13 @@ ckickn kickn 0 5f
 .control
 tran 1p 3n
 
-* input capacitance from the charge of each step
+* input capacitance from each step's charge
 meas tran charge_reset integ i(vinp) from=0.45n to=0.95n
 meas tran charge_firing integ i(vinp) from=2.45n to=2.95n
 let input_cap_reset_ff = -charge_reset/10m*1e15
 let input_cap_firing_ff = -charge_firing/10m*1e15
 
-* kickback, common mode and differential, after the decision
+* kickback after the decision
 meas tran common_before find v(sourcep) at=0.95n
 meas tran other_before find v(sourcen) at=0.95n
 meas tran common_after find v(sourcep) at=1.9n

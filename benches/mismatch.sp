@@ -21,7 +21,8 @@ cloadn outn 0 5f
 .control
 set search_steps = 14
 
-* offset by noise-free bisection of the input, ends at the window edge if no flip
+* bisect the input without noise
+* End at the window edge when nothing flips, so that the run stays valid.
 set low = -0.15
 set high = 0.15
 repeat $search_steps

@@ -5,7 +5,7 @@
 .csparam supply={vdd}
 .param vcm=0.7 vin=0 trim=0
 
-* sources, trim setting from -1 to 1 across calp and calm
+* sources, trim from -1 to 1
 vdd vdd 0 {supply}
 vclk clk 0 pulse(0 {supply} 100p 20p 20p 1n 2n)
 vinp inp 0 {vcm+vin/2}
@@ -23,7 +23,7 @@ set search_steps = 14
 set trim_steps = 12
 set window = 0.15
 
-* offset at trim -1, 0 and 1, by bisection of the input
+* offset at both trim ends and the middle
 foreach side 0 1 2
   let setting = $side - 1
   alterparam trim = $&setting
@@ -48,7 +48,7 @@ foreach side 0 1 2
   set offset$side = "$&offset_mv"
 end
 
-* report, the search ends at the window edge when nothing flips
+* reach of the weaker side
 let offset_min_mv = $offset0
 let offset_mid_mv = $offset1
 let offset_max_mv = $offset2
@@ -63,7 +63,8 @@ echo "offset_mid_mv = $&offset_mid_mv"
 echo "offset_max_mv = $&offset_max_mv"
 echo "range_c5_mv = $&range_c5_mv"
 
-* calibrate, short form: bisect the trim on the decision at zero input, ends at a limit if nothing flips
+* calibrate in the short form
+* Bisect the trim on the decision at zero input. The search ends at a trim limit when nothing flips.
 alterparam vin = 0
 set low = -1
 set high = 1

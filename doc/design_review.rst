@@ -90,3 +90,48 @@ These cases were found by reading the plan. Each was run in the shortest simulat
      - Medium
      - The comparator has matched inverters on both outputs, so an uneven load barely reaches the latch. With 20 fF more on outp than on outn at ss_hot, on the extracted layout (``signoff sim ... comparator --corner ss_hot --at extra_load=20f``), the offset moved by at most 0.6 mV, but the decision seen at outp slowed from 533 ps to 691 ps. The converter must drive d through its own matched buffers, apart from the DAC drive, with a stated maximum load on d and ready that every converter bench applies.
      - The comparator part: benches/comparator.sp loads both outputs equally. The load run is in doc/comparator.md. The converter part is not built yet (``unbuilt:adc:clock_ready``).
+
+Findings of the review after the first comparator
+-------------------------------------------------
+
+After comparator 5 was laid out, extracted and characterised, the rest of the converter was worked through again against its figures, with short ngspice runs on the extracted comparator and a small Python model (R10 to R14), and a study of the comparator's speed over 120 sizings on the schematic (R15).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R10
+     - Six extracted comparators load each top plate with 5.5 fF in reset, so the fixed top-plate load is 42.7 fF a side with the off switch and the wiring. With a 3.2 fF unit the full scale is 1.31 V at tt and 1.37 V at ff_cold against the 1.40 V and 1.54 V that the testbench drives, and an ideal quantiser gives 29.8 dB SNDR at ff_cold. The larger total capacitance also leaves a 1.8 kohm switch 1160 ps to settle in an 800 ps pulse.
+     - High
+     - The sizer takes the fixed load from the extracted input capacitance and solves the unit capacitor (at least 4.15 fF) together with the sampling switch's width, whose off capacitance adds to the load. Smaller pairs on comparators 4 to 0 may lower the bound.
+     - benches/loading.sp measures comparator 5's input capacitance in reset and after the decision (doc/comparator.md). The sizer and its full-scale test are not built yet (``unbuilt:sizer:cdac_unit``).
+   * - R11
+     - Under the converter's loads comparator 5 takes 671 ps at ss_hot (floating plate, 100 ps clock edge, 15 fF on each output) against 530 ps on the testbench, and the six decisions along the trajectory take 3543 ps, which leaves 51 ps for each of five DAC and OR waits.
+     - High
+     - Each comparator output drives only its OR gate's input. The DAC switch drivers and the d pin hang on buffers of their own with a stated largest load, and each OR gate ends in a driver that sharpens the next clock. The sizer prints the per-cycle budget at ss_hot.
+     - Not built yet: the buffers and the clock generator (``unbuilt:adc:clock_ready``), the OR delays (``unbuilt:sizer:or_delays``) and the settling testbench (``catkin_sg13g2:spec:settling``).
+   * - R12
+     - At ss, -40 C and 1.08 V comparator 5 takes 712 to 796 ps between 0.70 and 0.87 V, so six decisions take 4388 ps on the testbench and 5097 ps under real loads, over the 3800 ps for six cycles.
+     - High for the crossing study
+     - The sizer chooses Vcm_in between 0.70 and 0.80 V and the comparators from the budget at this crossing. A crossing that stays out of reach is listed with its best figure.
+     - The comparator testbench runs at the crossing on the extracted comparator (doc/comparator.md). The converter's crossing study is not built yet (``unbuilt:study:corner_crossings``).
+   * - R13
+     - Fired, reset for 500 ps and fired again at ss_hot, comparator 5 keeps +3.9 or -4.0 mV of offset after a 1 or a 0, about 0.18 LSB of DNL that tracks the signal near Nyquist. After 300 ps it repeats its last decision.
+     - High
+     - Wider reset devices or equalising devices across the drains and the latch nodes, and a reset window of at least 700 ps at ss_hot inside the sampling pulse.
+     - Not built yet: the memory testbench, which fires each comparator twice with the clock generator's reset window at ss_hot and holds the offset after a 1 and after a 0 within 0.5 mV of each other (``unbuilt:bench:memory``).
+   * - R14
+     - The charge that the fired pair moves rises with the common mode, from 4.0 fC at 0.70 V to 5.2 fC at 1.05 V, so a flat kick model is 21 to 38 mV off at comparator 0, past the 20 mV tolerance of the Vcm predictions. Most of the kick arrives before the comparator's own decision.
+     - High
+     - The kick is the input pair's whole gate-charge change at each cycle's Vcm, from cgg in the gm/ID tables scaled with the pair's width, and the fired pair's input capacitance adds to the total. A cycle's Vcm is read at the rising edge of its comparator's clock, and each comparator is sized at that Vcm less its own kick.
+     - The gm/ID tables give cgg of every device at every corner (doc/gmid.md). benches/loading.sp measures comparator 5's kick at 0.70 V (doc/comparator.md). The trajectory and its ngspice check are not built yet (``unbuilt:sizer:vcm_trajectory``, ``unbuilt:predictions:vcm``).
+   * - R15
+     - A budget of six decisions at 1 mV is the wrong worst case. In a binary search at most one residue of a conversion is near zero, so six decisions at 1 mV (4210 ps at ss and -40 C) overstate one at 1 mV and five at 10 mV (2824 ps), while the metastability rate goes unstated. Widening the tail, latch or reset devices moves the decision by at most 2%.
+     - High for the plan
+     - The budget takes one decision at 1 mV in the worst cycle and the smallest possible residue in the other five, and prints the metastability rate that the slack leaves. Faster decisions come from the input pair and the output inverter, traded against the unit capacitor through the input capacitance.
+     - Not built yet: the sizer's timing budget (``unbuilt:sizer:or_delays``) and the settling testbench that puts the near-zero residue in each cycle in turn (``catkin_sg13g2:spec:settling``).

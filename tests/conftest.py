@@ -8,6 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from catkin_sizer.kits import load_kit
+from catkin_sizer.simulate import prepare_folder
+
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -27,7 +30,7 @@ def simulate(deck_text, folder, cells=("catkin_cmp_c5",), vdd=1.2, temp=27, sect
     """Run a bench deck at one corner on the schematic, the way signoff composes it."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    prepare_folder(folder, load_kit("sg13g2"))
     includes = "\n".join(f".include {ROOT / 'designs' / 'sg13g2' / (cell + '.spice')}" for cell in cells)
     body = deck_text.split("\n", 1)[1]
     header = (

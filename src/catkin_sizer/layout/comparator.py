@@ -15,13 +15,12 @@ PORTS = ("clk", "inp", "inn", "calp", "calm", "outp", "outn", "vdd", "vss")
 RING_NET = "vss"
 SUPPLY_NET = "vdd"
 
-# Nets of the left half and their partners in the right half; the other nets are shared by both halves
+# Nets paired across the centre line
 PARTNERS = {"inp": "inn", "drain_p": "drain_n", "latch_p": "latch_n", "outp": "outn", "calp": "calm"}
 MIRRORED = PARTNERS | {right: left for left, right in PARTNERS.items()}
 
-# Devices of the left half and the centre line: design-point size, gate net, net of the even strips, net of the odd
-# strips. Each left-half device has its partner in the right half, drawn as its mirror image with every net swapped
-# for its partner; the partner's name swaps the side letter P or N, which ends the name or comes before a half's A or B.
+# Give each device of the left half and the centre line its design-point size, gate net, even strips' net and odd
+# strips' net. Its partner in the right half is its mirror image with every net swapped for the net's partner.
 DEVICES = {
     "XTAIL": ("tail", "clk", "vss", "tail"),
     "XINPA": ("input", "inp", "tail", "drain_p"),
@@ -35,19 +34,14 @@ DEVICES = {
     "XINVPN": ("inverter_p", "latch_n", "vdd", "outn"),
 }
 
-# Devices whose gate runs on in poly to the strap of the device beside them towards the centre line, which has the
-# same gate net and carries the contact for both
+# Gates strapped to their neighbour
 STRAPPED = ("XINVNN", "XINVPN")
 
-# Devices drawn as one of two equal halves of their design-point device
+# Devices drawn as two halves
 HALVES = ("XINPA", "XINNB")
 
-# Rows from the bottom up: the left half's members from the edge inwards, then the member on the centre line.
-# The input pair is a cross-quad of halves on two rows, INP over INN at the left and INN over INP at the right, so
-# that both input devices have their centroid on the centre line at the same height. Each output inverter sits
-# beside the latch devices whose gate net it shares, outn's at the left, and the resets sit over the latch PMOS with
-# the latch reset's strip over the latch's middle strips. Only the reset row has n-well ties; the latch PMOS row's
-# well joins its well.
+# List the rows from the bottom up, each as its left half from the edge inwards and then its centre member. Lay the
+# input pair as a cross-quad of halves on two rows, so that both input devices have their centroid on the centre line.
 ROWS = (
     ((), "XTAIL"),
     (("XINNB",), None),
@@ -58,47 +52,48 @@ ROWS = (
 )
 RING_ROWS = (1, 2, 3, 4, 5)
 
-# Turn the lower input row upside down, so that the input rows' gates share the channel between them, the latch
-# NMOS row, so that its strips share the upper input row's drain channel and its gates the latch PMOS row's, and
-# the reset row, so that its strips share the latch PMOS row's channel and its gates face the ring
+# Flip rows to share channels
 FLIPPED_ROWS = (1, 3, 5)
 
-# Contact the lower input row's gates over their outer finger and the upper row's over their inner finger.
-# Contacts in the devices' middles would meet across the channel between the rows, where inp and inn cross.
-# Contact the latch rows' gates over their inner finger, so that the latch nodes cross the centre line briefly.
+# Contact the input rows' gates over different end fingers, since contacts in the middles would meet where inp and
+# inn cross. Contact the latch rows' gates over their inner finger, which keeps the latch nodes' crossing short.
 CONTACT_FINGERS = {1: 0, 2: -1, 3: -1, 4: -1}
 
-# Run the clock's trunks over the ring's sides, away from the drains in the middle
+# Run the clock's trunks over the ring, away from the drains in the middle.
 EDGE_NETS = ("clk",)
 
-# Land the trunks of the latch nodes and the outputs on their strips through via stacks, without stubs and wires in
-# the strip channels; each net's strips lie in one column
+# Nets landed on their strips
 LANDED_NETS = ("latch_p", "latch_n", "outp", "outn")
 
-# Geometry in nm
-DEVICE_SPACE = 210  # Activ to Activ in a row (Act.b); under twice pSD's 0.18 um overhang, so PMOS implants merge
-TIE_SPACE = 300  # beside an n-well tie, clear of the nBuLay its PCell draws; Magic takes P+ Activ over it for a pnpMPA
-CONTACT_DEPTH = 315  # gate contact centre below the Activ
-STRAP = (150, 280)  # poly strap's top and bottom below the Activ; the contact's pad reaches further
-STUB_OVERLAP = 160  # how far a stub reaches into its strip
-FIRST_STRIP_TRACK = 300  # first strip track beyond the row's tallest Activ, a Metal1 space past an n-well tie's Metal1
-RING_WIDTH = 500  # p-tap across the guard ring
-NTAP_SIZE = 1.0  # um; the kit's ntap1 draws nBuLay, which NBL.a wants at least 1 um wide
+# Design rules in nm
+ACT_B = 210
+NBL_A = 1000
 
-# Side letters of a device's name and its partner's
+# Layout choices in nm
+CONTACT_DEPTH = 315  # Gate contact centre below Activ
+STRAP = (150, 280)  # Strap's top and bottom below Activ
+STUB_OVERLAP = 160  # Stub's reach into its strip
+FIRST_STRIP_TRACK = 300  # Nearest strip track past Activ
+RING_WIDTH = 500  # Guard ring's p-tap width
+
+# Keep P+ Activ clear of the nBuLay that an n-well tie's PCell draws. Magic reads P+ Activ over nBuLay as a
+# parasitic pnpMPA.
+TIE_SPACE = 300
+
+# Partner side letters
 SIDES = {"P": "N", "N": "P"}
 
 # Placement transforms by (mirrored, flipped)
 TRANSFORMS = {(False, False): "R0", (True, False): "MY", (False, True): "MX", (True, True): "R180"}
 
-# A side of the ring in the stack of rows
+# Ring side in the stack
 RING = "ring"
 
 
 @dataclass
 class Member:
-    """A device or an n-well tie in a row; a mirrored member is the mirror image of its template, and a strapped
-    member's gate runs on in poly to the contact of the member beside it towards the centre line."""
+    """A device or an n-well tie in a row. A mirrored member is the mirror image of its template. A strapped member's
+    gate runs on in poly to the contact of the member beside it towards the centre line."""
 
     name: str
     template: object
@@ -117,7 +112,7 @@ class Member:
 
 @dataclass
 class Terminal:
-    """A Metal1 stub from a member to its net's track; start is relative to the row's bottom."""
+    """A Metal1 stub from a member to its net's track. Its start is relative to the row's bottom."""
 
     net: str
     x: int
@@ -129,7 +124,7 @@ class Terminal:
 
 @dataclass
 class Landing:
-    """A via stack from a strip up to its net's trunk; y is relative to the row's bottom."""
+    """A via stack from a strip up to its net's trunk. Its y is relative to the row's bottom."""
 
     net: str
     x: int
@@ -160,6 +155,7 @@ def strip_middle(strip):
 
 
 def partner_name(name):
+    """Swap the side letter P or N, which ends the name or comes before a half's A or B."""
     stem, side, half = re.fullmatch(r"(.*)([PN])([AB]?)", name).groups()
     return stem + SIDES[side] + half
 
@@ -168,11 +164,12 @@ class ComparatorLayout:
     """The comparator's rows, guard ring and wiring on laygo2 grids, planned first and then drawn.
 
     The right half is the mirror image of the left half about x = 0, and each of its nets is the partner of the left
-    half's net at the same place. Only nets that join both halves cross the centre line: the cross-coupled latch nets,
-    and the input-pair drains and gates that join the two halves of the cross-quad. Each such pair runs on two adjacent
-    tracks between two ground wires. Channels run between the rows and the ring's sides, and are numbered from the
-    bottom. Stubs run on Metal1 from the members to Metal2 wires in the channels, and trunks on Metal3 join a net's
-    wires in different channels; a landed net's trunk picks up its strips directly.
+    half's net at the same place. Only nets that join both halves cross the centre line. These are the cross-coupled
+    latch nets and the input-pair drains and gates that join the two halves of the cross-quad. Each such pair runs on
+    two adjacent tracks between two ground wires. Channels run between the rows and the ring's sides, numbered from
+    the bottom so that channel i runs under item i of the stack. Stubs run on Metal1 from the members to Metal2 wires
+    in the channels, and trunks on Metal3 join a net's wires in different channels. A landed net's trunk picks up its
+    strips directly.
     """
 
     def __init__(self, tech, cell, devices):
@@ -184,24 +181,24 @@ class ComparatorLayout:
         wire_pitch = tech.rule("Mn_a") + tech.rule("Mn_b")
         self.pitch = max(wire_pitch, tech.rule("V1_a") + tech.rule("V1_b") + 2 * MANUFACTURING_GRID)
 
-        # Size wires and columns by the vias' pads
+        # Size wires by via pads
         self.pad_half = tech.via_pad("via_m1_m2", "Metal1")[1] // 2
         self.segment_half = tech.via_pad("via_m1_m2", "Metal2")[0] // 2
         self.segment_space = 2 * self.segment_half + tech.rule("Mn_b")
         self.column_pitch = tech.via_pad("via_m2_m3", "Metal3")[0] + tech.rule("Mn_b")
 
-        # Keep stubs from opposite sides of a channel apart by a via pad and a Metal1 space
+        # Space facing stubs apart
         self.stub_clash = tech.via_pad("via_m1_m2", "Metal1")[0] + tech.rule("M1_b")
 
-        # Find the shortest Metal2 wire of the minimum area
+        # Find the shortest Metal2 wire
         length = round(tech.rules["Mn_d"] / tech.rules["Mn_a"] * 1000 / MANUFACTURING_GRID, 6)
         self.shortest = MANUFACTURING_GRID * math.ceil(length)
 
-        # Run the ring's Metal1 over its contacts with the endcap on both sides
+        # Cover ring contacts with Metal1
         reach = tech.rule("Cnt_a") // 2 + tech.rule("M1_c1")
         self.ring_metal = (RING_WIDTH // 2 - reach, RING_WIDTH // 2 + reach)
 
-        # Stack the rows and the ring's sides; channel i runs under item i
+        # Stack rows and ring sides
         self.items = []
         for row in range(len(ROWS) + 1):
             if (row in RING_ROWS) != (row - 1 in RING_ROWS):
@@ -215,9 +212,10 @@ class ComparatorLayout:
         self.height = [max(int(member.template.height()) for member in row) for row in self.rows]
 
     def member(self, entry, row, side=""):
-        """A row's member for an entry of ROWS; an n-well tie in a half takes the half's side letter."""
+        """A row's member for an entry of ROWS. An n-well tie in a half takes the half's side letter."""
+        # Size an n-well tie by NBL.a, since its PCell draws nBuLay.
         if entry == "ntap":
-            return Member(f"ntap{row}{side}", self.tech.tap("ntap1", NTAP_SIZE, NTAP_SIZE), "ntap")
+            return Member(f"ntap{row}{side}", self.tech.tap("ntap1", NBL_A / 1000, NBL_A / 1000), "ntap")
         size, gate, even, odd = DEVICES[entry]
         if size not in self.devices:
             raise DesignError(f"{self.cell}: the design point has no device '{size}'")
@@ -238,14 +236,16 @@ class ComparatorLayout:
         return device["w"] / 2, device["ng"] // 2
 
     def row(self, left, centre, row):
-        """A row's members from left to right: the left half, the centre member and the left half's mirror image."""
+        """A row's members from left to right. These are the left half, the centre member and the left half's mirror
+        image."""
         half = [self.member(entry, row, "P") for entry in left]
         middle = self.member(centre, row) if centre else None
 
+        # Space devices at Act.b. PMOS implants merge there, since Act.b is under twice pSD.c.
         def space(one, other):
-            return TIE_SPACE if "ntap" in (one.kind, other.kind) else DEVICE_SPACE
+            return TIE_SPACE if "ntap" in (one.kind, other.kind) else ACT_B
 
-        # Lay the left half from the centre line outwards
+        # Lay the left half outwards
         if middle:
             if middle.width % (2 * MANUFACTURING_GRID):
                 raise ValueError(f"{self.cell}: {middle.name} is {middle.width} nm wide and cannot be centred "
@@ -254,14 +254,14 @@ class ComparatorLayout:
             if half:
                 edge = middle.x - space(half[-1], middle)
         else:
-            edge = -DEVICE_SPACE // 2
+            edge = -ACT_B // 2
         inwards = half[::-1]
         for index, member in enumerate(inwards):
             member.x = edge - member.width
             if index + 1 < len(inwards):
                 edge = member.x - space(member, inwards[index + 1])
 
-        # Mirror the left half into the right half
+        # Mirror the right half
         mirror = [Member(partner_name(member.name), member.template, member.kind,
                          *(MIRRORED.get(net, net) for net in (member.gate, member.even, member.odd)),
                          -member.x - member.width, True) for member in half]
@@ -288,7 +288,6 @@ class ComparatorLayout:
         return xs[0], ys[0], xs[1], ys[1]
 
     def plan(self):
-        """Work out every position before anything is drawn."""
         self.collect_terminals()
         self.place_ring_sides()
         self.choose_trunks()
@@ -323,7 +322,6 @@ class ComparatorLayout:
         return (below + 1, below) if row in FLIPPED_ROWS else (below, below + 1)
 
     def collect_terminals(self):
-        """Find where each net leaves each member."""
         self.terminals, self.landings = [], []
         for row, members in enumerate(self.rows):
             gate_channel, strip_channel = self.channels(row)
@@ -333,14 +331,13 @@ class ComparatorLayout:
                 self.terminals.append(Terminal(net, x, start, row, channel, channel > self.row_item[row]))
 
             for member in members:
-                # Tie an n-well to the supply from its Metal1
+                # Tie n-wells to the supply
                 if member.kind == "ntap":
                     tie = member.template.pins()["tie"].bbox
                     add(SUPPLY_NET, ((tie[0][0] + tie[1][0]) // 2, tie[1][1] - STUB_OVERLAP), strip_channel)
                     continue
 
-                # Leave the gate from its contact, unless it shares its neighbour's, and each strip from its end, or from
-                # its middle up to the trunk for a landed net
+                # Add gate and strip terminals
                 if not member.strapped:
                     add(member.gate, (self.contact_x(member, row), -CONTACT_DEPTH), gate_channel)
                 for index, strip in enumerate(self.pins(member, "sd")):
@@ -352,7 +349,7 @@ class ComparatorLayout:
                     else:
                         add(net, (x, strip[1][1] - STUB_OVERLAP), strip_channel)
 
-        # Tie the ring to ground from the channel under it, and from the channels inside it on wires to its sides
+        # Tie the ring to ground
         stray = [terminal for terminal in self.terminals if terminal.net == RING_NET and
                  terminal.channel != self.ring_channel and terminal.channel not in self.inner_channels()]
         if stray:
@@ -397,13 +394,13 @@ class ComparatorLayout:
 
     def choose_trunks(self):
         """Give each net that spans channels Metal3 trunks, one for each pair of successive channels that it has
-        terminals in, merged where they share a column: a shared net's on the centre line or on a mirrored pair of
-        columns, a net of one half on a column of that half near the terminals that the trunk joins, and its partner's
-        on the mirrored column. A landed net has one trunk over its strips.
+        terminals in, merged where they share a column. A shared net's trunks take the centre line or a mirrored pair
+        of columns. A net of one half takes a column of that half near the terminals that the trunk joins, and its
+        partner takes the mirrored column. A landed net has one trunk over its strips.
 
-        Columns lie on a half-pitch grid, and the edge trunks over the ring's sides. A trunk keeps at least a column
-        pitch from the trunks beside it, and two pitches where a column allows, since Metal3 trunks couple strongly
-        along their length.
+        Columns lie on a half-pitch grid, and the edge trunks run over the ring's sides. A trunk keeps at least a
+        column pitch from the trunks beside it, and two pitches where a column allows, since Metal3 trunks couple
+        strongly along their length.
         """
         found = defaultdict(set)
         for terminal in self.terminals:
@@ -420,8 +417,7 @@ class ComparatorLayout:
             self.reach[net, x] = (low, high)
             taken[x].append((low, high, net))
 
-        # Land each landed net's trunk over its strips, before the other trunks take their columns; it spans the
-        # channels between its lowest and highest strips
+        # Land trunks over strips first
         for net in LANDED_NETS:
             columns = {landing.x for landing in self.landings if landing.net == net}
             if len(columns) != 1:
@@ -430,8 +426,7 @@ class ComparatorLayout:
             channels = found[net] | {self.row_item[min(rows)] + 1, self.row_item[max(rows)]}
             add(net, columns.pop(), min(channels), max(channels))
 
-        # Link each pair of successive channels of a net, and find the middle of the link's terminals, of a shared
-        # net's folded into the left half
+        # Link each net's successive channels
         links = []
         for net, channels in found.items():
             if net in LANDED_NETS or net in PARTNERS.values():
@@ -443,13 +438,12 @@ class ComparatorLayout:
                 middle = sum(xs) / len(xs) if net in PARTNERS else sum(-abs(x) for x in xs) / len(xs)
                 links.append((net, low, high, middle))
 
-        # Lay the columns symmetrically over the ring
+        # Lay columns symmetrically
         step = snap(self.column_pitch / 2)
         count = (self.ring_right - self.column_pitch // 2) // step
         columns = [k * step for k in range(-count, count + 1)]
 
-        # Place the edge trunks first, then the trunks of one half's nets from the centre line outwards, then the shared
-        # nets', which take the centre line where it is a pitch clear of other nets' trunks
+        # Place trunks, edge nets first
         order = sorted(links, key=lambda link: (link[0] not in EDGE_NETS, link[0] not in PARTNERS, abs(link[3]), link))
         for net, low, high, middle in order:
             beside = [x for x, ranges in taken.items()
@@ -483,9 +477,9 @@ class ComparatorLayout:
         return left, right
 
     def wires(self, net, xs, channel):
-        """A net's Metal2 wires in a channel: one over its terminals and trunks, or one in each half for a shared net
-        whose trunks are a pair and whose terminals keep off the centre line. Ground inside the ring runs in each half
-        from the ring's side to its terminals."""
+        """A net's Metal2 wires in a channel. A net has one wire over its terminals and trunks, or one in each half
+        for a shared net whose trunks are a pair and whose terminals keep off the centre line. Ground inside the ring
+        runs in each half from the ring's side to its terminals."""
         if net == RING_NET and channel != self.ring_channel:
             right = max((x for x in xs if x < 0), default=0)
             if 2 * right + self.segment_space > 0:
@@ -513,7 +507,7 @@ class ComparatorLayout:
         for terminal in self.terminals:
             found[terminal.channel][terminal.net].append(terminal.x)
 
-        # Put a net whose stub rises into a channel under one whose stub falls close to it
+        # Order nets of clashing stubs
         for rising in self.terminals:
             for falling in self.terminals:
                 if (rising.rising and not falling.rising and rising.channel == falling.channel and
@@ -530,7 +524,7 @@ class ComparatorLayout:
                 if net in PARTNERS:
                     group += self.wires(PARTNERS[net], nets[PARTNERS[net]], channel)
 
-                # Shield a pair that crosses the centre line
+                # Shield a crossing pair
                 if net in PARTNERS and self.touch(group[0], group[-1]):
                     self.check_crossing(channel, net)
                     group = [self.shield(channel), *group, self.shield(channel)]
@@ -538,7 +532,7 @@ class ComparatorLayout:
             self.segments += [segment for group in groups for segment in group]
             self.tracks[channel] = self.route_channel(channel, groups, below)
 
-            # Note the two tracks of each crossing pair and the tracks of its shields
+            # Note crossing and shield tracks
             for group in groups:
                 if len(group) == 4:
                     pair = tuple(sorted(segment.track for segment in group[1:3]))
@@ -561,7 +555,6 @@ class ComparatorLayout:
                                      f"in channel {channel}, where the two cross the centre line")
 
     def inner_channels(self):
-        """The channels inside the ring."""
         return range(self.row_item[RING_ROWS[0]], self.row_item[RING_ROWS[-1]] + 2)
 
     def ring_reach(self):
@@ -575,7 +568,7 @@ class ComparatorLayout:
         return Segment(RING_NET, -self.ring_reach(), self.ring_reach(), channel)
 
     def route_channel(self, channel, groups, below):
-        """Give each group of wires its track; return the channel's track count."""
+        """Give each group of wires its track, and return the channel's track count."""
         occupied = defaultdict(list)
         placed = {}
 
@@ -594,7 +587,7 @@ class ComparatorLayout:
             if track > 4 * len(groups):
                 raise ValueError(f"{self.cell}: the wires of channel {channel} constrain each other in a cycle")
             for group in list(waiting):
-                # Stack a shielded crossing pair on four whole tracks, the pair in the order that the stubs allow
+                # Stack a shielded pair
                 spans = [(segment.left, segment.right, segment) for segment in group]
                 if len(group) == 4:
                     for offset, segment in enumerate(group):
@@ -613,8 +606,8 @@ class ComparatorLayout:
             track += 1
         count = max(segment.track for group in groups for segment in group) + 1
 
-        # Turn a channel upside down when all its stubs fall into it and a pair crosses in it, so that the pair,
-        # laid first, lies next to the row that its stubs come from
+        # Turn a channel upside down when all its stubs fall into it and a pair crosses in it. The pair, laid first,
+        # then lies next to the row that its stubs come from.
         falling = all(not terminal.rising for terminal in self.terminals if terminal.channel == channel)
         if falling and any(len(group) == 4 for group in groups):
             for group in groups:
@@ -623,8 +616,9 @@ class ComparatorLayout:
         return count
 
     def facing(self, row, channel, track):
-        """How far a row's nearest track in a channel must stay from the row's Activ: a pitch past the gate contacts,
-        or over them for a shield, which has no via there; past the strips' ends on the other side."""
+        """How far a row's nearest track in a channel must stay from the row's Activ. On the gate side it stays a
+        pitch past the gate contacts, or over them for a shield, which has no via there. On the strip side it stays
+        past the strips' ends."""
         if channel != self.channels(row)[0]:
             return FIRST_STRIP_TRACK
         return CONTACT_DEPTH if (channel, track) in self.shield_tracks else CONTACT_DEPTH + self.pitch
@@ -639,7 +633,7 @@ class ComparatorLayout:
             self.base[index] = level
             top_track = level + self.pitch * (max(1, self.tracks.get(index, 0)) - 1)
 
-            # Run a ring side over the channel and clear of the row under it
+            # Place a ring side
             if item == RING:
                 row = self.items[index - 1]
                 clear = [self.keepout(member, row, self.y[row])[3] for member in self.rows[row]]
@@ -648,8 +642,7 @@ class ComparatorLayout:
                 level = side + self.ring_metal[1] + space + self.pad_half
                 continue
 
-            # Otherwise set the row over the channel, clear of a ring side under it and with its n-well clear of the
-            # n-well of the row under it
+            # Place the row
             wanted = [top_track + self.facing(item, index, max(1, self.tracks.get(index, 0)) - 1)]
             if index > 0 and self.items[index - 1] == RING:
                 wanted.append(self.ring_y[-1] + RING_WIDTH - min(self.keepout(member, item)[1]
@@ -672,7 +665,6 @@ class ComparatorLayout:
         return self.base[segment.channel] + self.pitch * segment.track
 
     def draw(self):
-        """Draw the planned layout into a laygo2 design."""
         self.design = Design(name=self.cell, libname=LIBRARY)
         self.draw_devices()
         self.draw_wells()
@@ -686,7 +678,7 @@ class ComparatorLayout:
         for row, members in enumerate(self.rows):
             flipped = row in FLIPPED_ROWS
             for member in members:
-                # Place the member's template with its origin where the mirror and the flip put it
+                # Place the member's template
                 transform = TRANSFORMS[member.mirrored, flipped]
                 origin = [member.x + (member.width if member.mirrored else 0),
                           self.y[row] + (self.height[row] if flipped else 0)]
@@ -695,7 +687,7 @@ class ComparatorLayout:
                 if member.kind == "ntap":
                     continue
 
-                # Join the gates with a poly strap, run on to the neighbour's strap where the two share a contact
+                # Strap the gates in poly
                 left, bottom, right, top = self.place_box(member, row, self.strap(member, row))
                 if member.strapped:
                     neighbour = self.inner_neighbour(member, row)
@@ -708,15 +700,17 @@ class ComparatorLayout:
                 self.design.append(Rect(xy=corners, layer=["GatPoly", "drawing"]))
                 if member.strapped:
                     continue
+
+                # Place the gate contact
                 x, y = self.place(member, row, self.contact_x(member, row), -CONTACT_DEPTH)
                 centre = self.grid.mn([x, self.y[row] + y])
                 self.design.place(contact.generate(name=f"{member.name}_contact"), self.grid, centre)
 
     def draw_wells(self):
         """Cover each row of PMOS devices and n-well ties with one n-well. A row without a tie of its own joins the
-        well of a tied row beside it at both outer ends, so that one tie taps both; one well over both rows and the
+        well of a tied row beside it at both outer ends, so that one tie taps both. One well over both rows and the
         channel between them would be wide enough for the DRC deck to generate nBuLay in it."""
-        # Find the box around each row's wells
+        # Box each row's wells
         boxes = {}
         for row, members in enumerate(self.rows):
             wells = [self.tech.outline(self.design.elements[member.name], "NWell")
@@ -725,7 +719,7 @@ class ComparatorLayout:
                 boxes[row] = [min(well[0][0] for well in wells), min(well[0][1] for well in wells),
                               max(well[1][0] for well in wells), max(well[1][1] for well in wells)]
 
-        # Join an untied row's well to a tied row's beside it on the same side of the ring, widened to the same extent
+        # Join untied rows' wells
         tied = {row for row, members in enumerate(self.rows) if any(member.kind == "ntap" for member in members)}
         width = self.tech.rule("NW_a")
         for row in sorted(set(boxes) - tied):
@@ -750,8 +744,9 @@ class ComparatorLayout:
         return self.track_y(segment)
 
     def past_pair(self, channel, net, end, rising, pad_half):
-        """Where a stub or trunk that meets its net's track at end stops: there, or for a net of a crossing pair, as
-        far past the pair's far track as the far net's via pad reaches, so that both nets' metal is the same."""
+        """Where a stub or trunk that meets its net's track at end stops. It stops at end, except that a net of a
+        crossing pair runs on as far past the pair's far track as the far net's via pad reaches, so that both nets'
+        metal is the same."""
         pair = self.crossings.get((channel, net))
         if not pair:
             return end
@@ -760,6 +755,7 @@ class ComparatorLayout:
 
     def draw_wiring(self):
         """Route stubs on Metal1, wires on Metal2 and trunks on Metal3 through laygo2 routing grids."""
+        # Find each stub's ends
         ring_metal_y = self.ring_y[0] + sum(self.ring_metal) // 2
         tracks = [self.track_y(segment) for segment in self.segments]
         starts = [self.y[terminal.row] + terminal.start for terminal in self.terminals]
@@ -767,7 +763,7 @@ class ComparatorLayout:
         fars = [self.past_pair(terminal.channel, terminal.net, end, terminal.rising, self.pad_half)
                 for terminal, end in zip(self.terminals, ends)]
 
-        # Find each trunk's ends, past a crossing pair at either end and over its landings
+        # Find each trunk's ends
         trunk_pad_half = self.tech.via_pad("via_m2_m3", "Metal3")[1] // 2
         landed = [self.y[landing.row] + landing.y for landing in self.landings]
         trunk_spans = {}
@@ -784,6 +780,7 @@ class ComparatorLayout:
                     span.append(self.past_pair(joined[-1].channel, net, ys[-1], True, trunk_pad_half))
                 trunk_spans[net, x] = (ys, min(span), max(span))
 
+        # Build the routing grids
         xs = [terminal.x for terminal in self.terminals] + [landing.x for landing in self.landings]
         xs += [x for segment in self.segments for x in (segment.left, segment.right)]
         metal12 = self.tech.routing_grid("m1m2", xs, starts + tracks + fars + landed + [ring_metal_y])
@@ -797,29 +794,32 @@ class ComparatorLayout:
                 raise ValueError(f"{self.cell}: ({x}, {y}) is off the grid {grid.name}")
             return found
 
-        # Run each terminal's stub to its net's track, and on across a crossing pair
+        # Run stubs to their tracks
         meetings = defaultdict(set)
         for terminal, start, end, far in zip(self.terminals, starts, ends, fars):
             self.design.route(metal12, [at(metal12, terminal.x, start), at(metal12, terminal.x, far)])
             meetings[terminal.net, end].add(terminal.x)
 
-        # Put a via where each stub meets its wire. Stubs of one net closer than a via pitch share one via, the one
-        # nearest the centre line so that the halves stay mirror images. Metal1 joins the pads of stubs closer than
-        # the pad and the Metal1 space, which would leave a notch.
+        # Put vias where stubs meet wires
         pad_width, pad_height = self.tech.via_pad("via_m1_m2", "Metal1")
         via_pitch = self.tech.rule("V1_a") + self.tech.rule("V1_b")
         for (net, y), xs in meetings.items():
             xs = sorted(xs)
             clusters = [[xs[0]]]
             for left, right in zip(xs, xs[1:]):
+                # Cluster stubs by via pitch
                 if right - left < via_pitch:
                     clusters[-1].append(right)
                 else:
                     clusters.append([right])
+
+                # Join the pads of stubs closer than a pad and a Metal1 space. The gap between them would leave a notch.
                 if right - left < pad_width + self.tech.rule("M1_b"):
                     corners = [[left - pad_width // 2, y - pad_height // 2],
                                [right + pad_width // 2, y + pad_height // 2]]
                     self.design.append(Rect(xy=corners, layer=["Metal1", "drawing"]))
+
+            # Put a cluster's via nearest the centre line, so that the halves stay mirror images.
             for cluster in clusters:
                 nearest = sorted(cluster, key=abs)
                 if len(nearest) > 1 and abs(nearest[0]) == abs(nearest[1]) != 0:
@@ -827,12 +827,12 @@ class ComparatorLayout:
                                      f"via that cannot lie on the centre line")
                 self.design.via(metal12, [at(metal12, nearest[0], y)])
 
-        # Run the ground stubs on up into the ring's Metal1
+        # Extend the ground stubs
         for terminal in self.ring_stubs:
             end = self.wire_y(terminal.channel, terminal.net, terminal.x)
             self.design.route(metal12, [at(metal12, terminal.x, end), at(metal12, terminal.x, ring_metal_y)])
 
-        # Draw the wires; a ground wire inside the ring lands on the ring's Metal1 at each end that reaches it
+        # Draw the wires
         for segment in self.segments:
             y = self.track_y(segment)
             inside = segment.net == RING_NET and segment.channel != self.ring_channel
@@ -840,13 +840,13 @@ class ComparatorLayout:
             ends = [at(metal12, segment.left, y), at(metal12, segment.right, y)]
             self.design.route(metal12, ends, via_tag=lands)
 
-        # Join each net's wires with its trunks
+        # Join wires with trunks
         for (net, x), (ys, bottom, top) in trunk_spans.items():
             self.design.route(metal23, [at(metal23, x, bottom), at(metal23, x, top)])
             if ys:
                 self.design.via(metal23, [at(metal23, x, y) for y in ys])
 
-        # Stack vias from each landed strip to its trunk, on a Metal2 pad of the minimum area
+        # Stack vias on landed strips
         half_width = self.tech.via_pad("via_m2_m3", "Metal2")[0] // 2
         area = self.tech.rules["Mn_d"] * 1e6
         half_height = MANUFACTURING_GRID * math.ceil(area / (4 * half_width * MANUFACTURING_GRID))
@@ -856,7 +856,7 @@ class ComparatorLayout:
             corners = [[landing.x - half_width, y - half_height], [landing.x + half_width, y + half_height]]
             self.design.append(Rect(xy=corners, layer=["Metal2", "drawing"]))
 
-        # Label each port on its lowest wire, the ground port on the wire under the ring, or else on its trunk
+        # Label the ports
         for net in PORTS:
             wires = [segment for segment in self.segments if segment.net == net]
             if wires:
@@ -873,13 +873,13 @@ class ComparatorLayout:
 def draw_guard_ring(design, tech, grid, outer, metal, net):
     """Draw the closed p-tap guard ring around the input pair and the latch, and tie it to net on Metal1.
 
-    outer is the ring's outer box (left, bottom, right, top) in nm; metal gives where its Metal1 runs across a side.
+    outer is the ring's outer box (left, bottom, right, top) in nm. metal gives where its Metal1 runs across a side.
     """
     left, bottom, right, top = outer
     across = tech.tap("ptap1", (right - left) / 1000, RING_WIDTH / 1000)
     upright = tech.tap("ptap1", RING_WIDTH / 1000, (top - bottom - 2 * RING_WIDTH) / 1000)
 
-    # Place the four sides of p-tap; the upright sides sit between the others
+    # Place the four sides
     sides = (("ring_bottom", across, left, bottom),
              ("ring_top", across, left, top - RING_WIDTH),
              ("ring_left", upright, left, bottom + RING_WIDTH),
@@ -887,7 +887,7 @@ def draw_guard_ring(design, tech, grid, outer, metal, net):
     for name, template, x, y in sides:
         design.place(template.generate(name=name), grid, grid.mn([x, y]))
 
-    # Close the Metal1 over the contacts around the corners
+    # Close the Metal1 ring
     low, high = metal
     metals = ([[left + low, bottom + low], [right - low, bottom + high]],
               [[left + low, top - high], [right - low, top - low]],

@@ -6,7 +6,7 @@ The first block is the converter's first comparator, catkin_cmp_c5, on SG13G2. I
 
 ## Set-up and tests
 
-You need the machine's open-PDK tools on PATH (ngspice, KLayout, Magic, Netgen) and the kits under `$PDK_ROOT`. Two commands do all the set-up:
+You need Python 3.11 as `python3.11` on PATH (or name another 3.11 interpreter with `make PYTHON=...`), the machine's open-PDK tools on PATH (ngspice, KLayout, Magic, Netgen) and the kits under `$PDK_ROOT`. Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|

@@ -32,11 +32,11 @@ The comparator is sized for its own Vcm of 0.70 V at VDD = 1.08 V, the slow supp
 | varactor | VARP, VARN | 1.0 | 1.0 | 1 | trim reach above three offset sigmas after extraction |
 | output inverter | INVNP, INVNN / INVPP, INVPN | 0.5 / 1.0 | 0.13 | 1 | matched loads on both latch nodes |
 
-The design point is designs/sg13g2/design.json, written by hand from this sizing until the sizer exists. `catkin-sizer netlist --kit sg13g2` renders it into designs/sg13g2/catkin_cmp_c5.spice.
+The design point is designs/sg13g2/design.json, written by hand from this sizing until the sizer sizes the comparators. You render it with `catkin-sizer netlist --kit sg13g2` into designs/sg13g2/catkin_cmp_c5.spice.
 
 ### Hand calculation
 
-The operating point of the integrating stage comes from `make hand-sizing`, which runs benches/integrating_stage.sp with the kit's models: one input device of the pair with the tail on, its gate at 0.70 V and its drain held at 0.9 V.
+You get the operating point of the integrating stage with `make hand-sizing`, which runs benches/integrating_stage.sp with the PDK's models: one input device of the pair with the tail on, its gate at 0.70 V and its drain held at 0.9 V.
 
 | Quantity | tt, 1.2 V, 27 C | ss, 1.08 V, 85 C |
 |---|---|---|
@@ -49,11 +49,11 @@ The operating point of the integrating stage comes from `make hand-sizing`, whic
 
 At 0.70 V the input pair keeps 215 mV of overdrive at tt and 185 mV at ss and 85 C, so its gm/ID of about 8 /V gives the preamplifier gain that suppresses the latch's offset (Section III.A of the paper).
 
-The kit gives a threshold mismatch of 3.9 mV um for one sg13_lv_nmos and 2.2 mV um for one sg13_lv_pmos. For the input pair (W L = 0.52 um2) the pair's sigma(dVT) is 1.41 x 3.9 / 0.72 = 7.6 mV. The drains integrate until the latch NMOS devices turn on, about one latch threshold below vdd, so the preamplifier gain is gm/ID times that threshold, 8.0 x 0.54 = 4.3 at tt. The latch NMOS pair (0.26 um2) adds 10.8 mV and the latch PMOS pair 6.1 mV before that gain, so the comparator's offset sigma is expected near sqrt(7.6^2 + 2.5^2 + 1.4^2) = 8.1 mV. Three sigmas are then about 25 mV, which the varactors must reach in both directions. A 1 um by 0.5 um varactor reached 43.5 mV on the schematic (`trim --corner tt --schematic` at that size), but in the signoff run of the first layout the span between the trim ends fell from 87 mV to 44 mV, because of the wiring on the drains, so the varactors are 1 um long. The extracted reach is now 51.1 mV at tt (below), which leaves room for a sigma up to 17 mV. The Monte Carlo sigma comes with the mismatch bench.
+The PDK gives a threshold mismatch of 3.9 mV um for one sg13_lv_nmos and 2.2 mV um for one sg13_lv_pmos. For the input pair (W L = 0.52 um2) the pair's sigma(dVT) is 1.41 x 3.9 / 0.72 = 7.6 mV. The drains integrate until the latch NMOS devices turn on, about one latch threshold below vdd, so the preamplifier gain is gm/ID times that threshold, 8.0 x 0.54 = 4.3 at tt. The latch NMOS pair (0.26 um2) adds 10.8 mV and the latch PMOS pair 6.1 mV before that gain, so the comparator's offset sigma is expected near sqrt(7.6^2 + 2.5^2 + 1.4^2) = 8.1 mV. Three sigmas are then about 25 mV, which the varactors must reach in both directions. A 1 um by 0.5 um varactor reached 43.5 mV on the schematic (`trim --corner tt --schematic` at that size), but the drain wiring of the first layout halved the span between the trim ends, so the varactors are 1 um long. The Monte Carlo sigma and the extracted reach are in the results below.
 
 ## Layout
 
-`catkin-sizer layout --kit sg13g2` (or `make layout`) writes build/gds/catkin_cmp_c5.gds from the design point, so a new sizing gives a new layout. The cell is 8.81 um wide and 19.61 um tall (172.8 um2, the figure catkin_cmp_c5.area_um2 of signoff run).
+You build the layout with `make layout` (or `catkin-sizer layout --kit sg13g2`), which writes build/gds/catkin_cmp_c5.gds from the design point, so a new sizing gives a new layout. The cell is 8.81 um wide and 19.61 um tall (172.8 um2, the figure catkin_cmp_c5.area_um2 of signoff run).
 
 | Row, from the bottom | Devices, left to right |
 |---|---|
@@ -68,13 +68,28 @@ Each input device is split into two halves of 2 um and two fingers, placed as a 
 
 A closed p-tap guard ring tied to vss encloses rows 1 to 5, so the input pair, the latch, the inverters and the resets sit inside it. The n-wells of rows 4 and 5 are joined and tapped with 1 um n-taps tied to vdd. Ports clk, inp, inn, calp, calm and vdd are labelled on Metal2, outp and outn on their Metal3 trunks, and vss on a Metal2 ground wire that joins the tail's ground under the ring.
 
-Every transistor, tap and contact is an instance of the kit's own KLayout PCells (library SG13_dev: nmos, pmos, ptap1, ntap1 and via_stack), drawn once per size into build/gds/primitives/sg13g2_primitives.gds. laygo2 places every device, n-well tap, contact and side of the guard ring on its grids, and routes all the wiring. The routing grids are built for each layout from the pins of the placed devices. The poly straps, the n-well covers and the ring's Metal1 are laygo2 rectangles placed directly rather than routed on a grid. klayout.db only draws the kit's PCells and writes the laygo2 design to GDS, because laygo2 0.6.9's own writer needs gdspy and leaves out instance transforms. No part of the cell falls back to klayout.db drawing.
+Every transistor, tap and contact is an instance of the PDK's own KLayout PCells (library SG13_dev: nmos, pmos, ptap1, ntap1 and via_stack), drawn once per size into build/gds/primitives/sg13g2_primitives.gds. laygo2 places every device, n-well tap, contact and side of the guard ring on its grids, and routes all the wiring. The routing grids are built for each layout from the pins of the placed devices. The poly straps, the n-well covers and the ring's Metal1 are laygo2 rectangles placed directly rather than routed on a grid. klayout.db only draws the PDK's PCells and writes the laygo2 design to GDS, because laygo2 0.6.9's own writer needs gdspy and leaves out instance transforms. No part of the cell falls back to klayout.db drawing.
 
-Three hazards shape the layout. Magic joins two via cuts that are exactly the kit's via space apart into one contact, so Metal2 tracks are one 10 nm step wider than that. The kit's ntap1 draws nBuLay, and Magic reads P+ Activ over it as a parasitic pnp, so PMOS devices stay 0.3 um from an n-well tap. The kit's PCell library writes temporary files under fixed names when it is imported, so each build imports it in a private temporary folder.
+Three hazards shape the layout. Magic joins two via cuts that are exactly the PDK's via space apart into one contact, so Metal2 tracks are one 10 nm step wider than that. The PDK's ntap1 draws nBuLay, and Magic reads P+ Activ over it as a parasitic pnp, so PMOS devices stay 0.3 um from an n-well tap. The PDK's PCell library writes temporary files under fixed names when it is imported, so each build imports it in a private temporary folder.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/catkin_sg13g2.toml BENCH --corner CORNER`, which simulates the netlist that Magic extracts from the layout, with its wiring capacitance (29.2 fF in all, the figure catkin_cmp_c5.wiring_fF of signoff run). The runs are named in each table. The comparator drives 5 fF on each output.
+Every figure below comes from `signoff sim signoff/catkin_sg13g2.toml TESTBENCH --corner CORNER` or from `signoff run signoff/catkin_sg13g2.toml`, which simulate the netlist that Magic extracts from the layout with R and C (parasitics = "rc"), unless a table says otherwise. The runs were made on 2026-12-20 and are named above each table. The extracted cell has 29.2 fF of wiring capacitance and 163 wire resistors (catkin_cmp_c5.wiring_fF and the pex item of signoff run). Every testbench loads each output with 5 fF.
+
+### R and C against C extraction
+
+The C column comes from the signoff run of the previous landing (commit c757b81), which extracted capacitance only. The R and C column comes from `signoff run` with parasitics = "rc".
+
+| Figure at Vcm = 0.70 V | Corner | C extraction | R and C extraction |
+|---|---|---|---|
+| Decision time, 1 mV past the offset | tt | 321 ps | 319 ps |
+| | ss_hot | 533 ps | 530 ps |
+| | ff_cold | 222 ps | 223 ps |
+| Trim range | tt | 51.1 mV | 57.6 mV |
+| | ss_hot | 44.4 mV | 51.2 mV |
+| | ff_cold | 57.3 mV | 63.0 mV |
+
+The wire resistance adds nothing that the decision time shows. The trim range grows by about 6.5 mV because the R and C netlist splits each varactor's source and drain into nodes of their own and gives the varactor its drawn diffusion (a drain area of 0.34 pm2 and no source area), while the C netlist counted the drain node's diffusion a second time as the varactor's source (2.19 pm2).
 
 ### Decision time and offset against Vcm
 
@@ -82,30 +97,29 @@ benches/comparator.sp first finds the offset at each Vcm by bisection of the inp
 
 | Vcm (V) | tt (ps) | ss_hot (ps) | ff_cold (ps) | ss, -40 C, 1.08 V (ps) | ff, 85 C, 1.08 V (ps) |
 |---|---|---|---|---|---|
-| 0.50 | 1094 | 1779 | 767 | no decision within 3 ns | 480 |
-| 0.60 | 484 | 753 | 347 | 1474 | 317 |
-| 0.70 | 321 | 533 | 222 | 801 | 264 |
-| 0.80 | 272 | 480 | 180 | 718 | 246 |
-| 0.90 | 256 | 473 | 164 | 738 | 241 |
-| 1.00 | 253 | 482 | 158 | 782 | 242 |
-| 1.10 | 256 | 496 | 157 | 833 | 245 |
+| 0.50 | 1034 | 1661 | 735 | no decision within 3 ns | 466 |
+| 0.60 | 468 | 725 | 340 | 1401 | 314 |
+| 0.70 | 319 | 530 | 223 | 799 | 266 |
+| 0.80 | 275 | 485 | 184 | 731 | 250 |
+| 0.90 | 262 | 482 | 169 | 757 | 247 |
+| 1.00 | 260 | 493 | 164 | 805 | 248 |
+| 1.10 | 263 | 508 | 163 | 858 | 253 |
 
-The systematic offset lies between -0.15 mV and +0.01 mV at every Vcm and corner, because the layout is mirror-symmetric. On the schematic (`comparator --corner tt --schematic` and `--corner ss_hot --schematic`) the decision at 0.70 V takes 277 ps at tt and 465 ps at ss_hot, so the wiring adds about 15%.
+The systematic offset lies between -0.20 mV and -0.02 mV wherever the comparator decides, because the layout is mirror-symmetric. On the schematic (`comparator --corner tt --schematic` and `--corner ss_hot --schematic`) the decision at 0.70 V takes 277 ps at tt and 464 ps at ss_hot, so the wiring adds about 15%.
 
-At its own Vcm the comparator misses the stretch row decision_c5 (470 ps) at ss_hot, with 533 ps, and meets it at tt and ff_cold. A sixth of the 3800 ps conversion budget is 633 ps, so at ss_hot the OR delay keeps 100 ps of it instead of the 160 ps that the plan assumed. At the ss, -40 C crossing the decision takes 801 ps, over the whole 633 ps. The crossing's timing is carried by the converter's corner study (unbuilt:study:corner_crossings in signoff/pending). Most of the wiring's cost is on the latch nodes (3.1 fF each) and the input-pair drains (5.5 fF each).
+At its own Vcm the comparator misses the stretch row decision_c5 at ss_hot and meets it at tt and ff_cold. A sixth of the 3800 ps conversion budget is 633 ps, so at ss_hot the OR delay keeps about 100 ps of it instead of the 160 ps that the plan assumed, and at the ss, -40 C crossing the decision alone takes more than the 633 ps. The crossing's timing is carried by the converter's corner study (unbuilt:study:corner_crossings in signoff/pending). Most of the wiring's cost is on the latch nodes (3.1 fF each) and the input-pair drains (5.5 fF each).
 
 ### Trim
 
-The runs are `trim --corner tt`, `--corner ss_hot` and `--corner ff_cold` (benches/trim.sp), with no mismatch.
+The runs are `trim --corner tt`, `--corner ss_hot` and `--corner ff_cold` (benches/trim.sp) of `signoff run`, with no mismatch. The trim range, the smaller reach, is in the table above.
 
-| Figure | tt | ss_hot | ff_cold |
+| Offset | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Offset at t = -1 | -51.2 mV | -44.5 mV | -57.4 mV |
-| Offset at t = 0 | -0.05 mV | -0.05 mV | -0.05 mV |
-| Offset at t = 1 | +51.1 mV | +44.4 mV | +57.3 mV |
-| Trim range, the smaller reach | 51.1 mV | 44.4 mV | 57.3 mV |
+| at t = -1 | -57.6 mV | -51.3 mV | -63.1 mV |
+| at t = 0 | -0.05 mV | -0.05 mV | -0.05 mV |
+| at t = 1 | +57.6 mV | +51.2 mV | +63.0 mV |
 
-The schematic reaches 81 mV at tt (`trim --corner tt --schematic`). The wiring on the drains takes part of the varactors' pull. The extracted netlist also gives each varactor a source area of 2.19 pm2 and a source perimeter of 29.1 um, against 0.34 pm2 and 2.68 um for its drain, which looks like the whole drain node's diffusion counted again. That extra junction capacitance on the drains slows the comparator and narrows the trim range a little, so the figures here err on the safe side.
+The schematic reaches 81.0 mV at tt (`trim --corner tt --schematic`). The wiring on the drains takes the rest of the varactors' pull.
 
 ### Input capacitance and kickback
 
@@ -117,13 +131,13 @@ benches/loading.sp steps inp by 10 mV once in reset and once after the decision 
 | Input capacitance after the decision | 7.3 fF | 7.1 fF | 7.6 fF |
 | Common-mode step on a 60 fF source when it fires | -59.6 mV | -54.0 mV | -65.8 mV |
 | Charge onto the 60 fF source | 3.6 fC | 3.2 fC | 3.9 fC |
-| Differential step, 1 mV input | +0.12 mV | +0.14 mV | +0.14 mV |
+| Differential step, 1 mV input | +0.12 mV | +0.13 mV | +0.14 mV |
 
-The input capacitance in reset is 1.6 fF above the 3.85 fF a comparator that the plan's Cp budget allows (design review R8), so the unit capacitor's full-scale bound must use the extracted figure. The kickback is larger than the plan's trial comparator gave (40 mV), so the sizer's Vcm model must take this comparator's whole gate charge (design review R9).
+The input capacitance in reset is 1.6 fF above the 3.85 fF a comparator that the plan's Cp budget allows (design review R8), so the unit capacitor's full-scale bound must use the extracted figure (design review R10). The kickback is larger than the plan's trial comparator gave (40 mV), so the sizer's Vcm model must take this comparator's whole gate charge (design review R9 and R14).
 
 ### Output load
 
-The run `comparator --corner ss_hot --at extra_load=20f` puts 20 fF more on outp than on outn. The offset stayed within 0.6 mV of the balanced case at every Vcm, but the decision seen at outp slowed from 533 ps to 691 ps at 0.70 V. The converter must therefore drive its data pins through buffers of their own (design review S3).
+The run `comparator --corner ss_hot --at extra_load=20f` puts 20 fF more on outp than on outn. The offset stayed within 0.5 mV of the balanced case at every Vcm, but the decision seen at outp slowed to 688 ps at 0.70 V. The converter must therefore drive its data pins through buffers of their own (design review S3).
 
 ### Noise
 
@@ -133,11 +147,11 @@ benches/noise.sp runs .noise on the integrating stage at the design point's size
 |---|---|---|---|
 | gm of one input device | 1.25 mS | 0.97 mS | 1.56 mS |
 | Input-referred density | 4.78 nV/rtHz | 6.04 nV/rtHz | 3.70 nV/rtHz |
-| Integration time | 54 ps | 79 ps | 39 ps |
-| Input-referred rms | 462 uV | 479 uV | 420 uV |
-| rms of each input's noise source | 327 uV | 339 uV | 297 uV |
+| Integration time | 50 ps | 71 ps | 37 ps |
+| Input-referred rms | 479 uV | 505 uV | 428 uV |
+| rms of each input's noise source | 338 uV | 357 uV | 303 uV |
 
-By hand, the pair's thermal noise is sqrt(8 k T / gm) = 5.14 nV/rtHz at tt, so .noise gives 0.93 of it, an excess noise factor of 0.87. In transient runs the noise enters as one trnoise source in series with each input, at the last row's rms, with a new value every clock period. trnoise interpolates linearly between its values, so the clock rises 30 ps after each new value and the integration, over by 90 ps, sees that value within 5% of the next one.
+By hand, the pair's thermal noise is sqrt(8 k T / gm) = 5.14 nV/rtHz at tt, so .noise gives 0.93 of it, an excess noise factor of 0.87. In transient runs the noise enters as one trnoise source in series with each input, at the last row's rms, with a new value every clock period. trnoise interpolates linearly between its values, so the clock rises 30 ps after each new value and the integration ends long before the next value.
 
 ### Calibration
 
@@ -146,7 +160,7 @@ The comparator is calibrated alone at its own Vcm until the converter exists. Bo
 - The short form (benches/trim.sp, in CI at every corner) takes no noise. It bisects the trim setting over 12 steps on the sign of one decision a step, then finds the offset left at that setting by bisection of the input, and prints it as residual_mv.
 - The full form (benches/calibration.sp, by `make calibrate`) follows the paper (Section III.C). It adds the noise sources, steps the trim by bisection over 8 steps on the share of ones in 200 firings at a 2 ns clock, and finds the offset left without noise.
 
-`make calibrate` ran both forms on the first four mismatch samples at tt, with 327 uV a source from the noise bench.
+`make calibrate` ran both forms on the first four mismatch samples at tt on the C-extracted netlist of the previous landing, with 327 uV a source from that netlist's noise testbench. It has not been run again on the R and C netlist.
 
 | Sample | Offset before (mV) | Trim, full form | Trim, short form | Offset left, full form (mV) | Offset left, short form (mV) |
 |---|---|---|---|---|---|
@@ -155,31 +169,30 @@ The comparator is calibrated alone at its own Vcm until the converter exists. Bo
 | 3 | -10.34 | 0.1914 | 0.1863 | 0.302 | 0.009 |
 | 4 | -17.86 | 0.3242 | 0.3201 | 0.229 | 0.009 |
 
-The two forms agree within 0.005 of trim, about 0.25 mV. The full form's last trim step is 0.0078, so its offset left is up to 0.4 mV. Both are far inside the cal_residual row (5.468 mV). Without mismatch the short form leaves 0.009 mV at tt, ss_hot and ff_cold (signoff run).
+The two forms agree within 0.005 of trim, about 0.25 mV. The full form's last trim step is 0.0078, so its offset left is up to 0.4 mV. Both are far inside the cal_residual row. Without mismatch the short form leaves 0.009 mV at tt, ss_hot and ff_cold (`signoff run`).
 
 ### Mismatch
 
 benches/mismatch.sp finds the offset at 0.70 V by a noise-free bisection of the input, one mismatch sample a run. CI runs it on signoff's 40 fixed samples for the row offset_sigma_c5, and `make mc` runs 300.
 
-| Run | Samples | Offset sigma | Range |
-|---|---|---|---|
-| `make mc` (`mismatch --samples 300`) | 300 | 8.01 mV | -25.8 mV to +21.0 mV |
-| `signoff run`, the row offset_sigma_c5 | 40 | 7.92 mV | |
+| Run | Extraction | Samples | Offset sigma | Range |
+|---|---|---|---|---|
+| `make mc` (`mismatch --samples 300`), previous landing | C | 300 | 8.01 mV | -25.8 mV to +21.0 mV |
+| `signoff run`, the row offset_sigma_c5 | R and C | 40 | 7.95 mV | |
 
-The hand estimate was 8.1 mV. With the trim range of 51.1 mV at tt, the trim covers 2.15 times three sigmas in the signoff run (the goal trim_over_3sigma_c5).
+The hand estimate was 8.1 mV. The trim covers 2.41 times three sigmas at tt in the signoff run (the goal trim_over_3sigma_c5).
 
 ### Guard-ring check
 
-`make check-guard-rings` runs src/catkin_sizer/checks/guard_ring.py on every comparator GDS in build/gds. For each cell named catkin_cmp_*, it finds the input-pair halves and the latch devices by the instance names that the GDS writer attaches (GDS property 61), and requires every gate of theirs to lie in the hole of a closed ring of p+ tap, contacted to Metal1 and joined through the metal stack to the vss label. It prints one verdict line a cell and exits non-zero on any failure, on a missing or unreadable file, and on a file with no comparator cell. The fault guard_ring removes the ring from the generator, and the check then fails with `guard ring catkin_cmp_c5: FAIL (no closed p-tap ring around ...)`.
+`make check-guard-rings` runs src/catkin_sizer/checks/guard_ring.py on every comparator GDS in build/gds. For each cell named catkin_cmp_*, it finds the input-pair halves and the latch devices by the instance names that the GDS writer attaches (GDS property 61), and requires every gate of theirs to lie in the hole of a closed ring of p+ tap, contacted to Metal1 and joined through the metal stack to the vss label. It prints one verdict line a cell and exits non-zero on any failure, on a missing or unreadable file, and on a file with no comparator cell.
 
 ### Faults
 
-Two faults of the specification are planted in copies of the project by signoff run, and each must turn a passing item into a failing one.
+Two faults of the specification are planted in copies of the project by `signoff run`, and each must turn a passing item into a failing one.
 
-| Fault | Patch | Caught by | Run |
-|---|---|---|---|
-| guard_ring | tests/faults/guard_ring.patch removes the ring from the generator | `make check-guard-rings` prints `guard ring catkin_cmp_c5: FAIL (no closed p-tap ring around XINNA, ...)` | signoff run |
-| skewed_pair | tests/faults/skewed_pair.patch draws INN three times as wide as INP (12 um against 4 um) in the design point, the netlist template and the generator | the row cal_residual: the trim ends at its limit with 80.8 to 89.3 mV left | signoff run |
+| Fault | Patch | Caught by |
+|---|---|---|
+| guard_ring | tests/faults/guard_ring.patch removes the ring from the generator | `make check-guard-rings` prints `guard ring catkin_cmp_c5: FAIL (no closed p-tap ring around XINNA, ...)` |
+| skewed_pair | tests/faults/skewed_pair.patch draws INN three times as wide as INP (12 um against 4 um) in the design point, the netlist template and the generator | the row cal_residual: the trim ends at its limit with 64.8 to 73.2 mV left |
 
-The skewed layout stays clean in DRC and LVS, so the fault is caught by the calibration's residual and not by a crash of the bench.
-
+The skewed layout stays clean in DRC and LVS, so the fault is caught by the calibration's residual and not by a crash of the testbench.
