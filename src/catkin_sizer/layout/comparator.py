@@ -261,7 +261,7 @@ class ComparatorLayout:
             if index + 1 < len(inwards):
                 edge = member.x - space(member, inwards[index + 1])
 
-        # Mirror the right half
+        # Mirror the left half into the right half
         mirror = [Member(partner_name(member.name), member.template, member.kind,
                          *(MIRRORED.get(net, net) for net in (member.gate, member.even, member.odd)),
                          -member.x - member.width, True) for member in half]
