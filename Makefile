@@ -11,7 +11,7 @@ MC_SAMPLES ?= 300
 CONFIGS := $(wildcard signoff/catkin_*.toml signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout tables tables-sizer gmid-plots check-guard-rings test signoff clean hand-sizing calibrate mc
+.PHONY: all netlists layout size size-build tables tables-sizer gmid-plots check-guard-rings test signoff clean hand-sizing calibrate mc
 
 all: netlists layout
 
@@ -35,6 +35,14 @@ tables: $(STAMP)
 # Only the points that the sizer reads, as CI builds them
 tables-sizer: $(STAMP)
 	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer tables --kit $$kit --grid sizer || exit 1; done
+
+# Design points and sizing reports of both kits, from the tables
+size: $(STAMP)
+	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer size --kit $$kit || exit 1; done
+
+# The same into build/, where signoff holds them to the committed ones
+size-build: $(STAMP)
+	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer size --kit $$kit --out build/designs/$$kit || exit 1; done
 
 # Figures of doc/gmid.md, from the full tables
 gmid-plots: $(STAMP)

@@ -91,8 +91,8 @@ def test_garbled_noise_fails(tmp_path):
 AXIS_QUERIES = {
     "length": {"low": 0.13, "high": 0.2},
     "vsb": {"low": 0.0, "high": 0.4},
-    "vds": {"low": 0.025, "high": 1.2},
-    "vgs": {"low": 0.0, "high": 1.2},
+    "vds": {"low": 0.025, "high": 1.32},
+    "vgs": {"low": 0.0, "high": 1.32},
 }
 
 
@@ -120,7 +120,7 @@ def test_lookup_on_grid_point_and_between(small):
 
 def test_ratios(small):
     print("lookup: named ratios equal their quantities divided on the grid")
-    point = {"length": 0.13, "vgs": 0.7, "vds": 0.66, "vsb": 0.0}
+    point = {"length": 0.13, "vgs": 0.7, "vds": 0.73, "vsb": 0.0}
     gm, current, cgg, gds = (small.lookup(name, **point) for name in ("gm", "id", "cgg", "gds"))
     assert small.lookup("gm/id", **point) == pytest.approx(gm / current, rel=1e-9)
     assert small.lookup("ft", **point) == pytest.approx(gm / (2 * math.pi * cgg), rel=1e-9)

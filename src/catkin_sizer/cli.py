@@ -5,7 +5,9 @@ import sys
 
 from catkin_sizer.design import DesignError
 from catkin_sizer.kits import KIT_NAMES, KitError
+from catkin_sizer.capacitor import CapacitorError
 from catkin_sizer.simulate import SimulationError
+from catkin_sizer.sizer import SizingError
 from catkin_sizer.tables import TableError
 
 
@@ -23,6 +25,12 @@ def command_tables(arguments):
     out = arguments.out or f"build/tables/{arguments.kit}"
     build_tables(arguments.kit, arguments.grid, out, arguments.workers)
     build_pelgrom(arguments.kit, out, arguments.workers)
+
+
+def command_size(arguments):
+    from catkin_sizer.design_point import write_design
+
+    write_design(arguments.kit, arguments.tables, arguments.root, arguments.out)
 
 
 def command_plots(arguments):
@@ -55,6 +63,13 @@ def parser():
     tables.add_argument("--workers", type=int, default=None, help="ngspice runs at a time (default: the cores)")
     tables.set_defaults(handler=command_tables)
 
+    size = commands.add_parser("size", help="size the DAC unit, the sampling switch and the common mode")
+    size.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
+    size.add_argument("--tables", default="build/tables", help="folder of the tables")
+    size.add_argument("--root", default=".", help="project folder")
+    size.add_argument("--out", default=None, help="output folder (default designs/KIT)")
+    size.set_defaults(handler=command_size)
+
     plots = commands.add_parser("plots", help="plot gm/ID, fT and intrinsic gain of every device at tt")
     plots.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
     plots.add_argument("--tables", default="build/tables", help="folder of the tables")
@@ -73,7 +88,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.handler(arguments)
-    except (DesignError, KitError, SimulationError, TableError) as error:
+    except (CapacitorError, DesignError, KitError, SimulationError, SizingError, TableError) as error:
         print(f"catkin-sizer: {error}", file=sys.stderr)
         return 2
     return 0

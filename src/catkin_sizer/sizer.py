@@ -1,0 +1,377 @@
+"""Converter sizing: DAC unit, sampling switch and common mode"""
+
+import json
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from catkin_sizer.capacitor import load_capacitor
+from catkin_sizer.kits import load_kit
+from catkin_sizer.lookup import open_table
+from catkin_sizer.tables import TableError
+from catkin_sizer.trajectory import CAPACITORS, trajectory
+
+BITS = 6
+BOLTZMANN = 1.380649e-23
+# Sensitivity of the mid-scale code width to the relative errors of the five capacitors, in LSB
+MIDSCALE_WEIGHTS = (16, 8, 4, 2, 1)
+MIDSCALE_DNL_SIGMA = 0.1
+SETTLING_LSB = 0.25
+# Cycles of the solve of the unit capacitor with the switch
+SOLVE_ROUNDS = 20
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temperature: int
+    cap: str
+
+    @property
+    def cap_process(self):
+        """The capacitor corner as tt, ss (large) or ff (small)."""
+        return {"wcs": "ss", "high": "ss", "bcs": "ff", "low": "ff"}.get(self.cap, "tt")
+
+
+@dataclass
+class Comparator:
+    """What a comparator puts on each top plate."""
+    pair_width: float
+    pair_length: float
+    reset: dict
+    firing: dict
+    source: str
+
+
+@dataclass
+class Design:
+    kit: str
+    vdd: float
+    full_scale: float
+    rate: float
+    corners: list
+    crossing: Corner
+    comparator: Comparator
+    vcm_in: float = 0.0
+    vcm_floor: float = 0.0
+    unit_side: float = 0.0
+    unit: float = 0.0
+    bounds: dict = field(default_factory=dict)
+    binding: str = ""
+    switch_width: float = 0.0
+    switch_fingers: int = 1
+    switch_resistance: float = 0.0
+    calibration_width: float = 0.0
+    makeup_side: float = 0.0
+    settling_window: float = 0.0
+    time_constants: float = 0.0
+    fixed: dict = field(default_factory=dict)
+    full_scales: dict = field(default_factory=dict)
+    trajectories: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+
+
+def read_corners(kit, root="."):
+    """The specification's corners from the locked limits file, and the slow-cold crossing."""
+    path = Path(root) / "signoff" / f"catkin_{kit}.limits.toml"
+    if not path.exists():
+        raise SizingError(f"{path}: no limits file")
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    corners = [Corner(corner["name"], corner["process"], corner["vdd"], corner["temp"], corner.get("cap", "typ"))
+               for corner in limits.get("corner", [])]
+    names = [corner.name for corner in corners]
+    if names[:1] != ["tt"] or "ss_hot" not in names or "ff_cold" not in names:
+        raise SizingError(f"{path}: expected the corners tt, ss_hot and ff_cold, found {', '.join(names) or 'none'}")
+    slow = corners[names.index("ss_hot")]
+    cold = min(corner.temperature for corner in corners)
+    crossing = Corner("ss_cold", slow.process, slow.vdd, cold, slow.cap)
+    return corners, crossing
+
+
+def read_characterisation(path):
+    """Figures of an extracted comparator, by corner, from a committed file that names its run."""
+    path = Path(path)
+    if not path.exists():
+        raise SizingError(f"{path}: no characterisation file")
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: unreadable ({error})") from error
+    if not isinstance(data.get("run"), str) or not data["run"]:
+        raise SizingError(f"{path}: no 'run' that names the run behind the figures")
+    figures = {}
+    for corner, values in data.get("corner", {}).items():
+        try:
+            figures[corner] = {name: float(values[name]) for name in ("input_cap_reset_ff", "input_cap_firing_ff")}
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: corner {corner} lacks a number for {error}") from None
+    if "tt" not in figures:
+        raise SizingError(f"{path}: no figures at tt")
+    try:
+        width = float(data["pair_width_um"])
+    except (KeyError, TypeError, ValueError):
+        raise SizingError(f"{path}: no pair_width_um") from None
+    return width, figures, data["run"]
+
+
+class Sizer:
+    def __init__(self, kit, tables="build/tables", root="."):
+        self.kit = kit
+        self.kit_data = load_kit(kit)
+        self.tables = tables
+        self.root = Path(root)
+        self.settings = self.kit_data["sizer"]
+        self.devices = self.kit_data["devices"]
+        self.corners, self.crossing = read_corners(kit, root)
+        self.capacitors = {process: load_capacitor(self.kit_data, process) for process in ("tt", "ss", "ff")}
+        self.open_tables = {}
+
+    def table(self, role, corner):
+        device = self.devices[role]
+        key = (device, corner.process, corner.temperature)
+        if key not in self.open_tables:
+            self.open_tables[key] = open_table(self.kit, device, corner.process, corner.temperature, self.tables)
+        return self.open_tables[key]
+
+    def capacitor(self, corner):
+        return self.capacitors[corner.cap_process]
+
+    def lookup(self, role, corner, quantity, length, vgs, vds, vsb):
+        """A table lookup that clips VDS to the table's first point, which stands in for zero."""
+        table = self.table(role, corner)
+        vds = max(vds, table.axes["vds"][0])
+        return table.lookup(quantity, length, vgs, vds, vsb)
+
+    # Comparator loading
+
+    def comparator(self):
+        """The comparators' load on each top plate: extracted figures where a characterisation exists."""
+        length = self.settings["comparator_pair_length"]
+        path = self.root / "designs" / self.kit / "comparator_extracted.toml"
+        if path.exists():
+            width, figures, run = read_characterisation(path)
+            reset = {corner.name: figures.get(corner.name, figures["tt"])["input_cap_reset_ff"] * 1e-15 for corner in self.corners}
+            firing = {corner.name: figures.get(corner.name, figures["tt"])["input_cap_firing_ff"] * 1e-15 for corner in self.corners}
+            reset[self.crossing.name] = reset["ss_hot"]
+            firing[self.crossing.name] = firing["ss_hot"]
+            return Comparator(width, length, reset, firing, f"{path.relative_to(self.root)} ({run})")
+
+        # Estimate from the tables where no extracted comparator exists yet
+        hand = json.loads((self.root / "designs" / self.kit / "comparator_hand.json").read_text())
+        width = hand["cells"]["catkin_cmp_c5"]["devices"]["input"]["w"]
+        reset, firing = {}, {}
+        for corner in self.corners + [self.crossing]:
+            vcm = 0.5 * corner.vdd
+            reset[corner.name], firing[corner.name] = self.pair_capacitance(corner, width, length, vcm)
+        return Comparator(width, length, reset, firing, "gm/ID tables, no extracted comparator yet")
+
+    def pair_capacitance(self, corner, width, length, vcm):
+        """Gate capacitance of one input device in reset (source risen to Vcm less VT) and while firing."""
+        source = self.reset_source(corner, length, vcm)
+        reset = self.lookup("nmos", corner, "cgg", length, vcm - source, corner.vdd - source, source)
+        firing = self.lookup("nmos", corner, "cgg", length, vcm, 0.0, 0.0)
+        return width * reset, width * firing
+
+    def reset_source(self, corner, length, vcm):
+        """The tail node in reset, where the input device's source has risen until it turns off."""
+        source = 0.0
+        for _ in range(20):
+            threshold = self.lookup("nmos", corner, "vt", length, vcm - source, corner.vdd - source, source)
+            source = min(max(vcm - threshold, 0.0), self.table("nmos", corner).axes["vsb"][-1])
+        return source
+
+    def kick_charge(self, corner, width, length):
+        """The charge that one side's input device draws from its top plate when it fires, as a function of Vcm.
+
+        The gate charge is integrated from the tables along a path from all terminals at ground: the latch state
+        has its source and drain at ground and its gate at Vcm. The reset state has its source risen to Vcm less VT
+        and its drain at vdd.
+        """
+        steps = 24
+
+        def integral(function, start, stop):
+            points = np.linspace(start, stop, steps + 1)
+            values = np.array([function(point) for point in points])
+            return float(np.trapezoid(values, points)) if stop != start else 0.0
+
+        def charge(vcm):
+            latch = integral(lambda v: self.lookup("nmos", corner, "cgg", length, v, 0.0, 0.0), 0.0, vcm)
+            source = self.reset_source(corner, length, vcm)
+            body = integral(lambda v: self.lookup("nmos", corner, "cgg", length, 0.0, 0.0, v)
+                            - self.lookup("nmos", corner, "cgs", length, 0.0, 0.0, v)
+                            - self.lookup("nmos", corner, "cgd", length, 0.0, 0.0, v), 0.0, source)
+            gate = integral(lambda v: self.lookup("nmos", corner, "cgg", length, v - source, 0.0, source), source, vcm)
+            drain = integral(lambda v: self.lookup("nmos", corner, "cgd", length, vcm - source, v - source, source),
+                             source, corner.vdd)
+            reset = body + gate - drain
+            return width * (latch - reset)
+
+        return charge
+
+    # Sampling and calibration switches
+
+    def switch_resistance(self, corner, width, vcm_in, full_scale):
+        """The bootstrapped switch's largest on-resistance over the input range, gate at vdd above the input."""
+        length = self.settings["switch_length"]
+        swing = full_scale / 4 * corner.vdd / self.kit_data["vdd"]
+        inputs = np.linspace(vcm_in - swing, vcm_in + swing, 9)
+        conductance = [self.lookup("switch", corner, "gds", length, corner.vdd, 0.0, max(vin, 0.0)) for vin in inputs]
+        return 1 / (width * min(conductance))
+
+    def switch_off_capacitance(self, corner, width, vcm_in):
+        length = self.settings["switch_length"]
+        return width * self.lookup("switch", corner, "cdd", length, 0.0, vcm_in, 0.0)
+
+    def calibration_switch(self, vcm_in):
+        """Width of the calibration transmission gate's NMOS (the PMOS is twice as wide) for its resistance at tt."""
+        tt = self.corners[0]
+        length = self.settings["comparator_pair_length"]
+        conductance = (self.lookup("nmos", tt, "gds", length, tt.vdd - vcm_in, 0.0, vcm_in)
+                       + 2 * self.lookup("pmos", tt, "gds", length, vcm_in, 0.0, tt.vdd - vcm_in))
+        width = 1 / (self.settings["calibration_switch_resistance"] * conductance)
+        return round(math.ceil(width / 0.05) * 0.05, 3)
+
+    def calibration_off_capacitance(self, corner, width, vcm_in):
+        length = self.settings["comparator_pair_length"]
+        return (width * self.lookup("nmos", corner, "cdd", length, 0.0, vcm_in, 0.0)
+                + 2 * width * self.lookup("pmos", corner, "cdd", length, 0.0, corner.vdd - vcm_in, 0.0))
+
+    # Common mode at the input
+
+    def choose_vcm_in(self, comparator):
+        """The lowest Vcm_in that gives comparator 5's pair its overdrive at ss, -40 C and VDD - 10%."""
+        corner = self.crossing
+        threshold = self.lookup("nmos", corner, "vt", comparator.pair_length, 0.6, 0.6, 0.0)
+        floor = math.ceil((threshold + self.settings["floor_overdrive"]) * 100 - 1e-6) / 100
+        ceiling = self.settings["vcm_in_ceiling"]
+        if floor > ceiling:
+            raise SizingError(f"the floor of Vcm_in, {floor:.2f} V, lies above its ceiling of {ceiling:.2f} V")
+        return floor, floor, threshold
+
+    # The solve
+
+    def size(self):
+        kit_data = self.kit_data
+        vdd, full_scale = kit_data["vdd"], kit_data["full_scale"]
+        design = Design(self.kit, vdd, full_scale, kit_data["rate"], self.corners, self.crossing, self.comparator())
+        comparator = design.comparator
+        design.vcm_in, design.vcm_floor, floor_threshold = self.choose_vcm_in(comparator)
+        design.notes.append(f"c5's pair has VT = {floor_threshold:.3f} V at ss, {self.crossing.temperature} C, "
+                            f"{self.crossing.vdd} V")
+        beta = full_scale / (2 * vdd)
+        lsb = full_scale / 2 ** BITS
+        tt = self.corners[0]
+        slow = next(corner for corner in self.corners if corner.name == "ss_hot")
+        fast = next(corner for corner in self.corners if corner.name == "ff_cold")
+        window = (self.settings["sampling_pulse_ps"] - self.settings["bootstrap_rise_ps"]) * 1e-12
+        time_constants = math.log(2 ** BITS / SETTLING_LSB)
+        design.calibration_width = self.calibration_switch(design.vcm_in)
+
+        # Bounds that need no load, as capacitance at tt and as the side that meets each
+        hottest = max(corner.temperature for corner in self.corners) + 273.15
+        capacitor = self.capacitor(tt)
+        bounds = {
+            "kT/C": beta * 2 * BOLTZMANN * hottest * 48 / lsb ** 2 / 16,
+            "matching": capacitor.value(self.matching_side(capacitor)),
+            "smallest MIM": capacitor.value(capacitor.smallest_side()),
+        }
+        sides = {name: capacitor.side_for(value) for name, value in bounds.items()}
+
+        # Solve the unit with the switch, whose off capacitance adds to the load
+        width = 1.0
+        for _ in range(SOLVE_ROUNDS):
+            fixed_fast = self.fixed_load(fast, comparator, width, design)
+            sides["full scale"] = self.capacitor(fast).side_for(fixed_fast / (16 * (1 / beta - 1)))
+            bounds["full scale"] = capacitor.value(sides["full scale"])
+            side = max(sides.values())
+
+            # Take the node at ss_hot as the full scale sets it, 16 units over beta
+            total_slow = 16 * self.capacitor(slow).value(side) / beta
+            needed = window / (time_constants * total_slow)
+            new_width = math.ceil(self.switch_resistance(slow, 1.0, design.vcm_in, full_scale) / needed / 0.1) * 0.1
+            if abs(new_width - width) < 1e-9:
+                break
+            width = new_width
+        else:
+            raise SizingError(f"the unit capacitor and the switch did not settle in {SOLVE_ROUNDS} rounds")
+        design.switch_fingers = math.ceil(width / self.settings["switch_finger_max"] - 1e-9)
+        design.switch_width = round(design.switch_fingers * math.ceil(width / design.switch_fingers / 0.01 - 1e-9) * 0.01, 3)
+        design.unit_side = side
+        design.unit = capacitor.value(side)
+        design.bounds = bounds
+        design.binding = pick_binding(bounds)
+        design.settling_window = window
+        design.time_constants = time_constants
+
+        # Make up the rest of the load, as far as the corner that leaves least of it allows
+        allowed = []
+        for corner in self.corners:
+            cap = self.capacitor(corner)
+            fixed = self.fixed_load(corner, comparator, design.switch_width, design)
+            allowed.append(16 * cap.value(side) * (1 / beta - 1) - fixed)
+        room = min(allowed)
+        cap_tt = self.capacitor(tt)
+        design.makeup_side = 0.0
+        if room > cap_tt.value(cap_tt.smallest_side()):
+            worst = self.corners[int(np.argmin(allowed))]
+            makeup = cap_tt.side_for(room * cap_tt.area / self.capacitor(worst).area)
+            while makeup > cap_tt.smallest_side() and self.capacitor(worst).value(makeup) > room:
+                makeup = round(makeup - cap_tt.grid, 6)
+            design.makeup_side = makeup if self.capacitor(worst).value(makeup) <= room else 0.0
+
+        # Full scale and trajectory at every corner
+        design.switch_resistance = self.switch_resistance(slow, design.switch_width, design.vcm_in, full_scale)
+        for corner in self.corners + [self.crossing]:
+            fixed = self.fixed_load(corner, comparator, design.switch_width, design)
+            design.fixed[corner.name] = fixed
+            node = self.total(corner, side, design.makeup_side, comparator, design.switch_width, design)
+            unit = self.capacitor(corner).value(side)
+            corner_beta = 16 * unit / node
+            design.full_scales[corner.name] = 2 * corner_beta * corner.vdd
+            kick = self.kick_charge(corner, comparator.pair_width, comparator.pair_length)
+            extra = comparator.firing[corner.name] - comparator.reset[corner.name]
+            design.trajectories[corner.name] = trajectory(unit, node - 16 * unit, corner.vdd, design.vcm_in, kick, extra)
+        return design
+
+    def matching_side(self, capacitor):
+        """The side of a unit whose mismatch gives a mid-scale DNL sigma of 0.1 LSB, smaller than any rule allows."""
+        relative = MIDSCALE_DNL_SIGMA / midscale_sigma(1.0)
+        return max(capacitor.mismatch / relative - capacitor.grow, 0.0)
+
+    def fixed_load(self, corner, comparator, width, design):
+        """Every load of a top plate that is not a MIM: six comparators in reset, both switches and the wiring."""
+        return (6 * comparator.reset[corner.name] + self.switch_off_capacitance(corner, width, design.vcm_in)
+                + self.calibration_off_capacitance(corner, design.calibration_width, design.vcm_in)
+                + self.settings["wiring_allowance_ff"] * 1e-15)
+
+    def total(self, corner, side, makeup_side, comparator, width, design):
+        cap = self.capacitor(corner)
+        makeup = cap.value(makeup_side) if makeup_side else 0.0
+        return 16 * cap.value(side) + makeup + self.fixed_load(corner, comparator, width, design)
+
+
+def pick_binding(bounds):
+    """The name of the greatest bound."""
+    if not bounds:
+        raise SizingError("no bound of the unit capacitor to pick from")
+    return max(bounds, key=lambda name: bounds[name])
+
+
+def midscale_sigma(relative_unit_sigma):
+    """Sigma of the mid-scale DNL in LSB for a relative sigma of one unit capacitor."""
+    return relative_unit_sigma * math.sqrt(sum(weight ** 2 / units for weight, (_, units, _, _) in zip(MIDSCALE_WEIGHTS, CAPACITORS)))
+
+
+__all__ = ["Sizer", "SizingError", "Design", "Corner", "read_corners", "read_characterisation", "midscale_sigma",
+           "TableError"]

@@ -1,0 +1,186 @@
+"""Converter sizing tests"""
+
+import math
+import re
+import subprocess
+
+import pytest
+
+from catkin_sizer import sizer as sizer_module
+from catkin_sizer.design_point import write_design
+from catkin_sizer.kits import KitError, load_kit
+from catkin_sizer.sizer import Sizer, SizingError, midscale_sigma, pick_binding, read_characterisation
+from catkin_sizer.simulate import environment, expand, prepare_folder
+from catkin_sizer.tables import TableError
+from catkin_sizer.trajectory import ideal_steps, trajectory
+from conftest import ROOT
+
+TABLES = ROOT / "build" / "tables"
+
+
+@pytest.fixture(scope="module")
+def sized():
+    if not (TABLES / "sg13g2").exists():
+        pytest.fail("no gm/ID tables in build/tables; run make tables-sizer first")
+    sizer = Sizer("sg13g2", TABLES, ROOT)
+    return sizer, sizer.size()
+
+
+@pytest.mark.parametrize("unit, parasitic", [(4e-15, 0.0), (5e-15, 45e-15)])
+def test_trajectory_steps_without_kick(unit, parasitic):
+    print(f"trajectory: Cu {unit * 1e15:g} fF, Cp {parasitic * 1e15:g} fF, no kick, against +beta VDD/4 ... -beta VDD/64")
+    beta = 16 * unit / (16 * unit + parasitic)
+    cycles = trajectory(unit, parasitic, 1.2, 0.7)
+    steps = [later.vcm - earlier.vcm for earlier, later in zip(cycles, cycles[1:])]
+    for step, expected in zip(steps, ideal_steps(1.2, beta)):
+        assert step == pytest.approx(expected, abs=1e-4)
+
+
+def test_trajectory_kick_is_read_after_the_edge():
+    print("trajectory: a flat 4 fC kick lowers every later cycle's Vcm and never the cycle's own")
+    plain = trajectory(5e-15, 45e-15, 1.2, 0.7)
+    kicked = trajectory(5e-15, 45e-15, 1.2, 0.7, lambda vcm: 4e-15)
+    assert kicked[0].vcm == plain[0].vcm
+    node = 16 * 5e-15 + 45e-15
+    assert kicked[0].kick == pytest.approx(-4e-15 / node)
+    assert kicked[1].vcm == pytest.approx(plain[1].vcm - 4e-15 / node, abs=1e-6)
+    assert all(later.vcm < earlier.vcm for later, earlier in zip(kicked[1:], plain[1:]))
+
+
+@pytest.mark.parametrize("bounds, expected", [
+    ({"full scale": 4.2e-15, "smallest MIM": 2.15e-15}, "full scale"),
+    ({"full scale": 2.1e-15, "smallest MIM": 2.15e-15}, "smallest MIM"),
+    ({"matching": 2.2e-15, "kT/C": 0.04e-15}, "matching"),
+    ({"matching": 0.03e-15, "kT/C": 0.04e-15}, "kT/C"),
+])
+def test_binding_bound_in_both_orders(bounds, expected):
+    print(f"sizer: of {bounds} the {expected} bound binds")
+    assert pick_binding(bounds) == expected
+    assert pick_binding(dict(reversed(list(bounds.items())))) == expected
+    with pytest.raises(SizingError):
+        pick_binding({})
+
+
+@pytest.mark.parametrize("steps, expected", [(1, "full scale"), (-1, "smallest MIM")])
+def test_full_scale_just_past_smallest_mim(monkeypatch, steps, expected):
+    print(f"sizer: a fixed load that puts the full-scale bound one grid step {'above' if steps > 0 else 'below'} "
+          f"the smallest MIM makes the {expected} bound bind")
+    sizer = Sizer("sg13g2", TABLES, ROOT)
+    fast = next(corner for corner in sizer.corners if corner.name == "ff_cold")
+    capacitor = sizer.capacitor(fast)
+    side = capacitor.smallest_side() + steps * capacitor.grid
+    beta = 1.4 / 2.4
+    load = capacitor.value(side) * 16 * (1 / beta - 1) * (1 - 1e-6)
+    monkeypatch.setattr(Sizer, "fixed_load", lambda self, corner, comparator, width, design: load)
+    design = sizer.size()
+    print(f"sizer: binding {design.binding}, bounds {design.bounds}")
+    assert design.binding == expected
+
+
+def test_kt_over_c_against_hand_calculation(sized):
+    _, design = sized
+    lsb = 1.4 / 64
+    hand = 2 * 1.380649e-23 * 358.15 * 48 / lsb ** 2 * (1.4 / 2.4) / 16
+    print(f"sizer: kT/C bound {design.bounds['kT/C'] * 1e15:.5f} fF, by hand {hand * 1e15:.5f} fF (0.0362 fF)")
+    assert design.bounds["kT/C"] == pytest.approx(hand, rel=1e-6)
+    assert hand == pytest.approx(0.0362e-15, rel=0.005)
+
+
+def test_matching_bound_by_hand(sized):
+    sizer, design = sized
+    print("sizer: the mid-scale DNL sigma is sqrt(61) unit sigmas, and the matching bound gives 0.1 LSB")
+    assert midscale_sigma(1.0) == pytest.approx(math.sqrt(61))
+    side = sizer.matching_side(sizer.capacitor(sizer.corners[0]))
+    assert midscale_sigma(0.01 / side) == pytest.approx(0.1, rel=1e-6)
+
+
+def test_full_scale_at_every_corner(sized):
+    sizer, design = sized
+    print("sizer: the full scale of every corner is at least vfs vdd / vdd_nom (design review R10)")
+    for corner in sizer.corners:
+        required = 1.4 * corner.vdd / 1.2
+        print(f"sizer: {corner.name} full scale {design.full_scales[corner.name]:.4f} V, at least {required:.4f} V")
+        assert design.full_scales[corner.name] >= required - 1e-9
+
+
+def test_switch_resistance_against_ngspice(sized, tmp_path):
+    sizer, design = sized
+    slow = next(corner for corner in sizer.corners if corner.name == "ss_hot")
+    vin, width = 0.8, design.switch_width
+    table = 1 / (width * sizer.lookup("switch", slow, "gds", 0.45, slow.vdd, 0.025, vin))
+    kit_data = load_kit("sg13g2")
+    folder = prepare_folder(tmp_path / "switch", kit_data)
+    models = expand(kit_data["model_root"])
+    (folder / "run.sp").write_text(f"""* sampling switch on-resistance at ss_hot
+.lib {models}/cornerMOShv.lib mos_ss
+.temp {slow.temperature}
+x1 d g s 0 sg13_hv_nmos w={width}u l=0.45u ng={design.switch_fingers}
+vs s 0 {vin}
+vg g 0 {vin + slow.vdd}
+vd d 0 {vin + 0.020}
+.control
+op
+let first = -i(vd)
+set first = "$&first"
+alter vd dc = {vin + 0.030}
+op
+let second = -i(vd)
+let resistance = 0.010 / (second - $first)
+echo "resistance = $&resistance"
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment(kit_data))
+    simulated = float(re.search(r"^resistance = (\S+)", result.stdout, re.M).group(1))
+    print(f"sizer: switch of {width} um at VSB {vin} V, ss_hot: table {table:.1f} ohm, ngspice {simulated:.1f} ohm")
+
+    # The tables' 1 um width loses more to the narrow-width offset than the switch's wider fingers
+    assert simulated < table < 1.06 * simulated
+
+
+def test_unknown_kit_fails():
+    print("sizer: the kit name nokit fails with a clear message")
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        Sizer("nokit", TABLES, ROOT)
+
+
+def test_missing_table_fails(tmp_path):
+    print("sizer: a missing table fails with the command that builds it")
+    with pytest.raises(TableError, match="catkin-sizer tables --kit sg13g2"):
+        Sizer("sg13g2", tmp_path, ROOT).size()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("run = 'a run'\npair_width_um = 4.0\n[corner.tt]\ninput_cap_reset_ff = 'five'\ninput_cap_firing_ff = 7.3\n", "lacks a number"),
+    ("run = 'a run'\npair_width_um = 4.0\n[corner.tt\n", "unreadable"),
+    ("pair_width_um = 4.0\n[corner.tt]\ninput_cap_reset_ff = 5.5\ninput_cap_firing_ff = 7.3\n", "no 'run'"),
+    ("run = 'a run'\npair_width_um = 4.0\n[corner.ss_hot]\ninput_cap_reset_ff = 5.5\ninput_cap_firing_ff = 7.3\n", "no figures at tt"),
+])
+def test_garbled_characterisation_fails(tmp_path, text, message):
+    print(f"sizer: a characterisation file that {message} fails")
+    path = tmp_path / "comparator_extracted.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        read_characterisation(path)
+    with pytest.raises(SizingError, match="no characterisation file"):
+        read_characterisation(tmp_path / "missing.toml")
+
+
+@pytest.mark.parametrize("kit", ["sg13g2", "sky130"])
+def test_committed_design_point_is_rebuilt(tmp_path, kit):
+    print(f"sizer: designs/{kit}/design.json and report.md are what catkin-sizer size writes")
+    if not (TABLES / kit).exists():
+        pytest.fail(f"no gm/ID tables of {kit} in build/tables; run make tables-sizer first")
+    write_design(kit, TABLES, ROOT, tmp_path)
+    for name in ("design.json", "report.md"):
+        assert (tmp_path / name).read_text() == (ROOT / "designs" / kit / name).read_text(), name
+
+
+def test_kick_against_extracted_comparator(sized):
+    sizer, design = sized
+    print("sizer: the kick model at 0.70 V against the extracted loading testbench's 4.0 fC (design review R14)")
+    tt = sizer.corners[0]
+    charge = sizer.kick_charge(tt, 4.0, 0.13)(0.70)
+    print(f"sizer: {charge * 1e15:.2f} fC a side")
+    assert charge == pytest.approx(4.0e-15, rel=0.15)
+    assert sizer_module.Sizer.kick_charge(sizer, tt, 4.0, 0.13)(1.05) > charge
