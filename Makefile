@@ -36,13 +36,15 @@ tables: $(STAMP)
 tables-sizer: $(STAMP)
 	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer tables --kit $$kit --grid sizer || exit 1; done
 
-# Design points and sizing reports of both kits, from the tables
+# Design points and sizing reports of both kits from the tables, and the predictions that signoff judges
 size: $(STAMP)
 	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer size --kit $$kit || exit 1; done
+	$(BIN)/catkin-sizer predict --kit sg13g2
 
 # The same into build/, where signoff holds them to the committed ones
 size-build: $(STAMP)
 	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer size --kit $$kit --out build/designs/$$kit || exit 1; done
+	$(BIN)/catkin-sizer predict --kit sg13g2 --out build/predictions
 
 # Figures of doc/gmid.md, from the full tables
 gmid-plots: $(STAMP)

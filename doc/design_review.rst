@@ -54,12 +54,12 @@ Findings of the first review
      - The smallest MIM leaves Cp over budget: with 33 fF of fixed top-plate load, beta falls to 0.51 and the full scale to 1.23 V.
      - High
      - The unit capacitor gets a fourth bound from the fixed Cp at the fast-capacitor corner, and a MIM to ground makes up the rest of Cp.
-     - Comparator 5's input capacitance, in reset and while firing, is measured by benches/loading.sp (doc/comparator.md). The DAC sizing is not built yet (``unbuilt:sizer:cdac_unit``).
+     - ``catkin-sizer size`` takes the bound from the fixed load at ff_cold and reports each bound with the binding one (designs/KIT/report.md). tests/test_sizer.py puts the full-scale bound one grid step above and below the smallest MIM and checks which binds, and holds every corner's full scale at or above the one the testbench drives. Comparator 5's input capacitance comes from benches/loading.sp on the extracted layout.
    * - R9
      - Kickback of about 40 mV a firing on 60 fF top plates, of which a gate-drain model predicts only two thirds.
      - High
      - Kickback is modelled as the input pair's whole gate-charge change, and its differential part enters the behavioural loop.
-     - benches/loading.sp measures comparator 5's kickback onto a 60 fF source, common-mode and differential (doc/comparator.md). The model is not built yet (``unbuilt:sizer:vcm_trajectory``).
+     - The sizer's trajectory takes each firing pair's gate charge from the tables, and tests/test_sizer.py holds that charge at 0.70 V to the 4.0 fC that benches/loading.sp measures on the extracted comparator. benches/vcm.sp fires six extracted comparators on the sized DAC, and the goals vcm_error_c5 to vcm_error_c0 hold the predicted Vcm within 20 mV (signoff run, doc/converter.md). The differential part of the kick in the behavioural loop is not built yet.
 
 Cases of the second review
 --------------------------
@@ -109,7 +109,7 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - Six extracted comparators load each top plate with 5.5 fF in reset, so the fixed top-plate load is 42.7 fF a side with the off switch and the wiring. With a 3.2 fF unit the full scale is 1.31 V at tt and 1.37 V at ff_cold against the 1.40 V and 1.54 V that the testbench drives, and an ideal quantiser gives 29.8 dB SNDR at ff_cold. The larger total capacitance also leaves a 1.8 kohm switch 1160 ps to settle in an 800 ps pulse.
      - High
      - The sizer takes the fixed load from the extracted input capacitance and solves the unit capacitor (at least 4.15 fF) together with the sampling switch's width, whose off capacitance adds to the load. Smaller pairs on comparators 4 to 0 may lower the bound.
-     - benches/loading.sp measures comparator 5's input capacitance in reset and after the decision (doc/comparator.md). The sizer and its full-scale test are not built yet (``unbuilt:sizer:cdac_unit``).
+     - ``catkin-sizer size`` solves the unit with the switch width from the extracted input capacitance (designs/sg13g2/comparator_extracted.toml) and prints the full scale of every corner. tests/test_sizer.py holds each corner's full scale at or above vfs vdd / vdd_nom, holds the switch's on-resistance to its own ngspice run, and holds the committed design points to what the sizer writes. The fft testbench's per-corner full scale is not built yet.
    * - R11
      - Under the converter's loads comparator 5 takes 671 ps at ss_hot (floating plate, 100 ps clock edge, 15 fF on each output) against 530 ps on the testbench, and the six decisions along the trajectory take 3543 ps, which leaves 51 ps for each of five DAC and OR waits.
      - High
@@ -129,7 +129,7 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - The charge that the fired pair moves rises with the common mode, from 4.0 fC at 0.70 V to 5.2 fC at 1.05 V, so a flat kick model is 21 to 38 mV off at comparator 0, past the 20 mV tolerance of the Vcm predictions. Most of the kick arrives before the comparator's own decision.
      - High
      - The kick is the input pair's whole gate-charge change at each cycle's Vcm, from cgg in the gm/ID tables scaled with the pair's width, and the fired pair's input capacitance adds to the total. A cycle's Vcm is read at the rising edge of its comparator's clock, and each comparator is sized at that Vcm less its own kick.
-     - The gm/ID tables give cgg of every device at every corner (doc/gmid.md). benches/loading.sp measures comparator 5's kick at 0.70 V (doc/comparator.md). The trajectory and its ngspice check are not built yet (``unbuilt:sizer:vcm_trajectory``, ``unbuilt:predictions:vcm``).
+     - The sizer integrates each cycle's gate charge from the tables at that cycle's Vcm (designs/KIT/report.md). tests/test_sizer.py holds the charge at 0.70 V to the extracted comparator's 4.0 fC and checks that it grows with Vcm, and that a cycle's Vcm is read before its own kick. benches/vcm.sp, with six extracted comparators firing in turn on the sized DAC, holds the predicted Vcm of every cycle within 20 mV at tt through the goals vcm_error_c5 to vcm_error_c0 (signoff run).
    * - R15
      - A budget of six decisions at 1 mV is the wrong worst case. In a binary search at most one residue of a conversion is near zero, so six decisions at 1 mV (4210 ps at ss and -40 C) overstate one at 1 mV and five at 10 mV (2824 ps), while the metastability rate goes unstated. Widening the tail, latch or reset devices moves the decision by at most 2%.
      - High for the plan

@@ -33,6 +33,12 @@ def command_size(arguments):
     write_design(arguments.kit, arguments.tables, arguments.root, arguments.out)
 
 
+def command_predict(arguments):
+    from catkin_sizer.predict import write_predictions
+
+    write_predictions(arguments.kit, arguments.root, arguments.out)
+
+
 def command_plots(arguments):
     from catkin_sizer.plots import plot_kit
 
@@ -69,6 +75,12 @@ def parser():
     size.add_argument("--root", default=".", help="project folder")
     size.add_argument("--out", default=None, help="output folder (default designs/KIT)")
     size.set_defaults(handler=command_size)
+
+    predict = commands.add_parser("predict", help="write the sizer's predictions as sign-off goals")
+    predict.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
+    predict.add_argument("--root", default=".", help="project folder")
+    predict.add_argument("--out", default=None, help="output folder (default signoff)")
+    predict.set_defaults(handler=command_predict)
 
     plots = commands.add_parser("plots", help="plot gm/ID, fT and intrinsic gain of every device at tt")
     plots.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
