@@ -1,8 +1,10 @@
 """Converter sizing tests"""
 
+import json
 import math
 import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -184,3 +186,35 @@ def test_kick_against_extracted_comparator(sized):
     print(f"sizer: {charge * 1e15:.2f} fC a side")
     assert charge == pytest.approx(4.0e-15, rel=0.15)
     assert sizer_module.Sizer.kick_charge(sizer, tt, 4.0, 0.13)(1.05) > charge
+
+
+def test_predictions_hold_each_cycle(tmp_path):
+    print("predict: every cycle's goal holds the design point's tt Vcm within 20 mV, on a vcm row at tt")
+    from catkin_sizer.predict import write_predictions
+
+    path = write_predictions("sg13g2", ROOT, tmp_path)
+    with open(path, "rb") as handle:
+        predictions = tomllib.load(handle)
+    design = json.loads((ROOT / "designs" / "sg13g2" / "design.json").read_text())
+    goals = {goal["figure"]: goal for goal in predictions["goal"]}
+    rows = {row["name"]: row for row in predictions["spec"]}
+    for comparator, predicted in design["trajectory_mv"]["tt"].items():
+        goal = goals[f"vcm_error_{comparator}"]
+        assert goal["value"] == f"spec.vcm_{comparator} - {predicted}"
+        assert (goal["min"], goal["max"]) == (-20, 20)
+        row = rows[f"vcm_{comparator}"]
+        assert row["figure"] == f"vcm.vcm_{comparator}_mv" and row["corners"] == ["tt"] and row["stretch"]
+        assert row["at"]["cu_side"] == design["cdac"]["unit_side_um"]
+
+
+def test_predict_without_design_fails(tmp_path):
+    print("predict: a missing or garbled design point fails with a clear message")
+    from catkin_sizer.design import DesignError
+    from catkin_sizer.predict import write_predictions
+
+    with pytest.raises(DesignError, match="no design point"):
+        write_predictions("sg13g2", tmp_path, tmp_path / "out")
+    (tmp_path / "designs" / "sg13g2").mkdir(parents=True)
+    (tmp_path / "designs" / "sg13g2" / "design.json").write_text('{"kit": "sg13g2"}')
+    with pytest.raises(DesignError, match="not a design point"):
+        write_predictions("sg13g2", tmp_path, tmp_path / "out")
