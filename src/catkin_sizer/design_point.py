@@ -6,6 +6,7 @@ from pathlib import Path
 import sympy
 
 from catkin_sizer.sizer import BITS, MIDSCALE_DNL_SIGMA, SETTLING_LSB, Sizer, midscale_sigma
+from catkin_sizer.timing import DRIVER_WIDTH_PER_UNIT, OR_MARGIN, OR_RESET_PS, Timing, least_slack
 from catkin_sizer.trajectory import CAPACITORS, derive_step
 
 KIT_TITLES = {"sg13g2": "SG13G2", "sky130": "SKY130"}
@@ -174,6 +175,7 @@ def report_text(sizer, design):
     for index, comparator in enumerate(("c5", "c4", "c3", "c2", "c1", "c0")):
         values = " | ".join(f"{design.trajectories[name][index].vcm * 1e3:.1f}" for name in names)
         lines.append(f"| {index + 1} | {comparator} | {values} | {design.trajectories['tt'][index].kick * 1e3:.1f} |")
+    lines += timing_lines(sizer, design)
     lines += [
         "",
         "## Placeholders",
@@ -186,9 +188,118 @@ def report_text(sizer, design):
         f"| wiring allowance | {settings['wiring_allowance_ff']} fF a side | the converter is laid out |",
         f"| bootstrapped gate's rise | {settings['bootstrap_rise_ps']} ps | the bootstrapped switch is drawn |",
         f"| calibration switch resistance | {settings['calibration_switch_resistance']} ohm | the calibration testbench sets it |",
+        f"| bottom-plate drivers | {DRIVER_WIDTH_PER_UNIT:g} um of NMOS and twice that of PMOS for each unit capacitor | the drivers are drawn |",
+        f"| OR delay | {OR_MARGIN:g} times its bit's settling | the OR gates are sized |",
+        f"| OR gates' reset path | {OR_RESET_PS} ps at 200 MS/s, in proportion at other rates | the clock generator is drawn |",
+        "| comparator output load | 10 fF, the OR gate's input and two buffers | the OR gates and buffers are drawn |",
         "",
     ]
     return "\n".join(lines)
+
+
+def timing_for(sizer, design):
+    """The timing model of a design point, with the extracted comparator's wiring where it exists."""
+    devices = json.loads((sizer.root / "designs" / sizer.kit / "comparator_hand.json").read_text())["cells"]["catkin_cmp_c5"]["devices"]
+    path = sizer.root / "designs" / sizer.kit / "comparator_extracted.toml"
+    wiring = {}
+    if path.exists():
+        import tomllib
+
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        wiring = {"drain_wiring": data["drain_wiring_ff"] * 1e-15, "latch_wiring": data["latch_wiring_ff"] * 1e-15}
+    return Timing(sizer, design, devices, **wiring)
+
+
+def timing_lines(sizer, design):
+    """The per-cycle budget at ss_hot and at the slow-cold crossing, the sampling pulse and the trials."""
+    timing = timing_for(sizer, design)
+    available = timing.available() * 1e12
+    lines = [
+        "",
+        "## Timing",
+        "",
+        "Each cycle takes its decision, the buffers that carry it to the DAC drivers, and the longer of its bit's "
+        f"DAC settling to {SETTLING_LSB} LSB and its OR delay (paper, equation 1). The decision comes from a model of "
+        "the StrongARM on the tables: the drains integrate one latch threshold, the latch nodes fall to VDD/2, "
+        "the latch regenerates the input times the preamplifier gain to VDD/2 with its time constant, and the output "
+        "inverter rises to 0.7 VDD. In a binary search only one residue of a conversion can be near zero, so each "
+        "table takes the cycle whose 1 mV decision gives the longest conversion, and the other cycles at the "
+        f"smallest residue they can see. The six cycles have {available:.0f} ps, the period less the sampling pulse "
+        "and the margin before the next clock.",
+    ]
+    slow = next(corner for corner in design.corners if corner.name == "ss_hot")
+    for corner, title in ((slow, "ss_hot"), (design.crossing, f"ss, {design.crossing.temperature} C, {design.crossing.vdd} V")):
+        worst, rows, total = timing.worst(corner)
+        slack, rate = timing.metastability(corner, worst, rows)
+        share = available / 6
+        lines += [
+            "",
+            f"### {title}",
+            "",
+            f"The longest conversion puts the near-zero residue in {rows[worst].comparator}.",
+            "",
+            "| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | OR delay (ps) | Buffers (ps) | Cycle (ps) | Slack on a sixth (ps) |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        slacks = [share - row.cycle * 1e12 for row in rows]
+        for row, cycle_slack in zip(rows, slacks):
+            lines.append(f"| {row.comparator} | {row.vcm * 1e3:.1f} | {row.residue * 1e3:.2f} | {row.decision * 1e12:.0f} "
+                         f"| {row.settling * 1e12:.0f} | {row.or_delay * 1e12:.0f} | {row.buffers * 1e12:.0f} "
+                         f"| {row.cycle * 1e12:.0f} | {cycle_slack:.0f} |")
+        tightest = rows[least_slack(slacks)].comparator
+        verdict = "negative, so the conversion does not finish in time" if slack < 0 else "positive"
+        negative = [row.comparator for row, cycle_slack in zip(rows, slacks) if cycle_slack < 0]
+        lines += [
+            "",
+            f"The six cycles take {total * 1e12:.0f} ps, so the slack is {slack * 1e12:.0f} ps, which is {verdict}. "
+            f"{tightest} has the least slack on its sixth of the time.",
+        ]
+        if negative:
+            lines.append(f"The slack on a sixth is negative at {', '.join(negative)}, which borrow from the other cycles.")
+        if slack > 0:
+            lines.append(f"With the regeneration time constant of {rows[worst].comparator} the slack leaves "
+                         f"{rate:.3g} conversions a second undecided at {design.rate / 1e6:g} MS/s, "
+                         f"{rate / design.rate:.3g} of all conversions.")
+        settling, window, pulse = timing.sampling(corner)
+        lines += [
+            "",
+            f"In the {pulse * 1e12:.0f} ps sampling pulse the switch settles in {settling * 1e12:.0f} ps, and the "
+            f"comparators' reset window after the OR gates' reset path is {window * 1e12:.0f} ps, against the 700 ps "
+            f"that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).",
+        ]
+    lines += trial_lines(sizer, design)
+    return lines
+
+
+def trial_lines(sizer, design):
+    """Conversion times of higher Vcm_in and of wider input pairs, tried in the model (design review R11, R12)."""
+    slow = next(corner for corner in design.corners if corner.name == "ss_hot")
+    lines = [
+        "",
+        "### Trials",
+        "",
+        "The model was run again with a higher Vcm_in and with input pairs twice as wide, whose input capacitance "
+        "doubles the comparators' share of the load and so raises Cu. The worst conversion is given at ss_hot and "
+        "at the crossing.",
+        "",
+        "| Trial | Vcm_in (V) | Cu (fF) | ss_hot (ps) | Crossing (ps) |",
+        "|---|---|---|---|---|",
+    ]
+    trials = [("design point", None, 1.0)]
+    ceiling = sizer.settings["vcm_in_ceiling"]
+    trials += [(f"Vcm_in {value:.2f} V", value, 1.0) for value in sorted({round((design.vcm_in + ceiling) / 2, 2), ceiling})]
+    trials.append(("pairs twice as wide", None, 2.0))
+    for name, vcm_in, scale in trials:
+        trial = sizer.size(vcm_in=vcm_in, pair_scale=scale) if (vcm_in, scale) != (None, 1.0) else design
+        timing = timing_for(sizer, trial)
+        if scale != 1.0:
+            timing.devices = dict(timing.devices)
+            for role in ("input", "inverter_n", "inverter_p"):
+                timing.devices[role] = dict(timing.devices[role], w=timing.devices[role]["w"] * scale)
+        totals = [timing.worst(corner)[2] * 1e12 for corner in (slow, trial.crossing)]
+        lines.append(f"| {name} | {trial.vcm_in:.2f} | {trial.unit * 1e15:.3f} | {totals[0]:.0f} | {totals[1]:.0f} |")
+    return lines
 
 
 def write_design(kit, tables="build/tables", root=".", out=None, progress=print):

@@ -261,12 +261,20 @@ class Sizer:
 
     # The solve
 
-    def size(self):
+    def size(self, vcm_in=None, pair_scale=1.0):
+        """Size the converter; a trial may fix Vcm_in or scale the comparators' input pairs and their load."""
         kit_data = self.kit_data
         vdd, full_scale = kit_data["vdd"], kit_data["full_scale"]
-        design = Design(self.kit, vdd, full_scale, kit_data["rate"], self.corners, self.crossing, self.comparator())
-        comparator = design.comparator
+        comparator = self.comparator()
+        if pair_scale != 1.0:
+            comparator = Comparator(comparator.pair_width * pair_scale, comparator.pair_length,
+                                    {name: value * pair_scale for name, value in comparator.reset.items()},
+                                    {name: value * pair_scale for name, value in comparator.firing.items()},
+                                    f"{comparator.source}, scaled by {pair_scale:g} for a trial")
+        design = Design(self.kit, vdd, full_scale, kit_data["rate"], self.corners, self.crossing, comparator)
         design.vcm_in, design.vcm_floor, floor_threshold = self.choose_vcm_in(comparator)
+        if vcm_in is not None:
+            design.vcm_in = vcm_in
         design.notes.append(f"c5's pair has VT = {floor_threshold:.3f} V at ss, {self.crossing.temperature} C, "
                             f"{self.crossing.vdd} V")
         beta = full_scale / (2 * vdd)

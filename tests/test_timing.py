@@ -1,0 +1,120 @@
+"""Timing budget tests"""
+
+import math
+import re
+import subprocess
+import tomllib
+
+import pytest
+
+from catkin_sizer.design_point import timing_for
+from catkin_sizer.kits import load_kit
+from catkin_sizer.simulate import environment, expand, prepare_folder
+from catkin_sizer.sizer import Sizer
+from catkin_sizer.timing import CycleBudget, TimingError, least_slack, pick_worst, smallest_residue
+from conftest import ROOT
+
+TABLES = ROOT / "build" / "tables"
+
+
+@pytest.fixture(scope="module")
+def timing():
+    if not (TABLES / "sg13g2").exists():
+        pytest.fail("no gm/ID tables in build/tables; run make tables-sizer first")
+    sizer = Sizer("sg13g2", TABLES, ROOT)
+    return timing_for(sizer, sizer.size())
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss_hot", "ff_cold"])
+def test_decision_against_extracted_comparator(timing, corner_name):
+    with open(ROOT / "designs" / "sg13g2" / "comparator_extracted.toml", "rb") as handle:
+        extracted = tomllib.load(handle)["decision_ps_vcm070"][corner_name]
+    corner = next(corner for corner in timing.sizer.corners if corner.name == corner_name)
+    model = timing.decision(corner, 0.70, 1e-3, output_load=5e-15).total * 1e12
+    print(f"timing: decision at 0.70 V and 1 mV, {corner_name}: model {model:.0f} ps, extracted testbench {extracted:.0f} ps, "
+          f"{(model / extracted - 1) * 100:+.0f}%")
+    assert model == pytest.approx(extracted, rel=0.30)
+
+
+def test_regeneration_constant_against_review(timing):
+    slow = next(corner for corner in timing.sizer.corners if corner.name == "ss_hot")
+    tau = timing.decision(slow, 0.80, 1e-3).tau * 1e12
+    print(f"timing: regeneration time constant at ss_hot {tau:.1f} ps, 58 ps in the review's schematic study (R15)")
+    assert tau == pytest.approx(58, rel=0.30)
+    cold = timing.decision(timing.sizer.crossing, 0.80, 1e-3).tau * 1e12
+    print(f"timing: at the crossing {cold:.1f} ps, 120 ps in the review")
+    assert cold > tau
+
+
+def test_decision_grows_as_residue_falls(timing):
+    print("timing: a smaller residue takes longer, by tau ln(10) per decade")
+    slow = next(corner for corner in timing.sizer.corners if corner.name == "ss_hot")
+    large, small = timing.decision(slow, 0.8, 10e-3), timing.decision(slow, 0.8, 1e-3)
+    assert small.total - large.total == pytest.approx(large.tau * math.log(10), rel=1e-6)
+    with pytest.raises(TimingError, match="positive"):
+        timing.decision(slow, 0.8, 0.0)
+
+
+def test_settling_against_ngspice(timing, tmp_path):
+    slow = next(corner for corner in timing.sizer.corners if corner.name == "ss_hot")
+    design = timing.design
+    model = timing.settling(slow, 0) * 1e12
+    unit = timing.sizer.capacitor(slow).value(design.unit_side)
+    node = timing.sizer.total(slow, design.unit_side, design.makeup_side, design.comparator, design.switch_width, design)
+    series = 8 * unit * (node - 8 * unit) / node
+    sizes = timing.driver(8)
+    kit_data = load_kit("sg13g2")
+    folder = prepare_folder(tmp_path / "settling", kit_data)
+    models = expand(kit_data["model_root"])
+
+    # Drive the MSB's series capacitance from the driver's input edge and time the output to a quarter LSB of 16
+    (folder / "run.sp").write_text(f"""* bottom-plate driver settling at ss_hot
+.lib {models}/cornerMOSlv.lib mos_ss
+.temp {slow.temperature}
+xn out in 0 0 sg13_lv_nmos w={sizes['width_n']}u l=0.13u ng=1
+xp out in vdd vdd sg13_lv_pmos w={sizes['width_p']}u l=0.13u ng=1
+vdd vdd 0 {slow.vdd}
+vin in 0 pulse({slow.vdd} 0 100p 10p 10p 5n 10n)
+cload out 0 {series}
+.control
+tran 0.5p 2n
+meas tran settled when v(out)={slow.vdd * (1 - 0.25 / 16)} rise=1
+let settled_ps = (settled - 105e-12) * 1e12
+echo "settled_ps = $&settled_ps"
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment(kit_data))
+    simulated = float(re.search(r"^settled_ps = (\S+)", result.stdout, re.M).group(1))
+    print(f"timing: MSB settling at ss_hot, model {model:.0f} ps, ngspice driver {simulated:.0f} ps")
+    assert model == pytest.approx(simulated, rel=0.30)
+
+
+@pytest.mark.parametrize("values, worst, least", [([3.0, 5.0, 4.0], 1, 0), ([5.0, 3.0, 4.0], 0, 1)])
+def test_picks_in_both_orders(values, worst, least):
+    print(f"timing: of {values} the greatest is at {worst} and the least at {least}")
+    assert pick_worst(values) == worst
+    assert least_slack(values) == least
+    with pytest.raises(TimingError):
+        pick_worst([])
+    with pytest.raises(TimingError):
+        least_slack([])
+
+
+def test_smallest_residues():
+    print("timing: the others' smallest residues when c0 or c5 gets the near-zero one")
+    assert [smallest_residue(index, 5) for index in range(5)] == [1, 1, 1, 1, 1]
+    assert [smallest_residue(index, 0) for index in range(1, 6)] == [16, 8, 4, 2, 1]
+    with pytest.raises(TimingError):
+        smallest_residue(3, 3)
+
+
+@pytest.mark.parametrize("offset, finite", [(-1e-12, False), (1e-12, True)])
+def test_slack_just_past_zero(timing, offset, finite):
+    print(f"timing: a slack {offset * 1e12:+.0f} ps from zero gives {'a finite' if finite else 'no finite'} metastability rate")
+    slow = next(corner for corner in timing.sizer.corners if corner.name == "ss_hot")
+    cycle = (timing.available() - offset) / 6
+    rows = [CycleBudget(f"c{5 - index}", 0.8, 1e-3, cycle, 0.0, 0.0, 0.0) for index in range(6)]
+    slack, rate = timing.metastability(slow, 5, rows)
+    assert slack == pytest.approx(offset, abs=1e-15)
+    assert math.isfinite(rate) == finite

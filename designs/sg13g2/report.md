@@ -58,6 +58,58 @@ Vcm_in is 0.68 V. Its floor is comparator 5's threshold at ss, -40 C and 1.08 V 
 | 5 | c1 | 855.3 | 855.6 | 847.3 | 858.1 | -28.8 |
 | 6 | c0 | 815.8 | 821.5 | 801.7 | 824.4 | -27.3 |
 
+## Timing
+
+Each cycle takes its decision, the buffers that carry it to the DAC drivers, and the longer of its bit's DAC settling to 0.25 LSB and its OR delay (paper, equation 1). The decision comes from a model of the StrongARM on the tables: the drains integrate one latch threshold, the latch nodes fall to VDD/2, the latch regenerates the input times the preamplifier gain to VDD/2 with its time constant, and the output inverter rises to 0.7 VDD. In a binary search only one residue of a conversion can be near zero, so each table takes the cycle whose 1 mV decision gives the longest conversion, and the other cycles at the smallest residue they can see. The six cycles have 3800 ps, the period less the sampling pulse and the margin before the next clock.
+
+### ss_hot
+
+The longest conversion puts the near-zero residue in c0.
+
+| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | OR delay (ps) | Buffers (ps) | Cycle (ps) | Slack on a sixth (ps) |
+|---|---|---|---|---|---|---|---|---|
+| c5 | 680.0 | 21.88 | 302 | 133 | 160 | 101 | 563 | 70 |
+| c4 | 827.1 | 21.88 | 238 | 136 | 164 | 101 | 502 | 131 |
+| c3 | 885.9 | 21.88 | 234 | 119 | 143 | 101 | 478 | 156 |
+| c2 | 901.5 | 21.88 | 234 | 93 | 112 | 101 | 446 | 187 |
+| c1 | 855.6 | 21.88 | 236 | 62 | 75 | 101 | 411 | 223 |
+| c0 | 821.5 | 1.00 | 403 | 0 | 0 | 50 | 453 | 180 |
+
+The six cycles take 2853 ps, so the slack is 947 ps, which is positive. c5 has the least slack on its sixth of the time.
+With the regeneration time constant of c0 the slack leaves 0.159 conversions a second undecided at 200 MS/s, 7.93e-10 of all conversions.
+
+In the 800 ps sampling pulse the switch settles in 749 ps, and the comparators' reset window after the OR gates' reset path is 700 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
+
+### ss, -40 C, 1.08 V
+
+The longest conversion puts the near-zero residue in c0.
+
+| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | OR delay (ps) | Buffers (ps) | Cycle (ps) | Slack on a sixth (ps) |
+|---|---|---|---|---|---|---|---|---|
+| c5 | 680.0 | 21.88 | 468 | 128 | 154 | 97 | 718 | -85 |
+| c4 | 828.1 | 21.88 | 344 | 131 | 157 | 97 | 599 | 35 |
+| c3 | 887.5 | 21.88 | 345 | 115 | 138 | 97 | 580 | 54 |
+| c2 | 903.6 | 21.88 | 347 | 90 | 108 | 97 | 551 | 82 |
+| c1 | 858.1 | 21.88 | 344 | 60 | 72 | 97 | 512 | 121 |
+| c0 | 824.4 | 1.00 | 701 | 0 | 0 | 48 | 749 | -116 |
+
+The six cycles take 3709 ps, so the slack is 91 ps, which is positive. c0 has the least slack on its sixth of the time.
+The slack on a sixth is negative at c5, c0, which borrow from the other cycles.
+With the regeneration time constant of c0 the slack leaves 4.16e+06 conversions a second undecided at 200 MS/s, 0.0208 of all conversions.
+
+In the 800 ps sampling pulse the switch settles in 552 ps, and the comparators' reset window after the OR gates' reset path is 700 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
+
+### Trials
+
+The model was run again with a higher Vcm_in and with input pairs twice as wide, whose input capacitance doubles the comparators' share of the load and so raises Cu. The worst conversion is given at ss_hot and at the crossing.
+
+| Trial | Vcm_in (V) | Cu (fF) | ss_hot (ps) | Crossing (ps) |
+|---|---|---|---|---|
+| design point | 0.68 | 5.837 | 2853 | 3709 |
+| Vcm_in 0.74 V | 0.74 | 5.748 | 2791 | 3629 |
+| Vcm_in 0.80 V | 0.80 | 5.778 | 2780 | 3647 |
+| pairs twice as wide | 0.68 | 10.358 | 3139 | 4019 |
+
 ## Placeholders
 
 These sizes are not the sizer's own yet.
@@ -68,3 +120,7 @@ These sizes are not the sizer's own yet.
 | wiring allowance | 5.0 fF a side | the converter is laid out |
 | bootstrapped gate's rise | 100 ps | the bootstrapped switch is drawn |
 | calibration switch resistance | 2700 ohm | the calibration testbench sets it |
+| bottom-plate drivers | 0.5 um of NMOS and twice that of PMOS for each unit capacitor | the drivers are drawn |
+| OR delay | 1.2 times its bit's settling | the OR gates are sized |
+| OR gates' reset path | 100 ps at 200 MS/s, in proportion at other rates | the clock generator is drawn |
+| comparator output load | 10 fF, the OR gate's input and two buffers | the OR gates and buffers are drawn |

@@ -58,6 +58,57 @@ Vcm_in is 1.00 V. Its floor is comparator 5's threshold at ss, -40 C and 1.62 V 
 | 5 | c1 | 1312.3 | 1331.6 | 1274.8 | 1338.7 | -36.2 |
 | 6 | c0 | 1259.3 | 1284.4 | 1216.3 | 1293.4 | -34.0 |
 
+## Timing
+
+Each cycle takes its decision, the buffers that carry it to the DAC drivers, and the longer of its bit's DAC settling to 0.25 LSB and its OR delay (paper, equation 1). The decision comes from a model of the StrongARM on the tables: the drains integrate one latch threshold, the latch nodes fall to VDD/2, the latch regenerates the input times the preamplifier gain to VDD/2 with its time constant, and the output inverter rises to 0.7 VDD. In a binary search only one residue of a conversion can be near zero, so each table takes the cycle whose 1 mV decision gives the longest conversion, and the other cycles at the smallest residue they can see. The six cycles have 9500 ps, the period less the sampling pulse and the margin before the next clock.
+
+### ss_hot
+
+The longest conversion puts the near-zero residue in c0.
+
+| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | OR delay (ps) | Buffers (ps) | Cycle (ps) | Slack on a sixth (ps) |
+|---|---|---|---|---|---|---|---|---|
+| c5 | 1000.0 | 31.25 | 234 | 132 | 159 | 132 | 525 | 1059 |
+| c4 | 1253.6 | 31.25 | 199 | 139 | 166 | 132 | 497 | 1086 |
+| c3 | 1361.7 | 31.25 | 198 | 122 | 147 | 132 | 476 | 1107 |
+| c2 | 1398.0 | 31.25 | 198 | 96 | 115 | 132 | 445 | 1138 |
+| c1 | 1331.6 | 31.25 | 198 | 64 | 77 | 132 | 407 | 1177 |
+| c0 | 1284.4 | 1.00 | 304 | 0 | 0 | 66 | 369 | 1214 |
+
+The six cycles take 2719 ps, so the slack is 6781 ps, which is positive. c5 has the least slack on its sixth of the time.
+With the regeneration time constant of c0 the slack leaves 7.73e-91 conversions a second undecided at 80 MS/s, 9.66e-99 of all conversions.
+
+In the 2000 ps sampling pulse the switch settles in 1657 ps, and the comparators' reset window after the OR gates' reset path is 1750 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
+
+### ss, -40 C, 1.62 V
+
+The longest conversion puts the near-zero residue in c0.
+
+| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | OR delay (ps) | Buffers (ps) | Cycle (ps) | Slack on a sixth (ps) |
+|---|---|---|---|---|---|---|---|---|
+| c5 | 1000.0 | 31.25 | 312 | 164 | 196 | 163 | 671 | 912 |
+| c4 | 1254.7 | 31.25 | 295 | 171 | 206 | 163 | 663 | 920 |
+| c3 | 1364.7 | 31.25 | 305 | 151 | 181 | 163 | 649 | 935 |
+| c2 | 1403.0 | 31.25 | 308 | 119 | 142 | 163 | 613 | 970 |
+| c1 | 1338.7 | 31.25 | 302 | 79 | 95 | 163 | 560 | 1024 |
+| c0 | 1293.4 | 1.00 | 541 | 0 | 0 | 81 | 622 | 961 |
+
+The six cycles take 3778 ps, so the slack is 5722 ps, which is positive. c5 has the least slack on its sixth of the time.
+With the regeneration time constant of c0 the slack leaves 1.47e-29 conversions a second undecided at 80 MS/s, 1.84e-37 of all conversions.
+
+In the 2000 ps sampling pulse the switch settles in 1291 ps, and the comparators' reset window after the OR gates' reset path is 1750 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
+
+### Trials
+
+The model was run again with a higher Vcm_in and with input pairs twice as wide, whose input capacitance doubles the comparators' share of the load and so raises Cu. The worst conversion is given at ss_hot and at the crossing.
+
+| Trial | Vcm_in (V) | Cu (fF) | ss_hot (ps) | Crossing (ps) |
+|---|---|---|---|---|
+| design point | 1.00 | 3.976 | 2719 | 3778 |
+| Vcm_in 1.10 V | 1.10 | 3.836 | 2672 | 3767 |
+| Vcm_in 1.20 V | 1.20 | 3.781 | 2658 | 3799 |
+| pairs twice as wide | 1.00 | 6.771 | 2870 | 4039 |
+
 ## Placeholders
 
 These sizes are not the sizer's own yet.
@@ -68,3 +119,7 @@ These sizes are not the sizer's own yet.
 | wiring allowance | 5.0 fF a side | the converter is laid out |
 | bootstrapped gate's rise | 250 ps | the bootstrapped switch is drawn |
 | calibration switch resistance | 2700 ohm | the calibration testbench sets it |
+| bottom-plate drivers | 0.5 um of NMOS and twice that of PMOS for each unit capacitor | the drivers are drawn |
+| OR delay | 1.2 times its bit's settling | the OR gates are sized |
+| OR gates' reset path | 100 ps at 200 MS/s, in proportion at other rates | the clock generator is drawn |
+| comparator output load | 10 fF, the OR gate's input and two buffers | the OR gates and buffers are drawn |
