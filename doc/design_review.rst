@@ -24,7 +24,7 @@ Findings of the first review
      - A 64-point FFT record: an ideal 6-bit quantiser gives 40.8 to 46.9 dB SFDR depending on the input phase, so a perfect converter can fail the sfdr row.
      - High
      - The record is 128 points with 61 cycles, and the Python FFT step is held to an ideal quantiser over 16 phases.
-     - Not built yet (the fft bench, ``catkin_sg13g2:spec:sfdr``).
+     - src/catkin_sizer/spectrum.py takes the 128-point record. tests/test_behaviour.py holds an ideal 6-bit quantiser over 16 input phases spread across one sample step at or above 44.45 dB SFDR (the review's 44.5 dB is rounded, and the least found is 44.49 dB) and its SNDR within 1.5 dB of 6.02 N + 1.76 dB less the back-off. The sizer predicts the figures of the design point (designs/KIT/report.md). The fft testbench is not built yet (``catkin_sg13g2:spec:sfdr``).
    * - R3
      - The shaper rests at mid-code, so every charge above 10 to 13 fC reads code 63.
      - High
@@ -114,12 +114,12 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - Under the converter's loads comparator 5 takes 671 ps at ss_hot (floating plate, 100 ps clock edge, 15 fF on each output) against 530 ps on the testbench, and the six decisions along the trajectory take 3543 ps, which leaves 51 ps for each of five DAC and OR waits.
      - High
      - Each comparator output drives only its OR gate's input. The DAC switch drivers and the d pin hang on buffers of their own with a stated largest load, and each OR gate ends in a driver that sharpens the next clock. The sizer prints the per-cycle budget at ss_hot.
-     - Not built yet: the buffers and the clock generator (``unbuilt:adc:clock_ready``), the OR delays (``unbuilt:sizer:or_delays``) and the settling testbench (``catkin_sg13g2:spec:settling``).
+     - The sizer's timing budget (designs/KIT/report.md, Timing) takes each comparator with 10 fF on its output, two buffer delays to the DAC drivers, and an OR delay of 1.2 times its bit's settling, at ss_hot and at the crossing. tests/test_timing.py holds the decision model to the extracted comparator testbench within 30% at tt, ss_hot and ff_cold, and the MSB settling to an ngspice run of its driver. Not built yet: the buffers and the clock generator (``unbuilt:adc:clock_ready``), the OR gates (``unbuilt:sizer:or_delays``) and the settling testbench that holds the table (``catkin_sg13g2:spec:settling``).
    * - R12
      - At ss, -40 C and 1.08 V comparator 5 takes 712 to 796 ps between 0.70 and 0.87 V, so six decisions take 4388 ps on the testbench and 5097 ps under real loads, over the 3800 ps for six cycles.
      - High for the crossing study
      - The sizer chooses Vcm_in between 0.70 and 0.80 V and the comparators from the budget at this crossing. A crossing that stays out of reach is listed with its best figure.
-     - The comparator testbench runs at the crossing on the extracted comparator (doc/comparator.md). The converter's crossing study is not built yet (``unbuilt:study:corner_crossings``).
+     - The comparator testbench runs at the crossing on the extracted comparator (doc/comparator.md). The sizer's budget at the crossing and its trials of Vcm_in up to the ceiling and of wider pairs are in designs/KIT/report.md (Timing), with the slack and the metastability rate, and tests/test_timing.py holds the regeneration constant at the crossing above that at ss_hot. The converter's crossing study is not built yet (``unbuilt:study:corner_crossings``).
    * - R13
      - Fired, reset for 500 ps and fired again at ss_hot, comparator 5 keeps +3.9 or -4.0 mV of offset after a 1 or a 0, about 0.18 LSB of DNL that tracks the signal near Nyquist. After 300 ps it repeats its last decision.
      - High
@@ -134,4 +134,4 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - A budget of six decisions at 1 mV is the wrong worst case. In a binary search at most one residue of a conversion is near zero, so six decisions at 1 mV (4210 ps at ss and -40 C) overstate one at 1 mV and five at 10 mV (2824 ps), while the metastability rate goes unstated. Widening the tail, latch or reset devices moves the decision by at most 2%.
      - High for the plan
      - The budget takes one decision at 1 mV in the worst cycle and the smallest possible residue in the other five, and prints the metastability rate that the slack leaves. Faster decisions come from the input pair and the output inverter, traded against the unit capacitor through the input capacitance.
-     - Not built yet: the sizer's timing budget (``unbuilt:sizer:or_delays``) and the settling testbench that puts the near-zero residue in each cycle in turn (``catkin_sg13g2:spec:settling``).
+     - The sizer's budget puts the 1 mV decision in each cycle in turn, the others at the smallest residue a binary search leaves them, and reports the worst with the metastability rate of its slack (designs/KIT/report.md, Timing). tests/test_timing.py checks those residues, the picks of the worst and least in both orders, a slack just either side of zero, and the regeneration constant against the review's 58 ps. Not built yet: the settling testbench that puts the near-zero residue in each cycle in turn (``catkin_sg13g2:spec:settling``).

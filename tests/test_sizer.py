@@ -90,10 +90,11 @@ def test_kt_over_c_against_hand_calculation(sized):
 
 def test_matching_bound_by_hand(sized):
     sizer, design = sized
-    print("sizer: the mid-scale DNL sigma is sqrt(61) unit sigmas, and the matching bound gives 0.1 LSB")
-    assert midscale_sigma(1.0) == pytest.approx(math.sqrt(61))
+    print("sizer: the mid-scale DNL sigma is sqrt(61) unit sigmas as beta goes to zero, and the matching bound gives 0.1 LSB")
+    assert midscale_sigma(1.0, 0.0) == pytest.approx(math.sqrt(61), rel=1e-3)
+    assert midscale_sigma(1.0, 0.6) < midscale_sigma(1.0, 0.3) < math.sqrt(61)
     side = sizer.matching_side(sizer.capacitor(sizer.corners[0]))
-    assert midscale_sigma(0.01 / side) == pytest.approx(0.1, rel=1e-6)
+    assert midscale_sigma(0.01 / side, 1.4 / 2.4) == pytest.approx(0.1, rel=1e-6)
 
 
 def test_full_scale_at_every_corner(sized):

@@ -1,12 +1,25 @@
 """Design point and sizing report"""
 
 import json
+import tomllib
 from pathlib import Path
 
+import numpy as np
 import sympy
 
+from catkin_sizer.behaviour import DRAWS, SEED, convert, linearity, monte_carlo, transition_levels
 from catkin_sizer.sizer import BITS, MIDSCALE_DNL_SIGMA, SETTLING_LSB, Sizer, midscale_sigma
+from catkin_sizer.spectrum import coherent_sine, spectrum_figures
 from catkin_sizer.timing import DRIVER_WIDTH_PER_UNIT, OR_MARGIN, OR_RESET_PS, Timing, least_slack
+
+# Comparator figures of the extracted comparator 5 on SG13G2 that the behavioural loop takes for all six comparators
+COMPARATOR_FIGURES = {
+    "noise": (479e-6, "input-referred noise rms, noise testbench at tt"),
+    "residual": (0.4e-3, "offset left by the full calibration, make calibrate"),
+    "memory": (0.33e-3, "offset after a 1 less that after a 0, halved, with a 700 ps reset (design review R13)"),
+    "kick": (0.12e-3, "differential kick of a firing on a 60 fF source, loading testbench at tt"),
+}
+PHASE = 0.3
 from catkin_sizer.trajectory import CAPACITORS, derive_step
 
 KIT_TITLES = {"sg13g2": "SG13G2", "sky130": "SKY130"}
@@ -91,8 +104,8 @@ def report_text(sizer, design):
         "|---|---|---|",
         f"| kT/C | sampled noise of both plates, 2 k T / Ctot at {max(c.temperature for c in design.corners)} C, "
         f"at most a quarter of the quantisation noise LSB^2 / 12 | {design.bounds['kT/C'] * 1e15:.3f} |",
-        f"| matching | sigma of the mid-scale DNL at most {MIDSCALE_DNL_SIGMA} LSB, which is {midscale_sigma(1.0):.2f} "
-        f"times the unit's relative sigma, {capacitor.mismatch:g} um / side from {capacitor.mismatch_source} "
+        f"| matching | sigma of the mid-scale DNL at most {MIDSCALE_DNL_SIGMA} LSB, which is {midscale_sigma(1.0, beta):.2f} "
+        f"times the unit's relative sigma at this beta, {capacitor.mismatch:g} um / side from {capacitor.mismatch_source} "
         f"| {design.bounds['matching'] * 1e15:.3f} |",
         f"| smallest MIM | a square of {capacitor.smallest_side():g} um by the PDK's width and area rules "
         f"| {design.bounds['smallest MIM'] * 1e15:.3f} |",
@@ -175,6 +188,7 @@ def report_text(sizer, design):
     for index, comparator in enumerate(("c5", "c4", "c3", "c2", "c1", "c0")):
         values = " | ".join(f"{design.trajectories[name][index].vcm * 1e3:.1f}" for name in names)
         lines.append(f"| {index + 1} | {comparator} | {values} | {design.trajectories['tt'][index].kick * 1e3:.1f} |")
+    lines += performance_lines(sizer, design)
     lines += timing_lines(sizer, design)
     lines += [
         "",
@@ -192,9 +206,68 @@ def report_text(sizer, design):
         f"| OR delay | {OR_MARGIN:g} times its bit's settling | the OR gates are sized |",
         f"| OR gates' reset path | {OR_RESET_PS} ps at 200 MS/s, in proportion at other rates | the clock generator is drawn |",
         "| comparator output load | 10 fF, the OR gate's input and two buffers | the OR gates and buffers are drawn |",
+    ]
+    stand_in = "" if sizer.kit == "sg13g2" else ", SG13G2's standing in"
+    lines += [f"| comparator {name} in the loop | {value * 1e3:.3g} mV, {source}{stand_in} | the six comparators are characterised |"
+              for name, (value, source) in COMPARATOR_FIGURES.items()]
+    lines += [
         "",
     ]
     return "\n".join(lines)
+
+
+def performance_lines(sizer, design):
+    """Predicted spectrum, linearity and yield from the behavioural loop at tt."""
+    tt = design.corners[0]
+    unit = design.unit
+    parasitic = sizer.total(tt, design.unit_side, design.makeup_side, design.comparator, design.switch_width, design) - 16 * unit
+    capacitors = [unit * units for _, units, _, _ in CAPACITORS]
+    figures = {name: value for name, (value, _) in COMPARATOR_FIGURES.items()}
+    generator = sizer_generator()
+
+    # Convert the fft testbench's record once with noise, memory and kick
+    sine = coherent_sine(design.full_scale, -0.5, PHASE)
+    codes = convert(sine[None, :], capacitors, parasitic_p=parasitic, vdd=design.vdd, noise=figures["noise"],
+                    generator=generator, memory=figures["memory"], kicks=figures["kick"])
+    spectrum = spectrum_figures(codes[0])
+    nominal = linearity(transition_levels(capacitors, parasitic_p=parasitic, vdd=design.vdd, kicks=figures["kick"]))
+    unit_sigma = sizer.capacitor(tt).sigma(design.unit_side)
+    carlo = monte_carlo(unit, parasitic, design.vdd, unit_sigma, offset_residual=figures["residual"],
+                        noise=figures["noise"], kicks=figures["kick"])
+    beta = 16 * unit / (16 * unit + parasitic)
+    lines = [
+        "",
+        "## Predicted performance",
+        "",
+        "The behavioural loop converts with the design point's capacitors and load at tt, and with each comparator's "
+        "noise, memory and differential kick as listed under Placeholders. The spectrum takes the fft testbench's record "
+        f"of 128 points with 61 cycles, at -0.5 dBFS of the specification's {design.full_scale} V.",
+        "",
+        "| Figure | Predicted |",
+        "|---|---|",
+        f"| SNDR | {float(spectrum.sndr_db):.2f} dB |",
+        f"| SFDR | {float(spectrum.sfdr_db):.2f} dB |",
+        f"| ENOB | {float(spectrum.enob_bits):.2f} bits |",
+        f"| largest DNL, no mismatch | {float(abs(nominal.worst_dnl).max()):.3f} LSB |",
+        f"| largest INL, end-point, no mismatch | {float(abs(nominal.worst_inl).max()):.3f} LSB |",
+        "",
+        f"A Monte Carlo of {DRAWS} draws (seed {SEED}) takes each unit capacitor with its PDK mismatch, "
+        f"{unit_sigma * 100:.3f}% relative sigma, and each comparator's calibrated offset uniform within "
+        f"{figures['residual'] * 1e3:g} mV. Its SNDR takes a sine at -0.5 dBFS of the converter's own full scale.",
+        "",
+        "| Figure | Predicted |",
+        "|---|---|",
+        f"| share of draws with every \|DNL\| at most 0.8 LSB | {carlo.dnl_yield:.3f} |",
+        f"| share of draws with every \|INL\| at most 0.8 LSB | {carlo.inl_yield:.3f} |",
+        f"| draws with a missing code | {carlo.missing_draws} |",
+        f"| sigma of the mid-scale DNL | {carlo.midscale_dnl_sigma:.4f} LSB, against {midscale_sigma(unit_sigma, beta):.4f} LSB by the matching formula |",
+        f"| SNDR, least, mean and greatest | {carlo.sndr_min_db:.2f}, {carlo.sndr_mean_db:.2f} and {carlo.sndr_max_db:.2f} dB |",
+    ]
+    return lines
+
+
+def sizer_generator():
+    return np.random.default_rng(SEED)
 
 
 def timing_for(sizer, design):
@@ -203,8 +276,6 @@ def timing_for(sizer, design):
     path = sizer.root / "designs" / sizer.kit / "comparator_extracted.toml"
     wiring = {}
     if path.exists():
-        import tomllib
-
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
         wiring = {"drain_wiring": data["drain_wiring_ff"] * 1e-15, "latch_wiring": data["latch_wiring_ff"] * 1e-15}

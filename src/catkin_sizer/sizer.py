@@ -353,8 +353,9 @@ class Sizer:
         return design
 
     def matching_side(self, capacitor):
-        """The side of a unit whose mismatch gives a mid-scale DNL sigma of 0.1 LSB, smaller than any rule allows."""
-        relative = MIDSCALE_DNL_SIGMA / midscale_sigma(1.0)
+        """The side of a unit whose mismatch gives a mid-scale DNL sigma of 0.1 LSB at the specification's beta."""
+        beta = self.kit_data["full_scale"] / (2 * self.kit_data["vdd"])
+        relative = MIDSCALE_DNL_SIGMA / midscale_sigma(1.0, beta)
         return max(capacitor.mismatch / relative - capacitor.grow, 0.0)
 
     def fixed_load(self, corner, comparator, width, design):
@@ -376,9 +377,21 @@ def pick_binding(bounds):
     return max(bounds, key=lambda name: bounds[name])
 
 
-def midscale_sigma(relative_unit_sigma):
-    """Sigma of the mid-scale DNL in LSB for a relative sigma of one unit capacitor."""
-    return relative_unit_sigma * math.sqrt(sum(weight ** 2 / units for weight, (_, units, _, _) in zip(MIDSCALE_WEIGHTS, CAPACITORS)))
+def midscale_sigma(relative_unit_sigma, beta):
+    """Sigma of the mid-scale DNL in LSB for a relative sigma of one unit capacitor, to first order.
+
+    Code 32 is as wide as the n side's 8 Cu step less the p side's 4 and 2 Cu steps and the n side's two unit
+    steps. A capacitor's relative error e moves its side's total by beta n e / 16, which scales every step of that
+    side, and the end-point LSB moves with all of them. With beta near zero the sigma is sqrt(61) unit sigmas.
+    """
+    weights = np.array(MIDSCALE_WEIGHTS, dtype=float)
+    units = np.array([units for _, units, _, _ in CAPACITORS], dtype=float)
+    total = beta * units / 16
+    width_n = np.array([16, 0, 0, -2, -1]) - 13 * total
+    width_p = np.array([0, -8, -4, 0, 0]) + 12 * total
+    span = (weights - 31 * total) / 62
+    variance = np.sum((width_n - span) ** 2 / units) + np.sum((width_p - span) ** 2 / units)
+    return relative_unit_sigma * math.sqrt(variance)
 
 
 __all__ = ["Sizer", "SizingError", "Design", "Corner", "read_corners", "read_characterisation", "midscale_sigma",

@@ -8,7 +8,7 @@ The converter runs at 1.2 V and 200 MS/s with a full scale of 1.4 V differential
 | Bound | Criterion | Cu at tt (fF) |
 |---|---|---|
 | kT/C | sampled noise of both plates, 2 k T / Ctot at 85 C, at most a quarter of the quantisation noise LSB^2 / 12 | 0.036 |
-| matching | sigma of the mid-scale DNL at most 0.1 LSB, which is 7.81 times the unit's relative sigma, 0.01 um / side from cap_carea_mm in capacitors_mod_mismatch.lib | 1.040 |
+| matching | sigma of the mid-scale DNL at most 0.1 LSB, which is 6.69 times the unit's relative sigma at this beta, 0.01 um / side from cap_carea_mm in capacitors_mod_mismatch.lib | 0.779 |
 | smallest MIM | a square of 1.145 um by the PDK's width and area rules | 2.150 |
 | full scale | Cp,fixed / (16 (1/beta - 1)) at ff_cold, where the MIMs are smallest (1.350 fF/um2) | 5.837 |
 
@@ -57,6 +57,28 @@ Vcm_in is 0.68 V. Its floor is comparator 5's threshold at ss, -40 C and 1.08 V 
 | 4 | c2 | 907.7 | 901.5 | 906.9 | 903.6 | -30.8 |
 | 5 | c1 | 855.3 | 855.6 | 847.3 | 858.1 | -28.8 |
 | 6 | c0 | 815.8 | 821.5 | 801.7 | 824.4 | -27.3 |
+
+## Predicted performance
+
+The behavioural loop converts with the design point's capacitors and load at tt, and with each comparator's noise, memory and differential kick as listed under Placeholders. The spectrum takes the fft testbench's record of 128 points with 61 cycles, at -0.5 dBFS of the specification's 1.4 V.
+
+| Figure | Predicted |
+|---|---|
+| SNDR | 37.21 dB |
+| SFDR | 46.12 dB |
+| ENOB | 5.89 bits |
+| largest DNL, no mismatch | 0.017 LSB |
+| largest INL, end-point, no mismatch | 0.020 LSB |
+
+A Monte Carlo of 1000 draws (seed 20261220) takes each unit capacitor with its PDK mismatch, 0.521% relative sigma, and each comparator's calibrated offset uniform within 0.4 mV. Its SNDR takes a sine at -0.5 dBFS of the converter's own full scale.
+
+| Figure | Predicted |
+|---|---|
+| share of draws with every \|DNL\| at most 0.8 LSB | 1.000 |
+| share of draws with every \|INL\| at most 0.8 LSB | 1.000 |
+| draws with a missing code | 0 |
+| sigma of the mid-scale DNL | 0.0382 LSB, against 0.0347 LSB by the matching formula |
+| SNDR, least, mean and greatest | 36.90, 37.33 and 37.67 dB |
 
 ## Timing
 
@@ -124,3 +146,7 @@ These sizes are not the sizer's own yet.
 | OR delay | 1.2 times its bit's settling | the OR gates are sized |
 | OR gates' reset path | 100 ps at 200 MS/s, in proportion at other rates | the clock generator is drawn |
 | comparator output load | 10 fF, the OR gate's input and two buffers | the OR gates and buffers are drawn |
+| comparator noise in the loop | 0.479 mV, input-referred noise rms, noise testbench at tt | the six comparators are characterised |
+| comparator residual in the loop | 0.4 mV, offset left by the full calibration, make calibrate | the six comparators are characterised |
+| comparator memory in the loop | 0.33 mV, offset after a 1 less that after a 0, halved, with a 700 ps reset (design review R13) | the six comparators are characterised |
+| comparator kick in the loop | 0.12 mV, differential kick of a firing on a 60 fF source, loading testbench at tt | the six comparators are characterised |

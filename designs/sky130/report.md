@@ -8,7 +8,7 @@ The converter runs at 1.8 V and 80 MS/s with a full scale of 2.0 V differential,
 | Bound | Criterion | Cu at tt (fF) |
 |---|---|---|
 | kT/C | sampled noise of both plates, 2 k T / Ctot at 85 C, at most a quarter of the quantisation noise LSB^2 / 12 | 0.017 |
-| matching | sigma of the mid-scale DNL at most 0.1 LSB, which is 7.81 times the unit's relative sigma, 0.0047 um / side from sw_mm_cmim in continuous/models_global.spice | 0.269 |
+| matching | sigma of the mid-scale DNL at most 0.1 LSB, which is 6.73 times the unit's relative sigma at this beta, 0.0047 um / side from sw_mm_cmim in continuous/models_global.spice | 0.200 |
 | smallest MIM | a square of 1 um by the PDK's width and area rules | 2.645 |
 | full scale | Cp,fixed / (16 (1/beta - 1)) at ff_cold, where the MIMs are smallest (1.780 fF/um2) | 3.976 |
 
@@ -57,6 +57,28 @@ Vcm_in is 1.00 V. Its floor is comparator 5's threshold at ss, -40 C and 1.62 V 
 | 4 | c2 | 1385.4 | 1398.0 | 1353.8 | 1403.0 | -39.2 |
 | 5 | c1 | 1312.3 | 1331.6 | 1274.8 | 1338.7 | -36.2 |
 | 6 | c0 | 1259.3 | 1284.4 | 1216.3 | 1293.4 | -34.0 |
+
+## Predicted performance
+
+The behavioural loop converts with the design point's capacitors and load at tt, and with each comparator's noise, memory and differential kick as listed under Placeholders. The spectrum takes the fft testbench's record of 128 points with 61 cycles, at -0.5 dBFS of the specification's 2.0 V.
+
+| Figure | Predicted |
+|---|---|
+| SNDR | 36.30 dB |
+| SFDR | 46.65 dB |
+| ENOB | 5.74 bits |
+| largest DNL, no mismatch | 0.011 LSB |
+| largest INL, end-point, no mismatch | 0.013 LSB |
+
+A Monte Carlo of 1000 draws (seed 20261220) takes each unit capacitor with its PDK mismatch, 0.333% relative sigma, and each comparator's calibrated offset uniform within 0.4 mV. Its SNDR takes a sine at -0.5 dBFS of the converter's own full scale.
+
+| Figure | Predicted |
+|---|---|
+| share of draws with every \|DNL\| at most 0.8 LSB | 1.000 |
+| share of draws with every \|INL\| at most 0.8 LSB | 1.000 |
+| draws with a missing code | 0 |
+| sigma of the mid-scale DNL | 0.0244 LSB, against 0.0222 LSB by the matching formula |
+| SNDR, least, mean and greatest | 37.15, 37.35 and 37.55 dB |
 
 ## Timing
 
@@ -123,3 +145,7 @@ These sizes are not the sizer's own yet.
 | OR delay | 1.2 times its bit's settling | the OR gates are sized |
 | OR gates' reset path | 100 ps at 200 MS/s, in proportion at other rates | the clock generator is drawn |
 | comparator output load | 10 fF, the OR gate's input and two buffers | the OR gates and buffers are drawn |
+| comparator noise in the loop | 0.479 mV, input-referred noise rms, noise testbench at tt, SG13G2's standing in | the six comparators are characterised |
+| comparator residual in the loop | 0.4 mV, offset left by the full calibration, make calibrate, SG13G2's standing in | the six comparators are characterised |
+| comparator memory in the loop | 0.33 mV, offset after a 1 less that after a 0, halved, with a 700 ps reset (design review R13), SG13G2's standing in | the six comparators are characterised |
+| comparator kick in the loop | 0.12 mV, differential kick of a firing on a 60 fF source, loading testbench at tt, SG13G2's standing in | the six comparators are characterised |
