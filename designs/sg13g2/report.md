@@ -74,8 +74,8 @@ A Monte Carlo of 1000 draws (seed 20261220) takes each unit capacitor with its P
 
 | Figure | Predicted |
 |---|---|
-| share of draws with every \|DNL\| at most 0.8 LSB | 1.000 |
-| share of draws with every \|INL\| at most 0.8 LSB | 1.000 |
+| share of draws with every DNL within 0.8 LSB | 1.000 |
+| share of draws with every INL within 0.8 LSB | 1.000 |
 | draws with a missing code | 0 |
 | sigma of the mid-scale DNL | 0.0382 LSB, against 0.0347 LSB by the matching formula |
 | SNDR, least, mean and greatest | 36.90, 37.33 and 37.67 dB |

@@ -74,8 +74,8 @@ A Monte Carlo of 1000 draws (seed 20261220) takes each unit capacitor with its P
 
 | Figure | Predicted |
 |---|---|
-| share of draws with every \|DNL\| at most 0.8 LSB | 1.000 |
-| share of draws with every \|INL\| at most 0.8 LSB | 1.000 |
+| share of draws with every DNL within 0.8 LSB | 1.000 |
+| share of draws with every INL within 0.8 LSB | 1.000 |
 | draws with a missing code | 0 |
 | sigma of the mid-scale DNL | 0.0244 LSB, against 0.0222 LSB by the matching formula |
 | SNDR, least, mean and greatest | 37.15, 37.35 and 37.55 dB |
