@@ -67,11 +67,11 @@ xmakeup_n top_n 0 cap_cmim w={makeup} l={makeup}
 
 * comparators, with matched output loads
 xc5 clk_c5 top_p top_n half half outp_c5 outn_c5 vdd 0 catkin_cmp_c5
-xc4 clk_c4 top_p top_n half half outp_c4 outn_c4 vdd 0 catkin_cmp_c5
-xc3 clk_c3 top_p top_n half half outp_c3 outn_c3 vdd 0 catkin_cmp_c5
-xc2 clk_c2 top_p top_n half half outp_c2 outn_c2 vdd 0 catkin_cmp_c5
-xc1 clk_c1 top_p top_n half half outp_c1 outn_c1 vdd 0 catkin_cmp_c5
-xc0 clk_c0 top_p top_n half half outp_c0 outn_c0 vdd 0 catkin_cmp_c5
+xc4 clk_c4 top_p top_n half half outp_c4 outn_c4 vdd 0 catkin_cmp_c4
+xc3 clk_c3 top_p top_n half half outp_c3 outn_c3 vdd 0 catkin_cmp_c3
+xc2 clk_c2 top_p top_n half half outp_c2 outn_c2 vdd 0 catkin_cmp_c2
+xc1 clk_c1 top_p top_n half half outp_c1 outn_c1 vdd 0 catkin_cmp_c1
+xc0 clk_c0 top_p top_n half half outp_c0 outn_c0 vdd 0 catkin_cmp_c0
 cloadp_c5 outp_c5 0 5f
 cloadn_c5 outn_c5 0 5f
 cloadp_c4 outp_c4 0 5f

@@ -36,7 +36,8 @@ def test_renders_ports_and_sizes(project):
     assert f".subckt catkin_cmp_c5 {PORTS}" in text
     for name, device in design["cells"]["catkin_cmp_c5"]["devices"].items():
         assert f"w={device['w']:.3f}u l={device['l']:.3f}u ng={device['ng']}" in text, name
-    assert re.search(r"^XINP drain_p inp tail vss sg13_lv_nmos w=4\.000u", text, re.M)
+    width = design["cells"]["catkin_cmp_c5"]["devices"]["input"]["w"]
+    assert re.search(rf"^XINP drain_p inp tail vss sg13_lv_nmos w={width:.3f}u", text, re.M)
     assert len(re.findall(r"^X", text, re.M)) == 17
 
 
@@ -48,9 +49,9 @@ def test_new_size_reaches_netlist(project):
 
 
 def test_committed_netlist_is_current(tmp_path):
-    print("render: the committed netlist equals a fresh rendering")
-    path = write_netlists("sg13g2", ROOT, tmp_path)[0]
-    assert path.read_text() == (ROOT / "designs" / "sg13g2" / "catkin_cmp_c5.spice").read_text()
+    print("render: every committed netlist equals a fresh rendering")
+    for path in write_netlists("sg13g2", ROOT, tmp_path):
+        assert path.read_text() == (ROOT / "designs" / "sg13g2" / path.name).read_text(), path.name
 
 
 def test_missing_design_point(tmp_path):

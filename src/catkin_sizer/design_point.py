@@ -8,7 +8,8 @@ import numpy as np
 import sympy
 
 from catkin_sizer.behaviour import DRAWS, SEED, convert, linearity, monte_carlo, transition_levels
-from catkin_sizer.sizer import BITS, MIDSCALE_DNL_SIGMA, SETTLING_LSB, Sizer, midscale_sigma
+from catkin_sizer.comparators import ComparatorSizer, read_reference
+from catkin_sizer.sizer import BITS, MIDSCALE_DNL_SIGMA, SETTLING_LSB, Sizer, SizingError, midscale_sigma
 from catkin_sizer.spectrum import coherent_sine, spectrum_figures
 from catkin_sizer.timing import DRIVER_WIDTH_PER_UNIT, OR_MARGIN, OR_RESET_PS, Timing, least_slack
 
@@ -28,6 +29,21 @@ KIT_TITLES = {"sg13g2": "SG13G2", "sky130": "SKY130"}
 def significant(value, digits=4):
     """A number rounded to a few significant digits, so that the written files do not follow float noise."""
     return float(f"{value:.{digits}g}")
+
+
+def comparator_cells(sizer, design, hand):
+    """The six comparator cells, each with its own pair and varactor where the sizer sized them."""
+    cells = {}
+    sizes = getattr(design, "comparator_sizes", None)
+    for index, name in enumerate(("c5", "c4", "c3", "c2", "c1", "c0")):
+        devices = {role: dict(size) for role, size in hand["devices"].items()}
+        vcm = hand["vcm"]
+        if sizes:
+            devices["input"] = dict(devices["input"], w=sizes[index].pair_width, ng=4)
+            devices["varactor"] = dict(devices["varactor"], l=sizes[index].varactor_length)
+            vcm = round(sizes[index].vcm, 3)
+        cells[f"catkin_cmp_{name}"] = {"template": hand["template"], "vcm": vcm, "devices": devices}
+    return cells
 
 
 def design_record(sizer, design):
@@ -51,8 +67,9 @@ def design_record(sizer, design):
         "full_scale": design.full_scale,
         "rate": design.rate,
         "vcm_in": design.vcm_in,
-        "comparator_source": f"{hand_path}: {hand['source']}",
-        "cells": hand["cells"],
+        "comparator_source": (f"input pairs and varactors sized by catkin-sizer size, the other devices from {hand_path}"
+                              if getattr(design, "comparator_sizes", None) else f"{hand_path}: {hand['source']}"),
+        "cells": comparator_cells(sizer, design, hand["cells"]["catkin_cmp_c5"]),
         "cdac": {
             "weights": [units for _, units, _, _ in CAPACITORS],
             "unit_side_um": design.unit_side,
@@ -188,6 +205,7 @@ def report_text(sizer, design):
     for index, comparator in enumerate(("c5", "c4", "c3", "c2", "c1", "c0")):
         values = " | ".join(f"{design.trajectories[name][index].vcm * 1e3:.1f}" for name in names)
         lines.append(f"| {index + 1} | {comparator} | {values} | {design.trajectories['tt'][index].kick * 1e3:.1f} |")
+    lines += comparator_lines(sizer, design)
     lines += performance_lines(sizer, design)
     lines += timing_lines(sizer, design)
     lines += [
@@ -214,6 +232,49 @@ def report_text(sizer, design):
         "",
     ]
     return "\n".join(lines)
+
+
+def comparator_lines(sizer, design):
+    """The six comparators' sizes and predicted offset and decision times."""
+    sizes = getattr(design, "comparator_sizes", None)
+    lines = ["", "## Comparators", ""]
+    if not sizes:
+        lines.append("No extracted comparator gives this kit a trim reach to scale from yet, so all six comparators keep "
+                     "comparator 5's hand sizes.")
+        return lines
+    tt = design.corners[0]
+    base = hand_devices(sizer)
+    factory = (lambda devices=None: timing_with(sizer, design, devices))
+    comparator_sizer = ComparatorSizer(sizer, factory, read_reference(sizer.kit, sizer.root))
+    lines += [
+        "Each comparator is sized at its cycle's Vcm at tt less its own kick. Its offset sigma adds the pair's threshold "
+        "and current-factor spread from the Pelgrom coefficients, the PDK's width and length spread of each of the "
+        "pair's two halves, and the latch pairs' spread divided by the preamplifier gain. The trim reach scales "
+        "comparator 5's extracted reach by varactor area over drain capacitance. The sizer takes the narrowest pair "
+        "whose offset a varactor covers three times with a fifth to spare, and whose decision at ss_hot on one LSB is "
+        "at most a tenth slower than comparator 5's hand sizing at the same Vcm. The other devices keep comparator 5's "
+        "hand sizes.",
+        "",
+        "| Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for size in sizes:
+        devices = {role: dict(value) for role, value in base.items()}
+        devices["input"] = dict(devices["input"], w=size.pair_width, ng=4)
+        devices["varactor"] = dict(devices["varactor"], l=size.varactor_length)
+        sigma_tt, _ = comparator_sizer.offset(tt, devices, size.vcm)
+        decision_tt = factory(devices).decision(tt, size.vcm, 1e-3).total
+        lines.append(f"| {size.name} | {size.vcm * 1e3:.1f} | {size.pair_width:g} | {size.varactor_length:g} "
+                     f"| {sigma_tt * 1e3:.2f} | {size.reach * 1e3:.1f} | {size.reach / (3 * size.sigma):.2f} "
+                     f"| {decision_tt * 1e12:.0f} | {size.decision_slow * 1e12:.0f} | {size.decision_cold * 1e12:.0f} |")
+    sigma_hand, parts = comparator_sizer.offset(tt, base, 0.70)
+    lines += [
+        "",
+        f"At comparator 5's hand sizes and 0.70 V the model gives {sigma_hand * 1e3:.2f} mV at tt, made of "
+        + ", ".join(f"{value * 1e3:.2f} mV from the {name}" for name, value in parts.items())
+        + ". The reach over three sigmas uses the offset at ss_hot, where the reach is weakest.",
+    ]
+    return lines
 
 
 def performance_lines(sizer, design):
@@ -373,10 +434,49 @@ def trial_lines(sizer, design):
     return lines
 
 
+COMPARATOR_ROUNDS = 6
+
+
+def size_comparators(sizer, design, progress=print):
+    """Size the six comparators at their own Vcm and solve the unit capacitor again, until both agree."""
+    reference = read_reference(sizer.kit, sizer.root)
+    base = hand_devices(sizer)
+    if reference is None:
+        progress(f"size: {sizer.kit} has no extracted comparator, so all six keep comparator 5's hand sizes")
+        return design, None
+    slow = next(corner for corner in design.corners if corner.name == "ss_hot")
+    lsb = design.full_scale / 2 ** BITS
+    widths = None
+    for _ in range(COMPARATOR_ROUNDS):
+        factory = (lambda devices=None, current=design: timing_with(sizer, current, devices))
+        comparator_sizer = ComparatorSizer(sizer, factory, reference)
+        sizes = [comparator_sizer.size_one(index, cycle.vcm + cycle.kick, base, (slow, design.crossing), lsb)
+                 for index, cycle in enumerate(design.trajectories["tt"])]
+        new_widths = tuple(size.pair_width for size in sizes)
+        progress(f"size: comparator pairs {', '.join(f'{width:g}' for width in new_widths)} um")
+        if new_widths == widths:
+            return design, sizes
+        widths = new_widths
+        design = sizer.size(widths=widths)
+    raise SizingError(f"the comparators and the unit capacitor did not agree in {COMPARATOR_ROUNDS} rounds")
+
+
+def hand_devices(sizer):
+    return json.loads((sizer.root / "designs" / sizer.kit / "comparator_hand.json").read_text())["cells"]["catkin_cmp_c5"]["devices"]
+
+
+def timing_with(sizer, design, devices=None):
+    timing = timing_for(sizer, design)
+    if devices is not None:
+        timing.devices = devices
+    return timing
+
+
 def write_design(kit, tables="build/tables", root=".", out=None, progress=print):
     """Size the converter of a kit and write its design point and report."""
     sizer = Sizer(kit, tables, root)
-    design = sizer.size()
+    design, comparators = size_comparators(sizer, sizer.size(), progress)
+    design.comparator_sizes = comparators
     folder = Path(out) if out else Path(root) / "designs" / kit
     folder.mkdir(parents=True, exist_ok=True)
     record = design_record(sizer, design)

@@ -44,12 +44,25 @@ class Corner:
 
 @dataclass
 class Comparator:
-    """What a comparator puts on each top plate."""
+    """What one comparator of the extracted or estimated kind puts on each top plate, with the six pair widths."""
     pair_width: float
     pair_length: float
     reset: dict
     firing: dict
     source: str
+    widths: tuple = ()
+    reset_per_width: dict = field(default_factory=dict)
+    firing_per_width: dict = field(default_factory=dict)
+
+    def width_of(self, index):
+        return self.widths[index] if self.widths else self.pair_width
+
+    def reset_of(self, corner, index):
+        """Input capacitance in reset of comparator index, its pair's share moved with its width."""
+        return self.reset[corner] + (self.width_of(index) - self.pair_width) * self.reset_per_width.get(corner, 0.0)
+
+    def firing_of(self, corner, index):
+        return self.firing[corner] + (self.width_of(index) - self.pair_width) * self.firing_per_width.get(corner, 0.0)
 
 
 @dataclass
@@ -165,7 +178,9 @@ class Sizer:
             firing = {corner.name: figures.get(corner.name, figures["tt"])["input_cap_firing_ff"] * 1e-15 for corner in self.corners}
             reset[self.crossing.name] = reset["ss_hot"]
             firing[self.crossing.name] = firing["ss_hot"]
-            return Comparator(width, length, reset, firing, f"{path.relative_to(self.root)} ({run})")
+            comparator = Comparator(width, length, reset, firing, f"{path.relative_to(self.root)} ({run})")
+            self.pair_shares(comparator)
+            return comparator
 
         # Estimate from the tables where no extracted comparator exists yet
         hand = json.loads((self.root / "designs" / self.kit / "comparator_hand.json").read_text())
@@ -174,7 +189,16 @@ class Sizer:
         for corner in self.corners + [self.crossing]:
             vcm = 0.5 * corner.vdd
             reset[corner.name], firing[corner.name] = self.pair_capacitance(corner, width, length, vcm)
-        return Comparator(width, length, reset, firing, "gm/ID tables, no extracted comparator yet")
+        comparator = Comparator(width, length, reset, firing, "gm/ID tables, no extracted comparator yet")
+        self.pair_shares(comparator)
+        return comparator
+
+    def pair_shares(self, comparator):
+        """The input capacitance per um of pair width, in reset and firing, from the tables at half the supply."""
+        for corner in self.corners + [self.crossing]:
+            reset, firing = self.pair_capacitance(corner, 1.0, comparator.pair_length, 0.5 * corner.vdd)
+            comparator.reset_per_width[corner.name] = reset
+            comparator.firing_per_width[corner.name] = firing
 
     def pair_capacitance(self, corner, width, length, vcm):
         """Gate capacitance of one input device in reset (source risen to Vcm less VT) and while firing."""
@@ -261,11 +285,14 @@ class Sizer:
 
     # The solve
 
-    def size(self, vcm_in=None, pair_scale=1.0):
-        """Size the converter; a trial may fix Vcm_in or scale the comparators' input pairs and their load."""
+    def size(self, vcm_in=None, pair_scale=1.0, widths=None):
+        """Size the converter; a trial may fix Vcm_in or scale the comparators' input pairs and their load, and
+        widths gives the six comparators' input-pair widths, comparator 5 first."""
         kit_data = self.kit_data
         vdd, full_scale = kit_data["vdd"], kit_data["full_scale"]
         comparator = self.comparator()
+        if widths is not None:
+            comparator.widths = tuple(widths)
         if pair_scale != 1.0:
             comparator = Comparator(comparator.pair_width * pair_scale, comparator.pair_length,
                                     {name: value * pair_scale for name, value in comparator.reset.items()},
@@ -347,9 +374,9 @@ class Sizer:
             unit = self.capacitor(corner).value(side)
             corner_beta = 16 * unit / node
             design.full_scales[corner.name] = 2 * corner_beta * corner.vdd
-            kick = self.kick_charge(corner, comparator.pair_width, comparator.pair_length)
-            extra = comparator.firing[corner.name] - comparator.reset[corner.name]
-            design.trajectories[corner.name] = trajectory(unit, node - 16 * unit, corner.vdd, design.vcm_in, kick, extra)
+            kicks = [self.kick_charge(corner, comparator.width_of(index), comparator.pair_length) for index in range(6)]
+            extras = [comparator.firing_of(corner.name, index) - comparator.reset_of(corner.name, index) for index in range(6)]
+            design.trajectories[corner.name] = trajectory(unit, node - 16 * unit, corner.vdd, design.vcm_in, kicks, extras)
         return design
 
     def matching_side(self, capacitor):
@@ -360,7 +387,8 @@ class Sizer:
 
     def fixed_load(self, corner, comparator, width, design):
         """Every load of a top plate that is not a MIM: six comparators in reset, both switches and the wiring."""
-        return (6 * comparator.reset[corner.name] + self.switch_off_capacitance(corner, width, design.vcm_in)
+        return (sum(comparator.reset_of(corner.name, index) for index in range(6))
+                + self.switch_off_capacitance(corner, width, design.vcm_in)
                 + self.calibration_off_capacitance(corner, design.calibration_width, design.vcm_in)
                 + self.settings["wiring_allowance_ff"] * 1e-15)
 

@@ -67,6 +67,10 @@ class Timing:
     def capacitance(self, role, corner, size, quantity, vgs, vds):
         return size["w"] * self.sizer.lookup(role, corner, quantity, size["l"], vgs, vds, 0.0)
 
+    def varactor_capacitance(self, corner, size):
+        """A varactor's gate capacitance by its area, from the tables' 1 um long device, whose gate area dominates."""
+        return size["w"] * size["l"] * self.sizer.lookup("nmos", corner, "cgg", 1.0, 0.0, 0.0, 0.0)
+
     def decision(self, corner, vcm, residue, output_load=None):
         """A StrongARM decision: drains integrate one latch threshold, the latch nodes fall to VDD/2, regenerate
         the input times the preamplifier gain to VDD/2, and the output inverter rises to 0.7 VDD."""
@@ -82,7 +86,7 @@ class Timing:
         # Integrate the drains
         drain = (self.capacitance("nmos", corner, pair, "cdd", vcm, half)
                  + self.capacitance("nmos", corner, devices["latch_n"], "cdd", 0.0, half)
-                 + self.capacitance("nmos", corner, devices["varactor"], "cgg", 0.0, 0.0)
+                 + self.varactor_capacitance(corner, devices["varactor"])
                  + self.capacitance("pmos", corner, devices["reset"], "cdd", 0.0, 0.0) + self.drain_wiring)
         integration = drain * threshold / current
 

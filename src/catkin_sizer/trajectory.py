@@ -45,17 +45,19 @@ def trajectory(unit, parasitic, vdd, vcm_in, kick_charge=None, fired_extra=0.0):
 
     unit and parasitic are per side in F, and parasitic holds every load of the node but the DAC. kick_charge(vcm)
     gives the charge in C that a firing comparator draws from each top plate, and fired_extra the capacitance in F
-    that a fired comparator adds to each plate.
+    that a fired comparator adds to each plate. Either may be a list with one entry a comparator.
     """
     step = step_function()
+    kicks = kick_charge if isinstance(kick_charge, (list, tuple)) else [kick_charge] * len(COMPARATORS)
+    extras = fired_extra if isinstance(fired_extra, (list, tuple)) else [fired_extra] * len(COMPARATORS)
     node = 16 * unit + parasitic
     vcm = vcm_in
     cycles = []
     for index, comparator in enumerate(COMPARATORS):
         at_edge = vcm
-        kick = -kick_charge(at_edge) / node if kick_charge else 0.0
+        kick = -kicks[index](at_edge) / node if kicks[index] else 0.0
         vcm += kick
-        node += fired_extra
+        node += extras[index]
         shift = 0.0
         if index < len(CAPACITORS):
             _, units, start, end = CAPACITORS[index]

@@ -1,0 +1,91 @@
+"""Comparator sizing tests"""
+
+import json
+
+import pytest
+
+from catkin_sizer.comparators import PAIR_WIDTHS, ComparatorSizer, instance_spread, read_reference
+from catkin_sizer.design_point import hand_devices, timing_with
+from catkin_sizer.kits import load_kit
+from catkin_sizer.sizer import Sizer, SizingError
+from conftest import ROOT
+
+TABLES = ROOT / "build" / "tables"
+
+
+@pytest.fixture(scope="module")
+def comparator_sizer():
+    if not (TABLES / "sg13g2").exists():
+        pytest.fail("no gm/ID tables in build/tables; run make tables-sizer first")
+    sizer = Sizer("sg13g2", TABLES, ROOT)
+    design = sizer.size()
+    return ComparatorSizer(sizer, lambda devices=None: timing_with(sizer, design, devices), read_reference("sg13g2", ROOT))
+
+
+def test_offset_model_against_monte_carlo(comparator_sizer):
+    tt = comparator_sizer.sizer.corners[0]
+    sigma, parts = comparator_sizer.offset(tt, hand_devices(comparator_sizer.sizer), 0.70)
+    print(f"comparators: model offset sigma of comparator 5's hand sizing at 0.70 V {sigma * 1e3:.2f} mV, "
+          f"against 8.01 mV from 300 mismatch samples (make mc) and 7.95 mV from signoff's 40")
+    assert sigma == pytest.approx(8.01e-3, rel=0.30)
+    assert max(parts, key=parts.get) == "pair threshold"
+
+
+def test_reach_of_comparator_five_is_its_own(comparator_sizer):
+    print("comparators: the reach model gives comparator 5's hand sizing its extracted reach")
+    slow = next(corner for corner in comparator_sizer.sizer.corners if corner.name == "ss_hot")
+    devices = hand_devices(comparator_sizer.sizer)
+    assert comparator_sizer.reach(slow, devices, devices) == pytest.approx(comparator_sizer.reference["reach"])
+    longer = {name: dict(size) for name, size in devices.items()}
+    longer["varactor"]["l"] = 1.5
+    assert comparator_sizer.reach(slow, longer, devices) > comparator_sizer.reference["reach"]
+
+
+def test_unreachable_trim_is_reported(comparator_sizer, monkeypatch):
+    print("comparators: a trim reach too small for three sigmas at any size is reported plainly")
+    slow = next(corner for corner in comparator_sizer.sizer.corners if corner.name == "ss_hot")
+    monkeypatch.setitem(comparator_sizer.reference, "reach", 5e-3)
+    with pytest.raises(SizingError, match="c3: no pair up to .* covers three offset sigmas at 0.870 V"):
+        comparator_sizer.size_one(2, 0.87, hand_devices(comparator_sizer.sizer), (slow, comparator_sizer.sizer.crossing),
+                                  1.4 / 64)
+
+
+@pytest.mark.parametrize("slower, narrowest", [(10.0, True), (-0.5, False)])
+def test_speed_limit_picks_width(comparator_sizer, monkeypatch, slower, narrowest):
+    print(f"comparators: with {'no' if narrowest else 'an impossible'} speed limit the sizer takes "
+          f"{'the narrowest pair that the trim covers' if narrowest else 'no pair'}")
+    from catkin_sizer import comparators
+
+    slow = next(corner for corner in comparator_sizer.sizer.corners if corner.name == "ss_hot")
+    monkeypatch.setattr(comparators, "SLOWER_ALLOWED", slower)
+    arguments = (0, 0.68, hand_devices(comparator_sizer.sizer), (slow, comparator_sizer.sizer.crossing), 1.4 / 64)
+    if narrowest:
+        size = comparator_sizer.size_one(*arguments)
+        assert size.pair_width == PAIR_WIDTHS[0] and size.covered
+    else:
+        with pytest.raises(SizingError):
+            comparator_sizer.size_one(*arguments)
+
+
+def test_instance_spread_from_the_pdk():
+    print("comparators: SG13G2 draws 4 nm of width and 2 nm of length spread an instance, SKY130 none")
+    assert instance_spread(load_kit("sg13g2"), "n") == (4e-9, 2e-9)
+    assert instance_spread(load_kit("sky130"), "n") == (0.0, 0.0)
+
+
+def test_garbled_reference_fails(tmp_path):
+    print("comparators: a characterisation file without trim ranges fails with a clear message")
+    folder = tmp_path / "designs" / "sg13g2"
+    folder.mkdir(parents=True)
+    (folder / "comparator_extracted.toml").write_text('run = "a run"\n[trim_range_mv]\n')
+    with pytest.raises(SizingError, match="no trim_range_mv"):
+        read_reference("sg13g2", tmp_path)
+    assert read_reference("sg13g2", tmp_path / "nowhere") is None
+
+
+def test_committed_cells_follow_the_sizer():
+    print("comparators: the design point holds six cells whose pairs and varactors the sizer chose")
+    design = json.loads((ROOT / "designs" / "sg13g2" / "design.json").read_text())
+    assert list(design["cells"]) == [f"catkin_cmp_c{index}" for index in (5, 4, 3, 2, 1, 0)]
+    for cell in design["cells"].values():
+        assert cell["devices"]["input"]["w"] in PAIR_WIDTHS and cell["devices"]["input"]["ng"] == 4

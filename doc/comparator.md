@@ -32,7 +32,31 @@ The comparator is sized for its own Vcm of 0.70 V at VDD = 1.08 V, the slow supp
 | varactor | VARP, VARN | 1.0 | 1.0 | 1 | trim reach above three offset sigmas after extraction |
 | output inverter | INVNP, INVNN / INVPP, INVPN | 0.5 / 1.0 | 0.13 | 1 | matched loads on both latch nodes |
 
-The design point is designs/sg13g2/design.json, written by hand from this sizing until the sizer sizes the comparators. You render it with `catkin-sizer netlist --kit sg13g2` into designs/sg13g2/catkin_cmp_c5.spice.
+These hand sizes are kept in designs/sg13g2/comparator_hand.json. The sizer starts from them and sizes each of the six comparators' input pair and varactor at that comparator's own Vcm (designs/sg13g2/report.md, Comparators), and `catkin-sizer size` writes all six cells into designs/sg13g2/design.json. You render them with `catkin-sizer netlist --kit sg13g2` into designs/sg13g2/catkin_cmp_c5.spice to catkin_cmp_c0.spice, and `make layout` draws all six with the generator below.
+
+### The six sized comparators
+
+`signoff run signoff/catkin_sg13g2.toml` on 2026-12-20, after the sizer narrowed the pairs, passed DRC, LVS (17 devices and 9 ports each) and R and C extraction for every cell.
+
+| Cell | Pair W (um) | Varactor L (um) | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|
+| catkin_cmp_c5, c4, c1, c0 | 3.2 | 0.75 | 171.0 | 28.8 |
+| catkin_cmp_c3, c2 | 2.4 | 0.75 | 169.2 | 28.6 |
+
+Only comparator 5 is trimmed and sampled by the testbenches so far. For the sized comparator 5 the same run gives the figures below, beside the model's.
+
+| Figure | Corner | Sized comparator 5, signoff run | Model (designs/sg13g2/report.md) |
+|---|---|---|---|
+| Offset sigma, 40 samples | tt | 8.49 mV | 9.31 mV |
+| Trim range | tt | 46.1 mV | |
+| | ss_hot | 40.5 mV | 43.7 mV |
+| | ff_cold | 51.1 mV | |
+| Trim range over three sigmas | tt | 1.81 | |
+| Decision at 0.70 V, 1 mV past the offset | tt | 342 ps | |
+| | ss_hot | 561 ps | |
+| | ff_cold | 241 ps | |
+
+The rest of this document describes comparator 5 at its hand sizes (a 4 um pair and a 1 um varactor), as it was signed off before the sizer resized it. Its extracted figures are what the sizer takes as its reference (designs/sg13g2/comparator_extracted.toml).
 
 ### Hand calculation
 

@@ -58,6 +58,10 @@ Vcm_in is 1.00 V. Its floor is comparator 5's threshold at ss, -40 C and 1.62 V 
 | 5 | c1 | 1312.3 | 1331.6 | 1274.8 | 1338.7 | -36.2 |
 | 6 | c0 | 1259.3 | 1284.4 | 1216.3 | 1293.4 | -34.0 |
 
+## Comparators
+
+No extracted comparator gives this kit a trim reach to scale from yet, so all six comparators keep comparator 5's hand sizes.
+
 ## Predicted performance
 
 The behavioural loop converts with the design point's capacitors and load at tt, and with each comparator's noise, memory and differential kick as listed under Placeholders. The spectrum takes the fft testbench's record of 128 points with 61 cycles, at -0.5 dBFS of the specification's 2.0 V.
@@ -90,15 +94,15 @@ The longest conversion puts the near-zero residue in c0.
 
 | Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | OR delay (ps) | Buffers (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 1000.0 | 31.25 | 234 | 132 | 159 | 132 | 525 | 1059 |
-| c4 | 1253.6 | 31.25 | 199 | 139 | 166 | 132 | 497 | 1086 |
-| c3 | 1361.7 | 31.25 | 198 | 122 | 147 | 132 | 476 | 1107 |
-| c2 | 1398.0 | 31.25 | 198 | 96 | 115 | 132 | 445 | 1138 |
-| c1 | 1331.6 | 31.25 | 198 | 64 | 77 | 132 | 407 | 1177 |
-| c0 | 1284.4 | 1.00 | 304 | 0 | 0 | 66 | 369 | 1214 |
+| c5 | 1000.0 | 31.25 | 235 | 132 | 159 | 132 | 526 | 1058 |
+| c4 | 1253.6 | 31.25 | 200 | 139 | 166 | 132 | 498 | 1085 |
+| c3 | 1361.7 | 31.25 | 199 | 122 | 147 | 132 | 477 | 1106 |
+| c2 | 1398.0 | 31.25 | 199 | 96 | 115 | 132 | 445 | 1138 |
+| c1 | 1331.6 | 31.25 | 199 | 64 | 77 | 132 | 407 | 1176 |
+| c0 | 1284.4 | 1.00 | 305 | 0 | 0 | 66 | 371 | 1213 |
 
-The six cycles take 2719 ps, so the slack is 6781 ps, which is positive. c5 has the least slack on its sixth of the time.
-With the regeneration time constant of c0 the slack leaves 7.73e-91 conversions a second undecided at 80 MS/s, 9.66e-99 of all conversions.
+The six cycles take 2724 ps, so the slack is 6776 ps, which is positive. c5 has the least slack on its sixth of the time.
+With the regeneration time constant of c0 the slack leaves 3.02e-90 conversions a second undecided at 80 MS/s, 3.78e-98 of all conversions.
 
 In the 2000 ps sampling pulse the switch settles in 1657 ps, and the comparators' reset window after the OR gates' reset path is 1750 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
 
@@ -108,15 +112,15 @@ The longest conversion puts the near-zero residue in c0.
 
 | Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | OR delay (ps) | Buffers (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 1000.0 | 31.25 | 312 | 164 | 196 | 163 | 671 | 912 |
-| c4 | 1254.7 | 31.25 | 295 | 171 | 206 | 163 | 663 | 920 |
-| c3 | 1364.7 | 31.25 | 305 | 151 | 181 | 163 | 649 | 935 |
-| c2 | 1403.0 | 31.25 | 308 | 119 | 142 | 163 | 613 | 970 |
-| c1 | 1338.7 | 31.25 | 302 | 79 | 95 | 163 | 560 | 1024 |
-| c0 | 1293.4 | 1.00 | 541 | 0 | 0 | 81 | 622 | 961 |
+| c5 | 1000.0 | 31.25 | 313 | 164 | 196 | 163 | 672 | 911 |
+| c4 | 1254.7 | 31.25 | 296 | 171 | 206 | 163 | 664 | 919 |
+| c3 | 1364.7 | 31.25 | 306 | 151 | 181 | 163 | 650 | 934 |
+| c2 | 1403.0 | 31.25 | 309 | 119 | 142 | 163 | 614 | 969 |
+| c1 | 1338.7 | 31.25 | 303 | 79 | 95 | 163 | 561 | 1022 |
+| c0 | 1293.4 | 1.00 | 543 | 0 | 0 | 81 | 625 | 959 |
 
-The six cycles take 3778 ps, so the slack is 5722 ps, which is positive. c5 has the least slack on its sixth of the time.
-With the regeneration time constant of c0 the slack leaves 1.47e-29 conversions a second undecided at 80 MS/s, 1.84e-37 of all conversions.
+The six cycles take 3786 ps, so the slack is 5714 ps, which is positive. c5 has the least slack on its sixth of the time.
+With the regeneration time constant of c0 the slack leaves 2.63e-29 conversions a second undecided at 80 MS/s, 3.28e-37 of all conversions.
 
 In the 2000 ps sampling pulse the switch settles in 1291 ps, and the comparators' reset window after the OR gates' reset path is 1750 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
 
@@ -126,10 +130,10 @@ The model was run again with a higher Vcm_in and with input pairs twice as wide,
 
 | Trial | Vcm_in (V) | Cu (fF) | ss_hot (ps) | Crossing (ps) |
 |---|---|---|---|---|
-| design point | 1.00 | 3.976 | 2719 | 3778 |
-| Vcm_in 1.10 V | 1.10 | 3.836 | 2672 | 3767 |
-| Vcm_in 1.20 V | 1.20 | 3.781 | 2658 | 3799 |
-| pairs twice as wide | 1.00 | 6.771 | 2870 | 4039 |
+| design point | 1.00 | 3.976 | 2724 | 3786 |
+| Vcm_in 1.10 V | 1.10 | 3.836 | 2676 | 3776 |
+| Vcm_in 1.20 V | 1.20 | 3.781 | 2663 | 3808 |
+| pairs twice as wide | 1.00 | 6.771 | 2874 | 4046 |
 
 ## Placeholders
 
