@@ -40,11 +40,13 @@ tables-sizer: $(STAMP)
 size: $(STAMP)
 	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer size --kit $$kit || exit 1; done
 	$(BIN)/catkin-sizer predict --kit sg13g2
+	$(BIN)/catkin-sizer testbenches --kit sg13g2
 
 # The same into build/, where signoff holds them to the committed ones
 size-build: $(STAMP)
 	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer size --kit $$kit --out build/designs/$$kit || exit 1; done
 	$(BIN)/catkin-sizer predict --kit sg13g2 --out build/predictions
+	$(BIN)/catkin-sizer testbenches --kit sg13g2 --out build/benches
 
 # Figures of doc/gmid.md, from the full tables
 gmid-plots: $(STAMP)
@@ -93,8 +95,10 @@ calibrate: layout
 	  echo "calibrate: sample $$sample short: $$short"; \
 	done
 
-# Run the comparator's mismatch bench on more samples than CI does; signoff sim exits 1 for the other comparators' rows
+# Run the comparators' mismatch testbench on more samples than CI does; signoff sim exits 1 for the rows it cannot judge
 mc: layout
 	mkdir -p build
 	signoff sim signoff/catkin_sg13g2.toml mismatch --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc > build/mc.txt || true
-	grep -E 'row offset_sigma_c5, measured: [0-9][0-9.]* mV' build/mc.txt || { echo "mc: no offset sigma of comparator 5"; exit 1; }
+	for comparator in c5 c4 c3 c2 c1 c0; do \
+	  grep -E "row offset_sigma_$$comparator, measured: [0-9][0-9.]* mV" build/mc.txt || { echo "mc: no offset sigma of $$comparator"; exit 1; }; \
+	done

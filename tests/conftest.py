@@ -62,5 +62,9 @@ def run_bench(tmp_path):
 def plain_trim(tmp_path_factory):
     """The trim bench's figures without any planted offset, shared by a module's tests."""
     print("trim: running the plain bench once for this module")
-    figures, _ = simulate((ROOT / "benches" / "trim.sp").read_text(), tmp_path_factory.mktemp("plain_trim"))
+    from catkin_sizer.design import load_design
+    from catkin_sizer.testbenches import comparators, render
+
+    five = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] == "c5"]
+    figures, _ = simulate(render("trim", "sg13g2", five), tmp_path_factory.mktemp("plain_trim"))
     return figures

@@ -7,20 +7,26 @@ import re
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from catkin_sizer.design import load_design
+from catkin_sizer.testbenches import DECKS, comparators, render, write_testbenches
+from conftest import ROOT, simulate
 
 COMPARATOR = (ROOT / "benches" / "comparator.sp").read_text()
-TRIM = (ROOT / "benches" / "trim.sp").read_text()
-MISMATCH = (ROOT / "benches" / "mismatch.sp").read_text()
+# Render the six-comparator testbenches for comparator 5 alone, through the same templates
+FIVE = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] == "c5"]
+TRIM = render("trim", "sg13g2", FIVE)
+MISMATCH = render("mismatch", "sg13g2", FIVE)
 NOISE = (ROOT / "benches" / "noise.sp").read_text()
-SOURCE_LINE = "vinp inp 0 {vcm+vin/2}"
+SOURCE_LINES = {
+    "vinp inp 0 {vcm+vin/2}": "vinp inp_source 0 {vcm+vin/2}\nvshift inp inp_source ",
+    "vinp_c5 inp_c5 0 {vcm_c5+vin_c5/2}": "vinp_c5 inp_source 0 {vcm_c5+vin_c5/2}\nvshift inp_c5 inp_source ",
+}
 
 
 def shifted(deck, millivolts):
-    """Plant a fixed offset: a source in series with inp lifts it by the given amount."""
-    assert SOURCE_LINE in deck
-    planted = f"vinp inp_source 0 {{vcm+vin/2}}\nvshift inp inp_source {millivolts}m"
-    return deck.replace(SOURCE_LINE, planted)
+    """Plant a fixed offset: a source in series with comparator 5's inp lifts it by the given amount."""
+    line = next(line for line in SOURCE_LINES if line in deck)
+    return deck.replace(line, f"{SOURCE_LINES[line]}{millivolts}m")
 
 
 def only_own_vcm(deck):
@@ -70,12 +76,12 @@ def test_trim_range_picks_weaker_side(run_bench, plain_trim, planted):
     print(f"trim: a planted {planted} mV shift narrows the reach on one side, in both orders")
     plain = plain_trim
     figures, _ = run_bench(shifted(TRIM, planted))
-    assert figures["offset_mid_mv"] == pytest.approx(-planted, abs=0.3)
+    assert figures["offset_mid_c5_mv"] == pytest.approx(-planted, abs=0.3)
     # The varactor's pull changes with the input level, so the ends move by the shift within 2.5% of the reach
     slack = 0.025 * plain["range_c5_mv"]
-    assert figures["offset_max_mv"] == pytest.approx(plain["offset_max_mv"] - planted, abs=slack)
-    assert figures["offset_min_mv"] == pytest.approx(plain["offset_min_mv"] - planted, abs=slack)
-    weaker = min(figures["offset_max_mv"], -figures["offset_min_mv"])
+    assert figures["offset_max_c5_mv"] == pytest.approx(plain["offset_max_c5_mv"] - planted, abs=slack)
+    assert figures["offset_min_c5_mv"] == pytest.approx(plain["offset_min_c5_mv"] - planted, abs=slack)
+    weaker = min(figures["offset_max_c5_mv"], -figures["offset_min_c5_mv"])
     assert figures["range_c5_mv"] == pytest.approx(weaker, abs=1e-6)
     assert figures["range_c5_mv"] == pytest.approx(plain["range_c5_mv"] - abs(planted), abs=slack)
 
@@ -84,7 +90,7 @@ def test_trim_range_picks_weaker_side(run_bench, plain_trim, planted):
 def test_trim_search_past_window(run_bench, sign):
     print(f"trim: an offset just past the {-sign * 150} mV window edge ends at that edge and reports it")
     figures, _ = run_bench(shifted(TRIM, sign * 155))
-    assert figures["offset_mid_mv"] == pytest.approx(-sign * 150, abs=0.1)
+    assert figures["offset_mid_c5_mv"] == pytest.approx(-sign * 150, abs=0.1)
     assert figures["range_c5_mv"] < 0
 
 
@@ -93,9 +99,9 @@ def test_short_calibration_cancels_offset(run_bench, plain_trim, planted):
     print(f"trim: the short calibration cancels a planted {planted} mV shift")
     figures, _ = run_bench(shifted(TRIM, planted))
     expected = planted / plain_trim["range_c5_mv"]
-    assert figures["trim_setting"] == pytest.approx(expected, abs=0.1)
+    assert figures["trim_setting_c5"] == pytest.approx(expected, abs=0.1)
     assert figures["residual_mv"] < 0.5
-    assert figures["residual_mv"] == pytest.approx(abs(figures["offset_left_mv"]), abs=1e-9)
+    assert figures["residual_mv"] == pytest.approx(abs(figures["offset_left_c5_mv"]), abs=1e-9)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -104,9 +110,9 @@ def test_short_calibration_ends_at_limit(run_bench, plain_trim, sign):
     planted = sign * round(plain_trim["range_c5_mv"] + 15)
     print(f"trim: a planted {planted} mV shift, past the reach, leaves the trim at its limit")
     figures, _ = run_bench(shifted(TRIM, planted))
-    assert figures["trim_setting"] == pytest.approx(sign, abs=0.002)
-    end = figures["offset_max_mv"] if sign > 0 else figures["offset_min_mv"]
-    assert figures["offset_left_mv"] == pytest.approx(end, abs=0.2)
+    assert figures["trim_setting_c5"] == pytest.approx(sign, abs=0.002)
+    end = figures["offset_max_c5_mv"] if sign > 0 else figures["offset_min_c5_mv"]
+    assert figures["offset_left_c5_mv"] == pytest.approx(end, abs=0.2)
     assert figures["residual_mv"] > 3
 
 
@@ -149,3 +155,32 @@ def test_noise_stage_matches_design_point():
         device = devices[size]
         pattern = rf"^{line} .* w={device['w']:g}u l={device['l']:g}u ng={device['ng']}$"
         assert re.search(pattern, NOISE, re.M), f"{line} differs from the design point's {size}"
+
+
+def test_committed_testbenches_are_current(tmp_path):
+    print("testbenches: the committed trim and mismatch testbenches are what catkin-sizer testbenches writes")
+    for path in write_testbenches("sg13g2", ROOT, tmp_path, progress=lambda line: None):
+        assert path.read_text() == (ROOT / "benches" / path.name).read_text(), path.name
+    assert [path.name for path in sorted(tmp_path.iterdir())] == sorted(f"{deck}.sp" for deck in DECKS)
+
+
+def test_six_comparators_in_order():
+    print("testbenches: the committed design point gives six comparators, comparator 5 first, each at its own Vcm")
+    found = comparators(load_design("sg13g2", ROOT))
+    assert [comparator["name"] for comparator in found] == ["c5", "c4", "c3", "c2", "c1", "c0"]
+    assert all(0.5 < comparator["vcm"] < 1.0 for comparator in found)
+
+
+@pytest.mark.parametrize("shifted_name", ["c5", "c4"])
+def test_residual_is_the_largest_of_the_comparators(tmp_path, shifted_name):
+    print(f"trim: with comparators 5 and 4, a shift past the reach on {shifted_name} sets residual_mv")
+    two = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] in ("c5", "c4")]
+    deck = render("trim", "sg13g2", two)
+    line = f"vinp_{shifted_name} inp_{shifted_name} 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}"
+    assert line in deck
+    deck = deck.replace(line, f"vinp_{shifted_name} inp_source 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}\n"
+                              f"vshift inp_{shifted_name} inp_source 120m")
+    figures, _ = simulate(deck, tmp_path, cells=("catkin_cmp_c5", "catkin_cmp_c4"))
+    other = "c4" if shifted_name == "c5" else "c5"
+    assert figures["residual_mv"] == pytest.approx(abs(figures[f"offset_left_{shifted_name}_mv"]), abs=1e-9)
+    assert abs(figures[f"offset_left_{other}_mv"]) < 0.5 < figures["residual_mv"]

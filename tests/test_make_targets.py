@@ -31,9 +31,11 @@ def run_make(folder, target):
         ("calibrate", "", "the noise bench printed no source_rms_uv"),
         ("calibrate", "noise tt: source_rms_uv=garbled", "the noise bench printed no source_rms_uv"),
         ("calibrate", "noise tt: source_rms_uv=.", "the noise bench printed no source_rms_uv"),
-        ("mc", "", "no offset sigma of comparator 5"),
-        ("mc", "mismatch tt mismatch: offset_c4_mv=1..2(sigma 3)", "no offset sigma of comparator 5"),
-        ("mc", "row offset_sigma_c5, measured: nan mV (no limit) at tt", "no offset sigma of comparator 5"),
+        ("mc", "", "no offset sigma of c5"),
+        ("mc", "mismatch tt mismatch: offset_c4_mv=1..2(sigma 3)", "no offset sigma of c5"),
+        ("mc", "row offset_sigma_c5, measured: nan mV (no limit) at tt", "no offset sigma of c5"),
+        ("mc", "\n".join(f"row offset_sigma_c{index}, measured: 9.1 mV (no limit) at tt" for index in (5, 4, 3, 2, 1)),
+         "no offset sigma of c0"),
     ],
 )
 def test_target_fails_without_its_figure(tmp_path, target, output, message):
@@ -45,7 +47,8 @@ def test_target_fails_without_its_figure(tmp_path, target, output, message):
 
 
 def test_mc_passes_with_sigma(tmp_path):
-    print("mc: a run that prints the sigma of comparator 5 passes the target")
-    fake_signoff(tmp_path, "row offset_sigma_c5, measured: 8.009904 mV (no limit) at tt, sigma of 300 samples")
+    print("mc: a run that prints the sigma of all six comparators passes the target")
+    fake_signoff(tmp_path, "\n".join(f"row offset_sigma_c{index}, measured: 8.0099 mV (no limit) at tt, sigma of 300 samples"
+                                     for index in (5, 4, 3, 2, 1, 0)))
     result = run_make(tmp_path, "mc")
     assert result.returncode == 0, result.stdout + result.stderr

@@ -39,6 +39,12 @@ def command_predict(arguments):
     write_predictions(arguments.kit, arguments.root, arguments.out)
 
 
+def command_testbenches(arguments):
+    from catkin_sizer.testbenches import write_testbenches
+
+    write_testbenches(arguments.kit, arguments.root, arguments.out)
+
+
 def command_plots(arguments):
     from catkin_sizer.plots import plot_kit
 
@@ -81,6 +87,12 @@ def parser():
     predict.add_argument("--root", default=".", help="project folder")
     predict.add_argument("--out", default=None, help="output folder (default signoff)")
     predict.set_defaults(handler=command_predict)
+
+    testbenches = commands.add_parser("testbenches", help="render the six comparators' trim and mismatch testbenches")
+    testbenches.add_argument("--kit", default="sg13g2", help="only sg13g2 has these testbenches")
+    testbenches.add_argument("--root", default=".", help="project folder")
+    testbenches.add_argument("--out", default=None, help="output folder (default benches)")
+    testbenches.set_defaults(handler=command_testbenches)
 
     plots = commands.add_parser("plots", help="plot gm/ID, fT and intrinsic gain of every device at tt")
     plots.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")

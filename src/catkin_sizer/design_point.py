@@ -46,6 +46,26 @@ def comparator_cells(sizer, design, hand):
     return cells
 
 
+def comparator_predictions(sizer, design):
+    """Each sized comparator's predicted offset sigma and decision time at tt, at its own Vcm."""
+    sizes = getattr(design, "comparator_sizes", None)
+    if not sizes:
+        return {}
+    tt = design.corners[0]
+    base = hand_devices(sizer)
+    comparator_sizer = ComparatorSizer(sizer, lambda devices=None: timing_with(sizer, design, devices),
+                                       read_reference(sizer.kit, sizer.root))
+    predictions = {}
+    for size in sizes:
+        devices = {role: dict(value) for role, value in base.items()}
+        devices["input"] = dict(devices["input"], w=size.pair_width, ng=4)
+        devices["varactor"] = dict(devices["varactor"], l=size.varactor_length)
+        sigma, _ = comparator_sizer.offset(tt, devices, size.vcm)
+        decision = timing_with(sizer, design, devices).decision(tt, size.vcm, 1e-3, output_load=5e-15).total
+        predictions[size.name] = {"offset_sigma_mv": significant(sigma * 1e3), "decision_tt_ps": significant(decision * 1e12)}
+    return predictions
+
+
 def design_record(sizer, design):
     """The design point as written to design.json."""
     hand_path = Path("designs") / sizer.kit / "comparator_hand.json"
@@ -92,6 +112,7 @@ def design_record(sizer, design):
         },
         "top_plate_load": loads,
         "full_scale_v": {name: significant(value) for name, value in design.full_scales.items()},
+        "comparator_predictions": comparator_predictions(sizer, design),
         "trajectory_mv": {name: {cycle.comparator: significant(cycle.vcm * 1e3) for cycle in cycles}
                           for name, cycles in design.trajectories.items()},
         "kick_mv": {name: {cycle.comparator: significant(cycle.kick * 1e3) for cycle in cycles}

@@ -1,0 +1,42 @@
+"""Testbenches of the six comparators"""
+
+from pathlib import Path
+
+import jinja2
+
+from catkin_sizer.design import load_design
+from catkin_sizer.netlist import TEMPLATE_FOLDER
+
+DECKS = ("trim", "mismatch")
+
+
+def comparators(design):
+    """Each comparator cell's name and its own Vcm, comparator 5 first."""
+    found = []
+    for cell, body in design["cells"].items():
+        if body.get("template") == "comparator":
+            name = cell.removeprefix("catkin_cmp_")
+            found.append({"name": name, "index": int(name[1:]), "vcm": body["vcm"]})
+    return sorted(found, key=lambda comparator: -comparator["index"])
+
+
+def render(deck, kit, chosen):
+    """One testbench for the given comparators, each a table of name, index and Vcm."""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE_FOLDER), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    return environment.get_template(f"benches/{deck}.sp.j2").render(kit=kit, comparators=chosen)
+
+
+def write_testbenches(kit="sg13g2", root=".", out=None, progress=print):
+    """Render the trim and mismatch testbenches for the design point's comparators."""
+    design = load_design(kit, root)
+    folder = Path(out) if out else Path(root) / "benches"
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for deck in DECKS:
+        text = render(deck, kit, comparators(design))
+        path = folder / f"{deck}.sp"
+        path.write_text(text)
+        progress(f"testbenches: wrote {path}")
+        written.append(path)
+    return written

@@ -36,25 +36,18 @@ These hand sizes are kept in designs/sg13g2/comparator_hand.json. The sizer star
 
 ### The six sized comparators
 
-`signoff run signoff/catkin_sg13g2.toml` on 2026-12-20, after the sizer narrowed the pairs, passed DRC, LVS (17 devices and 9 ports each) and R and C extraction for every cell.
+`signoff run signoff/catkin_sg13g2.toml` on 2026-12-20, after the sizer sized the pairs and varactors and widened the reset devices to 0.75 um for the memory (design review R13), passed DRC, LVS (17 devices and 9 ports each) and R and C extraction for every cell. The trim and mismatch testbenches, written by `catkin-sizer testbenches` from the design point, fire all six comparators at once, each at its own Vcm. The table gives that run's figures, with the offset sigma of 40 mismatch samples at tt beside the sizer's prediction (designs/sg13g2/report.md, Comparators).
 
-| Cell | Pair W (um) | Varactor L (um) | Area (um2) | Wiring (fF) |
-|---|---|---|---|---|
-| catkin_cmp_c5, c4, c1, c0 | 3.2 | 0.75 | 171.0 | 28.8 |
-| catkin_cmp_c3, c2 | 2.4 | 0.75 | 169.2 | 28.6 |
+| Cell | Vcm (V) | Pair W (um) | Area (um2) | Wiring (fF) | Trim range at tt (mV) | at ss_hot (mV) | Offset sigma (mV) | Predicted sigma (mV) | Trim over three sigmas |
+|---|---|---|---|---|---|---|---|---|---|
+| catkin_cmp_c5 | 0.656 | 3.2 | 171.0 | 28.8 | 38.7 | 33.8 | 9.30 | 9.31 | 1.39 |
+| catkin_cmp_c4 | 0.806 | 3.2 | 171.0 | 28.8 | 59.5 | 53.0 | 9.32 | 10.32 | 2.13 |
+| catkin_cmp_c3 | 0.865 | 3.2 | 171.0 | 28.8 | 68.8 | 61.7 | 11.72 | 10.91 | 1.96 |
+| catkin_cmp_c2 | 0.886 | 2.4 | 169.2 | 28.7 | 77.4 | 69.6 | 11.83 | 12.35 | 2.18 |
+| catkin_cmp_c1 | 0.835 | 3.2 | 171.0 | 28.8 | 64.0 | 57.2 | 10.18 | 10.60 | 2.10 |
+| catkin_cmp_c0 | 0.798 | 3.2 | 171.0 | 28.8 | 58.3 | 51.9 | 6.55 | 10.24 | 2.97 |
 
-Only comparator 5 is trimmed and sampled by the testbenches so far. For the sized comparator 5 the same run gives the figures below, beside the model's.
-
-| Figure | Corner | Sized comparator 5, signoff run | Model (designs/sg13g2/report.md) |
-|---|---|---|---|
-| Offset sigma, 40 samples | tt | 8.49 mV | 9.31 mV |
-| Trim range | tt | 46.1 mV | |
-| | ss_hot | 40.5 mV | 43.7 mV |
-| | ff_cold | 51.1 mV | |
-| Trim range over three sigmas | tt | 1.81 | |
-| Decision at 0.70 V, 1 mV past the offset | tt | 342 ps | |
-| | ss_hot | 561 ps | |
-| | ff_cold | 241 ps | |
+Forty samples leave each sigma uncertain by about 11%. A run of 120 samples (`signoff sim signoff/catkin_sg13g2.toml mismatch --samples 120`) gave 9.05, 8.57, 10.48, 11.07, 11.39 and 8.46 mV for comparators 5 to 0, between 0.83 and 1.07 of the predictions. Every varactor is 0.75 um long. The memory of comparator 5 at ss_hot with a 700 ps reset is -0.015 mV (the row memory_c5), and its decision at 0.70 V takes 346 ps at tt, 565 ps at ss_hot and 244 ps at ff_cold. The fault skewed_pair is still caught by cal_residual, with 73.6 to 81.1 mV left.
 
 The rest of this document describes comparator 5 at its hand sizes (a 4 um pair and a 1 um varactor), as it was signed off before the sizer resized it. Its extracted figures are what the sizer takes as its reference (designs/sg13g2/comparator_extracted.toml).
 
