@@ -13,10 +13,10 @@ vinn inn 0 {vcm-vin/2}
 vcalp calp 0 {supply/2}
 vcalm calm 0 {supply/2}
 
-* device under test, with matched output loads
+* device under test, with each output's largest load in the converter
 xdut clk inp inn calp calm outp outn vdd 0 catkin_cmp_c5
-cloadp outp 0 {5f+extra_load}
-cloadn outn 0 5f
+cloadp outp 0 {10f+extra_load}
+cloadn outn 0 10f
 
 .control
 let half = supply/2

@@ -114,7 +114,7 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - Under the converter's loads comparator 5 takes 671 ps at ss_hot (floating plate, 100 ps clock edge, 15 fF on each output) against 530 ps on the testbench, and the six decisions along the trajectory take 3543 ps, which leaves 51 ps for each of five DAC and OR waits.
      - High
      - Each comparator output drives only its OR gate's input. The DAC switch drivers and the d pin hang on buffers of their own with a stated largest load, and each OR gate ends in a driver that sharpens the next clock. The sizer prints the per-cycle budget at ss_hot.
-     - The sizer's timing budget (designs/KIT/report.md, Timing) takes each comparator with 10 fF on its output, two buffer delays to the DAC drivers, and an OR delay of 1.2 times its bit's settling, at ss_hot and at the crossing. tests/test_timing.py holds the decision model to the extracted comparator testbench within 30% at tt, ss_hot and ff_cold, and the MSB settling to an ngspice run of its driver. Not built yet: the buffers and the clock generator (``unbuilt:adc:clock_ready``), the OR gates (``unbuilt:sizer:or_delays``) and the settling testbench that holds the table (``catkin_sg13g2:spec:settling``).
+     - doc/comparator.md lists what each comparator output drives, and benches/comparator.sp loads both outputs with that largest load of 10 fF. The sizer's timing budget (designs/KIT/report.md, Timing) takes each comparator with 10 fF on its output, two buffer delays to the DAC drivers, and an OR delay of 1.2 times its bit's settling, at ss_hot and at the crossing. tests/test_timing.py holds the decision model to the extracted comparator testbench within 30% at tt, ss_hot and ff_cold, and the MSB settling to an ngspice run of its driver. Not built yet: the buffers and the clock generator (``unbuilt:adc:clock_ready``), the OR gates (``unbuilt:sizer:or_delays``) and the settling testbench that holds the table (``catkin_sg13g2:spec:settling``).
    * - R12
      - At ss, -40 C and 1.08 V comparator 5 takes 712 to 796 ps between 0.70 and 0.87 V, so six decisions take 4388 ps on the testbench and 5097 ps under real loads, over the 3800 ps for six cycles.
      - High for the crossing study

@@ -49,6 +49,20 @@ These hand sizes are kept in designs/sg13g2/comparator_hand.json. The sizer star
 
 Forty samples leave each sigma uncertain by about 11%. A run of 120 samples (`signoff sim signoff/catkin_sg13g2.toml mismatch --samples 120`) gave 9.05, 8.57, 10.48, 11.07, 11.39 and 8.46 mV for comparators 5 to 0, between 0.83 and 1.07 of the predictions. Every varactor is 0.75 um long. The memory of comparator 5 at ss_hot with a 700 ps reset is -0.015 mV (the row memory_c5), and its decision at 0.70 V takes 346 ps at tt, 565 ps at ss_hot and 244 ps at ff_cold. The fault skewed_pair is still caught by cal_residual, with 73.6 to 81.1 mV left.
 
+### Output loads
+
+Each comparator output drives only its OR gate's input and two buffers, one for the DAC switch driver and one for the d pin (design review R11). None of these is drawn yet, so the loads are estimated from the gm/ID tables at tt.
+
+| Load on outp or outn | Input capacitance |
+|---|---|
+| OR gate input, an NMOS of 1 um | 1.5 fF |
+| buffer of the DAC switch driver, the smallest inverter | 2.2 fF |
+| buffer of the d pin, the smallest inverter | 2.2 fF |
+| wiring allowance | 4 fF |
+| largest load | 10 fF |
+
+benches/comparator.sp now loads both outputs with that 10 fF. The decision times in the table above were taken with 5 fF, before this change.
+
 The rest of this document describes comparator 5 at its hand sizes (a 4 um pair and a 1 um varactor), as it was signed off before the sizer resized it. Its extracted figures are what the sizer takes as its reference (designs/sg13g2/comparator_extracted.toml).
 
 ### Hand calculation
