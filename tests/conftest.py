@@ -68,3 +68,30 @@ def plain_trim(tmp_path_factory):
     five = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] == "c5"]
     figures, _ = simulate(render("trim", "sg13g2", five), tmp_path_factory.mktemp("plain_trim"))
     return figures
+
+
+@pytest.fixture(scope="session")
+def sized():
+    """The SG13G2 sizer on the tables in build/tables and the design point it sizes before the comparators."""
+    from catkin_sizer.sizer import Sizer
+
+    tables = ROOT / "build" / "tables"
+    if not (tables / "sg13g2").exists():
+        pytest.fail("no gm/ID tables in build/tables; run make tables-sizer first")
+    sizer = Sizer("sg13g2", tables, ROOT)
+    return sizer, sizer.size()
+
+
+def run_figure(deck, folder, kit, figure):
+    """Run a deck of the project's own in a prepared folder and return one figure that it echoes."""
+    from catkin_sizer.simulate import environment, prepare_folder
+
+    kit_data = load_kit(kit)
+    prepare_folder(folder, kit_data)
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment(kit_data), timeout=600)
+    match = re.search(rf"^{figure} = (\S+)", result.stdout, re.M)
+    if result.returncode != 0 or not match:
+        pytest.fail(f"ngspice printed no {figure} in {folder}: {result.stdout[-500:]}")
+    return float(match.group(1))

@@ -7,18 +7,12 @@ import pytest
 from catkin_sizer.comparators import PAIR_WIDTHS, ComparatorSizer, instance_spread, read_reference
 from catkin_sizer.design_point import hand_devices, timing_with
 from catkin_sizer.kits import load_kit
-from catkin_sizer.sizer import Sizer, SizingError
+from catkin_sizer.sizer import SizingError
 from conftest import ROOT
 
-TABLES = ROOT / "build" / "tables"
-
-
 @pytest.fixture(scope="module")
-def comparator_sizer():
-    if not (TABLES / "sg13g2").exists():
-        pytest.fail("no gm/ID tables in build/tables; run make tables-sizer first")
-    sizer = Sizer("sg13g2", TABLES, ROOT)
-    design = sizer.size()
+def comparator_sizer(sized):
+    sizer, design = sized
     return ComparatorSizer(sizer, lambda devices=None: timing_with(sizer, design, devices), read_reference("sg13g2", ROOT))
 
 

@@ -2,8 +2,6 @@
 
 import json
 import math
-import re
-import subprocess
 import tomllib
 
 import pytest
@@ -12,20 +10,12 @@ from catkin_sizer import sizer as sizer_module
 from catkin_sizer.design_point import write_design
 from catkin_sizer.kits import KitError, load_kit
 from catkin_sizer.sizer import Sizer, SizingError, midscale_sigma, pick_binding, read_characterisation
-from catkin_sizer.simulate import environment, expand, prepare_folder
+from catkin_sizer.simulate import expand
 from catkin_sizer.tables import TableError
 from catkin_sizer.trajectory import ideal_steps, trajectory
-from conftest import ROOT
+from conftest import ROOT, run_figure
 
 TABLES = ROOT / "build" / "tables"
-
-
-@pytest.fixture(scope="module")
-def sized():
-    if not (TABLES / "sg13g2").exists():
-        pytest.fail("no gm/ID tables in build/tables; run make tables-sizer first")
-    sizer = Sizer("sg13g2", TABLES, ROOT)
-    return sizer, sizer.size()
 
 
 @pytest.mark.parametrize("unit, parasitic", [(4e-15, 0.0), (5e-15, 45e-15)])
@@ -112,9 +102,9 @@ def test_switch_resistance_against_ngspice(sized, tmp_path):
     vin, width = 0.8, design.switch_width
     table = 1 / (width * sizer.lookup("switch", slow, "gds", 0.45, slow.vdd, 0.025, vin))
     kit_data = load_kit("sg13g2")
-    folder = prepare_folder(tmp_path / "switch", kit_data)
+    folder = tmp_path / "switch"
     models = expand(kit_data["model_root"])
-    (folder / "run.sp").write_text(f"""* sampling switch on-resistance at ss_hot
+    simulated = run_figure(f"""* sampling switch on-resistance at ss_hot
 .lib {models}/cornerMOShv.lib mos_ss
 .temp {slow.temperature}
 x1 d g s 0 sg13_hv_nmos w={width}u l=0.45u ng={design.switch_fingers}
@@ -132,9 +122,8 @@ let resistance = 0.010 / (second - $first)
 echo "resistance = $&resistance"
 .endc
 .end
-""")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment(kit_data))
-    simulated = float(re.search(r"^resistance = (\S+)", result.stdout, re.M).group(1))
+""", folder, "sg13g2", "resistance")
+
     print(f"sizer: switch of {width} um at VSB {vin} V, ss_hot: table {table:.1f} ohm, ngspice {simulated:.1f} ohm")
 
     # The tables' 1 um width loses more to the narrow-width offset than the switch's wider fingers

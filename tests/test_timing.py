@@ -1,28 +1,20 @@
 """Timing budget tests"""
 
 import math
-import re
-import subprocess
 import tomllib
 
 import pytest
 
 from catkin_sizer.design_point import timing_for
 from catkin_sizer.kits import load_kit
-from catkin_sizer.simulate import environment, expand, prepare_folder
-from catkin_sizer.sizer import Sizer
+from catkin_sizer.simulate import expand
 from catkin_sizer.timing import CycleBudget, TimingError, least_slack, pick_worst, smallest_residue
-from conftest import ROOT
-
-TABLES = ROOT / "build" / "tables"
-
+from conftest import ROOT, run_figure
 
 @pytest.fixture(scope="module")
-def timing():
-    if not (TABLES / "sg13g2").exists():
-        pytest.fail("no gm/ID tables in build/tables; run make tables-sizer first")
-    sizer = Sizer("sg13g2", TABLES, ROOT)
-    return timing_for(sizer, sizer.size())
+def timing(sized):
+    sizer, design = sized
+    return timing_for(sizer, design)
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_hot", "ff_cold"])
@@ -64,11 +56,11 @@ def test_settling_against_ngspice(timing, tmp_path):
     series = 8 * unit * (node - 8 * unit) / node
     sizes = timing.driver(8)
     kit_data = load_kit("sg13g2")
-    folder = prepare_folder(tmp_path / "settling", kit_data)
+    folder = tmp_path / "settling"
     models = expand(kit_data["model_root"])
 
     # Drive the MSB's series capacitance from the driver's input edge and time the output to a quarter LSB of 16
-    (folder / "run.sp").write_text(f"""* bottom-plate driver settling at ss_hot
+    simulated = run_figure(f"""* bottom-plate driver settling at ss_hot
 .lib {models}/cornerMOSlv.lib mos_ss
 .temp {slow.temperature}
 xn out in 0 0 sg13_lv_nmos w={sizes['width_n']}u l=0.13u ng=1
@@ -83,9 +75,8 @@ let settled_ps = (settled - 105e-12) * 1e12
 echo "settled_ps = $&settled_ps"
 .endc
 .end
-""")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment(kit_data))
-    simulated = float(re.search(r"^settled_ps = (\S+)", result.stdout, re.M).group(1))
+""", folder, "sg13g2", "settled_ps")
+
     print(f"timing: MSB settling at ss_hot, model {model:.0f} ps, ngspice driver {simulated:.0f} ps")
     assert model == pytest.approx(simulated, rel=0.30)
 

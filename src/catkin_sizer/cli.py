@@ -58,15 +58,21 @@ def command_layout(arguments):
         print(f"layout: wrote {path}")
 
 
+def kit_command(commands, name, description, handler, default_out):
+    """A command that takes a kit, the project folder and an output folder."""
+    command = commands.add_parser(name, help=description)
+    command.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
+    command.add_argument("--root", default=".", help="project folder")
+    command.add_argument("--out", default=None, help=f"output folder (default {default_out})")
+    command.set_defaults(handler=handler)
+    return command
+
+
 def parser():
     top = argparse.ArgumentParser(prog="catkin-sizer", description="Size, netlist and lay out the catkin SAR ADC.")
     commands = top.add_subparsers(dest="command", required=True)
 
-    netlist = commands.add_parser("netlist", help="render the netlists of a design point")
-    netlist.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
-    netlist.add_argument("--root", default=".", help="project folder")
-    netlist.add_argument("--out", default=None, help="output folder (default designs/KIT)")
-    netlist.set_defaults(handler=command_netlist)
+    kit_command(commands, "netlist", "render the netlists of a design point", command_netlist, "designs/KIT")
 
     tables = commands.add_parser("tables", help="build gm/ID tables and Pelgrom coefficients from ngspice sweeps")
     tables.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
@@ -75,24 +81,12 @@ def parser():
     tables.add_argument("--workers", type=int, default=None, help="ngspice runs at a time (default: the cores)")
     tables.set_defaults(handler=command_tables)
 
-    size = commands.add_parser("size", help="size the DAC unit, the sampling switch and the common mode")
-    size.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
+    size = kit_command(commands, "size", "size the DAC unit, the sampling switch and the common mode", command_size,
+                       "designs/KIT")
     size.add_argument("--tables", default="build/tables", help="folder of the tables")
-    size.add_argument("--root", default=".", help="project folder")
-    size.add_argument("--out", default=None, help="output folder (default designs/KIT)")
-    size.set_defaults(handler=command_size)
-
-    predict = commands.add_parser("predict", help="write the sizer's predictions as sign-off goals")
-    predict.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
-    predict.add_argument("--root", default=".", help="project folder")
-    predict.add_argument("--out", default=None, help="output folder (default signoff)")
-    predict.set_defaults(handler=command_predict)
-
-    testbenches = commands.add_parser("testbenches", help="render the six comparators' trim and mismatch testbenches")
-    testbenches.add_argument("--kit", default="sg13g2", help="only sg13g2 has these testbenches")
-    testbenches.add_argument("--root", default=".", help="project folder")
-    testbenches.add_argument("--out", default=None, help="output folder (default benches)")
-    testbenches.set_defaults(handler=command_testbenches)
+    kit_command(commands, "predict", "write the sizer's predictions as sign-off goals", command_predict, "signoff")
+    kit_command(commands, "testbenches", "render the six comparators' trim and mismatch testbenches", command_testbenches,
+                "benches")
 
     plots = commands.add_parser("plots", help="plot gm/ID, fT and intrinsic gain of every device at tt")
     plots.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")
