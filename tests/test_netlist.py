@@ -110,3 +110,29 @@ def test_wrong_kit_in_design_point(project):
     edit_design(project, lambda data: data.update(kit="sky130"))
     with pytest.raises(DesignError, match="written for kit 'sky130'"):
         load_design("sg13g2", project)
+
+
+@pytest.mark.parametrize("millivolts, expected", [(5, "outp"), (-5, "outn")])
+def test_sky130_comparator_decides(tmp_path, millivolts, expected):
+    print(f"render: the SKY130 comparator 5 from the same template decides {expected} for {millivolts:+d} mV at tt")
+    from catkin_sizer.kits import load_kit
+    from catkin_sizer.tables import model_lines
+    from conftest import run_figure
+
+    models, _ = model_lines(load_kit("sky130"), "sky130_fd_pr__nfet_01v8", "tt")
+    netlist = ROOT / "designs" / "sky130" / "catkin_cmp_c5.spice"
+    deck = "\n".join(["* sky130 comparator decision"] + models + [
+        f".include {netlist}",
+        "vdd vdd 0 1.8",
+        "vclk clk 0 pulse(0 1.8 100p 20p 20p 2n 4n)",
+        f"vinp inp 0 {0.9 + millivolts / 2000}",
+        f"vinn inn 0 {0.9 - millivolts / 2000}",
+        "vcal cal 0 0.9",
+        "xdut clk inp inn cal cal outp outn vdd 0 catkin_cmp_c5",
+        "cloadp outp 0 10f", "cloadn outn 0 10f",
+        ".control", "tran 2p 1.5n",
+        "let difference = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]",
+        'echo "difference = $&difference"', ".endc", ".end", ""])
+    difference = run_figure(deck, tmp_path, "sky130", "difference")
+    print(f"render: outp - outn = {difference:.3f} V at the end of the decision")
+    assert (difference > 1.5) if expected == "outp" else (difference < -1.5)
