@@ -8,12 +8,12 @@ You build the tables with `catkin-sizer tables --kit sg13g2` (or `--kit sky130`)
 
 | Kit | Device | L (um) | VGS, VDS (V) | VSB (V) |
 |---|---|---|---|---|
-| SG13G2 | sg13_lv_nmos, sg13_lv_pmos | 13 values, 0.13 to 2 | 0 to 1.2 | 0, 0.4, 0.8, 1.2 |
+| SG13G2 | sg13_lv_nmos, sg13_lv_pmos | 13 values, 0.13 to 2 | 0 to 1.32 | 0, 0.4, 0.8, 1.2 |
 | SG13G2 | sg13_hv_nmos | 7 values, 0.45 to 2 | 0 to 3.3 | 0, 0.4, 0.8, 1.2 |
-| SKY130 | sky130_fd_pr__nfet_01v8, pfet_01v8 | 12 values, 0.15 to 2 | 0 to 1.8 | 0, 0.6, 1.2, 1.8 |
+| SKY130 | sky130_fd_pr__nfet_01v8, pfet_01v8 | 12 values, 0.15 to 2 | 0 to 1.98 | 0, 0.6, 1.2, 1.8 |
 | SKY130 | sky130_fd_pr__nfet_g5v0d10v5 | 6 values, 0.5 to 2 | 0 to 5.0 | 0, 0.6, 1.2, 1.8 |
 
-VGS runs in 10 mV steps and VDS takes eight values, the first at 25 mV for the switch's on-resistance. The exact lists are in src/catkin_sizer/kits/KIT.toml. VSB reaches VDD on every device, because the sampling switch's source follows the input. PMOS values are stored as magnitudes. The full set covers tt, ss and ff, each at -40, 27 and 85 C. The sizer grid takes tt at 27 C, ss at 85 C, ff at -40 C and the ss, -40 C crossing, at the lengths and VSB values that the sizer uses.
+VGS runs in 10 mV steps up to VDD + 10%, the ff corner's supply, and VDS takes eight values over the same range, the first at 25 mV for the switch's on-resistance. The exact lists are in src/catkin_sizer/kits/KIT.toml. VSB reaches VDD on every device, because the sampling switch's source follows the input. PMOS values are stored as magnitudes. The full set covers tt, ss and ff, each at -40, 27 and 85 C. The sizer grid takes tt at 27 C, ss at 85 C, ff at -40 C and the ss, -40 C crossing, at the lengths and VSB values that the sizer uses.
 
 | Quantity | Unit | SG13G2 (PSP) | SKY130 (BSIM4) |
 |---|---|---|---|
@@ -82,12 +82,13 @@ The tests in tests/test_tables.py hold one point of each kit to a single ngspice
 
 ## Build time
 
-The table build is a benchmark, not a timed test. These figures were measured on 2026-12-20 on the 8-core machine with `/usr/bin/time`, with nothing else running.
+The table build is a benchmark, not a timed test. The first three rows were measured on 2026-12-20 on the 8-core machine with `/usr/bin/time`, with nothing else running, before the low-voltage devices' range was raised from VDD to VDD + 10% and the sizer grid gained the 1 um length and every VSB value. The full set was not measured again after that change, which adds about a tenth to its runs. The last row is the tables step of CI on a clean clone of the present grid, run beside other work.
 
 | Build | Command | ngspice runs | Wall | CPU |
 |---|---|---|---|---|
-| Sizer grid, SG13G2 | `catkin-sizer tables --kit sg13g2 --grid sizer` | 40 and 9 pair runs | 20 s | 0.6 CPU-minutes |
-| Sizer grid, SKY130 | `catkin-sizer tables --kit sky130 --grid sizer` | 40 and 9 pair runs | 26 s | 1.1 CPU-minutes |
-| Full set, both kits | `make tables` | 2268 and 18 pair runs | 255 s | 14.4 CPU-minutes |
+| Sizer grid, SG13G2, earlier grid | `catkin-sizer tables --kit sg13g2 --grid sizer` | 40 and 9 pair runs | 20 s | 0.6 CPU-minutes |
+| Sizer grid, SKY130, earlier grid | `catkin-sizer tables --kit sky130 --grid sizer` | 40 and 9 pair runs | 26 s | 1.1 CPU-minutes |
+| Full set, both kits, earlier range | `make tables` | 2268 and 18 pair runs | 255 s | 14.4 CPU-minutes |
+| Sizer grid, both kits | `make tables-sizer` in .ci/run | 160 and 18 pair runs | 78 s | 2.5 CPU-minutes |
 
 The budget is 3 CPU-minutes for the sizer grid of one kit and 10 minutes of wall time for the full set of both kits on 8 cores. On SKY130 each noise analysis saves only the two noise parts that the table reads, because saving every part of every device made the noise analyses of sky130_fd_pr__nfet_g5v0d10v5 take about ten times longer.
