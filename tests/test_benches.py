@@ -173,13 +173,13 @@ def test_six_comparators_in_order():
 
 @pytest.mark.parametrize("shifted_name", ["c5", "c4"])
 def test_residual_is_the_largest_of_the_comparators(tmp_path, shifted_name):
-    print(f"trim: with comparators 5 and 4, a shift past the reach on {shifted_name} sets residual_mv")
+    print(f"trim: with comparators 5 and 4, a 200 mV shift, past any reach, on {shifted_name} sets residual_mv")
     two = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] in ("c5", "c4")]
     deck = render("trim", "sg13g2", two)
     line = f"vinp_{shifted_name} inp_{shifted_name} 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}"
     assert line in deck
     deck = deck.replace(line, f"vinp_{shifted_name} inp_source 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}\n"
-                              f"vshift inp_{shifted_name} inp_source 120m")
+                              f"vshift inp_{shifted_name} inp_source 200m")
     figures, _ = simulate(deck, tmp_path, cells=("catkin_cmp_c5", "catkin_cmp_c4"))
     other = "c4" if shifted_name == "c5" else "c5"
     assert figures["residual_mv"] == pytest.approx(abs(figures[f"offset_left_{shifted_name}_mv"]), abs=1e-9)

@@ -179,7 +179,8 @@ def test_kick_against_extracted_comparator(sized):
 
 
 def test_predictions_hold_each_cycle(tmp_path):
-    print("predict: every cycle's goal holds the design point's tt Vcm within 20 mV, on a vcm row at tt")
+    print("predict: every cycle's goal holds the design point's tt Vcm within 20 mV, on a vcm row at tt, and every "
+          "comparator's offset sigma within 30%")
     from catkin_sizer.predict import write_predictions
 
     path = write_predictions("sg13g2", ROOT, tmp_path)
@@ -195,6 +196,10 @@ def test_predictions_hold_each_cycle(tmp_path):
         row = rows[f"vcm_{comparator}"]
         assert row["figure"] == f"vcm.vcm_{comparator}_mv" and row["corners"] == ["tt"] and row["stretch"]
         assert row["at"]["cu_side"] == design["cdac"]["unit_side_um"]
+    for comparator, prediction in design["comparator_predictions"].items():
+        goal = goals[f"offset_sigma_ratio_{comparator}"]
+        assert goal["value"] == f"spec.offset_sigma_{comparator} / {prediction['offset_sigma_mv']}"
+        assert (goal["min"], goal["max"]) == (0.7, 1.3)
 
 
 def test_predict_without_design_fails(tmp_path):

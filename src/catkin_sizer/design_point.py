@@ -57,9 +57,7 @@ def comparator_predictions(sizer, design):
                                        read_reference(sizer.kit, sizer.root))
     predictions = {}
     for size in sizes:
-        devices = {role: dict(value) for role, value in base.items()}
-        devices["input"] = dict(devices["input"], w=size.pair_width, ng=4)
-        devices["varactor"] = dict(devices["varactor"], l=size.varactor_length)
+        devices = sized_devices(base, size)
         sigma, _ = comparator_sizer.offset(tt, devices, size.vcm)
         decision = timing_with(sizer, design, devices).decision(tt, size.vcm, 1e-3, output_load=5e-15).total
         predictions[size.name] = {"offset_sigma_mv": significant(sigma * 1e3), "decision_tt_ps": significant(decision * 1e12)}
@@ -215,9 +213,9 @@ def report_text(sizer, design):
         "",
         f"Vcm_in is {design.vcm_in:.2f} V. Its floor is comparator 5's threshold at ss, {design.crossing.temperature} C "
         f"and {design.crossing.vdd} V plus {settings['floor_overdrive']} V of overdrive ({design.notes[0]}), and its "
-        f"ceiling is {settings['vcm_in_ceiling']:.2f} V. The sizer takes the floor, because the trajectory then rises "
-        "about 0.2 V above it, where the extracted comparator decides fastest at ss_hot, and a higher Vcm_in leaves "
-        "less headroom to the bootstrapped switch at the top of the input range.",
+        f"ceiling is {settings['vcm_in_ceiling']:.2f} V. The sizer sizes the converter at the floor, the midpoint and "
+        "the ceiling, and takes the one whose worst conversion at the slow-cold crossing is shortest, because that "
+        "crossing has the least slack (Timing).",
         "",
         "| Cycle | Comparator | " + " | ".join(f"Vcm at {name} (mV)" for name in design.trajectories) + " | Kick at tt (mV) |",
         "|---|---|" + "---|" * (len(design.trajectories) + 1),
@@ -280,9 +278,7 @@ def comparator_lines(sizer, design):
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for size in sizes:
-        devices = {role: dict(value) for role, value in base.items()}
-        devices["input"] = dict(devices["input"], w=size.pair_width, ng=4)
-        devices["varactor"] = dict(devices["varactor"], l=size.varactor_length)
+        devices = sized_devices(base, size)
         sigma_tt, _ = comparator_sizer.offset(tt, devices, size.vcm)
         decision_tt = factory(devices).decision(tt, size.vcm, 1e-3).total
         lines.append(f"| {size.name} | {size.vcm * 1e3:.1f} | {size.pair_width:g} | {size.varactor_length:g} "
@@ -361,7 +357,19 @@ def timing_for(sizer, design):
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
         wiring = {"drain_wiring": data["drain_wiring_ff"] * 1e-15, "latch_wiring": data["latch_wiring_ff"] * 1e-15}
-    return Timing(sizer, design, devices, **wiring)
+    timing = Timing(sizer, design, devices, **wiring)
+    sizes = getattr(design, "comparator_sizes", None)
+    if sizes:
+        timing.cycle_devices = [sized_devices(devices, size) for size in sizes]
+    return timing
+
+
+def sized_devices(base, size):
+    """A comparator's devices: the hand sizes with the sizer's pair and varactor."""
+    devices = {role: dict(value) for role, value in base.items()}
+    devices["input"] = dict(devices["input"], w=size.pair_width, ng=4)
+    devices["varactor"] = dict(devices["varactor"], l=size.varactor_length)
+    return devices
 
 
 def timing_lines(sizer, design):
@@ -444,12 +452,18 @@ def trial_lines(sizer, design):
     trials += [(f"Vcm_in {value:.2f} V", value, 1.0) for value in sorted({round((design.vcm_in + ceiling) / 2, 2), ceiling})]
     trials.append(("pairs twice as wide", None, 2.0))
     for name, vcm_in, scale in trials:
-        trial = sizer.size(vcm_in=vcm_in, pair_scale=scale) if (vcm_in, scale) != (None, 1.0) else design
+        widths = design.comparator.widths or None
+        trial = design
+        if (vcm_in, scale) != (None, 1.0):
+            trial = sizer.size(vcm_in=vcm_in, pair_scale=scale, widths=widths)
+            trial.comparator_sizes = getattr(design, "comparator_sizes", None)
         timing = timing_for(sizer, trial)
+
+        # Widen the pair and the output inverter of every comparator for the wide trial
         if scale != 1.0:
-            timing.devices = dict(timing.devices)
-            for role in ("input", "inverter_n", "inverter_p"):
-                timing.devices[role] = dict(timing.devices[role], w=timing.devices[role]["w"] * scale)
+            for devices in timing.cycle_devices or [timing.devices]:
+                for role in ("input", "inverter_n", "inverter_p"):
+                    devices[role] = dict(devices[role], w=devices[role]["w"] * scale)
         totals = [timing.worst(corner)[2] * 1e12 for corner in (slow, trial.crossing)]
         lines.append(f"| {name} | {trial.vcm_in:.2f} | {trial.unit * 1e15:.3f} | {totals[0]:.0f} | {totals[1]:.0f} |")
     return lines
@@ -478,7 +492,7 @@ def size_comparators(sizer, design, progress=print):
         if new_widths == widths:
             return design, sizes
         widths = new_widths
-        design = sizer.size(widths=widths)
+        design = sizer.size(vcm_in=design.vcm_in, widths=widths)
     raise SizingError(f"the comparators and the unit capacitor did not agree in {COMPARATOR_ROUNDS} rounds")
 
 
@@ -493,11 +507,27 @@ def timing_with(sizer, design, devices=None):
     return timing
 
 
+def choose_design(sizer, progress=print):
+    """The design point at the floor, the midpoint or the ceiling of Vcm_in, whichever converts fastest at the
+    slow-cold crossing."""
+    first = sizer.size()
+    ceiling = sizer.settings["vcm_in_ceiling"]
+    candidates = sorted({first.vcm_in, round((first.vcm_in + ceiling) / 2, 2), ceiling})
+    designs, totals = [], []
+    for vcm_in in candidates:
+        design, comparators = size_comparators(sizer, sizer.size(vcm_in=vcm_in), progress)
+        design.comparator_sizes = comparators
+        total = timing_for(sizer, design).worst(design.crossing)[2]
+        progress(f"size: Vcm_in {vcm_in:.2f} V converts in {total * 1e12:.0f} ps at the crossing")
+        designs.append(design)
+        totals.append(total)
+    return designs[min(range(len(totals)), key=lambda index: (totals[index], index))]
+
+
 def write_design(kit, tables="build/tables", root=".", out=None, progress=print):
     """Size the converter of a kit and write its design point and report."""
     sizer = Sizer(kit, tables, root)
-    design, comparators = size_comparators(sizer, sizer.size(), progress)
-    design.comparator_sizes = comparators
+    design = choose_design(sizer, progress)
     folder = Path(out) if out else Path(root) / "designs" / kit
     folder.mkdir(parents=True, exist_ok=True)
     record = design_record(sizer, design)

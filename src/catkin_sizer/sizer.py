@@ -291,13 +291,15 @@ class Sizer:
         kit_data = self.kit_data
         vdd, full_scale = kit_data["vdd"], kit_data["full_scale"]
         comparator = self.comparator()
-        if widths is not None:
-            comparator.widths = tuple(widths)
         if pair_scale != 1.0:
             comparator = Comparator(comparator.pair_width * pair_scale, comparator.pair_length,
                                     {name: value * pair_scale for name, value in comparator.reset.items()},
                                     {name: value * pair_scale for name, value in comparator.firing.items()},
                                     f"{comparator.source}, scaled by {pair_scale:g} for a trial")
+            self.pair_shares(comparator)
+            widths = [width * pair_scale for width in widths] if widths is not None else None
+        if widths is not None:
+            comparator.widths = tuple(widths)
         design = Design(self.kit, vdd, full_scale, kit_data["rate"], self.corners, self.crossing, comparator)
         design.vcm_in, design.vcm_floor, floor_threshold = self.choose_vcm_in(comparator)
         if vcm_in is not None:

@@ -63,6 +63,7 @@ class Timing:
         self.output_load = output_load
         self.settings = sizer.settings
         self.length = sizer.settings["comparator_pair_length"]
+        self.cycle_devices = None
 
     def capacitance(self, role, corner, size, quantity, vgs, vds):
         return size["w"] * self.sizer.lookup(role, corner, quantity, size["l"], vgs, vds, 0.0)
@@ -71,12 +72,12 @@ class Timing:
         """A varactor's gate capacitance by its area, from the tables' 1 um long device, whose gate area dominates."""
         return size["w"] * size["l"] * self.sizer.lookup("nmos", corner, "cgg", 1.0, 0.0, 0.0, 0.0)
 
-    def decision(self, corner, vcm, residue, output_load=None):
+    def decision(self, corner, vcm, residue, output_load=None, devices=None):
         """A StrongARM decision: drains integrate one latch threshold, the latch nodes fall to VDD/2, regenerate
         the input times the preamplifier gain to VDD/2, and the output inverter rises to 0.7 VDD."""
         if residue <= 0:
             raise TimingError(f"decision: a residue must be positive, got {residue}")
-        devices, vdd, half = self.devices, corner.vdd, corner.vdd / 2
+        devices, vdd, half = devices or self.devices, corner.vdd, corner.vdd / 2
         output_load = self.output_load if output_load is None else output_load
         pair = devices["input"]
         current = pair["w"] * self.sizer.lookup("nmos", corner, "id", pair["l"], vcm, half, 0.0)
@@ -142,7 +143,8 @@ class Timing:
         rows = []
         for index, cycle in enumerate(trajectory):
             residue = NEAR_ZERO if index == near_zero_cycle else smallest_residue(index, near_zero_cycle) * lsb
-            decision = self.decision(corner, cycle.vcm, residue).total
+            devices = self.cycle_devices[index] if self.cycle_devices else None
+            decision = self.decision(corner, cycle.vcm, residue, devices=devices).total
             settling = self.settling(corner, index) if index < len(CAPACITORS) else 0.0
             or_delay = OR_MARGIN * settling if index < len(CAPACITORS) else 0.0
             rows.append(CycleBudget(cycle.comparator, cycle.vcm, residue, decision, settling, or_delay,
@@ -176,7 +178,8 @@ class Timing:
         """Conversions a second that have not decided when the time runs out, from the regeneration constant."""
         slack = self.available() - sum(row.cycle for row in rows)
         cycle = rows[near_zero_cycle]
-        stage = self.decision(corner, cycle.vcm, NEAR_ZERO)
+        devices = self.cycle_devices[near_zero_cycle] if self.cycle_devices else None
+        stage = self.decision(corner, cycle.vcm, NEAR_ZERO, devices=devices)
         if slack <= 0:
             return slack, float("inf")
         smallest = NEAR_ZERO * math.exp(-slack / stage.tau)

@@ -38,16 +38,16 @@ These hand sizes are kept in designs/sg13g2/comparator_hand.json. The sizer star
 
 `signoff run signoff/catkin_sg13g2.toml` on 2026-12-20, after the sizer sized the pairs and varactors and widened the reset devices to 0.75 um for the memory (design review R13), passed DRC, LVS (17 devices and 9 ports each) and R and C extraction for every cell. The trim and mismatch testbenches, written by `catkin-sizer testbenches` from the design point, fire all six comparators at once, each at its own Vcm. The table gives that run's figures, with the offset sigma of 40 mismatch samples at tt beside the sizer's prediction (designs/sg13g2/report.md, Comparators).
 
-| Cell | Vcm (V) | Pair W (um) | Area (um2) | Wiring (fF) | Trim range at tt (mV) | at ss_hot (mV) | Offset sigma (mV) | Predicted sigma (mV) | Trim over three sigmas |
-|---|---|---|---|---|---|---|---|---|---|
-| catkin_cmp_c5 | 0.656 | 3.2 | 171.0 | 28.8 | 38.7 | 33.8 | 9.30 | 9.31 | 1.39 |
-| catkin_cmp_c4 | 0.806 | 3.2 | 171.0 | 28.8 | 59.5 | 53.0 | 9.32 | 10.32 | 2.13 |
-| catkin_cmp_c3 | 0.865 | 3.2 | 171.0 | 28.8 | 68.8 | 61.7 | 11.72 | 10.91 | 1.96 |
-| catkin_cmp_c2 | 0.886 | 2.4 | 169.2 | 28.7 | 77.4 | 69.6 | 11.83 | 12.35 | 2.18 |
-| catkin_cmp_c1 | 0.835 | 3.2 | 171.0 | 28.8 | 64.0 | 57.2 | 10.18 | 10.60 | 2.10 |
-| catkin_cmp_c0 | 0.798 | 3.2 | 171.0 | 28.8 | 58.3 | 51.9 | 6.55 | 10.24 | 2.97 |
+| Cell | Vcm (V) | Pair W (um) | Varactor L (um) | Area (um2) | Wiring (fF) | Trim range at tt (mV) | at ss_hot (mV) | Offset sigma (mV) | Predicted sigma (mV) | Trim over three sigmas |
+|---|---|---|---|---|---|---|---|---|---|---|
+| catkin_cmp_c5 | 0.766 | 3.2 | 0.75 | 171.0 | 28.8 | 53.6 | 47.5 | 10.26 | 9.98 | 1.74 |
+| catkin_cmp_c4 | 0.916 | 2.4 | 0.75 | 169.2 | 28.7 | 83.2 | 75.1 | 12.04 | 12.73 | 2.30 |
+| catkin_cmp_c3 | 0.974 | 2.4 | 1 | 169.2 | 28.9 | 123.4 | 113.1 | 14.04 | 13.57 | 2.93 |
+| catkin_cmp_c2 | 0.993 | 2 | 1 | 168.4 | 28.8 | 133.9 | 122.8 | 15.36 | 14.73 | 2.91 |
+| catkin_cmp_c1 | 0.942 | 2.4 | 0.75 | 169.2 | 28.7 | 88.5 | 80.0 | 12.62 | 13.08 | 2.34 |
+| catkin_cmp_c0 | 0.904 | 2.4 | 0.75 | 169.2 | 28.7 | 80.9 | 72.8 | 12.15 | 12.57 | 2.22 |
 
-Forty samples leave each sigma uncertain by about 11%. A run of 120 samples (`signoff sim signoff/catkin_sg13g2.toml mismatch --samples 120`) gave 9.05, 8.57, 10.48, 11.07, 11.39 and 8.46 mV for comparators 5 to 0, between 0.83 and 1.07 of the predictions. Every varactor is 0.75 um long. The memory of comparator 5 at ss_hot with a 700 ps reset is -0.015 mV (the row memory_c5), and its decision at 0.70 V takes 346 ps at tt, 565 ps at ss_hot and 244 ps at ff_cold. The fault skewed_pair is still caught by cal_residual, with 73.6 to 81.1 mV left.
+Forty samples leave each sigma uncertain by about 11%, and the goals offset_sigma_ratio_c5 to c0 hold each within 30% of its prediction. An earlier sizing at a Vcm_in of 0.68 V showed why that matters: its 40 samples put comparator 0 at 0.64 of its prediction, and 120 samples (`signoff sim signoff/catkin_sg13g2.toml mismatch --samples 120`) then gave 0.83 to 1.07 of the predictions for all six. The memory of comparator 5 at ss_hot with a 700 ps reset is -0.015 mV (the row memory_c5), and its decision at 0.70 V takes 377 ps at tt, 611 ps at ss_hot and 265 ps at ff_cold with 10 fF on each output. The fault skewed_pair is still caught by cal_residual, with 88.9 to 98.7 mV left.
 
 ### Output loads
 
@@ -61,7 +61,7 @@ Each comparator output drives only its OR gate's input and two buffers, one for 
 | wiring allowance | 4 fF |
 | largest load | 10 fF |
 
-benches/comparator.sp now loads both outputs with that 10 fF. The decision times in the table above were taken with 5 fF, before this change.
+benches/comparator.sp loads both outputs with that 10 fF.
 
 The rest of this document describes comparator 5 at its hand sizes (a 4 um pair and a 1 um varactor), as it was signed off before the sizer resized it. Its extracted figures are what the sizer takes as its reference (designs/sg13g2/comparator_extracted.toml).
 
