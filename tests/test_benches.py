@@ -184,3 +184,20 @@ def test_residual_is_the_largest_of_the_comparators(tmp_path, shifted_name):
     other = "c4" if shifted_name == "c5" else "c5"
     assert figures["residual_mv"] == pytest.approx(abs(figures[f"offset_left_{shifted_name}_mv"]), abs=1e-9)
     assert abs(figures[f"offset_left_{other}_mv"]) < 0.5 < figures["residual_mv"]
+
+
+@pytest.mark.parametrize("window, short", [("300p", True), ("700p", False)])
+def test_memory_against_reset_window(run_bench, window, short):
+    print(f"memory: comparator 5 at ss_hot with a {window} reset, {'too short' if short else 'long enough'} for the "
+          "0.5 mV row, on the schematic")
+    deck = render("memory", "sg13g2", FIVE).replace(".param first=50m window=700p", f".param first=50m window={window}")
+    figures, _ = run_bench(deck, vdd=1.08, temp=85, section="mos_ss")
+    memory = figures["memory_c5_mv"]
+    print(f"memory: {memory:.3f} mV after a 1 less after a 0")
+
+    # A comparator that leans to its last decision needs a more negative input after a 1
+    assert memory == pytest.approx(figures["offset_after_one_c5_mv"] - figures["offset_after_zero_c5_mv"], abs=1e-9)
+    if short:
+        assert memory < -5
+    else:
+        assert abs(memory) < 0.5

@@ -7,7 +7,7 @@ import jinja2
 from catkin_sizer.design import load_design
 from catkin_sizer.netlist import TEMPLATE_FOLDER
 
-DECKS = ("trim", "mismatch")
+DECKS = ("trim", "mismatch", "memory")
 
 
 def comparators(design):

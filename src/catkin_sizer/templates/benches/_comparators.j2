@@ -16,7 +16,7 @@ cloadn_{{ c.name }} outn_{{ c.name }} 0 5f
 {%- endfor %}
 {%- endmacro %}
 
-{%- macro bisect(comparators, parameter, low, high, steps, sense, step="2p") -%}
+{%- macro bisect(comparators, parameter, low, high, steps, sense, step="2p", stop="1.1n") -%}
 {%- for c in comparators %}
 set low_{{ c.name }} = "{{ low }}"
 set high_{{ c.name }} = "{{ high }}"
@@ -28,7 +28,7 @@ repeat {{ steps }}
   alterparam {{ parameter }}_{{ c.name }} = $middle_{{ c.name }}
 {%- endfor %}
   reset
-  tran {{ step }} 1.1n
+  tran {{ step }} {{ stop }}
 {%- for c in comparators %}
   let final = v(outp_{{ c.name }})[length(v(outp_{{ c.name }}))-1] - v(outn_{{ c.name }})[length(v(outn_{{ c.name }}))-1]
   if final > 0

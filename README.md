@@ -42,7 +42,7 @@ The pending list is signoff/pending. It holds every row of the specification tha
 | `catkin-sizer plots --kit sg13g2` | doc/figures/gmid_*.png from the tables |
 | `catkin-sizer size --kit sg13g2` | designs/sg13g2/design.json and report.md, from the tables |
 | `catkin-sizer predict --kit sg13g2` | signoff/catkin_sg13g2.predictions.toml, the predictions as sign-off goals |
-| `catkin-sizer testbenches --kit sg13g2` | benches/trim.sp and benches/mismatch.sp for the design point's six comparators |
+| `catkin-sizer testbenches --kit sg13g2` | benches/trim.sp, mismatch.sp and memory.sp for the design point's six comparators |
 | `catkin-sizer netlist --kit sg13g2` | designs/sg13g2/*.spice from designs/sg13g2/design.json |
 | `catkin-sizer layout --kit sg13g2` | build/gds/*.gds |
 
