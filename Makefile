@@ -89,13 +89,14 @@ calibrate: layout
 	signoff sim signoff/catkin_sg13g2.toml trim --samples $(CALIBRATE_SAMPLES) -j $(JOBS) --out build/calibrate/short || true
 	for sample in $$(seq 1 $(CALIBRATE_SAMPLES)); do \
 	  full=$$(grep -h -E '^(trim_setting_full|residual_full_mv) =' build/calibrate/full/spec/calibration/tt_*sample_$$sample/run.log | tr '\n' ' '); \
-	  short=$$(grep -h -E '^(trim_setting|residual_mv) =' build/calibrate/short/spec/trim/tt_sample_$$sample/run.log | tr '\n' ' '); \
+	  short=$$(grep -h -E '^(trim_setting_c5|offset_left_c5_mv) =' build/calibrate/short/spec/trim/tt_sample_$$sample/run.log | tr '\n' ' '); \
 	  test -n "$$full" -a -n "$$short" || { echo "calibrate: sample $$sample has no result"; exit 1; }; \
 	  echo "calibrate: sample $$sample full: $$full"; \
 	  echo "calibrate: sample $$sample short: $$short"; \
 	done
 
-# Run the comparators' mismatch testbench on more samples than CI does; signoff sim exits 1 for the rows it cannot judge
+# Run the comparators' mismatch testbench on more samples than CI does
+# Check each figure here, because signoff sim exits 1 for the rows that it cannot judge.
 mc: layout
 	mkdir -p build
 	signoff sim signoff/catkin_sg13g2.toml mismatch --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc > build/mc.txt || true

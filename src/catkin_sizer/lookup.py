@@ -14,7 +14,7 @@ AXES = ("length", "vsb", "vds", "vgs")
 UNITS = {"length": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 TOLERANCE = 1e-9
 
-# Ratios by their customary names; W is 1 um in the tables, so a quantity per W is the quantity itself
+# Name the customary ratios. W is 1 um in the tables, so a quantity per W is the quantity itself.
 NAMED = {
     "gm/id": lambda data: data["gm"] / data["id"],
     "id/w": lambda data: data["id"],
