@@ -47,7 +47,7 @@ These hand sizes are kept in designs/sg13g2/comparator_hand.json. The sizer star
 | catkin_cmp_c1 | 0.942 | 2.4 | 0.75 | 169.2 | 28.7 | 88.5 | 80.0 | 12.62 | 13.08 | 2.34 |
 | catkin_cmp_c0 | 0.904 | 2.4 | 0.75 | 169.2 | 28.7 | 80.9 | 72.8 | 12.15 | 12.57 | 2.22 |
 
-Forty samples leave each sigma uncertain by about 11%, and the goals offset_sigma_ratio_c5 to c0 hold each within 30% of its prediction. An earlier sizing at a Vcm_in of 0.68 V showed why that matters: its 40 samples put comparator 0 at 0.64 of its prediction, and 120 samples (`signoff sim signoff/catkin_sg13g2.toml mismatch --samples 120`) then gave 0.83 to 1.07 of the predictions for all six. The memory of comparator 5 at ss_hot with a 700 ps reset is -0.015 mV (the row memory_c5 of that run), and its decision at 0.70 V takes 377 ps at tt, 611 ps at ss_hot and 265 ps at ff_cold with 10 fF on each output. The fault skewed_pair is still caught by cal_residual, with 88.9 to 98.7 mV left.
+Forty samples leave each sigma uncertain by about 11%, and the goals offset_sigma_ratio_c5 to c0 hold each within 30% of its prediction. `make mc` on the same design (300 samples, 2026-12-20) gave 9.23, 12.20, 14.11, 15.74, 12.01 and 11.08 mV for comparators 5 to 0, between 0.88 and 1.07 of the predictions. An earlier sizing at a Vcm_in of 0.68 V showed why the sample count matters: its 40 samples put comparator 0 at 0.64 of its prediction, and 120 samples then gave 0.83. `make check-guard-rings` passes on all six cells. The memory of comparator 5 at ss_hot with a 700 ps reset is -0.015 mV (the row memory_c5 of that run), and its decision at 0.70 V takes 377 ps at tt, 611 ps at ss_hot and 265 ps at ff_cold with 10 fF on each output. The fault skewed_pair is still caught by cal_residual, with 88.9 to 98.7 mV left.
 
 ### Output loads
 
