@@ -124,7 +124,7 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - Fired, reset for 500 ps and fired again at ss_hot, comparator 5 keeps +3.9 or -4.0 mV of offset after a 1 or a 0, about 0.18 LSB of DNL that tracks the signal near Nyquist. After 300 ps it repeats its last decision.
      - High
      - Wider reset devices or equalising devices across the drains and the latch nodes, and a reset window of at least 700 ps at ss_hot inside the sampling pulse.
-     - benches/memory.sp fires each of the six comparators twice with a 700 ps reset at ss_hot. On the extracted layout comparator 5 left -0.95 mV with the first 0.5 um reset devices, so they are now 0.75 um, and the rows memory_c5 to memory_c0 of signoff/catkin_sg13g2.toml hold each memory within 0.5 mV. tests/test_benches.py checks the sense of the figure and that a 300 ps reset leaves more than 5 mV.
+     - benches/memory.sp fires each of the six comparators twice with a 700 ps reset at ss_hot. On the extracted layout comparator 5 left -0.95 mV with the first 0.5 um reset devices (`signoff sim signoff/catkin_sg13g2.toml memory --corner ss_hot`, 2026-12-20), so they are now 0.75 um, and the rows memory_c5 to memory_c0 of signoff/catkin_sg13g2.toml hold each memory within 0.5 mV. tests/test_benches.py checks the sense of the figure and that a 300 ps reset leaves more than 5 mV.
    * - R14
      - The charge that the fired pair moves rises with the common mode, from 4.0 fC at 0.70 V to 5.2 fC at 1.05 V, so a flat kick model is 21 to 38 mV off at comparator 0, past the 20 mV tolerance of the Vcm predictions. Most of the kick arrives before the comparator's own decision.
      - High

@@ -5,16 +5,17 @@ from dataclasses import dataclass
 import numpy as np
 
 from catkin_sizer.spectrum import BITS, CODES, coherent_sine, spectrum_figures
+from catkin_sizer.trajectory import CAPACITORS
 
-# DAC capacitors of a side in units: 8 Cu, 4 Cu, 2 Cu, the left unit and the right unit
-UNITS = np.array([8, 4, 2, 1, 1])
+# DAC capacitors of a side in units, from the switching sequence
+UNITS = np.array([units for _, units, _, _ in CAPACITORS])
 UNIT_CAPACITOR = 1e-15
 IDEAL_CAPACITORS = UNITS * UNIT_CAPACITOR
 COMPARATORS = BITS
 TRANSITIONS = CODES - 1
 # Bottom-plate move after comparators 5 to 1 as a fraction of VDD, and whether it raises the lower plate
-MOVES = (1.0, 1.0, 1.0, -1.0, -0.5)
-RAISES_LOWER = (True, True, True, False, False)
+MOVES = tuple(end - start for _, _, start, end in CAPACITORS)
+RAISES_LOWER = tuple(move > 0 for move in MOVES)
 DNL_LIMIT = 0.8
 INL_LIMIT = 0.8
 DRAWS = 1000
