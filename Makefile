@@ -41,12 +41,14 @@ size: $(STAMP)
 	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer size --kit $$kit || exit 1; done
 	$(BIN)/catkin-sizer predict --kit sg13g2
 	$(BIN)/catkin-sizer testbenches --kit sg13g2
+	$(BIN)/catkin-sizer testbenches --kit sky130 --out benches/sky130
 
 # The same into build/, where signoff holds them to the committed ones
 size-build: $(STAMP)
 	for kit in sg13g2 sky130; do $(BIN)/catkin-sizer size --kit $$kit --out build/designs/$$kit || exit 1; done
 	$(BIN)/catkin-sizer predict --kit sg13g2 --out build/predictions
 	$(BIN)/catkin-sizer testbenches --kit sg13g2 --out build/benches
+	$(BIN)/catkin-sizer testbenches --kit sky130 --out build/benches/sky130
 
 # Figures of doc/gmid.md, from the full tables
 gmid-plots: $(STAMP)

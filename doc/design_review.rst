@@ -114,12 +114,12 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - Under the converter's loads comparator 5 takes 671 ps at ss_hot (floating plate, 100 ps clock edge, 15 fF on each output) against 530 ps on the testbench, and the six decisions along the trajectory take 3543 ps, which leaves 51 ps for each of five DAC and OR waits.
      - High
      - Each comparator output drives only its OR gate's input. The DAC switch drivers and the d pin hang on buffers of their own with a stated largest load, and each OR gate ends in a driver that sharpens the next clock. The sizer prints the per-cycle budget at ss_hot.
-     - doc/comparator.md lists what each comparator output drives, and benches/comparator.sp loads both outputs with that largest load of 10 fF. The sizer's timing budget (designs/KIT/report.md, Timing) takes each comparator with 10 fF on its output, two buffer delays to the DAC drivers, and an OR delay of 1.2 times its bit's settling, at ss_hot and at the crossing. tests/test_timing.py holds the decision model to the extracted comparator testbench within 30% at tt, ss_hot and ff_cold, and the MSB settling to an ngspice run of its driver. Not built yet: the buffers and the clock generator (``unbuilt:adc:clock_ready``), the OR gates (``unbuilt:sizer:or_delays``) and the settling testbench that holds the table (``catkin_sg13g2:spec:settling``).
+     - doc/comparator.md lists what each comparator output drives, and benches/comparator.sp loads both outputs with that largest load of 10 fF. The sizer's timing budget (designs/KIT/report.md, Timing) takes each comparator with 10 fF on its output, two buffer delays to the DAC drivers, and an OR delay of 1.2 times its bit's settling, at ss_hot and at the crossing. tests/test_timing.py holds the decision model to the extracted comparator testbench within 10% at tt, ss_hot and ff_cold, its pair current and tail node to benches/integrating_stage.sp, and the MSB settling to an ngspice run of its driver. benches/decision.sp times all six extracted comparators 1 mV past their offsets with 10 fF on each output, and the goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0 hold each within 30% of the model (signoff run; doc/comparator.md, Decision times). Not built yet: the buffers and the clock generator (``unbuilt:adc:clock_ready``), the OR gates (``unbuilt:sizer:or_delays``) and the settling testbench that holds the table (``catkin_sg13g2:spec:settling``).
    * - R12
      - At ss, -40 C and 1.08 V comparator 5 takes 712 to 796 ps between 0.70 and 0.87 V, so six decisions take 4388 ps on the testbench and 5097 ps under real loads, over the 3800 ps for six cycles.
      - High for the crossing study
      - The sizer chooses Vcm_in between 0.70 and 0.80 V and the comparators from the budget at this crossing. A crossing that stays out of reach is listed with its best figure.
-     - The comparator testbench runs at the crossing on the extracted comparator (doc/comparator.md). The sizer's budget at the crossing and its trials of Vcm_in up to the ceiling and of wider pairs are in designs/KIT/report.md (Timing), with the slack and the metastability rate, and tests/test_timing.py holds the regeneration constant at the crossing above that at ss_hot. The converter's crossing study is not built yet (``unbuilt:study:corner_crossings``).
+     - The comparator testbench runs at the crossing on the extracted comparator (doc/comparator.md). The sizer's budget at the crossing and its trials of Vcm_in up to the ceiling and of wider pairs are in designs/KIT/report.md (Timing), with the slack and the metastability rate, and tests/test_timing.py holds the regeneration constant at the crossing above that at ss_hot. With the decision model held to the six extracted comparators, the sizer's budget at the crossing is 72 ps over the 3800 ps (``make size``, designs/sg13g2/report.md, Timing); neither the choice of Vcm_in up to its ceiling nor pairs and inverters twice as wide close it, and a double-tail comparator closes it in the model only (Trials). The converter's crossing study is not built yet (``unbuilt:study:corner_crossings``).
    * - R13
      - Fired, reset for 500 ps and fired again at ss_hot, comparator 5 keeps +3.9 or -4.0 mV of offset after a 1 or a 0, about 0.18 LSB of DNL that tracks the signal near Nyquist. After 300 ps it repeats its last decision.
      - High
@@ -134,4 +134,4 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - A budget of six decisions at 1 mV is the wrong worst case. In a binary search at most one residue of a conversion is near zero, so six decisions at 1 mV (4210 ps at ss and -40 C) overstate one at 1 mV and five at 10 mV (2824 ps), while the metastability rate goes unstated. Widening the tail, latch or reset devices moves the decision by at most 2%.
      - High for the plan
      - The budget takes one decision at 1 mV in the worst cycle and the smallest possible residue in the other five, and prints the metastability rate that the slack leaves. Faster decisions come from the input pair and the output inverter, traded against the unit capacitor through the input capacitance.
-     - The sizer's budget puts the 1 mV decision in each cycle in turn, the others at the smallest residue a binary search leaves them, and reports the worst with the metastability rate of its slack (designs/KIT/report.md, Timing). tests/test_timing.py checks those residues, the picks of the worst and least in both orders, a slack just either side of zero, and the regeneration constant against the review's 58 ps. Not built yet: the settling testbench that puts the near-zero residue in each cycle in turn (``catkin_sg13g2:spec:settling``).
+     - The sizer's budget puts the 1 mV decision in each cycle in turn, the others at the smallest residue a binary search leaves them, and reports the worst with the metastability rate of its slack (designs/KIT/report.md, Timing). tests/test_timing.py checks those residues, the picks of the worst and least in both orders, a slack just either side of zero, the regeneration constant against the review's 58 ps, and that the double-tail trial keeps the latch's time constant while it gains more before the latch. Not built yet: the settling testbench that puts the near-zero residue in each cycle in turn (``catkin_sg13g2:spec:settling``).

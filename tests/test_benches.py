@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from catkin_sizer.design import load_design
-from catkin_sizer.testbenches import DECKS, comparators, render, write_testbenches
+from catkin_sizer.kits import load_kit
+from catkin_sizer.testbenches import comparators, render, write_testbenches
 from conftest import ROOT, simulate
 
 COMPARATOR = (ROOT / "benches" / "comparator.sp").read_text()
@@ -16,11 +17,13 @@ COMPARATOR = (ROOT / "benches" / "comparator.sp").read_text()
 FIVE = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] == "c5"]
 TRIM = render("trim", "sg13g2", FIVE)
 MISMATCH = render("mismatch", "sg13g2", FIVE)
+DECISION = render("decision", "sg13g2", FIVE)
 NOISE = (ROOT / "benches" / "noise.sp").read_text()
 SOURCE_LINES = {
     "vinp inp 0 {vcm+vin/2}": "vinp inp_source 0 {vcm+vin/2}\nvshift inp inp_source ",
     "vinp_c5 inp_c5 0 {vcm_c5+vin_c5/2}": "vinp_c5 inp_source 0 {vcm_c5+vin_c5/2}\nvshift inp_c5 inp_source ",
 }
+DECISION_TRAN = "reset\ntran 1p 1.5n\n"
 
 
 def shifted(deck, millivolts):
@@ -40,17 +43,21 @@ def crossing(time, values, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def waveform_decision(run_bench, deck, tran, output, figure):
+    """A bench's decision time against the clock and output waveforms that it writes, read in Python."""
+    assert deck.count(tran) == 1
+    figures, folder = run_bench(deck.replace(tran, f"{tran}wrdata decision_wave.txt v(clk) v({output})\n"))
+    wave = np.loadtxt(folder / "decision_wave.txt")
+    time, clock, rising = wave[:, 0], wave[:, 1], wave[:, 3]
+    expected = (crossing(time, rising, 0.7 * 1.2) - crossing(time, clock, 0.6)) * 1e12
+    print(f"bench {figures[figure]:.1f} ps, waveform {expected:.1f} ps")
+    assert figures[figure] == pytest.approx(expected, rel=0.02)
+    assert 100 < expected < 1000
+
+
 def test_decision_time_against_waveform(run_bench):
     print("comparator: decision time from meas against the waveform read in Python")
-    assert COMPARATOR.count("  tran 1p 3n\n") == 1
-    deck = only_own_vcm(COMPARATOR).replace("  tran 1p 3n\n", "  tran 1p 3n\n  wrdata decision_wave.txt v(clk) v(outp)\n")
-    figures, folder = run_bench(deck)
-    wave = np.loadtxt(folder / "decision_wave.txt")
-    time, clock, output = wave[:, 0], wave[:, 1], wave[:, 3]
-    expected = (crossing(time, output, 0.7 * 1.2) - crossing(time, clock, 0.6)) * 1e12
-    print(f"comparator: bench {figures['decision_ps_vcm070']:.1f} ps, waveform {expected:.1f} ps")
-    assert figures["decision_ps_vcm070"] == pytest.approx(expected, rel=0.02)
-    assert 100 < expected < 1000
+    waveform_decision(run_bench, only_own_vcm(COMPARATOR), "  tran 1p 3n\n", "outp", "decision_ps_vcm070")
 
 
 @pytest.mark.parametrize("planted", [8, -8])
@@ -120,7 +127,9 @@ def test_short_calibration_ends_at_limit(run_bench, plain_trim, sign):
 def test_mismatch_search_ends_at_window(run_bench, sign):
     print(f"mismatch: an offset just past the {-sign * 150} mV window edge ends at that edge")
     figures, _ = run_bench(shifted(MISMATCH, sign * 155))
-    assert figures["offset_c5_mv"] == pytest.approx(-sign * 150, abs=0.1)
+
+    # Nine steps end half a step of 0.59 mV inside the edge
+    assert figures["offset_c5_mv"] == pytest.approx(-sign * (150 - 300 / 2 ** 9 / 2), abs=0.01)
 
 
 @pytest.mark.parametrize("planted", [8, -8])
@@ -157,11 +166,13 @@ def test_noise_stage_matches_design_point():
         assert re.search(pattern, NOISE, re.M), f"{line} differs from the design point's {size}"
 
 
-def test_committed_testbenches_are_current(tmp_path):
-    print("testbenches: the committed trim and mismatch testbenches are what catkin-sizer testbenches writes")
-    for path in write_testbenches("sg13g2", ROOT, tmp_path, progress=lambda line: None):
-        assert path.read_text() == (ROOT / "benches" / path.name).read_text(), path.name
-    assert [path.name for path in sorted(tmp_path.iterdir())] == sorted(f"{deck}.sp" for deck in DECKS)
+@pytest.mark.parametrize("kit, folder", [("sg13g2", "benches"), ("sky130", "benches/sky130")])
+def test_committed_testbenches_are_current(tmp_path, kit, folder):
+    print(f"testbenches: the committed {kit} testbenches are what catkin-sizer testbenches writes")
+    for path in write_testbenches(kit, ROOT, tmp_path, progress=lambda line: None):
+        assert path.read_text() == (ROOT / folder / path.name).read_text(), path.name
+    decks = load_kit(kit)["benches"]["generated"]
+    assert [path.name for path in sorted(tmp_path.iterdir())] == sorted(f"{deck}.sp" for deck in decks)
 
 
 def test_six_comparators_in_order():
@@ -201,3 +212,27 @@ def test_memory_against_reset_window(run_bench, window, short):
         assert memory < -5
     else:
         assert abs(memory) < 0.5
+
+
+def test_decision_bench_against_waveform(run_bench):
+    print("decision: comparator 5's decision time from meas against the waveform read in Python, 10 fF a side")
+    assert "cloadp_c5 outp_c5 0 10f" in DECISION
+    waveform_decision(run_bench, DECISION, DECISION_TRAN, "outp_c5", "decision_c5_ps")
+
+
+@pytest.mark.parametrize("planted", [8, -8])
+def test_decision_bench_past_its_offset(run_bench, planted):
+    print(f"decision: a planted {planted} mV shift reads as {-planted} mV offset, and the decision 1 mV past it is "
+          "as fast as without the shift")
+    plain, _ = run_bench(DECISION)
+    figures, _ = run_bench(shifted(DECISION, planted))
+    assert figures["systematic_offset_c5_mv"] == pytest.approx(plain["systematic_offset_c5_mv"] - planted, abs=0.3)
+    assert figures["decision_c5_ps"] == pytest.approx(plain["decision_c5_ps"], rel=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decision_bench_without_offset_prints_no_time(run_bench, sign):
+    print(f"decision: an offset past the {-sign * 20} mV window edge gives no decision time, so its row fails")
+    figures, _ = run_bench(shifted(DECISION, sign * 25))
+    assert figures["systematic_offset_c5_mv"] == pytest.approx(-sign * 20, abs=0.1)
+    assert "decision_c5_ps" not in figures

@@ -83,3 +83,59 @@ def test_committed_cells_follow_the_sizer():
     assert list(design["cells"]) == [f"catkin_cmp_c{index}" for index in (5, 4, 3, 2, 1, 0)]
     for cell in design["cells"].values():
         assert cell["devices"]["input"]["w"] in PAIR_WIDTHS and cell["devices"]["input"]["ng"] == 4
+
+
+def test_schematic_reference_where_no_layout(tmp_path):
+    print("comparators: a kit with no extracted comparator takes its schematic reach; an extracted one comes first")
+    folder = tmp_path / "designs" / "sky130"
+    folder.mkdir(parents=True)
+    (folder / "comparator_schematic.toml").write_text('[trim_range_mv]\ntt = 80.0\nss_hot = 70.0\n')
+    reference = read_reference("sky130", tmp_path)
+    assert reference["reach"] == pytest.approx(70e-3) and not reference["wiring"]
+    (folder / "comparator_extracted.toml").write_text('[trim_range_mv]\ntt = 60.0\nss_hot = 65.0\n')
+    reference = read_reference("sky130", tmp_path)
+    assert reference["reach"] == pytest.approx(60e-3) and reference["wiring"]
+
+
+def test_schematic_reach_loses_the_wiring(comparator_sizer, monkeypatch):
+    print("comparators: a reach taken from a schematic is scaled down by the drain wiring a layout will add")
+    slow = next(corner for corner in comparator_sizer.sizer.corners if corner.name == "ss_hot")
+    devices = hand_devices(comparator_sizer.sizer)
+    monkeypatch.setitem(comparator_sizer.reference, "wiring", False)
+    reach = comparator_sizer.reach(slow, devices, devices)
+    print(f"comparators: {reach * 1e3:.1f} mV of a {comparator_sizer.reference['reach'] * 1e3:.1f} mV schematic reach")
+    assert 0.5 * comparator_sizer.reference["reach"] < reach < 0.9 * comparator_sizer.reference["reach"]
+
+
+@pytest.mark.parametrize("first, second", [(4.0, 4.8), (4.8, 4.0)])
+def test_swinging_pair_settles_on_the_wider(monkeypatch, first, second):
+    print(f"comparators: a pair that swings between {first:g} and {second:g} um as Cu follows it settles on 4.8 um")
+    from types import SimpleNamespace
+
+    from catkin_sizer import design_point
+    from catkin_sizer.comparators import ComparatorSize
+
+    cycles = [SimpleNamespace(vcm=0.8, kick=0.0) for _ in range(6)]
+    last = {"widths": None}
+
+    def design_with(widths):
+        last["widths"] = widths
+        return SimpleNamespace(corners=[SimpleNamespace(name="ss_hot")], crossing=None, full_scale=1.4, vcm_in=0.8,
+                               trajectories={"tt": cycles})
+
+    class SwingingSizer:
+        """Each comparator takes the width that the last design point's pairs do not have, above a floor."""
+
+        def __init__(self, sizer, factory, reference):
+            pass
+
+        def size_one(self, index, vcm, base, corners, residue, narrowest=0.0):
+            widths = last["widths"]
+            width = second if widths is None or widths[index] == first else first
+            return ComparatorSize(f"c{5 - index}", vcm, max(width, narrowest), 1.0, 0.01, {}, 0.04, 0.0, 0.0)
+
+    sizer = SimpleNamespace(kit="sg13g2", root=ROOT, size=lambda vcm_in, widths: design_with(widths))
+    monkeypatch.setattr(design_point, "ComparatorSizer", SwingingSizer)
+    monkeypatch.setattr(design_point, "hand_devices", lambda sizer: {})
+    _, sizes = design_point.size_comparators(sizer, design_with(None), progress=print)
+    assert [size.pair_width for size in sizes] == [4.8] * 6

@@ -180,7 +180,7 @@ def test_kick_against_extracted_comparator(sized):
 
 def test_predictions_hold_each_cycle(tmp_path):
     print("predict: every cycle's goal holds the design point's tt Vcm within 20 mV, on a vcm row at tt, and every "
-          "comparator's offset sigma within 30%")
+          "comparator's offset sigma and its decision at tt and ss_hot within 30%")
     from catkin_sizer.predict import write_predictions
 
     path = write_predictions("sg13g2", ROOT, tmp_path)
@@ -200,6 +200,12 @@ def test_predictions_hold_each_cycle(tmp_path):
         goal = goals[f"offset_sigma_ratio_{comparator}"]
         assert goal["value"] == f"spec.offset_sigma_{comparator} / {prediction['offset_sigma_mv']}"
         assert (goal["min"], goal["max"]) == (0.7, 1.3)
+        for corner in ("tt", "ss_hot"):
+            goal = goals[f"decision_ratio_{corner}_{comparator}"]
+            assert goal["value"] == f"spec.decision_{corner}_{comparator} / {prediction['decision_ps'][corner]}"
+            assert (goal["min"], goal["max"]) == (0.7, 1.3)
+            row = rows[f"decision_{corner}_{comparator}"]
+            assert row["figure"] == f"decision.decision_{comparator}_ps" and row["corners"] == [corner]
 
 
 def test_predict_without_design_fails(tmp_path):

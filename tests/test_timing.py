@@ -25,7 +25,7 @@ def test_decision_against_extracted_comparator(timing, corner_name):
     model = timing.decision(corner, 0.70, 1e-3, output_load=5e-15).total * 1e12
     print(f"timing: decision at 0.70 V and 1 mV, {corner_name}: model {model:.0f} ps, extracted testbench {extracted:.0f} ps, "
           f"{(model / extracted - 1) * 100:+.0f}%")
-    assert model == pytest.approx(extracted, rel=0.30)
+    assert model == pytest.approx(extracted, rel=0.10)
 
 
 def test_regeneration_constant_against_review(timing):
@@ -109,3 +109,40 @@ def test_slack_just_past_zero(timing, offset, finite):
     slack, rate = timing.metastability(slow, 5, rows)
     assert slack == pytest.approx(offset, abs=1e-15)
     assert math.isfinite(rate) == finite
+
+
+def test_operating_point_against_integrating_stage(timing):
+    print("timing: the pair above its tail at 0.70 V, drain 0.9 V, tt, against benches/integrating_stage.sp "
+          "(157 uA and a 27 mV tail node, doc/comparator.md, Hand calculation)")
+    tt = timing.sizer.corners[0]
+    current, ratio, source = timing.operating_point(tt, 0.70, drain=0.9)
+    print(f"timing: model {current * 1e6:.0f} uA, gm/ID {ratio:.2f} /V, tail node {source * 1e3:.1f} mV")
+    assert current == pytest.approx(157e-6, rel=0.05)
+    assert source == pytest.approx(27e-3, abs=3e-3)
+    assert ratio == pytest.approx(8.0, rel=0.10)
+
+
+def test_operating_point_without_tail_fails(timing):
+    print("timing: a tail too weak to hold any tail node below half the input fails plainly")
+    tt = timing.sizer.corners[0]
+    starved = {name: dict(size) for name, size in timing.devices.items()}
+    starved["tail"]["w"] = 1e-6
+    with pytest.raises(TimingError, match="no tail node"):
+        timing.operating_point(tt, 0.70, starved)
+
+
+def test_double_tail_trial_against_strongarm(timing):
+    print("timing: the double-tail trial gains more before its latch and skips the latch nodes' fall, but keeps "
+          "the latch's time constant")
+    cold = timing.sizer.crossing
+    strongarm = timing.decision(cold, 0.80, 1e-3)
+    timing.double_tail = True
+    try:
+        double = timing.decision(cold, 0.80, 1e-3)
+    finally:
+        timing.double_tail = False
+    print(f"timing: at the crossing StrongARM {strongarm.total * 1e12:.0f} ps (gain {strongarm.gain:.1f}), "
+          f"double tail {double.total * 1e12:.0f} ps (gain {double.gain:.1f})")
+    assert double.gain > 4 * strongarm.gain
+    assert double.tau == pytest.approx(strongarm.tau, rel=0.15)
+    assert double.total < strongarm.total

@@ -85,7 +85,7 @@ def parser():
                        "designs/KIT")
     size.add_argument("--tables", default="build/tables", help="folder of the tables")
     kit_command(commands, "predict", "write the sizer's predictions as sign-off goals", command_predict, "signoff")
-    kit_command(commands, "testbenches", "render the six comparators' trim and mismatch testbenches", command_testbenches,
+    kit_command(commands, "testbenches", "render the six comparators' testbenches that the kit lists", command_testbenches,
                 "benches")
 
     plots = commands.add_parser("plots", help="plot gm/ID, fT and intrinsic gain of every device at tt")

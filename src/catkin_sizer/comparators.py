@@ -14,7 +14,7 @@ from catkin_sizer.trajectory import COMPARATORS
 # Input device widths tried, each drawn as two halves of two fingers
 PAIR_WIDTHS = (2.0, 2.4, 3.2, 4.0, 4.8, 5.6, 6.4, 8.0)
 # Varactor lengths tried, at the width of comparator 5's
-VARACTOR_LENGTHS = (0.5, 0.75, 1.0, 1.25, 1.5)
+VARACTOR_LENGTHS = (0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
 TRIM_SIGMAS = 3
 TRIM_MARGIN = 1.2
 # A pair may be this much slower than comparator 5's hand sizing at the same Vcm, where it saves input capacitance
@@ -79,11 +79,11 @@ class ComparatorSizer:
 
         The pair carries its threshold and current-factor spread from the fitted coefficients, and the PDK's width
         and length spread of each instance, which a device drawn as two halves averages. The latch pairs' spread is
-        divided by the preamplifier gain, gm/ID of the pair times the latch threshold.
+        divided by the preamplifier gain, gm/ID of the pair above its tail times the latch threshold.
         """
         pair = devices["input"]
         half = corner.vdd / 2
-        ratio = self.sizer.lookup("nmos", corner, "gm/id", pair["l"], vcm, half, 0.0)
+        _, ratio, _ = self.timing_factory(devices).operating_point(corner, vcm, devices)
         threshold = self.sizer.lookup("nmos", corner, "vt", devices["latch_n"]["l"], half, half, half)
         gain = ratio * threshold
         a_vt, a_beta = self.pair_coefficients("nmos")
@@ -102,25 +102,30 @@ class ComparatorSizer:
         return math.sqrt(sum(value ** 2 for value in parts.values())), parts
 
     def reach(self, corner, devices, reference_devices):
-        """Trim reach, scaled from comparator 5's extracted reach by varactor area over drain capacitance."""
+        """Trim reach, scaled from comparator 5's reach by varactor area over drain capacitance.
+
+        A reference from a schematic has no drain wiring, so the scaled reach adds the wiring that the timing
+        model expects of a layout, and errs low until the kit's comparator is drawn."""
         timing = self.timing_factory()
 
-        def drain(sizes):
+        def drain(sizes, wiring):
             pair = sizes["input"]
             half = corner.vdd / 2
             return (timing.capacitance("nmos", corner, pair, "cdd", 0.7, half)
-                    + timing.varactor_capacitance(corner, sizes["varactor"]) + timing.drain_wiring)
+                    + timing.varactor_capacitance(corner, sizes["varactor"]) + (timing.drain_wiring if wiring else 0.0))
 
         area = devices["varactor"]["w"] * devices["varactor"]["l"]
         reference_area = reference_devices["varactor"]["w"] * reference_devices["varactor"]["l"]
-        return self.reference["reach"] * area / reference_area * drain(reference_devices) / drain(devices)
+        return (self.reference["reach"] * area / reference_area
+                * drain(reference_devices, self.reference["wiring"]) / drain(devices, True))
 
-    def size_one(self, index, vcm, base, corners, residue):
-        """The narrowest pair whose offset some varactor of the list covers three times with margin, and whose
-        decision at ss_hot on its smallest residue is at most a tenth slower than comparator 5's hand sizing."""
+    def size_one(self, index, vcm, base, corners, residue, narrowest=0.0):
+        """The narrowest pair, of at least narrowest, whose offset some varactor of the list covers three times with
+        margin, and whose decision at ss_hot on its smallest residue is at most a tenth slower than comparator 5's
+        hand sizing."""
         slow, cold = corners
         limit = (1 + SLOWER_ALLOWED) * self.timing_factory(base).decision(slow, vcm, residue).total
-        for width in PAIR_WIDTHS:
+        for width in (width for width in PAIR_WIDTHS if width >= narrowest):
             devices = {name: dict(size) for name, size in base.items()}
             devices["input"] = dict(devices["input"], w=width, ng=4)
             sigma, parts = self.offset(slow, devices, vcm)
@@ -136,13 +141,17 @@ class ComparatorSizer:
 
 
 def read_reference(kit, root="."):
-    """Comparator 5's extracted trim reach at its weakest corner, where a characterisation file gives it."""
-    path = Path(root) / "designs" / kit / "comparator_extracted.toml"
-    if not path.exists():
-        return None
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    ranges = data.get("trim_range_mv")
-    if not isinstance(ranges, dict) or not ranges:
-        raise SizingError(f"{path}: no trim_range_mv by corner")
-    return {"reach": min(float(value) for value in ranges.values()) * 1e-3}
+    """Comparator 5's trim reach at its weakest corner, from its extracted layout, or from its schematic where the
+    kit has no layout yet; wiring says whether the reach carries the drain wiring."""
+    folder = Path(root) / "designs" / kit
+    for name, wiring in (("comparator_extracted.toml", True), ("comparator_schematic.toml", False)):
+        path = folder / name
+        if not path.exists():
+            continue
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        ranges = data.get("trim_range_mv")
+        if not isinstance(ranges, dict) or not ranges:
+            raise SizingError(f"{path}: no trim_range_mv by corner")
+        return {"reach": min(float(value) for value in ranges.values()) * 1e-3, "wiring": wiring, "source": str(path)}
+    return None

@@ -12,6 +12,7 @@ from catkin_sizer.comparators import ComparatorSizer, read_reference
 from catkin_sizer.sizer import BITS, MIDSCALE_DNL_SIGMA, SETTLING_LSB, Sizer, SizingError, midscale_sigma
 from catkin_sizer.spectrum import coherent_sine, spectrum_figures
 from catkin_sizer.timing import DRIVER_WIDTH_PER_UNIT, OR_MARGIN, OR_RESET_PS, Timing, least_slack
+from catkin_sizer.trajectory import CAPACITORS, COMPARATORS, derive_step
 
 # Comparator figures of the extracted comparator 5 on SG13G2 that the behavioural loop takes for all six comparators
 COMPARATOR_FIGURES = {
@@ -21,7 +22,8 @@ COMPARATOR_FIGURES = {
     "kick": (0.12e-3, "differential kick of a firing on a 60 fF source, loading testbench at tt"),
 }
 PHASE = 0.3
-from catkin_sizer.trajectory import CAPACITORS, derive_step
+# Corners at which each comparator's decision time is predicted and held to the decision testbench
+PREDICTED_DECISIONS = ("tt", "ss_hot")
 
 KIT_TITLES = {"sg13g2": "SG13G2", "sky130": "SKY130"}
 
@@ -47,7 +49,8 @@ def comparator_cells(sizer, design, hand):
 
 
 def comparator_predictions(sizer, design):
-    """Each sized comparator's predicted offset sigma and decision time at tt, at its own Vcm."""
+    """Each sized comparator's predicted offset sigma at tt, and its decision 1 mV past its offset with the largest
+    output load at tt and ss_hot, at its own Vcm."""
     sizes = getattr(design, "comparator_sizes", None)
     if not sizes:
         return {}
@@ -59,8 +62,10 @@ def comparator_predictions(sizer, design):
     for size in sizes:
         devices = sized_devices(base, size)
         sigma, _ = comparator_sizer.offset(tt, devices, size.vcm)
-        decision = timing_with(sizer, design, devices).decision(tt, size.vcm, 1e-3, output_load=5e-15).total
-        predictions[size.name] = {"offset_sigma_mv": significant(sigma * 1e3), "decision_tt_ps": significant(decision * 1e12)}
+        timing = timing_with(sizer, design, devices)
+        decisions = {corner.name: significant(timing.decision(corner, size.vcm, 1e-3).total * 1e12)
+                     for corner in design.corners if corner.name in PREDICTED_DECISIONS}
+        predictions[size.name] = {"offset_sigma_mv": significant(sigma * 1e3), "decision_ps": decisions}
     return predictions
 
 
@@ -235,7 +240,7 @@ def report_text(sizer, design):
         "",
         "| Size | Value | Until |",
         "|---|---|---|",
-        f"| comparator devices | {record['comparator_source']} | the sizer sizes the six comparators |",
+        f"| comparator devices | {record['comparator_source']} | the sizer sizes the tail, latch, reset and inverter devices |",
         f"| wiring allowance | {settings['wiring_allowance_ff']} fF a side | the converter is laid out |",
         f"| bootstrapped gate's rise | {settings['bootstrap_rise_ps']} ps | the bootstrapped switch is drawn |",
         f"| calibration switch resistance | {settings['calibration_switch_resistance']} ohm | the calibration testbench sets it |",
@@ -258,18 +263,22 @@ def comparator_lines(sizer, design):
     sizes = getattr(design, "comparator_sizes", None)
     lines = ["", "## Comparators", ""]
     if not sizes:
-        lines.append("No extracted comparator gives this kit a trim reach to scale from yet, so all six comparators keep "
+        lines.append("No comparator of this kit gives a trim reach to scale from yet, so all six comparators keep "
                      "comparator 5's hand sizes.")
         return lines
     tt = design.corners[0]
     base = hand_devices(sizer)
     factory = (lambda devices=None: timing_with(sizer, design, devices))
-    comparator_sizer = ComparatorSizer(sizer, factory, read_reference(sizer.kit, sizer.root))
+    reference = read_reference(sizer.kit, sizer.root)
+    comparator_sizer = ComparatorSizer(sizer, factory, reference)
+    source = ("extracted reach" if reference["wiring"]
+              else "reach on the schematic, with the drain wiring of a layout added, since this kit has no layout yet")
     lines += [
         "Each comparator is sized at its cycle's Vcm at tt less its own kick. Its offset sigma adds the pair's threshold "
         "and current-factor spread from the Pelgrom coefficients, the PDK's width and length spread of each of the "
         "pair's two halves, and the latch pairs' spread divided by the preamplifier gain. The trim reach scales "
-        "comparator 5's extracted reach by varactor area over drain capacitance. The sizer takes the narrowest pair "
+        f"comparator 5's {source} ({Path(reference['source']).relative_to(sizer.root)}) by varactor area over drain "
+        "capacitance. The sizer takes the narrowest pair "
         "whose offset a varactor covers three times with a fifth to spare, and whose decision at ss_hot on one LSB is "
         "at most a tenth slower than comparator 5's hand sizing at the same Vcm. The other devices keep comparator 5's "
         "hand sizes.",
@@ -284,10 +293,11 @@ def comparator_lines(sizer, design):
         lines.append(f"| {size.name} | {size.vcm * 1e3:.1f} | {size.pair_width:g} | {size.varactor_length:g} "
                      f"| {sigma_tt * 1e3:.2f} | {size.reach * 1e3:.1f} | {size.reach / (3 * size.sigma):.2f} "
                      f"| {decision_tt * 1e12:.0f} | {size.decision_slow * 1e12:.0f} | {size.decision_cold * 1e12:.0f} |")
-    sigma_hand, parts = comparator_sizer.offset(tt, base, 0.70)
+    hand_vcm = json.loads((sizer.root / "designs" / sizer.kit / "comparator_hand.json").read_text())["cells"]["catkin_cmp_c5"]["vcm"]
+    sigma_hand, parts = comparator_sizer.offset(tt, base, hand_vcm)
     lines += [
         "",
-        f"At comparator 5's hand sizes and 0.70 V the model gives {sigma_hand * 1e3:.2f} mV at tt, made of "
+        f"At comparator 5's hand sizes and {hand_vcm:.2f} V the model gives {sigma_hand * 1e3:.2f} mV at tt, made of "
         + ", ".join(f"{value * 1e3:.2f} mV from the {name}" for name, value in parts.items())
         + ". The reach over three sigmas uses the offset at ss_hot, where the reach is weakest.",
     ]
@@ -382,9 +392,11 @@ def timing_lines(sizer, design):
         "",
         "Each cycle takes its decision, the buffers that carry it to the DAC drivers, and the longer of its bit's "
         f"DAC settling to {SETTLING_LSB} LSB and its OR delay (paper, equation 1). The decision comes from a model of "
-        "the StrongARM on the tables: the drains integrate one latch threshold, the latch nodes fall to VDD/2, "
-        "the latch regenerates the input times the preamplifier gain to VDD/2 with its time constant, and the output "
-        "inverter rises to 0.7 VDD. In a binary search only one residue of a conversion can be near zero, so each "
+        "the StrongARM on the tables: the input pair runs above its triode tail, the drains integrate one latch "
+        "threshold, the latch nodes fall to VDD/2 and pull the drains down with them, the latch regenerates the input "
+        "times the preamplifier gain to VDD/2 with its time constant, and the output inverter rises to 0.7 VDD. The "
+        "decision testbench holds the model within 30% on all six extracted comparators (rows decision_tt_c5 to c0 "
+        "and decision_ss_hot_c5 to c0). In a binary search only one residue of a conversion can be near zero, so each "
         "table takes the cycle whose 1 mV decision gives the longest conversion, and the other cycles at the "
         f"smallest residue they can see. The six cycles have {available:.0f} ps, the period less the sampling pulse "
         "and the margin before the next clock.",
@@ -434,30 +446,38 @@ def timing_lines(sizer, design):
 
 
 def trial_lines(sizer, design):
-    """Conversion times of higher Vcm_in and of wider input pairs, tried in the model (design review R11, R12)."""
+    """Conversion times of higher Vcm_in, of wider input pairs and inverters, and of a double-tail comparator, tried
+    in the model (design review R11, R12, R15)."""
     slow = next(corner for corner in design.corners if corner.name == "ss_hot")
     lines = [
         "",
         "### Trials",
         "",
-        "The model was run again with a higher Vcm_in and with input pairs twice as wide, whose input capacitance "
-        "doubles the comparators' share of the load and so raises Cu. The worst conversion is given at ss_hot and "
-        "at the crossing.",
+        "The model was run again with a higher Vcm_in, with input pairs and output inverters twice as wide, whose "
+        "input capacitance doubles the comparators' share of the load and so raises Cu, and with a double-tail "
+        "comparator of the same pair, tail and latch devices. The double-tail comparator is a trial in the model only: "
+        "no double-tail cell is drawn or simulated. The worst conversion is given at ss_hot and at the crossing, "
+        f"against {timing_for(sizer, design).available() * 1e12:.0f} ps.",
         "",
         "| Trial | Vcm_in (V) | Cu (fF) | ss_hot (ps) | Crossing (ps) |",
         "|---|---|---|---|---|",
     ]
-    trials = [("design point", None, 1.0)]
     ceiling = sizer.settings["vcm_in_ceiling"]
-    trials += [(f"Vcm_in {value:.2f} V", value, 1.0) for value in sorted({round((design.vcm_in + ceiling) / 2, 2), ceiling})]
-    trials.append(("pairs twice as wide", None, 2.0))
-    for name, vcm_in, scale in trials:
+    higher = sorted({round((design.vcm_in + ceiling) / 2, 2), ceiling} - {design.vcm_in})
+    trials = [("design point", design.vcm_in, 1.0, False)]
+    trials += [(f"Vcm_in {value:.2f} V", value, 1.0, False) for value in higher]
+    trials += [("pairs and inverters twice as wide", design.vcm_in, 2.0, False),
+               ("double-tail comparator, model only", design.vcm_in, 1.0, True)]
+    available = timing_for(sizer, design).available() * 1e12
+    closing = []
+    for name, vcm_in, scale, double_tail in trials:
         widths = design.comparator.widths or None
         trial = design
-        if (vcm_in, scale) != (None, 1.0):
+        if (vcm_in, scale) != (design.vcm_in, 1.0):
             trial = sizer.size(vcm_in=vcm_in, pair_scale=scale, widths=widths)
             trial.comparator_sizes = getattr(design, "comparator_sizes", None)
         timing = timing_for(sizer, trial)
+        timing.double_tail = double_tail
 
         # Widen the pair and the output inverter of every comparator for the wide trial
         if scale != 1.0:
@@ -466,6 +486,10 @@ def trial_lines(sizer, design):
                     devices[role] = dict(devices[role], w=devices[role]["w"] * scale)
         totals = [timing.worst(corner)[2] * 1e12 for corner in (slow, trial.crossing)]
         lines.append(f"| {name} | {trial.vcm_in:.2f} | {trial.unit * 1e15:.3f} | {totals[0]:.0f} | {totals[1]:.0f} |")
+        if max(totals) <= available:
+            closing.append(name)
+    lines += ["", ("The trials that finish within the time at both corners: " + ", ".join(closing) + ".") if closing
+              else "No trial finishes within the time at both corners."]
     return lines
 
 
@@ -477,20 +501,26 @@ def size_comparators(sizer, design, progress=print):
     reference = read_reference(sizer.kit, sizer.root)
     base = hand_devices(sizer)
     if reference is None:
-        progress(f"size: {sizer.kit} has no extracted comparator, so all six keep comparator 5's hand sizes")
+        progress(f"size: {sizer.kit} has no comparator reference, so all six keep comparator 5's hand sizes")
         return design, None
     slow = next(corner for corner in design.corners if corner.name == "ss_hot")
     lsb = design.full_scale / 2 ** BITS
-    widths = None
+    widths, seen, floors = None, [], (0.0,) * len(COMPARATORS)
     for _ in range(COMPARATOR_ROUNDS):
         factory = (lambda devices=None, current=design: timing_with(sizer, current, devices))
         comparator_sizer = ComparatorSizer(sizer, factory, reference)
-        sizes = [comparator_sizer.size_one(index, cycle.vcm + cycle.kick, base, (slow, design.crossing), lsb)
+        sizes = [comparator_sizer.size_one(index, cycle.vcm + cycle.kick, base, (slow, design.crossing), lsb, floors[index])
                  for index, cycle in enumerate(design.trajectories["tt"])]
         new_widths = tuple(size.pair_width for size in sizes)
         progress(f"size: comparator pairs {', '.join(f'{width:g}' for width in new_widths)} um")
         if new_widths == widths:
             return design, sizes
+        # Settle a pair that swings between two widths, as Cu follows it, on the wider one
+        wider = tuple(max(new, old) for new, old in zip(new_widths, widths or new_widths))
+        if new_widths in seen and wider != floors:
+            floors = wider
+            progress(f"size: the pairs swing, so each takes at least {', '.join(f'{width:g}' for width in floors)} um")
+        seen.append(new_widths)
         widths = new_widths
         design = sizer.size(vcm_in=design.vcm_in, widths=widths)
     raise SizingError(f"the comparators and the unit capacitor did not agree in {COMPARATOR_ROUNDS} rounds")

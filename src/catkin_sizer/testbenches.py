@@ -5,9 +5,8 @@ from pathlib import Path
 import jinja2
 
 from catkin_sizer.design import load_design
+from catkin_sizer.kits import load_kit
 from catkin_sizer.netlist import TEMPLATE_FOLDER
-
-DECKS = ("trim", "mismatch", "memory")
 
 
 def comparators(design):
@@ -24,16 +23,17 @@ def render(deck, kit, chosen):
     """One testbench for the given comparators, each a table of name, index and Vcm."""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE_FOLDER), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    return environment.get_template(f"benches/{deck}.sp.j2").render(kit=kit, comparators=chosen)
+    return environment.get_template(f"benches/{deck}.sp.j2").render(kit=kit, comparators=chosen,
+                                                                   benches=load_kit(kit)["benches"])
 
 
 def write_testbenches(kit="sg13g2", root=".", out=None, progress=print):
-    """Render the trim and mismatch testbenches for the design point's comparators."""
+    """Render the kit's generated testbenches for the design point's comparators."""
     design = load_design(kit, root)
     folder = Path(out) if out else Path(root) / "benches"
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for deck in DECKS:
+    for deck in load_kit(kit)["benches"]["generated"]:
         text = render(deck, kit, comparators(design))
         path = folder / f"{deck}.sp"
         path.write_text(text)

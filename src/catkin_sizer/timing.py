@@ -64,6 +64,7 @@ class Timing:
         self.settings = sizer.settings
         self.length = sizer.settings["comparator_pair_length"]
         self.cycle_devices = None
+        self.double_tail = False
 
     def capacitance(self, role, corner, size, quantity, vgs, vds):
         return size["w"] * self.sizer.lookup(role, corner, quantity, size["l"], vgs, vds, 0.0)
@@ -72,17 +73,55 @@ class Timing:
         """A varactor's gate capacitance by its area, from the tables' 1 um long device, whose gate area dominates."""
         return size["w"] * size["l"] * self.sizer.lookup("nmos", corner, "cgg", 1.0, 0.0, 0.0, 0.0)
 
+    def operating_point(self, corner, vcm, devices=None, drain=None):
+        """Current and gm/ID of one input device with the tail on, and the tail node, at a drain voltage.
+
+        The tail sits in triode, so the pair's sources rise until twice a device's current is the tail's: the
+        pair loses that much gate drive and gains the body effect. The drains stand by default at their mean while
+        they integrate, half a latch threshold below VDD."""
+        devices = devices or self.devices
+        if drain is None:
+            drain = corner.vdd - self.latch_threshold(corner, devices) / 2
+        pair, tail = devices["input"], devices["tail"]
+
+        first = self.sizer.table("nmos", corner).axes["vds"][0]
+
+        def excess(source):
+            device = pair["w"] * self.sizer.lookup("nmos", corner, "id", pair["l"], vcm - source, drain - source, source)
+            # Take the tail's current as linear in its drain voltage below the table's first point, as in deep triode
+            tail_current = tail["w"] * self.sizer.lookup("nmos", corner, "id", tail["l"], corner.vdd, max(source, first), 0.0)
+            return 2 * device - tail_current * min(source / first, 1.0)
+
+        low, high = 0.0, vcm / 2
+        if excess(low) <= 0 or excess(high) >= 0:
+            raise TimingError(f"operating point: no tail node between 0 and {high:.3f} V at {vcm:.3f} V, {corner.name}")
+        # Bisect the tail node to a tenth of a millivolt
+        while high - low > 1e-4:
+            middle = (low + high) / 2
+            low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+        source = (low + high) / 2
+        current = pair["w"] * self.sizer.lookup("nmos", corner, "id", pair["l"], vcm - source, drain - source, source)
+        ratio = self.sizer.lookup("nmos", corner, "gm/id", pair["l"], vcm - source, drain - source, source)
+        return current, ratio, source
+
+    def latch_threshold(self, corner, devices=None):
+        devices, half = devices or self.devices, corner.vdd / 2
+        return self.sizer.lookup("nmos", corner, "vt", devices["latch_n"]["l"], half, half, half)
+
     def decision(self, corner, vcm, residue, output_load=None, devices=None):
-        """A StrongARM decision: drains integrate one latch threshold, the latch nodes fall to VDD/2, regenerate
-        the input times the preamplifier gain to VDD/2, and the output inverter rises to 0.7 VDD."""
+        """A StrongARM decision: the drains integrate one latch threshold, the latch nodes and the drains below them
+        fall to VDD/2, the latch regenerates the input times the preamplifier gain to VDD/2, and the output
+        inverter rises to 0.7 VDD. With double_tail set, the double-tail comparator's decision instead."""
         if residue <= 0:
             raise TimingError(f"decision: a residue must be positive, got {residue}")
         devices, vdd, half = devices or self.devices, corner.vdd, corner.vdd / 2
-        output_load = self.output_load if output_load is None else output_load
+        if self.double_tail:
+            return self.double_tail_decision(corner, vcm, residue, output_load, devices)
         pair = devices["input"]
-        current = pair["w"] * self.sizer.lookup("nmos", corner, "id", pair["l"], vcm, half, 0.0)
-        ratio = self.sizer.lookup("nmos", corner, "gm/id", pair["l"], vcm, half, 0.0)
-        threshold = self.sizer.lookup("nmos", corner, "vt", devices["latch_n"]["l"], half, half, half)
+        current, ratio, _ = self.operating_point(corner, vcm, devices)
+        threshold = self.latch_threshold(corner, devices)
+        # The drains follow the latch nodes one latch threshold below them as those fall from VDD to VDD/2
+        falling, _, _ = self.operating_point(corner, vcm, devices, (vdd + half) / 2 - threshold)
 
         # Integrate the drains
         drain = (self.capacitance("nmos", corner, pair, "cdd", vcm, half)
@@ -92,24 +131,66 @@ class Timing:
         integration = drain * threshold / current
 
         # Let the latch nodes fall to VDD/2, then regenerate
-        latch = sum(self.capacitance(role, corner, devices[name], quantity, half, half) for role, name, quantity in (
-            ("nmos", "latch_n", "cdd"), ("pmos", "latch_p", "cdd"), ("nmos", "latch_n", "cgg"), ("pmos", "latch_p", "cgg"),
-            ("nmos", "inverter_n", "cgg"), ("pmos", "inverter_p", "cgg"))) + self.latch_wiring
-        latch += self.capacitance("pmos", corner, devices["reset"], "cdd", 0.0, half)
-        conductance = (self.capacitance("nmos", corner, devices["latch_n"], "gm", half, half)
-                       + self.capacitance("pmos", corner, devices["latch_p"], "gm", half, half))
-        tau = latch / conductance
-        fall = latch * half / current
+        latch = self.latch_capacitance(corner, devices) + self.capacitance("pmos", corner, devices["reset"], "cdd", 0.0, half)
+        tau = latch / self.latch_conductance(corner, devices)
+        # Discharge the drains with the latch nodes, since the latch NMOS devices follow them down as cascodes
+        fall = (latch + drain) * half / falling
         gain = ratio * threshold
         regeneration = tau * math.log(max(half / (gain * residue), 1.0))
+        return Stage(integration, fall, regeneration, self.output_rise(corner, devices, output_load), tau, gain)
 
-        # Raise the output through the inverter's PMOS
+    def double_tail_decision(self, corner, vcm, residue, output_load, devices):
+        """A double-tail decision, a trial in the model only (Schinkel's comparator, not drawn).
+
+        The pair discharges its drains from VDD until the NMOS devices that hold the latch nodes low turn off, one
+        threshold above ground; a PMOS tail as wide as the clocked tail then charges the latch nodes to one NMOS
+        threshold, and the latch regenerates. The first gain is gm/ID of the pair times the drains' swing, the
+        second the holding devices' gm/ID at threshold times the latch nodes' swing. The holding devices take the
+        latch NMOS sizes, and the first stage keeps the pair, tail, resets and varactors."""
+        vdd, half = corner.vdd, corner.vdd / 2
+        pair, holding = devices["input"], devices["latch_n"]
+        threshold = self.latch_threshold(corner, devices)
+        current, ratio, _ = self.operating_point(corner, vcm, devices, (vdd + threshold) / 2)
+
+        # Discharge the first stage's drains to the holding devices' threshold
+        drain = (self.capacitance("nmos", corner, pair, "cdd", vcm, half)
+                 + self.capacitance("nmos", corner, holding, "cgg", half, half)
+                 + self.varactor_capacitance(corner, devices["varactor"])
+                 + self.capacitance("pmos", corner, devices["reset"], "cdd", 0.0, 0.0) + self.drain_wiring)
+        integration = drain * (vdd - threshold) / current
+
+        # Charge the latch nodes to one threshold through the PMOS tail, then regenerate
+        latch = self.latch_capacitance(corner, devices) + self.capacitance("nmos", corner, holding, "cdd", 0.0, half)
+        tail = devices["tail"]
+        charge = tail["w"] * self.sizer.lookup("pmos", corner, "id", tail["l"], vdd, half, 0.0) / 2
+        rise = latch * threshold / charge
+        holding_ratio = self.sizer.lookup("nmos", corner, "gm/id", holding["l"], threshold, half, 0.0)
+        gain = ratio * (vdd - threshold) * holding_ratio * threshold
+        tau = latch / self.latch_conductance(corner, devices)
+        regeneration = tau * math.log(max(half / (gain * residue), 1.0))
+        return Stage(integration, rise, regeneration, self.output_rise(corner, devices, output_load), tau, gain)
+
+    def latch_capacitance(self, corner, devices):
+        """Latch node capacitance: both latch devices, the output inverter's gates and the wiring."""
+        half = corner.vdd / 2
+        return sum(self.capacitance(role, corner, devices[name], quantity, half, half) for role, name, quantity in (
+            ("nmos", "latch_n", "cdd"), ("pmos", "latch_p", "cdd"), ("nmos", "latch_n", "cgg"), ("pmos", "latch_p", "cgg"),
+            ("nmos", "inverter_n", "cgg"), ("pmos", "inverter_p", "cgg"))) + self.latch_wiring
+
+    def latch_conductance(self, corner, devices):
+        half = corner.vdd / 2
+        return (self.capacitance("nmos", corner, devices["latch_n"], "gm", half, half)
+                + self.capacitance("pmos", corner, devices["latch_p"], "gm", half, half))
+
+    def output_rise(self, corner, devices, output_load=None):
+        """The output inverter's PMOS raising its load to 0.7 VDD."""
+        vdd, half = corner.vdd, corner.vdd / 2
+        output_load = self.output_load if output_load is None else output_load
         inverter = devices["inverter_p"]
         drive = inverter["w"] * self.sizer.lookup("pmos", corner, "id", inverter["l"], vdd, vdd, 0.0)
         load = output_load + self.capacitance("pmos", corner, inverter, "cdd", vdd, half) \
             + self.capacitance("nmos", corner, devices["inverter_n"], "cdd", 0.0, half)
-        output = load * 0.7 * vdd / drive
-        return Stage(integration, fall, regeneration, output, tau, gain)
+        return load * 0.7 * vdd / drive
 
     def inverter_delay(self, corner, load, width_n=1.0, width_p=2.0):
         """Delay of a driver inverter with an effective resistance of 0.75 VDD over its saturation current."""

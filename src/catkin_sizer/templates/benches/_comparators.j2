@@ -1,5 +1,5 @@
 {#- Shared pieces of the six-comparator testbenches -#}
-{%- macro sources(comparators, trimmed) -%}
+{%- macro sources(comparators, trimmed, load="5f") -%}
 {%- for c in comparators %}
 * comparator {{ c.index }} at {{ "%.3f" % c.vcm }} V
 vinp_{{ c.name }} inp_{{ c.name }} 0 {vcm_{{ c.name }}+vin_{{ c.name }}/2}
@@ -11,8 +11,8 @@ x{{ c.name }} clk inp_{{ c.name }} inn_{{ c.name }} calp_{{ c.name }} calm_{{ c.
 {%- else %}
 x{{ c.name }} clk inp_{{ c.name }} inn_{{ c.name }} half half outp_{{ c.name }} outn_{{ c.name }} vdd 0 catkin_cmp_{{ c.name }}
 {%- endif %}
-cloadp_{{ c.name }} outp_{{ c.name }} 0 5f
-cloadn_{{ c.name }} outn_{{ c.name }} 0 5f
+cloadp_{{ c.name }} outp_{{ c.name }} 0 {{ load }}
+cloadn_{{ c.name }} outn_{{ c.name }} 0 {{ load }}
 {%- endfor %}
 {%- endmacro %}
 

@@ -36,18 +36,48 @@ These hand sizes are kept in designs/sg13g2/comparator_hand.json. The sizer star
 
 ### The six sized comparators
 
-`signoff run signoff/catkin_sg13g2.toml` on 2026-12-20, after the sizer sized the pairs and varactors and widened the reset devices to 0.75 um for the memory (design review R13), passed DRC, LVS (17 devices and 9 ports each) and R and C extraction for every cell. The trim and mismatch testbenches, written by `catkin-sizer testbenches` from the design point, fire all six comparators at once, each at its own Vcm. The table gives that run's figures, with the offset sigma of 40 mismatch samples at tt beside the sizer's prediction (designs/sg13g2/report.md, Comparators).
+`signoff run signoff/catkin_sg13g2.toml` on 2026-12-21 passed DRC, LVS (17 devices and 9 ports each) and R and C extraction for every cell. The trim, mismatch, memory and decision testbenches, written by `catkin-sizer testbenches` from the design point, fire all six comparators at once, each at its own Vcm. The table gives that run's figures, with the offset sigma of 40 mismatch samples at tt beside the sizer's prediction (designs/sg13g2/report.md, Comparators).
 
 | Cell | Vcm (V) | Pair W (um) | Varactor L (um) | Area (um2) | Wiring (fF) | Trim range at tt (mV) | at ss_hot (mV) | Offset sigma (mV) | Predicted sigma (mV) | Trim over three sigmas |
 |---|---|---|---|---|---|---|---|---|---|---|
-| catkin_cmp_c5 | 0.766 | 3.2 | 0.75 | 171.0 | 28.8 | 53.6 | 47.5 | 10.26 | 9.98 | 1.74 |
-| catkin_cmp_c4 | 0.916 | 2.4 | 0.75 | 169.2 | 28.7 | 83.2 | 75.1 | 12.04 | 12.73 | 2.30 |
-| catkin_cmp_c3 | 0.974 | 2.4 | 1 | 169.2 | 28.9 | 123.4 | 113.1 | 14.04 | 13.57 | 2.93 |
-| catkin_cmp_c2 | 0.993 | 2 | 1 | 168.4 | 28.8 | 133.9 | 122.8 | 15.36 | 14.73 | 2.91 |
-| catkin_cmp_c1 | 0.942 | 2.4 | 0.75 | 169.2 | 28.7 | 88.5 | 80.0 | 12.62 | 13.08 | 2.34 |
-| catkin_cmp_c0 | 0.904 | 2.4 | 0.75 | 169.2 | 28.7 | 80.9 | 72.8 | 12.15 | 12.57 | 2.22 |
+| catkin_cmp_c5 | 0.770 | 3.2 | 0.75 | 171.0 | 28.8 | 54.2 | 48.0 | 10.30 | 9.80 | 1.75 |
+| catkin_cmp_c4 | 0.915 | 3.2 | 0.75 | 171.0 | 28.8 | 77.2 | 69.6 | 10.77 | 10.68 | 2.39 |
+| catkin_cmp_c3 | 0.977 | 2.4 | 0.75 | 169.2 | 28.7 | 95.8 | 86.9 | 14.68 | 12.56 | 2.18 |
+| catkin_cmp_c2 | 0.994 | 2.4 | 0.75 | 169.2 | 28.7 | 99.5 | 90.4 | 13.70 | 12.71 | 2.42 |
+| catkin_cmp_c1 | 0.939 | 3.2 | 0.75 | 171.0 | 28.8 | 81.4 | 73.5 | 12.05 | 10.85 | 2.25 |
+| catkin_cmp_c0 | 0.896 | 3.2 | 0.75 | 171.0 | 28.8 | 73.9 | 66.6 | 7.83 | 10.55 | 3.15 |
 
-Forty samples leave each sigma uncertain by about 11%, and the goals offset_sigma_ratio_c5 to c0 hold each within 30% of its prediction. `make mc` on the same design (300 samples, 2026-12-20) gave 9.23, 12.20, 14.11, 15.74, 12.01 and 11.08 mV for comparators 5 to 0, between 0.88 and 1.07 of the predictions. An earlier sizing at a Vcm_in of 0.68 V showed why the sample count matters: its 40 samples put comparator 0 at 0.64 of its prediction, and 120 samples then gave 0.83. `make check-guard-rings` passes on all six cells. The memory of comparator 5 at ss_hot with a 700 ps reset is -0.015 mV (the row memory_c5 of that run), and its decision at 0.70 V takes 377 ps at tt, 611 ps at ss_hot and 265 ps at ff_cold with 10 fF on each output. The fault skewed_pair is still caught by cal_residual, with 88.9 to 98.7 mV left.
+Forty samples leave each sigma uncertain by about 11%, and the goals offset_sigma_ratio_c5 to c0 hold each within 30% of its prediction. Comparators 0 and 1 have the same sizes and nearly the same Vcm, yet their 40 samples give 7.83 and 12.05 mV: comparator 0 sits at 0.74 of its prediction, near the goal's edge, which is what the sample count alone allows. The mismatch testbench bisects each input in nine steps to 0.6 mV, in 12 CPU-s a sample (timed on one sample of the extracted cells). The memory of the six comparators at ss_hot with a 700 ps reset is -0.024 to -0.068 mV (rows memory_c5 to c0). The fault skewed_pair is still caught by cal_residual.
+
+### Decision times
+
+The decision testbench (benches/decision.sp) finds each comparator's offset without noise, puts its input 1 mV past it, and times the decision from the clock's half-supply crossing to 0.7 VDD on outp, with 10 fF on each output. The sizer's model (designs/sg13g2/report.md, Timing) predicts each time, and the goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0 hold the measured time within 30% of it. The figures are from the same signoff run.
+
+| Cell | Predicted at tt (ps) | Measured at tt (ps) | Ratio | Predicted at ss_hot (ps) | Measured at ss_hot (ps) | Ratio |
+|---|---|---|---|---|---|---|
+| catkin_cmp_c5 | 312 | 328 | 1.05 | 527 | 554 | 1.05 |
+| catkin_cmp_c4 | 255 | 295 | 1.16 | 459 | 530 | 1.16 |
+| catkin_cmp_c3 | 257 | 305 | 1.19 | 465 | 545 | 1.17 |
+| catkin_cmp_c2 | 254 | 304 | 1.20 | 462 | 547 | 1.18 |
+| catkin_cmp_c1 | 251 | 293 | 1.17 | 454 | 531 | 1.17 |
+| catkin_cmp_c0 | 259 | 297 | 1.14 | 464 | 530 | 1.14 |
+
+The model runs fast by 5% at comparator 5's Vcm and by 14 to 20% at 0.9 to 1.0 V, so it misses some of the way the decision slows as Vcm rises. It takes the pair above its tail node, which sits in triode, and lets the latch nodes pull the drains down with them; without these two parts it ran 21 to 27% fast against the extracted comparator 5 at 0.70 V.
+
+### SKY130
+
+On SKY130 the same template renders all six comparators (designs/sky130/catkin_cmp_c5.spice to catkin_cmp_c0.spice), and the sizer sizes their pairs and varactors at each cycle's own Vcm, with Vcm_in at 1.20 V (designs/sky130/report.md). SKY130 has no layout yet, so the trim reach that the sizer scales from is comparator 5's at its hand sizes on the schematic (designs/sky130/comparator_schematic.toml), with the drain wiring of the SG13G2 layout added to every sized comparator. `signoff run signoff/catkin_sky130.toml` on 2026-12-21 simulated the schematics with the trim and mismatch testbenches (benches/sky130/, with a trim search of 0.3 V a side):
+
+| Cell | Vcm (V) | Pair W (um) | Varactor L (um) | Predicted sigma (mV) | Offset sigma, 40 samples (mV) | Measured over predicted | Trim range at tt (mV) | Trim over three sigmas |
+|---|---|---|---|---|---|---|---|---|
+| catkin_cmp_c5 | 1.165 | 4 | 2.5 | 12.30 | 15.42 | 1.25 | 195 | 4.2 |
+| catkin_cmp_c4 | 1.399 | 4 | 3 | 13.78 | 15.73 | 1.14 | 271 | 5.8 |
+| catkin_cmp_c3 | 1.490 | 4 | 3 | 14.50 | 20.37 | 1.41 | 277 | 4.5 |
+| catkin_cmp_c2 | 1.510 | 4 | 3 | 14.67 | 19.43 | 1.32 | 283 | 4.9 |
+| catkin_cmp_c1 | 1.432 | 4 | 3 | 14.03 | 17.54 | 1.25 | 284 | 5.4 |
+| catkin_cmp_c0 | 1.373 | 4 | 2.5 | 13.59 | 16.47 | 1.21 | 262 | 5.3 |
+
+The calibration leaves 0.09 mV at every corner (cal_residual on the schematic). The goals trim_over_3sigma_c5 to c0 read the layout's figures, so on SKY130 they stay open until it is drawn; the table gives the schematic's ratio. Two misses of the sizer's models show here. The offset model runs 12 to 29% low against these samples (the 40 samples leave each sigma uncertain by about 11%), although its Pelgrom coefficients are now fitted at the comparators' 0.15 um length; SKY130's offset predictions are not goals yet. The reach model scales comparator 5's reach by varactor area over drain capacitance alone, and leaves out that a pair at a higher Vcm has a lower gm/ID and so turns the same capacitance into more offset. The SKY130 varactors therefore reach four to six sigmas on the schematic, where three with a fifth to spare were asked. The same omission makes the SG13G2 model predict 44 to 47 mV at ss_hot where the extracted cells reach 48 to 90 mV.
 
 ### Output loads
 

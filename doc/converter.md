@@ -15,25 +15,25 @@ You size both kits with `make size`, or one with `catkin-sizer size --kit sg13g2
 | Vcm_in | the floor (comparator 5's threshold at ss, -40 C and VDD - 10%, plus 0.15 V), the midpoint or the ceiling, whichever converts fastest at the slow-cold crossing |
 | Vcm of each cycle | charge conservation on each top plate, with every firing pair's gate-charge change from the tables |
 
-Until the comparators are sized by the tool, the six comparators load each top plate like the extracted comparator 5. Its input capacitance in reset and after firing comes from designs/sg13g2/comparator_extracted.toml, which names the loading runs that gave it. SKY130 has no extracted comparator yet, so its figures come from the tables at comparator 5's hand sizes drawn at SKY130's smallest length (designs/sky130/comparator_hand.json). Each report lists such placeholders in its last table.
+The six comparators load each top plate by their input capacitance in reset, and the fired ones by their capacitance after firing. On SG13G2 the figures of the extracted comparator 5 (designs/sg13g2/comparator_extracted.toml, which names the loading runs that gave them) are scaled to each comparator's pair, and the sizer sizes the pairs and solves Cu again until both agree (doc/comparator.md). SKY130 has no extracted comparator yet, so its loads come from the tables at the sized pairs. Each report lists its placeholders in its last table.
 
 ## Common mode against ngspice
 
 benches/vcm.sp checks the trajectory on SG13G2. It draws both DACs from the PDK's cap_cmim at the design point's size, with a capacitor for the switches and the wiring, and puts the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 on the top plates, clocked 1 ns apart. Ideal sources in the testbench drive the bottom plates through the switching sequence of an input of +21.5 LSB. The testbench prints the common mode just before each comparator's clock edge. The stretch rows vcm_c5 to vcm_c0 read it at tt, and the goals vcm_error_c5 to vcm_error_c0 hold each within 20 mV of the prediction.
 
-The predictions come from designs/sg13g2/design.json, at the Vcm_in of 0.80 V that the sizer chose. The simulated figures come from `signoff run signoff/catkin_sg13g2.toml` (tt) and `signoff sim signoff/catkin_sg13g2.toml vcm --corner ss_hot` and `--corner ff_cold`, on the six R and C extracted comparators, run on 2026-12-20.
+The predictions come from designs/sg13g2/design.json, at the Vcm_in of 0.80 V that the sizer chose. The simulated figures come from `signoff run signoff/catkin_sg13g2.toml` (tt) and `signoff sim signoff/catkin_sg13g2.toml vcm --corner ss_hot` and `--corner ff_cold`, on the six R and C extracted comparators, run on 2026-12-21.
 
 | Cycle | tt, predicted (mV) | tt, ngspice (mV) | ss_hot, predicted (mV) | ss_hot, ngspice (mV) | ff_cold, predicted (mV) | ff_cold, ngspice (mV) |
 |---|---|---|---|---|---|---|
 | c5 | 800.0 | 800.0 | 800.0 | 800.0 | 800.0 | 800.0 |
-| c4 | 945.2 | 943.3 | 938.3 | 936.8 | 948.5 | 946.5 |
-| c3 | 1005.0 | 1003.3 | 996.3 | 995.4 | 1007.0 | 1006.0 |
-| c2 | 1018.0 | 1018.4 | 1012.0 | 1011.9 | 1017.0 | 1018.3 |
-| c1 | 970.9 | 973.2 | 970.4 | 971.5 | 963.6 | 968.2 |
-| c0 | 931.4 | 935.1 | 936.4 | 937.9 | 917.9 | 925.0 |
+| c4 | 949.6 | 949.7 | 942.1 | 942.4 | 953.7 | 953.8 |
+| c3 | 1004.0 | 1005.6 | 996.1 | 997.5 | 1006.0 | 1008.4 |
+| c2 | 1021.0 | 1024.4 | 1015.0 | 1017.2 | 1020.0 | 1025.0 |
+| c1 | 972.6 | 977.4 | 972.1 | 975.2 | 965.4 | 972.8 |
+| c0 | 928.1 | 934.3 | 933.8 | 937.3 | 913.9 | 923.9 |
 
-Every cycle lies within 7.1 mV of its prediction at all three corners, and within 3.7 mV at tt, where the goals judge it. The model's kick of comparator 5 at tt is -33.8 mV against -35.3 mV in the testbench. The decisions of the cycles with a residue of half an LSB vary with the corner, which moves the common mode only through the differential part of the kick.
+Every cycle lies within 10.0 mV of its prediction at all three corners, and within 6.2 mV at tt, where the goals judge it. The model's kick of comparator 5 at tt is -29.6 mV against -31.4 mV in the testbench. The decisions of the cycles with a residue of half an LSB vary with the corner, which moves the common mode only through the differential part of the kick.
 
 ## SKY130
 
-The SKY130 design point and trajectory are in designs/sky130/report.md. Their ngspice check comes with the SKY130 comparators.
+The SKY130 design point and trajectory are in designs/sky130/report.md. Their ngspice check needs a SKY130 vcm testbench, which is not built yet; the SKY130 comparators are simulated at schematic level (doc/comparator.md, SKY130).
