@@ -219,3 +219,15 @@ def test_predict_without_design_fails(tmp_path):
     (tmp_path / "designs" / "sg13g2" / "design.json").write_text('{"kit": "sg13g2"}')
     with pytest.raises(DesignError, match="not a design point"):
         write_predictions("sg13g2", tmp_path, tmp_path / "out")
+
+
+def test_kept_lookups_match_the_table(sized):
+    print("sizer: a kept lookup gives the table's own value, and a point outside the table fails every time")
+    sizer, design = sized
+    tt = design.corners[0]
+    table = sizer.table("nmos", tt)
+    first = sizer.lookup("nmos", tt, "id", 0.13, 0.7, 0.6, 0.0)
+    assert sizer.lookup("nmos", tt, "id", 0.13, 0.7, 0.6, 0.0) == first == table.lookup("id", 0.13, 0.7, 0.6, 0.0)
+    for _ in range(2):
+        with pytest.raises(TableError):
+            sizer.lookup("nmos", tt, "id", 0.13, 5.0, 0.6, 0.0)

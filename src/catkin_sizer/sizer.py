@@ -149,6 +149,7 @@ class Sizer:
         self.corners, self.crossing = read_corners(kit, root)
         self.capacitors = {process: load_capacitor(self.kit_data, process) for process in ("tt", "ss", "ff")}
         self.open_tables = {}
+        self.lookups = {}
 
     def table(self, role, corner):
         device = self.devices[role]
@@ -161,10 +162,16 @@ class Sizer:
         return self.capacitors[corner.cap_process]
 
     def lookup(self, role, corner, quantity, length, vgs, vds, vsb):
-        """A table lookup that clips VDS to the table's first point, which stands in for zero."""
+        """A table lookup that clips VDS to the table's first point, which stands in for zero.
+
+        Single points are kept, since the sizer's loops ask for the same points many times."""
         table = self.table(role, corner)
-        vds = max(vds, table.axes["vds"][0])
-        return table.lookup(quantity, length, vgs, vds, vsb)
+        if np.ndim(vgs) != 0:
+            return table.lookup(quantity, length, vgs, max(vds, table.axes["vds"][0]), vsb)
+        key = (role, corner, quantity, length, vgs, vds, vsb)
+        if key not in self.lookups:
+            self.lookups[key] = table.lookup(quantity, length, vgs, max(vds, table.axes["vds"][0]), vsb)
+        return self.lookups[key]
 
     # Comparator loading
 

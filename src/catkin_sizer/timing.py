@@ -1,5 +1,6 @@
 """Per-cycle timing budget"""
 
+import functools
 import math
 from dataclasses import dataclass
 
@@ -76,33 +77,12 @@ class Timing:
     def operating_point(self, corner, vcm, devices=None, drain=None):
         """Current and gm/ID of one input device with the tail on, and the tail node, at a drain voltage.
 
-        The tail sits in triode, so the pair's sources rise until twice a device's current is the tail's: the
-        pair loses that much gate drive and gains the body effect. The drains stand by default at their mean while
-        they integrate, half a latch threshold below VDD."""
+        The drains stand by default at their mean while they integrate, half a latch threshold below VDD."""
         devices = devices or self.devices
         if drain is None:
             drain = corner.vdd - self.latch_threshold(corner, devices) / 2
         pair, tail = devices["input"], devices["tail"]
-
-        first = self.sizer.table("nmos", corner).axes["vds"][0]
-
-        def excess(source):
-            device = pair["w"] * self.sizer.lookup("nmos", corner, "id", pair["l"], vcm - source, drain - source, source)
-            # Take the tail's current as linear in its drain voltage below the table's first point, as in deep triode
-            tail_current = tail["w"] * self.sizer.lookup("nmos", corner, "id", tail["l"], corner.vdd, max(source, first), 0.0)
-            return 2 * device - tail_current * min(source / first, 1.0)
-
-        low, high = 0.0, vcm / 2
-        if excess(low) <= 0 or excess(high) >= 0:
-            raise TimingError(f"operating point: no tail node between 0 and {high:.3f} V at {vcm:.3f} V, {corner.name}")
-        # Bisect the tail node to a tenth of a millivolt
-        while high - low > 1e-4:
-            middle = (low + high) / 2
-            low, high = (middle, high) if excess(middle) > 0 else (low, middle)
-        source = (low + high) / 2
-        current = pair["w"] * self.sizer.lookup("nmos", corner, "id", pair["l"], vcm - source, drain - source, source)
-        ratio = self.sizer.lookup("nmos", corner, "gm/id", pair["l"], vcm - source, drain - source, source)
-        return current, ratio, source
+        return tail_operating_point(self.sizer, corner, vcm, (pair["w"], pair["l"]), (tail["w"], tail["l"]), drain)
 
     def latch_threshold(self, corner, devices=None):
         devices, half = devices or self.devices, corner.vdd / 2
@@ -266,6 +246,35 @@ class Timing:
         smallest = NEAR_ZERO * math.exp(-slack / stage.tau)
         step = (STEPS_BEFORE[near_zero_cycle] or 32) * self.design.full_scale / 2 ** BITS
         return slack, self.design.rate * smallest / step
+
+
+@functools.lru_cache(maxsize=None)
+def tail_operating_point(sizer, corner, vcm, pair, tail, drain):
+    """The pair of (width, length) pair above its tail of (width, length) tail, as Timing.operating_point gives it.
+
+    The tail sits in triode, so the pair's sources rise until twice a device's current is the tail's: the pair
+    loses that much gate drive and gains the body effect. Kept for each sizer, since the sizer asks again for the
+    same devices at the same corner and Vcm many times."""
+    (pair_width, pair_length), (tail_width, tail_length) = pair, tail
+    first = sizer.table("nmos", corner).axes["vds"][0]
+
+    def excess(source):
+        device = pair_width * sizer.lookup("nmos", corner, "id", pair_length, vcm - source, drain - source, source)
+        # Take the tail's current as linear in its drain voltage below the table's first point, as in deep triode
+        tail_current = tail_width * sizer.lookup("nmos", corner, "id", tail_length, corner.vdd, max(source, first), 0.0)
+        return 2 * device - tail_current * min(source / first, 1.0)
+
+    low, high = 0.0, vcm / 2
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise TimingError(f"operating point: no tail node between 0 and {high:.3f} V at {vcm:.3f} V, {corner.name}")
+    # Bisect the tail node to a tenth of a millivolt
+    while high - low > 1e-4:
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+    source = (low + high) / 2
+    current = pair_width * sizer.lookup("nmos", corner, "id", pair_length, vcm - source, drain - source, source)
+    ratio = sizer.lookup("nmos", corner, "gm/id", pair_length, vcm - source, drain - source, source)
+    return current, ratio, source
 
 
 def smallest_residue(index, near_zero_cycle):
