@@ -119,7 +119,7 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - At ss, -40 C and 1.08 V comparator 5 takes 712 to 796 ps between 0.70 and 0.87 V, so six decisions take 4388 ps on the testbench and 5097 ps under real loads, over the 3800 ps for six cycles.
      - High for the crossing study
      - The sizer chooses Vcm_in between 0.70 and 0.80 V and the comparators from the budget at this crossing. A crossing that stays out of reach is listed with its best figure.
-     - The comparator testbench runs at the crossing on the extracted comparator (doc/comparator.md). The sizer's budget at the crossing and its trials of Vcm_in up to the ceiling and of wider pairs are in designs/KIT/report.md (Timing), with the slack and the metastability rate, and tests/test_timing.py holds the regeneration constant at the crossing above that at ss_hot. With the decision model held to the six extracted comparators, the sizer's budget at the crossing is 72 ps over the 3800 ps (``make size``, designs/sg13g2/report.md, Timing); neither the choice of Vcm_in up to its ceiling nor pairs and inverters twice as wide close it, and a double-tail comparator closes it in the model only (Trials). The converter's crossing study is not built yet (``unbuilt:study:corner_crossings``).
+     - The comparator testbench runs at the crossing on the extracted comparator (doc/comparator.md). The sizer's budget at the crossing and its trials of Vcm_in up to the ceiling and of wider pairs are in designs/KIT/report.md (Timing), with the slack and the metastability rate, and tests/test_timing.py holds the regeneration constant at the crossing above that at ss_hot. With the decision model held to the six extracted comparators, the sizer's budget at the crossing is 60 ps over the 3800 ps (``make size``, designs/sg13g2/report.md, Timing); neither the choice of Vcm_in up to its ceiling nor pairs and inverters twice as wide close it, and a double-tail comparator closes it in the model only (Trials). The converter's crossing study is not built yet (``unbuilt:study:corner_crossings``).
    * - R13
      - Fired, reset for 500 ps and fired again at ss_hot, comparator 5 keeps +3.9 or -4.0 mV of offset after a 1 or a 0, about 0.18 LSB of DNL that tracks the signal near Nyquist. After 300 ps it repeats its last decision.
      - High

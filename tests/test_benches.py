@@ -206,8 +206,9 @@ def test_memory_against_reset_window(run_bench, window, short):
     memory = figures["memory_c5_mv"]
     print(f"memory: {memory:.3f} mV after a 1 less after a 0")
 
-    # A comparator that leans to its last decision needs a more negative input after a 1
-    assert memory == pytest.approx(figures["offset_after_one_c5_mv"] - figures["offset_after_zero_c5_mv"], abs=1e-9)
+    # A comparator that leans to its last decision needs a more negative input after a 1. The three figures are
+    # echoed to six digits each, so they agree to a tenth of a microvolt.
+    assert memory == pytest.approx(figures["offset_after_one_c5_mv"] - figures["offset_after_zero_c5_mv"], abs=1e-4)
     if short:
         assert memory < -5
     else:

@@ -29,10 +29,24 @@ def test_reach_of_comparator_five_is_its_own(comparator_sizer):
     print("comparators: the reach model gives comparator 5's hand sizing its extracted reach")
     slow = next(corner for corner in comparator_sizer.sizer.corners if corner.name == "ss_hot")
     devices = hand_devices(comparator_sizer.sizer)
-    assert comparator_sizer.reach(slow, devices, devices) == pytest.approx(comparator_sizer.reference["reach"])
+    vcm = comparator_sizer.reference["vcm"]
+    assert comparator_sizer.reach(slow, devices, devices, vcm) == pytest.approx(comparator_sizer.reference["reach"])
     longer = {name: dict(size) for name, size in devices.items()}
     longer["varactor"]["l"] = 1.5
-    assert comparator_sizer.reach(slow, longer, devices) > comparator_sizer.reference["reach"]
+    assert comparator_sizer.reach(slow, longer, devices, vcm) > comparator_sizer.reference["reach"]
+
+
+def test_reach_against_an_extracted_comparator(comparator_sizer):
+    print("comparators: the reach model at a 2.4 um pair, a 0.75 um varactor and 0.994 V against that extracted "
+          "comparator's 90.4 mV at ss_hot (signoff run on 2026-12-21, doc/comparator.md)")
+    slow = next(corner for corner in comparator_sizer.sizer.corners if corner.name == "ss_hot")
+    base = hand_devices(comparator_sizer.sizer)
+    devices = {name: dict(size) for name, size in base.items()}
+    devices["input"] = dict(devices["input"], w=2.4)
+    devices["varactor"] = dict(devices["varactor"], l=0.75)
+    reach = comparator_sizer.reach(slow, devices, base, 0.994)
+    print(f"comparators: model {reach * 1e3:.1f} mV")
+    assert reach == pytest.approx(90.4e-3, rel=0.10)
 
 
 def test_unreachable_trim_is_reported(comparator_sizer, monkeypatch):
@@ -74,6 +88,9 @@ def test_garbled_reference_fails(tmp_path):
     (folder / "comparator_extracted.toml").write_text('run = "a run"\n[trim_range_mv]\n')
     with pytest.raises(SizingError, match="no trim_range_mv"):
         read_reference("sg13g2", tmp_path)
+    (folder / "comparator_extracted.toml").write_text('[trim_range_mv]\ntt = 60.0\n')
+    with pytest.raises(SizingError, match="no trim_vcm"):
+        read_reference("sg13g2", tmp_path)
     assert read_reference("sg13g2", tmp_path / "nowhere") is None
 
 
@@ -89,10 +106,10 @@ def test_schematic_reference_where_no_layout(tmp_path):
     print("comparators: a kit with no extracted comparator takes its schematic reach; an extracted one comes first")
     folder = tmp_path / "designs" / "sky130"
     folder.mkdir(parents=True)
-    (folder / "comparator_schematic.toml").write_text('[trim_range_mv]\ntt = 80.0\nss_hot = 70.0\n')
+    (folder / "comparator_schematic.toml").write_text('trim_vcm = 0.9\n[trim_range_mv]\ntt = 80.0\nss_hot = 70.0\n')
     reference = read_reference("sky130", tmp_path)
     assert reference["reach"] == pytest.approx(70e-3) and not reference["wiring"]
-    (folder / "comparator_extracted.toml").write_text('[trim_range_mv]\ntt = 60.0\nss_hot = 65.0\n')
+    (folder / "comparator_extracted.toml").write_text('trim_vcm = 0.7\n[trim_range_mv]\ntt = 60.0\nss_hot = 65.0\n')
     reference = read_reference("sky130", tmp_path)
     assert reference["reach"] == pytest.approx(60e-3) and reference["wiring"]
 
@@ -102,7 +119,7 @@ def test_schematic_reach_loses_the_wiring(comparator_sizer, monkeypatch):
     slow = next(corner for corner in comparator_sizer.sizer.corners if corner.name == "ss_hot")
     devices = hand_devices(comparator_sizer.sizer)
     monkeypatch.setitem(comparator_sizer.reference, "wiring", False)
-    reach = comparator_sizer.reach(slow, devices, devices)
+    reach = comparator_sizer.reach(slow, devices, devices, comparator_sizer.reference["vcm"])
     print(f"comparators: {reach * 1e3:.1f} mV of a {comparator_sizer.reference['reach'] * 1e3:.1f} mV schematic reach")
     assert 0.5 * comparator_sizer.reference["reach"] < reach < 0.9 * comparator_sizer.reference["reach"]
 

@@ -101,12 +101,16 @@ class ComparatorSizer:
         }
         return math.sqrt(sum(value ** 2 for value in parts.values())), parts
 
-    def reach(self, corner, devices, reference_devices):
-        """Trim reach, scaled from comparator 5's reach by varactor area over drain capacitance.
+    def reach(self, corner, devices, reference_devices, vcm):
+        """Trim reach at a comparator's Vcm, scaled from comparator 5's reach by varactor area over drain capacitance,
+        and by the pair's gm/ID at the reference's Vcm over that at its own: the same drain imbalance is a larger
+        input offset where gm/ID is lower.
 
         A reference from a schematic has no drain wiring, so the scaled reach adds the wiring that the timing
         model expects of a layout, and errs low until the kit's comparator is drawn."""
         timing = self.timing_factory()
+        _, ratio, _ = timing.operating_point(corner, vcm, devices)
+        _, reference_ratio, _ = timing.operating_point(corner, self.reference["vcm"], reference_devices)
 
         def drain(sizes, wiring):
             pair = sizes["input"]
@@ -116,7 +120,7 @@ class ComparatorSizer:
 
         area = devices["varactor"]["w"] * devices["varactor"]["l"]
         reference_area = reference_devices["varactor"]["w"] * reference_devices["varactor"]["l"]
-        return (self.reference["reach"] * area / reference_area
+        return (self.reference["reach"] * area / reference_area * reference_ratio / ratio
                 * drain(reference_devices, self.reference["wiring"]) / drain(devices, True))
 
     def size_one(self, index, vcm, base, corners, residue, narrowest=0.0):
@@ -131,7 +135,7 @@ class ComparatorSizer:
             sigma, parts = self.offset(slow, devices, vcm)
             for length in VARACTOR_LENGTHS:
                 devices["varactor"] = dict(base["varactor"], l=length)
-                reach = self.reach(slow, devices, base)
+                reach = self.reach(slow, devices, base, vcm)
                 timing = self.timing_factory(devices)
                 if reach >= TRIM_SIGMAS * TRIM_MARGIN * sigma and timing.decision(slow, vcm, residue).total <= limit:
                     return ComparatorSize(COMPARATORS[index], vcm, width, length, sigma, parts, reach,
@@ -153,5 +157,8 @@ def read_reference(kit, root="."):
         ranges = data.get("trim_range_mv")
         if not isinstance(ranges, dict) or not ranges:
             raise SizingError(f"{path}: no trim_range_mv by corner")
-        return {"reach": min(float(value) for value in ranges.values()) * 1e-3, "wiring": wiring, "source": str(path)}
+        if not isinstance(data.get("trim_vcm"), (int, float)):
+            raise SizingError(f"{path}: no trim_vcm, the Vcm at which the trim range was measured")
+        return {"reach": min(float(value) for value in ranges.values()) * 1e-3, "vcm": float(data["trim_vcm"]),
+                "wiring": wiring, "source": str(path)}
     return None

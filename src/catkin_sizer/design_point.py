@@ -278,7 +278,8 @@ def comparator_lines(sizer, design):
         "and current-factor spread from the Pelgrom coefficients, the PDK's width and length spread of each of the "
         "pair's two halves, and the latch pairs' spread divided by the preamplifier gain. The trim reach scales "
         f"comparator 5's {source} ({Path(reference['source']).relative_to(sizer.root)}) by varactor area over drain "
-        "capacitance. The sizer takes the narrowest pair "
+        f"capacitance, and by the pair's gm/ID at the reference's {reference['vcm']:.2f} V over that at its own Vcm. "
+        "The sizer takes the narrowest pair "
         "whose offset a varactor covers three times with a fifth to spare, and whose decision at ss_hot on one LSB is "
         "at most a tenth slower than comparator 5's hand sizing at the same Vcm. The other devices keep comparator 5's "
         "hand sizes.",
@@ -449,6 +450,7 @@ def trial_lines(sizer, design):
     """Conversion times of higher Vcm_in, of wider input pairs and inverters, and of a double-tail comparator, tried
     in the model (design review R11, R12, R15)."""
     slow = next(corner for corner in design.corners if corner.name == "ss_hot")
+    available = timing_for(sizer, design).available() * 1e12
     lines = [
         "",
         "### Trials",
@@ -457,7 +459,7 @@ def trial_lines(sizer, design):
         "input capacitance doubles the comparators' share of the load and so raises Cu, and with a double-tail "
         "comparator of the same pair, tail and latch devices. The double-tail comparator is a trial in the model only: "
         "no double-tail cell is drawn or simulated. The worst conversion is given at ss_hot and at the crossing, "
-        f"against {timing_for(sizer, design).available() * 1e12:.0f} ps.",
+        f"against {available:.0f} ps.",
         "",
         "| Trial | Vcm_in (V) | Cu (fF) | ss_hot (ps) | Crossing (ps) |",
         "|---|---|---|---|---|",
@@ -468,7 +470,6 @@ def trial_lines(sizer, design):
     trials += [(f"Vcm_in {value:.2f} V", value, 1.0, False) for value in higher]
     trials += [("pairs and inverters twice as wide", design.vcm_in, 2.0, False),
                ("double-tail comparator, model only", design.vcm_in, 1.0, True)]
-    available = timing_for(sizer, design).available() * 1e12
     closing = []
     for name, vcm_in, scale, double_tail in trials:
         widths = design.comparator.widths or None

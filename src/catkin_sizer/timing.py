@@ -250,7 +250,7 @@ class Timing:
 
 @functools.lru_cache(maxsize=None)
 def tail_operating_point(sizer, corner, vcm, pair, tail, drain):
-    """The pair of (width, length) pair above its tail of (width, length) tail, as Timing.operating_point gives it.
+    """Current, gm/ID and tail node of an input device of (width, length) pair above a tail of (width, length) tail.
 
     The tail sits in triode, so the pair's sources rise until twice a device's current is the tail's: the pair
     loses that much gate drive and gains the body effect. Kept for each sizer, since the sizer asks again for the

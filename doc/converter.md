@@ -26,13 +26,13 @@ The predictions come from designs/sg13g2/design.json, at the Vcm_in of 0.80 V th
 | Cycle | tt, predicted (mV) | tt, ngspice (mV) | ss_hot, predicted (mV) | ss_hot, ngspice (mV) | ff_cold, predicted (mV) | ff_cold, ngspice (mV) |
 |---|---|---|---|---|---|---|
 | c5 | 800.0 | 800.0 | 800.0 | 800.0 | 800.0 | 800.0 |
-| c4 | 949.6 | 949.7 | 942.1 | 942.4 | 953.7 | 953.8 |
-| c3 | 1004.0 | 1005.6 | 996.1 | 997.5 | 1006.0 | 1008.4 |
-| c2 | 1021.0 | 1024.4 | 1015.0 | 1017.2 | 1020.0 | 1025.0 |
-| c1 | 972.6 | 977.4 | 972.1 | 975.2 | 965.4 | 972.8 |
-| c0 | 928.1 | 934.3 | 933.8 | 937.3 | 913.9 | 923.9 |
+| c4 | 947.4 | 946.4 | 940.2 | 939.5 | 951.1 | 950.0 |
+| c3 | 1009.0 | 1008.5 | 999.7 | 999.9 | 1012.0 | 1012.0 |
+| c2 | 1024.0 | 1025.4 | 1017.0 | 1018.0 | 1024.0 | 1026.3 |
+| c1 | 973.1 | 976.8 | 972.3 | 974.6 | 966.2 | 972.2 |
+| c0 | 935.2 | 940.1 | 939.6 | 942.2 | 922.4 | 930.6 |
 
-Every cycle lies within 10.0 mV of its prediction at all three corners, and within 6.2 mV at tt, where the goals judge it. The model's kick of comparator 5 at tt is -29.6 mV against -31.4 mV in the testbench. The decisions of the cycles with a residue of half an LSB vary with the corner, which moves the common mode only through the differential part of the kick.
+Every cycle lies within 8.2 mV of its prediction at all three corners, and within 4.9 mV at tt, where the goals judge it. The model's kick of comparator 5 at tt is -31.8 mV against -33.6 mV in the testbench. The decisions of the cycles with a residue of half an LSB vary with the corner, which moves the common mode only through the differential part of the kick.
 
 ## SKY130
 
