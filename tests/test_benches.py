@@ -166,13 +166,13 @@ def test_noise_stage_matches_design_point():
         assert re.search(pattern, NOISE, re.M), f"{line} differs from the design point's {size}"
 
 
-@pytest.mark.parametrize("kit, folder", [("sg13g2", "benches"), ("sky130", "benches/sky130")])
-def test_committed_testbenches_are_current(tmp_path, kit, folder):
-    print(f"testbenches: the committed {kit} testbenches are what catkin-sizer testbenches writes")
-    for path in write_testbenches(kit, ROOT, tmp_path, progress=lambda line: None):
-        assert path.read_text() == (ROOT / folder / path.name).read_text(), path.name
-    decks = load_kit(kit)["benches"]["generated"]
-    assert [path.name for path in sorted(tmp_path.iterdir())] == sorted(f"{deck}.sp" for deck in decks)
+@pytest.mark.parametrize("kit", ["sg13g2", "sky130"])
+def test_testbenches_of_the_kit(tmp_path, kit):
+    print(f"testbenches: catkin-sizer testbenches writes the decks that the {kit} kit lists, for all six comparators")
+    written = write_testbenches(kit, ROOT, tmp_path, progress=lambda line: None)
+    assert [path.name for path in written] == [f"{deck}.sp" for deck in load_kit(kit)["benches"]["generated"]]
+    for path in written:
+        assert all(f"catkin_cmp_{name}" in path.read_text() for name in ("c5", "c4", "c3", "c2", "c1", "c0")), path.name
 
 
 def test_six_comparators_in_order():

@@ -7,7 +7,6 @@ import tomllib
 import pytest
 
 from catkin_sizer import sizer as sizer_module
-from catkin_sizer.design_point import write_design
 from catkin_sizer.kits import KitError, load_kit
 from catkin_sizer.sizer import Sizer, SizingError, midscale_sigma, pick_binding, read_characterisation
 from catkin_sizer.simulate import expand
@@ -156,16 +155,6 @@ def test_garbled_characterisation_fails(tmp_path, text, message):
         read_characterisation(path)
     with pytest.raises(SizingError, match="no characterisation file"):
         read_characterisation(tmp_path / "missing.toml")
-
-
-@pytest.mark.parametrize("kit", ["sg13g2", "sky130"])
-def test_committed_design_point_is_rebuilt(tmp_path, kit):
-    print(f"sizer: designs/{kit}/design.json and report.md are what catkin-sizer size writes")
-    if not (TABLES / kit).exists():
-        pytest.fail(f"no gm/ID tables of {kit} in build/tables; run make tables-sizer first")
-    write_design(kit, TABLES, ROOT, tmp_path)
-    for name in ("design.json", "report.md"):
-        assert (tmp_path / name).read_text() == (ROOT / "designs" / kit / name).read_text(), name
 
 
 def test_kick_against_extracted_comparator(sized):

@@ -137,7 +137,7 @@ Three hazards shape the layout. Magic joins two via cuts that are exactly the PD
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/catkin_sg13g2.toml TESTBENCH --corner CORNER` or from `signoff run signoff/catkin_sg13g2.toml`, which simulate the netlist that Magic extracts from the layout with R and C (parasitics = "rc"), unless a table says otherwise. The runs were made on 2026-12-20 and are named above each table. The extracted cell has 29.2 fF of wiring capacitance and 163 wire resistors (catkin_cmp_c5.wiring_fF and the pex item of signoff run). Every testbench loads each output with 5 fF.
+Every figure below comes from `signoff sim signoff/catkin_sg13g2.toml TESTBENCH --corner CORNER` or from `signoff run signoff/catkin_sg13g2.toml`, which simulate the netlist that Magic extracts from the layout with R and C (parasitics = "rc"), unless a table says otherwise. The runs were made on 2026-12-20 and are named above each table. The extracted cell has 29.2 fF of wiring capacitance and 163 wire resistors (catkin_cmp_c5.wiring_fF and the pex item of signoff run). Every testbench of these results loaded each output with 5 fF.
 
 ### R and C against C extraction
 
@@ -236,7 +236,7 @@ The two forms agree within 0.005 of trim, about 0.25 mV. The full form's last tr
 
 ### Mismatch
 
-benches/mismatch.sp finds the offset at 0.70 V by a noise-free bisection of the input, one mismatch sample a run. CI runs it on signoff's 40 fixed samples for the row offset_sigma_c5, and `make mc` runs 300.
+The mismatch testbench of that landing found comparator 5's offset at 0.70 V by a noise-free bisection of the input, one mismatch sample a run, on signoff's 40 fixed samples for the row offset_sigma_c5 and on 300 with `make mc`.
 
 | Run | Extraction | Samples | Offset sigma | Range |
 |---|---|---|---|---|
