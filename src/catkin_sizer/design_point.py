@@ -294,7 +294,7 @@ def comparator_lines(sizer, design):
         lines.append(f"| {size.name} | {size.vcm * 1e3:.1f} | {size.pair_width:g} | {size.varactor_length:g} "
                      f"| {sigma_tt * 1e3:.2f} | {size.reach * 1e3:.1f} | {size.reach / (3 * size.sigma):.2f} "
                      f"| {decision_tt * 1e12:.0f} | {size.decision_slow * 1e12:.0f} | {size.decision_cold * 1e12:.0f} |")
-    hand_vcm = json.loads((sizer.root / "designs" / sizer.kit / "comparator_hand.json").read_text())["cells"]["catkin_cmp_c5"]["vcm"]
+    hand_vcm = hand_cell(sizer)["vcm"]
     sigma_hand, parts = comparator_sizer.offset(tt, base, hand_vcm)
     lines += [
         "",
@@ -361,7 +361,7 @@ def sizer_generator():
 
 def timing_for(sizer, design):
     """The timing model of a design point, with the extracted comparator's wiring where it exists."""
-    devices = json.loads((sizer.root / "designs" / sizer.kit / "comparator_hand.json").read_text())["cells"]["catkin_cmp_c5"]["devices"]
+    devices = hand_devices(sizer)
     path = sizer.root / "designs" / sizer.kit / "comparator_extracted.toml"
     wiring = {}
     if path.exists():
@@ -527,8 +527,13 @@ def size_comparators(sizer, design, progress=print):
     raise SizingError(f"the comparators and the unit capacitor did not agree in {COMPARATOR_ROUNDS} rounds")
 
 
+def hand_cell(sizer):
+    """Comparator 5's hand sizing, which every comparator starts from."""
+    return json.loads((sizer.root / "designs" / sizer.kit / "comparator_hand.json").read_text())["cells"]["catkin_cmp_c5"]
+
+
 def hand_devices(sizer):
-    return json.loads((sizer.root / "designs" / sizer.kit / "comparator_hand.json").read_text())["cells"]["catkin_cmp_c5"]["devices"]
+    return hand_cell(sizer)["devices"]
 
 
 def timing_with(sizer, design, devices=None):

@@ -1,6 +1,5 @@
 """Per-cycle timing budget"""
 
-import functools
 import math
 from dataclasses import dataclass
 
@@ -248,13 +247,11 @@ class Timing:
         return slack, self.design.rate * smallest / step
 
 
-@functools.lru_cache(maxsize=None)
 def tail_operating_point(sizer, corner, vcm, pair, tail, drain):
     """Current, gm/ID and tail node of an input device of (width, length) pair above a tail of (width, length) tail.
 
     The tail sits in triode, so the pair's sources rise until twice a device's current is the tail's: the pair
-    loses that much gate drive and gains the body effect. Kept for each sizer, since the sizer asks again for the
-    same devices at the same corner and Vcm many times."""
+    loses that much gate drive and gains the body effect."""
     (pair_width, pair_length), (tail_width, tail_length) = pair, tail
     first = sizer.table("nmos", corner).axes["vds"][0]
 
