@@ -78,9 +78,9 @@ hand-sizing:
 	sed 's/mos_tt/mos_ss/; s/supply=1.2/supply=1.08/; s/^\.control/.temp 85\n.control/' benches/integrating_stage.sp > build/hand_sizing/ss_hot.sp
 	cd build/hand_sizing && for corner in tt ss_hot; do echo "== $$corner"; PDK=ihp-sg13g2 ngspice -b $$corner.sp 2>&1 | grep -E '^[a-z_]+ = ' ; done
 
-# Calibrate comparator 5 both ways at tt on mismatch samples, outside CI: the full form with noise sized by the
-# noise bench, and the short form. signoff sim exits 1 here for the other comparators' rows, so each step checks
-# the figures that it needs instead.
+# Calibrate the six comparators both ways at tt on mismatch samples, outside CI: the full form with comparator 5's
+# noise from the noise bench on every input, and the short form. signoff sim exits 1 here for the rows that it
+# cannot judge, so each step checks the figures that it needs instead.
 calibrate: layout
 	mkdir -p build/calibrate
 	signoff sim signoff/catkin_sg13g2.toml noise --corner tt --out build/calibrate/noise > build/calibrate/noise.txt || true
@@ -90,11 +90,13 @@ calibrate: layout
 	signoff sim signoff/catkin_sg13g2.toml calibration --samples $(CALIBRATE_SAMPLES) -j $(JOBS) --at noise=$${rms}u --out build/calibrate/full || true
 	signoff sim signoff/catkin_sg13g2.toml trim --samples $(CALIBRATE_SAMPLES) -j $(JOBS) --out build/calibrate/short || true
 	for sample in $$(seq 1 $(CALIBRATE_SAMPLES)); do \
-	  full=$$(grep -h -E '^(trim_setting_full|residual_full_mv) =' build/calibrate/full/spec/calibration/tt_*sample_$$sample/run.log | tr '\n' ' '); \
-	  short=$$(grep -h -E '^(trim_setting_c5|offset_left_c5_mv) =' build/calibrate/short/spec/trim/tt_sample_$$sample/run.log | tr '\n' ' '); \
-	  test -n "$$full" -a -n "$$short" || { echo "calibrate: sample $$sample has no result"; exit 1; }; \
-	  echo "calibrate: sample $$sample full: $$full"; \
-	  echo "calibrate: sample $$sample short: $$short"; \
+	  for comparator in c5 c4 c3 c2 c1 c0; do \
+	    full=$$(grep -h -E "^(trim_setting_full_$$comparator|ones_final_$$comparator|offset_left_full_$${comparator}_mv) =" build/calibrate/full/spec/calibration/tt_*sample_$$sample/run.log | tr '\n' ' '); \
+	    short=$$(grep -h -E "^(trim_setting_$$comparator|offset_left_$${comparator}_mv) =" build/calibrate/short/spec/trim/tt_sample_$$sample/run.log | tr '\n' ' '); \
+	    test -n "$$full" -a -n "$$short" || { echo "calibrate: sample $$sample has no result for $$comparator"; exit 1; }; \
+	    echo "calibrate: sample $$sample $$comparator full: $$full"; \
+	    echo "calibrate: sample $$sample $$comparator short: $$short"; \
+	  done; \
 	done
 
 # Run the comparators' mismatch testbench on more samples than CI does

@@ -21,7 +21,7 @@ cloadn outn 0 10f
 .control
 let half = supply/2
 let threshold = 0.7*supply
-set search_steps = 14
+set search_steps = 12
 
 * sweep Vcm from 0.5 V to 1.1 V
 foreach tag 050 060 070 080 090 100 110
@@ -37,7 +37,7 @@ foreach tag 050 060 070 080 090 100 110
     set middle = "$&middle"
     alterparam vin = $middle
     reset
-    tran 2p 1.5n
+    tran 20p 1.5n
     let final = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
     if final > 0
       set high = "$middle"
@@ -50,10 +50,12 @@ foreach tag 050 060 070 080 090 100 110
   echo "offset_mv_vcm$tag = $&offset_mv"
 
   * time the decision 1 mV past the offset
+  * Print steps of 20 ps for the search and 5 ps here kept every figure within 0.5% of 2 ps and 1 ps
+  * (doc/comparator.md, Print steps).
   let overdrive = offset + 1m
   alterparam vin = $&overdrive
   reset
-  tran 1p 3n
+  tran 5p 3n
   let decision = 0
   meas tran decision trig v(clk) val=$&half rise=1 targ v(outp) val=$&threshold rise=1
   if decision > 0

@@ -86,7 +86,9 @@ cloadp_c0 outp_c0 0 5f
 cloadn_c0 outn_c0 0 5f
 
 .control
-tran 1p 7n
+* The print step caps ngspice's own step. At 20 ps every Vcm and the kickback were within 0.01 mV of a 1 ps run,
+* at a sixth of its CPU time (doc/comparator.md, Print steps).
+tran 20p 7n
 let common = (v(top_p) + v(top_n))/2
 let threshold = supply/2
 

@@ -119,7 +119,7 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - At ss, -40 C and 1.08 V comparator 5 takes 712 to 796 ps between 0.70 and 0.87 V, so six decisions take 4388 ps on the testbench and 5097 ps under real loads, over the 3800 ps for six cycles.
      - High for the crossing study
      - The sizer chooses Vcm_in between 0.70 and 0.80 V and the comparators from the budget at this crossing. A crossing that stays out of reach is listed with its best figure.
-     - The comparator testbench runs at the crossing on the extracted comparator (doc/comparator.md). The sizer's budget at the crossing and its trials of Vcm_in up to the ceiling and of wider pairs are in designs/KIT/report.md (Timing), with the slack and the metastability rate, and tests/test_timing.py holds the regeneration constant at the crossing above that at ss_hot. With the decision model held to the six extracted comparators, the sizer's budget at the crossing is 60 ps over the 3800 ps (``make size``, designs/sg13g2/report.md, Timing); neither the choice of Vcm_in up to its ceiling nor pairs and inverters twice as wide close it, and a double-tail comparator closes it in the model only (Trials). The converter's crossing study is not built yet (``unbuilt:study:corner_crossings``).
+     - The comparator testbench runs at the crossing on the extracted comparator (doc/comparator.md). The sizer's budget at the crossing and its trials of Vcm_in up to the ceiling and of wider pairs are in designs/KIT/report.md (Timing), with the slack and the metastability rate, and tests/test_timing.py holds the regeneration constant at the crossing above that at ss_hot. With the decision model held to the six extracted comparators, the sizer's budget at the crossing is 60 ps over the 3800 ps (``make size``, designs/sg13g2/report.md, Timing); Vcm_in sits at its ceiling, and pairs and inverters twice as wide do not close it (Trials). The converter's crossing study is not built yet (``unbuilt:study:corner_crossings``).
    * - R13
      - Fired, reset for 500 ps and fired again at ss_hot, comparator 5 keeps +3.9 or -4.0 mV of offset after a 1 or a 0, about 0.18 LSB of DNL that tracks the signal near Nyquist. After 300 ps it repeats its last decision.
      - High
@@ -134,4 +134,49 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - A budget of six decisions at 1 mV is the wrong worst case. In a binary search at most one residue of a conversion is near zero, so six decisions at 1 mV (4210 ps at ss and -40 C) overstate one at 1 mV and five at 10 mV (2824 ps), while the metastability rate goes unstated. Widening the tail, latch or reset devices moves the decision by at most 2%.
      - High for the plan
      - The budget takes one decision at 1 mV in the worst cycle and the smallest possible residue in the other five, and prints the metastability rate that the slack leaves. Faster decisions come from the input pair and the output inverter, traded against the unit capacitor through the input capacitance.
-     - The sizer's budget puts the 1 mV decision in each cycle in turn, the others at the smallest residue a binary search leaves them, and reports the worst with the metastability rate of its slack (designs/KIT/report.md, Timing). tests/test_timing.py checks those residues, the picks of the worst and least in both orders, a slack just either side of zero, the regeneration constant against the review's 58 ps, and that the double-tail trial keeps the latch's time constant while it gains more before the latch. Not built yet: the settling testbench that puts the near-zero residue in each cycle in turn (``catkin_sg13g2:spec:settling``).
+     - The sizer's budget puts the 1 mV decision in each cycle in turn, the others at the smallest residue a binary search leaves them, and reports the worst with the metastability rate of its slack (designs/KIT/report.md, Timing). tests/test_timing.py checks those residues, the picks of the worst and least in both orders, a slack just either side of zero, the regeneration constant against the review's 58 ps. Not built yet: the settling testbench that puts the near-zero residue in each cycle in turn (``catkin_sg13g2:spec:settling``).
+
+Findings on the comparator's topology and the converter's remaining cells
+-------------------------------------------------------------------------
+
+A transistor-level study of a double-tail comparator at the slow-cold crossing (R16), and a reading of the plan of the DAC drivers, OR gates, bootstrapped switch, clock generator and calibration mode with hand calculations and short ngspice runs on the SG13G2 models (R17 to R21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R16
+     - A double-tail comparator with comparator 5's input pair decides only 1.37 to 1.64 times faster than the StrongARM at ss, -40 C and 1.08 V, and no faster at tt, at about six times the energy and a tenth of the trim reach. The sizer's model had put it at 1.9 times.
+     - High for the plan
+     - The StrongARM stays. The crossing is closed, or shown out of reach, by the clock generator, which states the margin that d and ready need and sets the sampling pulse at each corner. The sizer's double-tail trial is dropped.
+     - The double-tail model and its trial are gone from src/catkin_sizer/timing.py and designs/KIT/report.md (Trials). Not built yet: the clock generator (``unbuilt:adc:clock_ready``) and the settling testbench at ss, -40 C and 1.08 V with the near-zero residue in each cycle in turn (``unbuilt:study:corner_crossings``).
+   * - R17
+     - The OR delay is sized from the bare comparator output, while the DAC driver sits behind a buffer of about 101 ps at ss_hot. With an OR delay of 1.2 times the RC settling, bit 5's OR fires when about 9 of its 16 LSB are still to settle.
+     - High
+     - Each bit's settling is measured from its comparator's output edge, through the buffer and the driver, and its OR delay is sized above that with margin. The settling goals and the or_delay_b3 patch use the same edge.
+     - Not built yet: the OR gates and drivers (``unbuilt:sizer:or_delays``), the settling predictions (``unbuilt:predictions:settling``), the settling testbench (``catkin_sg13g2:spec:settling``) and the fault (``unbuilt:fault:or_delay_b3``).
+   * - R18
+     - The sampling switch's channel charge and gate feedthrough drop the top plates by 140 to 210 mV over the corners (168 to 176 mV at tt on 96 fF), so comparator 5 works below its 0.70 V floor and every Vcm prediction is 7 to 10 times its 20 mV tolerance off. The pedestal's slope of -39 to -53 mV/V shrinks the sampled difference by 3.9 to 5.3%.
+     - High
+     - The sizer takes the pedestal from the tables as the first step of the trajectory, chooses Vcm_in for the top plates after it, and sizes S0 at that level. The slope enters the full-scale bound.
+     - Not built yet: the bootstrapped switch and its testbench (``unbuilt:sizer:bootstrap``) and the settling testbench that reads vcm_c5 on the converter (``catkin_sg13g2:spec:settling``).
+   * - R19
+     - The converter's full scale differs from the testbench's by several percent at every corner, so INL against the testbench's LSB is 0.92 to 1.71 LSB at codes 16 and 48 for a perfect converter, and an input set at a nominal transition gives comparator 4 a residue of 28 to 37 mV instead of 1 mV.
+     - High
+     - INL is taken against the end-point line of the measured transitions T(1) and T(63), and every near-zero residue is found by bisection of the input on the converter.
+     - The behavioural loop already takes INL against the end-point line (src/catkin_sizer/behaviour.py, tests/test_behaviour.py). Not built yet: the carry and settling testbenches (``catkin_sg13g2:spec:carry_inl``, ``catkin_sg13g2:spec:settling``).
+   * - R20
+     - Three corners of the fft, settling and carry testbenches take about 42 CPU-minutes against the converter's line of 22, and CI then needs 115 to 120 CPU-minutes, 60 to 62 minutes on 2 cores.
+     - High
+     - One extracted fft run is timed before the testbenches are written and the line is set from it. The comparator testbenches stay within their 18 CPU-minutes, each fault simulates only the row that it must fail, and bisections stop at the resolution the row needs.
+     - .ci/run prints each step's wall and CPU time. The comparator testbenches' print steps are set from recorded comparisons at a fine and a coarse step, each named in its testbench. The converter's testbenches and their timed run are not built yet (``catkin_sg13g2:spec:sndr``).
+   * - R21
+     - A fixed VB near threshold cannot serve calibration at cold: a starving device at 0.45 V carries 3.2 uA at ff_cold and 0.09 uA at ss and -40 C, so five OR delays take about 90 ns against the 40 ns period at fs/8, and in normal mode they grow by about 670 ps at the crossing.
+     - High
+     - The OR delays of both modes come from a bias that tracks the corner, or from switched load capacitance. The sizer computes both modes' delays at every corner and at the crossing, with at least eight S0 time constants and a conversion within the calibration period in calibration mode.
+     - Not built yet: the OR gates and their bias (``unbuilt:sizer:or_delays``) and the short calibration at ss and -40 C in the corner study (``unbuilt:study:corner_crossings``).

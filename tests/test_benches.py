@@ -23,7 +23,7 @@ SOURCE_LINES = {
     "vinp inp 0 {vcm+vin/2}": "vinp inp_source 0 {vcm+vin/2}\nvshift inp inp_source ",
     "vinp_c5 inp_c5 0 {vcm_c5+vin_c5/2}": "vinp_c5 inp_source 0 {vcm_c5+vin_c5/2}\nvshift inp_c5 inp_source ",
 }
-DECISION_TRAN = "reset\ntran 1p 1.5n\n"
+DECISION_TRAN = "reset\ntran 5p 1.5n\n"
 
 
 def shifted(deck, millivolts):
@@ -57,7 +57,7 @@ def waveform_decision(run_bench, deck, tran, output, figure):
 
 def test_decision_time_against_waveform(run_bench):
     print("comparator: decision time from meas against the waveform read in Python")
-    waveform_decision(run_bench, only_own_vcm(COMPARATOR), "  tran 1p 3n\n", "outp", "decision_ps_vcm070")
+    waveform_decision(run_bench, only_own_vcm(COMPARATOR), "  tran 5p 3n\n", "outp", "decision_ps_vcm070")
 
 
 @pytest.mark.parametrize("planted", [8, -8])

@@ -17,7 +17,7 @@ vdd vdd 0 1.2
 vin in 0 pulse(0 1.2 0 20p 20p 200p 440p)
 c1 out 0 5f
 .control
-tran 0.1p 20n
+tran 0.1p 4n
 .endc
 .end
 """

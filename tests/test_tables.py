@@ -184,12 +184,24 @@ def test_missing_table_names_command(tmp_path):
 # One point of each kit, simulated alone
 POINTS = {
     "sg13g2": {"device": "sg13_lv_nmos", "length": 0.13, "vgs": 0.6, "vds_index": 4},
-    "sky130": {"device": "sky130_fd_pr__nfet_01v8", "length": 0.15, "vgs": 0.9, "vds_index": 4},
+    "sky130": {"device": "sky130_fd_pr__nfet_01v8", "length": 0.15, "vgs": 0.9, "vds_index": 3},
 }
 SINGLE = {
-    "sg13g2": ("ids", "gm", "gds", "gmb", "vth", "cgg", "cgsol", "cgdol", "sid"),
-    "sky130": ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgso", "cgdo"),
+    "sg13g2": ("ids", "gm", "vth", "cgg", "cgsol", "cgdol", "sid"),
+    "sky130": ("id", "gm", "vth", "cgg", "cgso", "cgdo"),
 }
+DIFFERENCE_STEP = 0.001
+
+# Tighten the single run's solver: at the default reltol a DC sweep point can stop 1e-4 short, which is 1% of a
+# 2 mV difference
+SINGLE_OPTIONS = ".options reltol=1e-7"
+
+
+def single_run(folder, kit_data, deck):
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment(kit_data))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
 
 
 @pytest.mark.parametrize("kit", ["sg13g2", "sky130"])
@@ -203,32 +215,43 @@ def test_table_against_own_ngspice_run(tmp_path, kit):
                          custom_grid=Grid((("tt", 27),), (point["length"],), (0.0,)))
     table = Table(built[0])
 
-    # Simulate the point alone: an operating point and a noise analysis of one device
+    # Simulate the point alone: an operating point, a noise analysis, and sweeps of VGS and VDS by 1 mV either way
     models, _ = tables.model_lines(kit_data, point["device"], "tt")
     instance = settings["instance"].format(name="x1")
     prints = " ".join(f"@{instance}[{name}]" for name in SINGLE[kit])
+    step = DIFFERENCE_STEP
     deck = "\n".join(["* one table point"] + models + [
-        ".temp 27",
+        ".temp 27", SINGLE_OPTIONS,
         tables.instance_line(kit_data, point["device"], "x1", "dm", "g", "0", "0", 1, point["length"]),
         "vm dm d 0", f"vd d 0 {vds}", f"vg g 0 dc {point['vgs']} ac 1", "h1 out 0 vm 1",
         ".control", "op", f"print {prints}", "set sqrnoise", "noise v(out) vg lin 2 1 2", "setplot noise1",
-        "print onoise_spectrum", ".endc", ".end", ""])
+        "print onoise_spectrum", "set numdgt=12",
+        f"dc vg {point['vgs'] - step} {point['vgs'] + step} {2 * step}", "print i(vm)",
+        f"dc vd {vds - step} {vds + step} {2 * step}", "print i(vm)", ".endc", ".end", ""])
     folder = prepare_folder(tmp_path / "single", kit_data)
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment(kit_data))
-    values = {match.group(1): float(match.group(2)) for match in re.finditer(r"@\S+\[(\w+)\] = (\S+)", result.stdout)}
-    spectrum = re.findall(r"^0\s+1\.000000e\+00\s+(\S+)", result.stdout, re.M)
-    assert values and spectrum, result.stdout[-2000:]
+    output = single_run(folder, kit_data, deck)
+    values = {match.group(1): float(match.group(2)) for match in re.finditer(r"@\S+\[(\w+)\] = (\S+)", output)}
+    sweeps = [float(value) for part in output.split("DC transfer characteristic")[1:]
+              for value in re.findall(r"^[01]\s+\S+\s+(\S+)\s*$", part, re.M)]
+    spectrum = re.findall(r"^0\s+1\.000000+e\+00\s+(\S+)", output, re.M)
+    assert values and len(sweeps) == 4 and spectrum, output[-2000:]
+
+    # Differentiate the terminal current, which the model's own gm does not give behind series resistance
+    terminal_gm = (sweeps[0] - sweeps[1]) / (2 * step)
+    terminal_gds = (sweeps[2] - sweeps[3]) / (2 * step)
+    current = values["ids" if kit == "sg13g2" else "id"]
+    print(f"tables: single run gm/ID {terminal_gm / current:.4f} /V at the terminals, "
+          f"{values['gm'] / current:.4f} /V from the model's gm")
 
     # Compare every stored quantity that the single run gives
     lookup = {name: table.lookup(name, point["length"], point["vgs"], vds) for name in tables.QUANTITIES}
     if kit == "sg13g2":
-        single = {"id": values["ids"], "gmb": values["gmb"], "vt": values["vth"],
-                  "cgg": values["cgg"] + values["cgsol"] + values["cgdol"], "sth": values["sid"]}
+        single = {"id": values["ids"], "vt": values["vth"], "cgg": values["cgg"] + values["cgsol"] + values["cgdol"],
+                  "sth": values["sid"]}
     else:
-        single = {"id": values["id"], "gmb": values["gmbs"], "vt": values["vth"],
-                  "cgg": values["cgg"] + values["cgso"] + values["cgdo"]}
-    single.update(gm=values["gm"], gds=values["gds"])
+        single = {"id": values["id"], "vt": values["vth"], "cgg": values["cgg"] + values["cgso"] + values["cgdo"]}
+    single.update({"gm/id": terminal_gm / current, "gds": terminal_gds})
+    lookup["gm/id"] = table.lookup("gm/id", point["length"], point["vgs"], vds)
     for name, value in single.items():
         print(f"tables: {name} table {lookup[name]:.5g}, single run {value:.5g}")
         assert lookup[name] == pytest.approx(abs(value), rel=0.01), name
@@ -242,6 +265,25 @@ def test_table_against_own_ngspice_run(tmp_path, kit):
     gamma = lookup["sth"] / (4 * BOLTZMANN * 300.15 * lookup["gm"])
     print(f"tables: channel noise is 4 k T gm times {gamma:.2f}")
     assert 0.6 < gamma < 2.0
+
+
+def test_sizer_grid_has_no_noise(tmp_path):
+    print("tables: a table of the sizer's grid holds no SKY130 noise, and a noise lookup on it fails")
+    kit_data = load_kit("sky130")
+    device = "sky130_fd_pr__nfet_01v8"
+    sweep = tables.Sweep(device, "tt", 27, 0.15, 0.0)
+    assert "noise v(o8)" not in tables.sweep_deck(kit_data, sweep, noise=False)
+    assert "noise v(o8)" in tables.sweep_deck(kit_data, sweep, noise=True)
+    arrays = {name: np.ones((1, 1, 1, 3)) for name in tables.QUANTITIES}
+    arrays["sth"] = arrays["sfl"] = np.full((1, 1, 1, 3), np.nan)
+    path = tmp_path / "sizer.npz"
+    np.savez(path, header=np.array(json.dumps({"device": device, "noise": "none on the sizer grid"})),
+             length=np.array([0.15]), vsb=np.array([0.0]), vds=np.array([0.8]), vgs=np.array([0.0, 0.5, 1.0]), **arrays)
+    table = Table(path)
+    assert table.lookup("gm/id", 0.15, 0.5, 0.8) == pytest.approx(1.0)
+    for name in ("sth", "sfl", "sth/gm"):
+        with pytest.raises(TableError, match="no s(th|fl) in this table"):
+            table.lookup(name, 0.15, 0.5, 0.8)
 
 
 def test_pelgrom_fit_exact():

@@ -129,20 +129,3 @@ def test_operating_point_without_tail_fails(timing):
     starved["tail"]["w"] = 1e-6
     with pytest.raises(TimingError, match="no tail node"):
         timing.operating_point(tt, 0.70, starved)
-
-
-def test_double_tail_trial_against_strongarm(timing):
-    print("timing: the double-tail trial gains more before its latch and skips the latch nodes' fall, but keeps "
-          "the latch's time constant")
-    cold = timing.sizer.crossing
-    strongarm = timing.decision(cold, 0.80, 1e-3)
-    timing.double_tail = True
-    try:
-        double = timing.decision(cold, 0.80, 1e-3)
-    finally:
-        timing.double_tail = False
-    print(f"timing: at the crossing StrongARM {strongarm.total * 1e12:.0f} ps (gain {strongarm.gain:.1f}), "
-          f"double tail {double.total * 1e12:.0f} ps (gain {double.gain:.1f})")
-    assert double.gain > 4 * strongarm.gain
-    assert double.tau == pytest.approx(strongarm.tau, rel=0.15)
-    assert double.total < strongarm.total

@@ -383,6 +383,15 @@ def sized_devices(base, size):
     return devices
 
 
+# What holds the decision model on each kit
+DECISION_CHECKS = {
+    "sg13g2": "The decision testbench holds the model within 30% on all six extracted comparators at tt and ss_hot "
+              "(goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0).",
+    "sky130": "No testbench holds the model on this kit yet, because its comparators have no layout and no decision "
+              "testbench runs on their schematics.",
+}
+
+
 def timing_lines(sizer, design):
     """The per-cycle budget at ss_hot and at the slow-cold crossing, the sampling pulse and the trials."""
     timing = timing_for(sizer, design)
@@ -395,9 +404,8 @@ def timing_lines(sizer, design):
         f"DAC settling to {SETTLING_LSB} LSB and its OR delay (paper, equation 1). The decision comes from a model of "
         "the StrongARM on the tables: the input pair runs above its triode tail, the drains integrate one latch "
         "threshold, the latch nodes fall to VDD/2 and pull the drains down with them, the latch regenerates the input "
-        "times the preamplifier gain to VDD/2 with its time constant, and the output inverter rises to 0.7 VDD. The "
-        "decision testbench holds the model within 30% on all six extracted comparators (rows decision_tt_c5 to c0 "
-        "and decision_ss_hot_c5 to c0). In a binary search only one residue of a conversion can be near zero, so each "
+        "times the preamplifier gain to VDD/2 with its time constant, and the output inverter rises to 0.7 VDD. "
+        f"{DECISION_CHECKS[sizer.kit]} In a binary search only one residue of a conversion can be near zero, so each "
         "table takes the cycle whose 1 mV decision gives the longest conversion, and the other cycles at the "
         f"smallest residue they can see. The six cycles have {available:.0f} ps, the period less the sampling pulse "
         "and the margin before the next clock.",
@@ -447,38 +455,39 @@ def timing_lines(sizer, design):
 
 
 def trial_lines(sizer, design):
-    """Conversion times of higher Vcm_in, of wider input pairs and inverters, and of a double-tail comparator, tried
-    in the model (design review R11, R12, R15)."""
+    """Conversion times of higher Vcm_in and of wider input pairs and inverters, tried in the model (design review
+    R11, R12, R15)."""
     slow = next(corner for corner in design.corners if corner.name == "ss_hot")
     available = timing_for(sizer, design).available() * 1e12
+    ceiling = sizer.settings["vcm_in_ceiling"]
+    higher = sorted({round((design.vcm_in + ceiling) / 2, 2), ceiling} - {design.vcm_in})
+    trials = [("design point", design.vcm_in, 1.0)]
+    trials += [(f"Vcm_in {value:.2f} V", value, 1.0) for value in higher]
+    trials += [("pairs and inverters twice as wide", design.vcm_in, 2.0)]
+    if higher:
+        tried = f"The model was run again with Vcm_in of {' and '.join(f'{value:.2f} V' for value in higher)}, and "
+    else:
+        tried = (f"Vcm_in sits at its ceiling of {ceiling:.2f} V, so no higher Vcm_in is tried. "
+                 "The model was run again ")
     lines = [
         "",
         "### Trials",
         "",
-        "The model was run again with a higher Vcm_in, with input pairs and output inverters twice as wide, whose "
-        "input capacitance doubles the comparators' share of the load and so raises Cu, and with a double-tail "
-        "comparator of the same pair, tail and latch devices. The double-tail comparator is a trial in the model only: "
-        "no double-tail cell is drawn or simulated. The worst conversion is given at ss_hot and at the crossing, "
+        f"{tried}with input pairs and output inverters twice as wide, whose input capacitance doubles the "
+        "comparators' share of the load and so raises Cu. The worst conversion is given at ss_hot and at the crossing, "
         f"against {available:.0f} ps.",
         "",
         "| Trial | Vcm_in (V) | Cu (fF) | ss_hot (ps) | Crossing (ps) |",
         "|---|---|---|---|---|",
     ]
-    ceiling = sizer.settings["vcm_in_ceiling"]
-    higher = sorted({round((design.vcm_in + ceiling) / 2, 2), ceiling} - {design.vcm_in})
-    trials = [("design point", design.vcm_in, 1.0, False)]
-    trials += [(f"Vcm_in {value:.2f} V", value, 1.0, False) for value in higher]
-    trials += [("pairs and inverters twice as wide", design.vcm_in, 2.0, False),
-               ("double-tail comparator, model only", design.vcm_in, 1.0, True)]
     closing = []
-    for name, vcm_in, scale, double_tail in trials:
+    for name, vcm_in, scale in trials:
         widths = design.comparator.widths or None
         trial = design
         if (vcm_in, scale) != (design.vcm_in, 1.0):
             trial = sizer.size(vcm_in=vcm_in, pair_scale=scale, widths=widths)
             trial.comparator_sizes = getattr(design, "comparator_sizes", None)
         timing = timing_for(sizer, trial)
-        timing.double_tail = double_tail
 
         # Widen the pair and the output inverter of every comparator for the wide trial
         if scale != 1.0:

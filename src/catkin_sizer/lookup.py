@@ -59,6 +59,10 @@ class Table:
     def grid_values(self, expression):
         """The named quantity or ratio on the whole grid."""
         key = expression.lower().replace(" ", "")
+        for name in QUANTITIES:
+            if name in key and np.all(np.isnan(self.data[name])):
+                raise TableError(f"{self.path.name}: no {name} in this table (noise: {self.header.get('noise')}); "
+                                 f"build it with catkin-sizer tables --grid full")
         if key in self.data:
             return self.data[key]
         if key in NAMED:

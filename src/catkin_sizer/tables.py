@@ -16,10 +16,15 @@ VGS_STEP = 0.01
 PROCESSES = ("tt", "ss", "ff")
 GRIDS = ("full", "sizer")
 
+# Move one terminal of a device copy by this much either way, so that gm, gds and gmb are central differences of
+# the terminal current. The models' own gm reads the inner nodes, inside the series and body resistors.
+TERMINAL_STEP = 0.001
+COPIES = (("gate", "up"), ("gate", "down"), ("drain", "up"), ("drain", "down"), ("bulk", "up"), ("bulk", "down"))
+
 # Operating-point variables saved from each kit's device model
 SAVED = {
-    "sg13g2": ("ids", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "sid", "sfl"),
-    "sky130": ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "capbd"),
+    "sg13g2": ("ids", "vth", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "sid", "sfl"),
+    "sky130": ("id", "vth", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "capbd"),
 }
 
 
@@ -104,7 +109,11 @@ def instance_line(kit_data, device, name, drain, gate, source, bulk, width, leng
     return f"{name} {drain} {gate} {source} {bulk} {device} w={width:g} l={length:g} nf=1"
 
 
-def sweep_deck(kit_data, sweep):
+def copy_source(index, terminal, direction):
+    return f"vd{index}{terminal[0]}{direction[0]}"
+
+
+def sweep_deck(kit_data, sweep, noise=True):
     """One ngspice deck: eight devices at the eight VDS values, VGS swept, at one L and VSB."""
     settings = device_settings(kit_data, sweep.device)
     sign = 1 if settings["polarity"] == "n" else -1
@@ -121,6 +130,23 @@ def sweep_deck(kit_data, sweep):
     lines.append("vg g 0 dc 0 ac 1")
     lines.append(f"vb b 0 {-sign * sweep.vsb:g}")
 
+    # Copies with one terminal moved, each on a drain source of its own
+    lines.append(f"vgateup gateup g {sign * TERMINAL_STEP:g}")
+    lines.append(f"vgatedown gatedown g {-sign * TERMINAL_STEP:g}")
+    lines.append(f"vbulkup bulkup b {-sign * TERMINAL_STEP:g}")
+    lines.append(f"vbulkdown bulkdown b {sign * TERMINAL_STEP:g}")
+    for index, vds in enumerate(vds_values, 1):
+        for terminal, direction in COPIES:
+            step = TERMINAL_STEP if direction == "up" else -TERMINAL_STEP
+            drain_voltage = vds + step if terminal == "drain" else vds
+            gate = f"gate{direction}" if terminal == "gate" else "g"
+            bulk = f"bulk{direction}" if terminal == "bulk" else "b"
+            source = copy_source(index, terminal, direction)
+            node = f"d{index}{terminal[0]}{direction[0]}"
+            lines.append(instance_line(kit_data, sweep.device, f"x{index}{terminal[0]}{direction[0]}", node, gate, "0", bulk,
+                                       1, sweep.length))
+            lines.append(f"{source} {node} 0 {sign * drain_voltage:g}")
+
     # Drain currents summed into one output for the noise analyses
     lines.append("h1 o1 0 vd1 1")
     for index in range(2, len(vds_values) + 1):
@@ -129,11 +155,13 @@ def sweep_deck(kit_data, sweep):
     # Sweep and save
     saves = " ".join(f"@{settings['instance'].format(name=f'x{index}')}[{name}]"
                      for index in range(1, len(vds_values) + 1) for name in SAVED[kit_data["name"]])
+    currents = " ".join(f"i({copy_source(index, terminal, direction)})"
+                        for index in range(1, len(vds_values) + 1) for terminal, direction in COPIES)
     lines.append(".control")
-    lines.append(f"save {saves}")
+    lines.append(f"save {saves} {currents}")
     lines.append(f"dc vg 0 {sign * settings['vgs_max']:g} {sign * VGS_STEP:g}")
     lines.append("write run.raw")
-    if kit_data["tables"]["noise"] == "analysis":
+    if noise and kit_data["tables"]["noise"] == "analysis":
         lines += noise_loop(kit_data, sweep, settings, sign)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -221,23 +249,28 @@ def read_noise(path, devices, points):
     return thermal, flicker
 
 
-def read_sweep(kit_data, sweep, folder):
-    """The quantities of one sweep, shaped (VDS, VGS), per 1 um of width."""
+def read_sweep(kit_data, sweep, folder, noise=True):
+    """The quantities of one sweep, shaped (VDS, VGS), per 1 um of width. Noise that was not analysed is NaN."""
     settings = device_settings(kit_data, sweep.device)
+    sign = 1 if settings["polarity"] == "n" else -1
     points = len(vgs_axis(settings))
     devices = len(settings["vds"])
     names = SAVED[kit_data["name"]]
     saved = [f"{settings['instance'].format(name=f'x{index}')}[{name}]" for index in range(1, devices + 1) for name in names]
-    raw = read_raw(Path(folder) / "run.raw", saved, points)
+    currents = [f"i({copy_source(index, terminal, direction)})" for index in range(1, devices + 1) for terminal, direction in COPIES]
+    raw = read_raw(Path(folder) / "run.raw", saved + currents, points)
 
     # Gather each operating-point variable into (VDS, VGS)
     def variable(name):
         return np.array([raw[f"{settings['instance'].format(name=f'x{index}')}[{name}]"] for index in range(1, devices + 1)])
 
+    # Drain current of every copy into its drain, positive for both polarities
+    def copy_current(terminal, direction):
+        return np.array([-sign * raw[f"i({copy_source(index, terminal, direction)})"] for index in range(1, devices + 1)])
+
     result = {}
     if kit_data["name"] == "sg13g2":
         result["id"] = np.abs(variable("ids"))
-        result["gmb"] = variable("gmb")
         result["cgg"] = variable("cgg") + variable("cgsol") + variable("cgdol")
         result["cgs"] = variable("cgs") + variable("cgsol")
         result["cgd"] = variable("cgd") + variable("cgdol")
@@ -247,14 +280,20 @@ def read_sweep(kit_data, sweep, folder):
     else:
         # BSIM4 gives cgs and cgd as matrix terms, negative for a positive capacitance
         result["id"] = np.abs(variable("id"))
-        result["gmb"] = variable("gmbs")
         result["cgg"] = variable("cgg") + variable("cgso") + variable("cgdo")
         result["cgs"] = -variable("cgs") + variable("cgso")
         result["cgd"] = -variable("cgd") + variable("cgdo")
         result["cdd"] = variable("cdd") + variable("cgdo") + variable("capbd")
-        result["sth"], result["sfl"] = read_noise(Path(folder) / "noise.txt", devices, points)
-    result["gm"] = variable("gm")
-    result["gds"] = variable("gds")
+        if noise:
+            result["sth"], result["sfl"] = read_noise(Path(folder) / "noise.txt", devices, points)
+        else:
+            result["sth"] = result["sfl"] = np.full((devices, points), np.nan)
+
+    # Central differences at the terminals
+    step = 2 * TERMINAL_STEP
+    result["gm"] = (copy_current("gate", "up") - copy_current("gate", "down")) / step
+    result["gds"] = (copy_current("drain", "up") - copy_current("drain", "down")) / step
+    result["gmb"] = (copy_current("bulk", "down") - copy_current("bulk", "up")) / step
     result["vt"] = np.abs(variable("vth"))
     return result
 
@@ -270,6 +309,12 @@ def build_tables(kit, grid="sizer", out=None, workers=None, devices=None, custom
     if custom_grid is not None:
         grid = "custom"
 
+    # Skip the noise analyses on the sizer's grid, which reads no noise; they take most of a SKY130 sweep
+    noise = grid != "sizer"
+    noise_method = kit_data["tables"]["noise"]
+    if not noise and noise_method == "analysis":
+        noise_method = "none on the sizer grid"
+
     # Write every deck in a folder of its own
     decks = []
     sweeps = []
@@ -281,7 +326,7 @@ def build_tables(kit, grid="sizer", out=None, workers=None, devices=None, custom
                     folder = prepare_folder(out / "runs" / sweep.name, kit_data)
                     for stale in ("run.raw", "noise.txt", "run.log"):
                         (folder / stale).unlink(missing_ok=True)
-                    (folder / "deck.sp").write_text(sweep_deck(kit_data, sweep))
+                    (folder / "deck.sp").write_text(sweep_deck(kit_data, sweep, noise))
                     decks.append(folder / "deck.sp")
                     sweeps.append((sweep, folder))
     progress(f"tables: {len(decks)} ngspice runs for {kit} on the {grid} grid, {workers or os.cpu_count()} at a time")
@@ -298,7 +343,7 @@ def build_tables(kit, grid="sizer", out=None, workers=None, devices=None, custom
                 if (sweep.device, sweep.process, sweep.temperature) != (device, process, temperature):
                     continue
                 position = (points.lengths.index(sweep.length), points.vsb.index(sweep.vsb))
-                for name, values in read_sweep(kit_data, sweep, folder).items():
+                for name, values in read_sweep(kit_data, sweep, folder, noise).items():
                     arrays[name][position] = values
             _, files = model_lines(kit_data, device, process)
             header = {
@@ -311,7 +356,7 @@ def build_tables(kit, grid="sizer", out=None, workers=None, devices=None, custom
                 "grid": grid,
                 "model_files": files,
                 "ngspice": version,
-                "noise": kit_data["tables"]["noise"],
+                "noise": noise_method,
                 "width_um": 1.0,
                 "units": {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vt": "V", "cgg": "F", "cgs": "F", "cgd": "F",
                           "cdd": "F", "sth": "A2/Hz", "sfl": "A2/Hz at 1 Hz"},

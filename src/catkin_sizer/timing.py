@@ -64,7 +64,6 @@ class Timing:
         self.settings = sizer.settings
         self.length = sizer.settings["comparator_pair_length"]
         self.cycle_devices = None
-        self.double_tail = False
 
     def capacitance(self, role, corner, size, quantity, vgs, vds):
         return size["w"] * self.sizer.lookup(role, corner, quantity, size["l"], vgs, vds, 0.0)
@@ -90,12 +89,10 @@ class Timing:
     def decision(self, corner, vcm, residue, output_load=None, devices=None):
         """A StrongARM decision: the drains integrate one latch threshold, the latch nodes and the drains below them
         fall to VDD/2, the latch regenerates the input times the preamplifier gain to VDD/2, and the output
-        inverter rises to 0.7 VDD. With double_tail set, the double-tail comparator's decision instead."""
+        inverter rises to 0.7 VDD."""
         if residue <= 0:
             raise TimingError(f"decision: a residue must be positive, got {residue}")
         devices, vdd, half = devices or self.devices, corner.vdd, corner.vdd / 2
-        if self.double_tail:
-            return self.double_tail_decision(corner, vcm, residue, output_load, devices)
         pair = devices["input"]
         current, ratio, _ = self.operating_point(corner, vcm, devices)
         threshold = self.latch_threshold(corner, devices)
@@ -117,37 +114,6 @@ class Timing:
         gain = ratio * threshold
         regeneration = tau * math.log(max(half / (gain * residue), 1.0))
         return Stage(integration, fall, regeneration, self.output_rise(corner, devices, output_load), tau, gain)
-
-    def double_tail_decision(self, corner, vcm, residue, output_load, devices):
-        """A double-tail decision, a trial in the model only (Schinkel's comparator, not drawn).
-
-        The pair discharges its drains from VDD until the NMOS devices that hold the latch nodes low turn off, one
-        threshold above ground; a PMOS tail as wide as the clocked tail then charges the latch nodes to one NMOS
-        threshold, and the latch regenerates. The first gain is gm/ID of the pair times the drains' swing, the
-        second the holding devices' gm/ID at threshold times the latch nodes' swing. The holding devices take the
-        latch NMOS sizes, and the first stage keeps the pair, tail, resets and varactors."""
-        vdd, half = corner.vdd, corner.vdd / 2
-        pair, holding = devices["input"], devices["latch_n"]
-        threshold = self.latch_threshold(corner, devices)
-        current, ratio, _ = self.operating_point(corner, vcm, devices, (vdd + threshold) / 2)
-
-        # Discharge the first stage's drains to the holding devices' threshold
-        drain = (self.capacitance("nmos", corner, pair, "cdd", vcm, half)
-                 + self.capacitance("nmos", corner, holding, "cgg", half, half)
-                 + self.varactor_capacitance(corner, devices["varactor"])
-                 + self.capacitance("pmos", corner, devices["reset"], "cdd", 0.0, 0.0) + self.drain_wiring)
-        integration = drain * (vdd - threshold) / current
-
-        # Charge the latch nodes to one threshold through the PMOS tail, then regenerate
-        latch = self.latch_capacitance(corner, devices) + self.capacitance("nmos", corner, holding, "cdd", 0.0, half)
-        tail = devices["tail"]
-        charge = tail["w"] * self.sizer.lookup("pmos", corner, "id", tail["l"], vdd, half, 0.0) / 2
-        rise = latch * threshold / charge
-        holding_ratio = self.sizer.lookup("nmos", corner, "gm/id", holding["l"], threshold, half, 0.0)
-        gain = ratio * (vdd - threshold) * holding_ratio * threshold
-        tau = latch / self.latch_conductance(corner, devices)
-        regeneration = tau * math.log(max(half / (gain * residue), 1.0))
-        return Stage(integration, rise, regeneration, self.output_rise(corner, devices, output_load), tau, gain)
 
     def latch_capacitance(self, corner, devices):
         """Latch node capacitance: both latch devices, the output inverter's gates and the wiring."""

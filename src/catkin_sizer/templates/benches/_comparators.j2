@@ -16,7 +16,7 @@ cloadn_{{ c.name }} outn_{{ c.name }} 0 {{ load }}
 {%- endfor %}
 {%- endmacro %}
 
-{%- macro bisect(comparators, parameter, low, high, steps, sense, step="2p", stop="1.1n") -%}
+{%- macro bisect(comparators, parameter, low, high, steps, sense, step="20p", stop="1.1n") -%}
 {%- for c in comparators %}
 set low_{{ c.name }} = "{{ low }}"
 set high_{{ c.name }} = "{{ high }}"

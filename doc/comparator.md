@@ -245,6 +245,21 @@ The mismatch testbench of that landing found comparator 5's offset at 0.70 V by 
 
 The hand estimate was 8.1 mV. The trim covers 2.41 times three sigmas at tt in the signoff run (the goal trim_over_3sigma_c5).
 
+### Print steps
+
+ngspice caps its own time step at a tran command's print step, so the print step sets most of a testbench's CPU time. Each testbench's step was chosen by running its deck from the clean-clone `signoff run signoff/catkin_sg13g2.toml` of commit 9f1dcff (extracted R and C netlists) again with ngspice alone, one thread a run, at the old and the new step, on 2026-12-21 beside other runs on the 8-core machine. The CPU times are of those runs.
+
+| Testbench | Corner | Before | CPU-s | Now | CPU-s | Largest change of a printed figure |
+|---|---|---|---|---|---|---|
+| trim | tt | 2 ps, 14 and 12 bisection steps | 321 | 20 ps, 12 and 10 steps | 100 | trim ranges 1.3% lower (range_c4_mv 55.38 to 54.68), residual 0.009 to 0.037 mV |
+| mismatch, sample 1 | tt | 5 ps | 21.0 | 20 ps | 15.7 | none of the six offsets |
+| decision | tt | 5 ps search, 1 ps timing | 43.5 | 20 ps search, 5 ps timing | 18.6 | 0.8% (decision_c0_ps 292.9 to 295.0) |
+| memory | ss_hot | 2 ps, 14 steps | 342 | 20 ps, 12 steps | 76 | 0.01 mV (memory_c1_mv -0.049 to -0.039) |
+| comparator | tt | 2 ps search, 1 ps timing, 14 steps | 134 | 20 ps search, 5 ps timing, 12 steps | 29 | 0.4% (decision_ps_vcm090 293.6 to 294.6), offsets within 0.04 mV |
+| vcm | tt | 1 ps | 67 | 20 ps | not timed | at 10 ps and 50 ps every Vcm and the kickback were within 0.01 mV of 1 ps |
+
+Each change is far inside the margin of the row or goal that reads the figure. The coarser trim step lowers the ranges, so it errs on the safe side of the trim rows.
+
 ### Guard-ring check
 
 `make check-guard-rings` runs src/catkin_sizer/checks/guard_ring.py on every comparator GDS in build/gds. For each cell named catkin_cmp_*, it finds the input-pair halves and the latch devices by the instance names that the GDS writer attaches (GDS property 61), and requires every gate of theirs to lie in the hole of a closed ring of p+ tap, contacted to Metal1 and joined through the metal stack to the vss label. It prints one verdict line a cell and exits non-zero on any failure, on a missing or unreadable file, and on a file with no comparator cell.

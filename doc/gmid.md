@@ -17,14 +17,15 @@ VGS runs in 10 mV steps up to VDD + 10%, the ff corner's supply, and VDS takes e
 
 | Quantity | Unit | SG13G2 (PSP) | SKY130 (BSIM4) |
 |---|---|---|---|
-| id, gm, gds, gmb, vt | A, S, V | operating-point values | operating-point values |
+| id, vt | A, V | operating-point values | operating-point values |
+| gm, gds, gmb | S | central differences of the terminal drain current | central differences of the terminal drain current |
 | cgg | F | intrinsic cgg plus both overlaps | intrinsic cgg plus both overlaps |
 | cgs, cgd | F | intrinsic plus overlap | intrinsic (sign turned) plus overlap |
 | cdd | F | intrinsic plus overlap plus drain junction | intrinsic plus overlap plus drain junction |
-| sth | A2/Hz | channel thermal noise, the model's sid | channel part of a noise analysis at 1 Hz |
-| sfl | A2/Hz at 1 Hz | flicker noise, the model's sfl | flicker part of a noise analysis at 1 Hz |
+| sth | A2/Hz | channel thermal noise, the model's sid | channel part of a noise analysis at 1 Hz, full grid only |
+| sfl | A2/Hz at 1 Hz | flicker noise, the model's sfl | flicker part of a noise analysis at 1 Hz, full grid only |
 
-Each ngspice run sweeps one device at one L and VSB. Eight copies of the device sit at the eight VDS values, and a DC sweep of VGS gives all of them at once. On SKY130 a noise analysis follows at every VGS, because BSIM4 gives no noise densities at an operating point. Runs go in parallel through spicelib, one a core, each in its own folder under build/tables/KIT/runs with `set num_threads=1` in its .spiceinit. A failed run stops the build with the path of its log.
+Each ngspice run sweeps one device at one L and VSB. Eight copies of the device sit at the eight VDS values, and a DC sweep of VGS gives all of them at once. Beside each of them, six more copies have the gate, the drain or the bulk moved 1 mV up or down, each on a drain source of its own, and gm, gds and gmb are the central differences of their drain currents. The models' own gm, gds and gmb are taken inside the series and body resistors: the SKY130 models carry a body resistor network (rbodymod = 1) and diffusion resistance, so their gm reads 2.6% (nfet_01v8) and 2.8% (pfet_01v8) above the terminal value at VGS = 0.9 V and VDS = 0.8 V, and the tables store what a circuit sees at the terminals. On SKY130 a noise analysis follows at every VGS on the full grid, because BSIM4 gives no noise densities at an operating point. The sizer reads no noise, so the sizer grid leaves the SKY130 noise out (NaN in the table, and a lookup of sth or sfl there fails). Runs go in parallel through spicelib, one a core, each in its own folder under build/tables/KIT/runs with `set num_threads=1` in its .spiceinit. A failed run stops the build with the path of its log.
 
 Note that the kit gives sky130_fd_pr__nfet_g5v0d10v5 a negative channel noise density when it is fully on. The tables keep what the kit gives, so do not read sth of that device in triode.
 
@@ -78,7 +79,7 @@ The SG13G2 figures follow the kit's own mismatch parameters, for example 5.52 mV
 
 ## Checks
 
-The tests in tests/test_tables.py hold one point of each kit to a single ngspice run of that device alone, within 1% for every stored quantity and for the noise at 1 Hz. They also hold the SG13G2 pair coefficient to a pair of another area (3 um by 0.3 um, with its own seed) within 15%, and to the kit's own threshold spread. A committed table in tests/cases (sg13_lv_nmos at tt, 27 C, two lengths and two VSB values, made by `python tests/cases/small_table.py`) serves the lookup tests.
+The tests in tests/test_tables.py hold one point of each kit to a single ngspice run of that device alone, within 1% for id, vt, cgg, gm/ID, gds and the noise at 1 Hz. The single run sweeps VGS and VDS by 1 mV either way at a reltol of 1e-7 and takes gm and gds as central differences of the drain current, which the model's own gm is not on SKY130 (the test prints both). They also hold the SG13G2 pair coefficient to a pair of another area (3 um by 0.3 um, with its own seed) within 15%, and to the kit's own threshold spread. A committed table in tests/cases (sg13_lv_nmos at tt, 27 C, two lengths and two VSB values, made by `python tests/cases/small_table.py`) serves the lookup tests.
 
 ## Build time
 

@@ -66,9 +66,9 @@ Each comparator is sized at its cycle's Vcm at tt less its own kick. Its offset 
 |---|---|---|---|---|---|---|---|---|---|
 | c5 | 768.2 | 3.2 | 0.5 | 9.79 | 37.2 | 1.29 | 309 | 523 | 859 |
 | c4 | 920.0 | 2.4 | 0.5 | 12.08 | 57.9 | 1.62 | 266 | 475 | 787 |
-| c3 | 979.8 | 2.4 | 0.5 | 12.58 | 65.1 | 1.75 | 254 | 461 | 776 |
+| c3 | 979.8 | 2.4 | 0.5 | 12.58 | 65.0 | 1.75 | 254 | 461 | 776 |
 | c2 | 994.8 | 2.4 | 0.5 | 12.72 | 66.9 | 1.78 | 252 | 459 | 774 |
-| c1 | 945.9 | 2.4 | 0.5 | 12.29 | 61.0 | 1.68 | 260 | 468 | 781 |
+| c1 | 945.9 | 2.4 | 0.5 | 12.29 | 60.9 | 1.68 | 260 | 468 | 781 |
 | c0 | 900.5 | 3.2 | 0.5 | 10.57 | 49.0 | 1.57 | 256 | 459 | 767 |
 
 At comparator 5's hand sizes and 0.70 V the model gives 8.60 mV at tt, made of 7.64 mV from the pair threshold, 1.60 mV from the pair current factor, 1.95 mV from the pair width and length, 2.63 mV from the latch NMOS, 1.50 mV from the latch PMOS. The reach over three sigmas uses the offset at ss_hot, where the reach is weakest.
@@ -97,7 +97,7 @@ A Monte Carlo of 1000 draws (seed 20261220) takes each unit capacitor with its P
 
 ## Timing
 
-Each cycle takes its decision, the buffers that carry it to the DAC drivers, and the longer of its bit's DAC settling to 0.25 LSB and its OR delay (paper, equation 1). The decision comes from a model of the StrongARM on the tables: the input pair runs above its triode tail, the drains integrate one latch threshold, the latch nodes fall to VDD/2 and pull the drains down with them, the latch regenerates the input times the preamplifier gain to VDD/2 with its time constant, and the output inverter rises to 0.7 VDD. The decision testbench holds the model within 30% on all six extracted comparators (rows decision_tt_c5 to c0 and decision_ss_hot_c5 to c0). In a binary search only one residue of a conversion can be near zero, so each table takes the cycle whose 1 mV decision gives the longest conversion, and the other cycles at the smallest residue they can see. The six cycles have 3800 ps, the period less the sampling pulse and the margin before the next clock.
+Each cycle takes its decision, the buffers that carry it to the DAC drivers, and the longer of its bit's DAC settling to 0.25 LSB and its OR delay (paper, equation 1). The decision comes from a model of the StrongARM on the tables: the input pair runs above its triode tail, the drains integrate one latch threshold, the latch nodes fall to VDD/2 and pull the drains down with them, the latch regenerates the input times the preamplifier gain to VDD/2 with its time constant, and the output inverter rises to 0.7 VDD. The decision testbench holds the model within 30% on all six extracted comparators at tt and ss_hot (goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0). In a binary search only one residue of a conversion can be near zero, so each table takes the cycle whose 1 mV decision gives the longest conversion, and the other cycles at the smallest residue they can see. The six cycles have 3800 ps, the period less the sampling pulse and the margin before the next clock.
 
 ### ss_hot
 
@@ -127,8 +127,8 @@ The longest conversion puts the near-zero residue in c0.
 | c4 | 941.1 | 21.88 | 421 | 94 | 112 | 97 | 630 | 3 |
 | c3 | 1001.0 | 21.88 | 413 | 82 | 98 | 97 | 608 | 25 |
 | c2 | 1018.1 | 21.88 | 412 | 64 | 77 | 97 | 585 | 48 |
-| c1 | 974.3 | 21.88 | 416 | 43 | 51 | 97 | 564 | 70 |
-| c0 | 941.9 | 1.00 | 759 | 0 | 0 | 48 | 807 | -174 |
+| c1 | 974.3 | 21.88 | 415 | 43 | 51 | 97 | 564 | 70 |
+| c0 | 941.9 | 1.00 | 758 | 0 | 0 | 48 | 807 | -174 |
 
 The six cycles take 3860 ps, so the slack is -60 ps, which is negative, so the conversion does not finish in time. c0 has the least slack on its sixth of the time.
 The slack on a sixth is negative at c5, c0, which borrow from the other cycles.
@@ -137,15 +137,14 @@ In the 800 ps sampling pulse the switch settles in 572 ps, and the comparators' 
 
 ### Trials
 
-The model was run again with a higher Vcm_in, with input pairs and output inverters twice as wide, whose input capacitance doubles the comparators' share of the load and so raises Cu, and with a double-tail comparator of the same pair, tail and latch devices. The double-tail comparator is a trial in the model only: no double-tail cell is drawn or simulated. The worst conversion is given at ss_hot and at the crossing, against 3800 ps.
+Vcm_in sits at its ceiling of 0.80 V, so no higher Vcm_in is tried. The model was run again with input pairs and output inverters twice as wide, whose input capacitance doubles the comparators' share of the load and so raises Cu. The worst conversion is given at ss_hot and at the crossing, against 3800 ps.
 
 | Trial | Vcm_in (V) | Cu (fF) | ss_hot (ps) | Crossing (ps) |
 |---|---|---|---|---|
 | design point | 0.80 | 4.171 | 2988 | 3860 |
 | pairs and inverters twice as wide | 0.80 | 7.278 | 3068 | 3974 |
-| double-tail comparator, model only | 0.80 | 4.171 | 2029 | 2077 |
 
-The trials that finish within the time at both corners: double-tail comparator, model only.
+No trial finishes within the time at both corners.
 
 ## Placeholders
 
