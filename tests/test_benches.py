@@ -237,3 +237,24 @@ def test_decision_bench_without_offset_prints_no_time(run_bench, sign):
     figures, _ = run_bench(shifted(DECISION, sign * 25))
     assert figures["systematic_offset_c5_mv"] == pytest.approx(-sign * 20, abs=0.1)
     assert "decision_c5_ps" not in figures
+
+
+@pytest.mark.parametrize("shifted_name", ["c5", "c4"])
+def test_full_calibration_residual_is_the_largest(tmp_path, shifted_name):
+    print(f"calibration: with comparators 5 and 4, no noise and four firings a step, a 200 mV shift on {shifted_name} "
+          "sets residual_full_mv")
+    two = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] in ("c5", "c4")]
+    deck = render("calibration", "sg13g2", two)
+    for old, new in ((".param noise=338u period=2n", ".param noise=0 period=2n"), ("set firings = 200", "set firings = 4")):
+        assert old in deck
+        deck = deck.replace(old, new)
+    line = f"vinp_{shifted_name} inp_source_{shifted_name} 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}"
+    assert line in deck
+    deck = deck.replace(line, f"vinp_{shifted_name} inp_shifted 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}\n"
+                              f"vshift inp_source_{shifted_name} inp_shifted 200m")
+    figures, _ = simulate(deck, tmp_path, cells=("catkin_cmp_c5", "catkin_cmp_c4"))
+    other = "c4" if shifted_name == "c5" else "c5"
+    assert abs(figures[f"trim_setting_full_{shifted_name}"]) > 0.99
+    assert figures["residual_full_mv"] == pytest.approx(abs(figures[f"offset_left_full_{shifted_name}_mv"]), abs=1e-9)
+    assert abs(figures[f"offset_left_full_{other}_mv"]) < 0.5 < figures["residual_full_mv"]
+

@@ -74,6 +74,20 @@ def test_garbled_raw_fails(tmp_path):
         read_raw(folder / "run.raw", ["v(a)"], 101)
 
 
+def test_sweep_without_terminal_copies_fails(tmp_path):
+    print("tables: a sweep whose raw file lacks the copies' drain currents fails, naming the missing vector")
+    kit_data = load_kit("sg13g2")
+    sweep = tables.Sweep("sg13_lv_nmos", "tt", 27, 0.13, 0.0)
+    deck = tables.sweep_deck(kit_data, sweep)
+    saves = next(line for line in deck.splitlines() if line.startswith("save "))
+    assert "i(vd1gu)" in saves and "i(vd8bd)" in saves
+    folder = prepare_folder(tmp_path / "run", kit_data)
+    (folder / "run.sp").write_text(deck.replace(saves, saves.replace(" i(vd3du)", "")))
+    subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, env=environment(kit_data), check=True)
+    with pytest.raises(TableError, match=r"no vector i\(vd3du\)"):
+        tables.read_sweep(kit_data, sweep, folder)
+
+
 def test_garbled_noise_fails(tmp_path):
     print("tables: a noise file with a bad line or a missing point fails")
     good = "\n".join(f"{1 + number % 2:.1f} 1e-24 1e-18" for number in range(6))
