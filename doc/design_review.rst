@@ -154,7 +154,7 @@ A transistor-level study of a double-tail comparator at the slow-cold crossing (
      - A double-tail comparator with comparator 5's input pair decides only 1.37 to 1.64 times faster than the StrongARM at ss, -40 C and 1.08 V, and no faster at tt, at about six times the energy and a tenth of the trim reach. The sizer's model had put it at 1.9 times.
      - High for the plan
      - The StrongARM stays. The crossing is closed, or shown out of reach, by the clock generator, which states the margin that d and ready need and sets the sampling pulse at each corner. The sizer's double-tail trial is dropped.
-     - The double-tail model and its trial are gone from src/catkin_sizer/timing.py and designs/KIT/report.md (Trials). Not built yet: the clock generator (``unbuilt:adc:clock_ready``) and the settling testbench at ss, -40 C and 1.08 V with the near-zero residue in each cycle in turn (``unbuilt:study:corner_crossings``).
+     - The double-tail model and its trial are gone from the decision model (src/catkin_sizer/comparator.py) and from designs/KIT/report.md (Trials). Not built yet: the clock generator (``unbuilt:adc:clock_ready``) and the settling testbench at ss, -40 C and 1.08 V with the near-zero residue in each cycle in turn (``unbuilt:study:corner_crossings``).
    * - R17
      - The OR delay is sized from the bare comparator output, while the DAC driver sits behind a buffer of about 101 ps at ss_hot. With an OR delay of 1.2 times the RC settling, bit 5's OR fires when about 9 of its 16 LSB are still to settle.
      - High

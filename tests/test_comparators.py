@@ -4,16 +4,19 @@ import json
 
 import pytest
 
-from catkin_sizer.comparators import PAIR_WIDTHS, ComparatorSizer, instance_spread, read_reference
-from catkin_sizer.design_point import hand_devices, timing_with
+from catkin_sizer.comparator import PAIR_WIDTHS, ComparatorFiles, instance_spread, pair_sizer
 from catkin_sizer.kits import load_kit
 from catkin_sizer.sizer import SizingError
 from conftest import ROOT
 
 @pytest.fixture(scope="module")
 def comparator_sizer(sized):
-    sizer, design = sized
-    return ComparatorSizer(sizer, lambda devices=None: timing_with(sizer, design, devices), read_reference("sg13g2", ROOT))
+    sizer, _ = sized
+    return pair_sizer(sizer)
+
+
+def hand_devices(sizer):
+    return sizer.comparator_files.hand_devices
 
 
 def test_offset_model_against_monte_carlo(comparator_sizer):
@@ -62,10 +65,10 @@ def test_unreachable_trim_is_reported(comparator_sizer, monkeypatch):
 def test_speed_limit_picks_width(comparator_sizer, monkeypatch, slower, narrowest):
     print(f"comparators: with {'no' if narrowest else 'an impossible'} speed limit the sizer takes "
           f"{'the narrowest pair that the trim covers' if narrowest else 'no pair'}")
-    from catkin_sizer import comparators
+    from catkin_sizer import comparator
 
     slow = next(corner for corner in comparator_sizer.sizer.corners if corner.name == "ss_hot")
-    monkeypatch.setattr(comparators, "SLOWER_ALLOWED", slower)
+    monkeypatch.setattr(comparator, "SLOWER_ALLOWED", slower)
     arguments = (0, 0.68, hand_devices(comparator_sizer.sizer), (slow, comparator_sizer.sizer.crossing), 1.4 / 64)
     if narrowest:
         size = comparator_sizer.size_one(*arguments)
@@ -81,17 +84,33 @@ def test_instance_spread_from_the_pdk():
     assert instance_spread(load_kit("sky130"), "n") == (0.0, 0.0)
 
 
-def test_garbled_reference_fails(tmp_path):
-    print("comparators: a characterisation file without trim ranges fails with a clear message")
-    folder = tmp_path / "designs" / "sg13g2"
+HAND = {"source": "a hand sizing", "cells": {"catkin_cmp_c5": {"template": "comparator", "vcm": 0.7, "devices": {}}}}
+EXTRACTED = ('run = "a run"\npair_width_um = 4.0\ndrain_wiring_ff = 5.0\nlatch_wiring_ff = 3.0\n'
+             '[corner.tt]\ninput_cap_reset_ff = 5.5\ninput_cap_firing_ff = 7.3\n')
+
+
+def kit_folder(root, kit):
+    """A kit's designs folder with a hand sizing and nothing else."""
+    folder = root / "designs" / kit
     folder.mkdir(parents=True)
-    (folder / "comparator_extracted.toml").write_text('run = "a run"\n[trim_range_mv]\n')
+    (folder / "comparator_hand.json").write_text(json.dumps(HAND))
+    return folder
+
+
+def test_garbled_reference_fails(tmp_path):
+    print("comparators: a characterisation file without trim ranges or their Vcm fails with a clear message")
+    folder = kit_folder(tmp_path, "sg13g2")
+    (folder / "comparator_extracted.toml").write_text(EXTRACTED + "[trim_range_mv]\n")
     with pytest.raises(SizingError, match="no trim_range_mv"):
-        read_reference("sg13g2", tmp_path)
-    (folder / "comparator_extracted.toml").write_text('[trim_range_mv]\ntt = 60.0\n')
+        ComparatorFiles("sg13g2", tmp_path)
+    (folder / "comparator_extracted.toml").write_text(EXTRACTED + "[trim_range_mv]\ntt = 60.0\n")
     with pytest.raises(SizingError, match="no trim_vcm"):
-        read_reference("sg13g2", tmp_path)
-    assert read_reference("sg13g2", tmp_path / "nowhere") is None
+        ComparatorFiles("sg13g2", tmp_path)
+    (folder / "comparator_extracted.toml").write_text("run = [garbled\n")
+    with pytest.raises(SizingError, match="unreadable"):
+        ComparatorFiles("sg13g2", tmp_path)
+    kit_folder(tmp_path / "other", "sky130")
+    assert ComparatorFiles("sky130", tmp_path / "other").reference is None
 
 
 def test_committed_cells_follow_the_sizer():
@@ -104,14 +123,16 @@ def test_committed_cells_follow_the_sizer():
 
 def test_schematic_reference_where_no_layout(tmp_path):
     print("comparators: a kit with no extracted comparator takes its schematic reach; an extracted one comes first")
-    folder = tmp_path / "designs" / "sky130"
-    folder.mkdir(parents=True)
+    folder = kit_folder(tmp_path, "sky130")
     (folder / "comparator_schematic.toml").write_text('trim_vcm = 0.9\n[trim_range_mv]\ntt = 80.0\nss_hot = 70.0\n')
-    reference = read_reference("sky130", tmp_path)
+    reference = ComparatorFiles("sky130", tmp_path).reference
     assert reference["reach"] == pytest.approx(70e-3) and not reference["wiring"]
-    (folder / "comparator_extracted.toml").write_text('trim_vcm = 0.7\n[trim_range_mv]\ntt = 60.0\nss_hot = 65.0\n')
-    reference = read_reference("sky130", tmp_path)
-    assert reference["reach"] == pytest.approx(60e-3) and reference["wiring"]
+    (folder / "comparator_extracted.toml").write_text(EXTRACTED.replace('run = "a run"', 'run = "a run"\ntrim_vcm = 0.7')
+                                                      + "[trim_range_mv]\ntt = 60.0\nss_hot = 65.0\n")
+    files = ComparatorFiles("sky130", tmp_path)
+    assert files.reference["reach"] == pytest.approx(60e-3) and files.reference["wiring"]
+    assert files.wiring == {"drain_wiring": pytest.approx(5e-15), "latch_wiring": pytest.approx(3e-15)}
+    assert files.extracted == (4.0, {"tt": {"input_cap_reset_ff": 5.5, "input_cap_firing_ff": 7.3}}, "a run")
 
 
 def test_schematic_reach_loses_the_wiring(comparator_sizer, monkeypatch):
@@ -129,15 +150,15 @@ def test_swinging_pair_settles_on_the_wider(monkeypatch, first, second):
     print(f"comparators: a pair that swings between {first:g} and {second:g} um as Cu follows it settles on 4.8 um")
     from types import SimpleNamespace
 
-    from catkin_sizer import design_point
-    from catkin_sizer.comparators import ComparatorSize
+    from catkin_sizer import comparator
+    from catkin_sizer.comparator import ComparatorSize
 
     cycles = [SimpleNamespace(vcm=0.8, kick=0.0) for _ in range(6)]
     last = {"widths": None}
 
     def design_with(widths):
         last["widths"] = widths
-        return SimpleNamespace(corners=[SimpleNamespace(name="ss_hot")], crossing=None, full_scale=1.4, vcm_in=0.8,
+        return SimpleNamespace(corner=lambda name: SimpleNamespace(name=name), crossing=None, lsb=1.4 / 64, vcm_in=0.8,
                                trajectories={"tt": cycles})
 
     class SwingingSizer:
@@ -151,8 +172,8 @@ def test_swinging_pair_settles_on_the_wider(monkeypatch, first, second):
             width = second if widths is None or widths[index] == first else first
             return ComparatorSize(f"c{5 - index}", vcm, max(width, narrowest), 1.0, 0.01, {}, 0.04, 0.0, 0.0)
 
-    sizer = SimpleNamespace(kit="sg13g2", root=ROOT, size=lambda vcm_in, widths: design_with(widths))
-    monkeypatch.setattr(design_point, "ComparatorSizer", SwingingSizer)
-    monkeypatch.setattr(design_point, "hand_devices", lambda sizer: {})
-    _, sizes = design_point.size_comparators(sizer, design_with(None), progress=print)
+    files = SimpleNamespace(reference={"reach": 0.04}, hand_devices={}, model=lambda sizer, devices=None: None)
+    sizer = SimpleNamespace(kit="sg13g2", root=ROOT, size=lambda vcm_in, widths: design_with(widths), comparator_files=files)
+    monkeypatch.setattr(comparator, "ComparatorSizer", SwingingSizer)
+    _, sizes = comparator.size_comparators(sizer, design_with(None), progress=print)
     assert [size.pair_width for size in sizes] == [4.8] * 6

@@ -8,7 +8,8 @@ import pytest
 
 from catkin_sizer import sizer as sizer_module
 from catkin_sizer.kits import KitError, load_kit
-from catkin_sizer.sizer import Sizer, SizingError, midscale_sigma, pick_binding, read_characterisation
+from catkin_sizer.comparator import read_characterisation
+from catkin_sizer.sizer import Sizer, SizingError, midscale_sigma, pick_binding
 from catkin_sizer.simulate import expand
 from catkin_sizer.tables import TableError
 from catkin_sizer.trajectory import ideal_steps, trajectory

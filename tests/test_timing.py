@@ -5,10 +5,10 @@ import tomllib
 
 import pytest
 
-from catkin_sizer.design_point import timing_for
+from catkin_sizer.comparator import ComparatorError
 from catkin_sizer.kits import load_kit
 from catkin_sizer.simulate import expand
-from catkin_sizer.timing import CycleBudget, TimingError, least_slack, pick_worst, smallest_residue
+from catkin_sizer.timing import CycleBudget, TimingError, least_slack, pick_worst, smallest_residue, timing_for
 from conftest import ROOT, run_figure
 
 @pytest.fixture(scope="module")
@@ -22,7 +22,7 @@ def test_decision_against_extracted_comparator(timing, corner_name):
     with open(ROOT / "designs" / "sg13g2" / "comparator_extracted.toml", "rb") as handle:
         extracted = tomllib.load(handle)["decision_ps_vcm070"][corner_name]
     corner = next(corner for corner in timing.sizer.corners if corner.name == corner_name)
-    model = timing.decision(corner, 0.70, 1e-3, output_load=5e-15).total * 1e12
+    model = timing.comparator.decision(corner, 0.70, 1e-3, output_load=5e-15).total * 1e12
     print(f"timing: decision at 0.70 V and 1 mV, {corner_name}: model {model:.0f} ps, extracted testbench {extracted:.0f} ps, "
           f"{(model / extracted - 1) * 100:+.0f}%")
     assert model == pytest.approx(extracted, rel=0.10)
@@ -30,10 +30,10 @@ def test_decision_against_extracted_comparator(timing, corner_name):
 
 def test_regeneration_constant_against_review(timing):
     slow = next(corner for corner in timing.sizer.corners if corner.name == "ss_hot")
-    tau = timing.decision(slow, 0.80, 1e-3).tau * 1e12
+    tau = timing.comparator.decision(slow, 0.80, 1e-3).tau * 1e12
     print(f"timing: regeneration time constant at ss_hot {tau:.1f} ps, 58 ps in the review's schematic study (R15)")
     assert tau == pytest.approx(58, rel=0.30)
-    cold = timing.decision(timing.sizer.crossing, 0.80, 1e-3).tau * 1e12
+    cold = timing.comparator.decision(timing.sizer.crossing, 0.80, 1e-3).tau * 1e12
     print(f"timing: at the crossing {cold:.1f} ps, 120 ps in the review")
     assert cold > tau
 
@@ -41,10 +41,10 @@ def test_regeneration_constant_against_review(timing):
 def test_decision_grows_as_residue_falls(timing):
     print("timing: a smaller residue takes longer, by tau ln(10) per decade")
     slow = next(corner for corner in timing.sizer.corners if corner.name == "ss_hot")
-    large, small = timing.decision(slow, 0.8, 10e-3), timing.decision(slow, 0.8, 1e-3)
+    large, small = timing.comparator.decision(slow, 0.8, 10e-3), timing.comparator.decision(slow, 0.8, 1e-3)
     assert small.total - large.total == pytest.approx(large.tau * math.log(10), rel=1e-6)
-    with pytest.raises(TimingError, match="positive"):
-        timing.decision(slow, 0.8, 0.0)
+    with pytest.raises(ComparatorError, match="positive"):
+        timing.comparator.decision(slow, 0.8, 0.0)
 
 
 def test_settling_against_ngspice(timing, tmp_path):
@@ -52,7 +52,7 @@ def test_settling_against_ngspice(timing, tmp_path):
     design = timing.design
     model = timing.settling(slow, 0) * 1e12
     unit = timing.sizer.capacitor(slow).value(design.unit_side)
-    node = timing.sizer.total(slow, design.unit_side, design.makeup_side, design.comparator, design.switch_width, design)
+    node = timing.sizer.total(slow, design.unit_side, design.makeup_side, design.comparator_load, design.switch_width, design)
     series = 8 * unit * (node - 8 * unit) / node
     sizes = timing.driver(8)
     kit_data = load_kit("sg13g2")
@@ -115,7 +115,7 @@ def test_operating_point_against_integrating_stage(timing):
     print("timing: the pair above its tail at 0.70 V, drain 0.9 V, tt, against benches/integrating_stage.sp "
           "(157 uA and a 27 mV tail node, doc/comparator.md, Hand calculation)")
     tt = timing.sizer.corners[0]
-    current, ratio, source = timing.operating_point(tt, 0.70, drain=0.9)
+    current, ratio, source = timing.comparator.operating_point(tt, 0.70, drain=0.9)
     print(f"timing: model {current * 1e6:.0f} uA, gm/ID {ratio:.2f} /V, tail node {source * 1e3:.1f} mV")
     assert current == pytest.approx(157e-6, rel=0.05)
     assert source == pytest.approx(27e-3, abs=3e-3)
@@ -125,7 +125,7 @@ def test_operating_point_against_integrating_stage(timing):
 def test_operating_point_without_tail_fails(timing):
     print("timing: a tail too weak to hold any tail node below half the input fails plainly")
     tt = timing.sizer.corners[0]
-    starved = {name: dict(size) for name, size in timing.devices.items()}
+    starved = {name: dict(size) for name, size in timing.comparator.devices.items()}
     starved["tail"]["w"] = 1e-6
-    with pytest.raises(TimingError, match="no tail node"):
-        timing.operating_point(tt, 0.70, starved)
+    with pytest.raises(ComparatorError, match="no tail node"):
+        timing.comparator.operating_point(tt, 0.70, starved)

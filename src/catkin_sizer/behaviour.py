@@ -4,14 +4,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from catkin_sizer.spectrum import BITS, CODES, coherent_sine, spectrum_figures
-from catkin_sizer.trajectory import CAPACITORS
+from catkin_sizer.spectrum import CODES, coherent_sine, spectrum_figures
+from catkin_sizer.trajectory import CAPACITORS, COMPARATORS
 
 # DAC capacitors of a side in units, from the switching sequence
 UNITS = np.array([units for _, units, _, _ in CAPACITORS])
 UNIT_CAPACITOR = 1e-15
 IDEAL_CAPACITORS = UNITS * UNIT_CAPACITOR
-COMPARATORS = BITS
 TRANSITIONS = CODES - 1
 # Bottom-plate move after comparators 5 to 1 as a fraction of VDD, and whether it raises the lower plate
 MOVES = tuple(end - start for _, _, start, end in CAPACITORS)
@@ -115,9 +114,9 @@ def side_parasitic(name, parasitic):
 
 def comparator_values(name, values):
     values = np.asarray(values, dtype=float)
-    if values.ndim > 2 or (values.ndim >= 1 and values.shape[-1] not in (1, COMPARATORS)):
+    if values.ndim > 2 or (values.ndim >= 1 and values.shape[-1] not in (1, len(COMPARATORS))):
         raise BehaviourError(f"{name}: expected one value per comparator (comparator 5 first), broadcastable to "
-                             f"(draws, {COMPARATORS}), got shape {values.shape}")
+                             f"(draws, {len(COMPARATORS)}), got shape {values.shape}")
     if not np.all(np.isfinite(values)):
         raise BehaviourError(f"{name}: values must be finite numbers")
     return values
@@ -161,7 +160,7 @@ def prepare_loop(capacitors_p, capacitors_n, parasitic_p, parasitic_n, vdd, offs
             raise BehaviourError(f"capacitors_{side}: a side holds no capacitance")
         step = capacitors * np.abs(MOVES) * vdd / np.expand_dims(total, -1)
         steps.append(np.broadcast_to(step, (draws, len(UNITS))))
-    broadcast = {name: np.broadcast_to(values, (draws, COMPARATORS)) for name, values in errors.items()}
+    broadcast = {name: np.broadcast_to(values, (draws, len(COMPARATORS))) for name, values in errors.items()}
     return Loop(steps[0], steps[1], broadcast["offsets"], broadcast["noise"], broadcast["memory"],
                 broadcast["kicks"], draws, float(vdd))
 
@@ -171,11 +170,11 @@ def resolve(loop, residue, thresholds):
     residue = residue.copy()
     codes = np.zeros(residue.shape, dtype=np.int64)
     decisions = np.zeros(thresholds.shape, dtype=bool)
-    for cycle in range(COMPARATORS):
+    for cycle in range(len(COMPARATORS)):
         decision = residue > thresholds[..., cycle]
         decisions[..., cycle] = decision
         codes = 2 * codes + decision
-        if cycle == COMPARATORS - 1:
+        if cycle == len(COMPARATORS) - 1:
             break
 
         # Move the lower plate up or the higher plate down
@@ -213,11 +212,11 @@ def convert(inputs, capacitors_p=IDEAL_CAPACITORS, capacitors_n=None, parasitic_
     samples = residue.shape[1]
 
     # Draw the noise of every decision at once
-    thresholds = np.broadcast_to(loop.offsets[:, None, :], (loop.draws, samples, COMPARATORS)).copy()
+    thresholds = np.broadcast_to(loop.offsets[:, None, :], (loop.draws, samples, len(COMPARATORS))).copy()
     if np.any(loop.noise > 0):
         if not isinstance(generator, np.random.Generator):
             raise BehaviourError("generator: a numpy Generator is needed to draw comparator noise")
-        thresholds += loop.noise[:, None, :] * generator.standard_normal((loop.draws, samples, COMPARATORS))
+        thresholds += loop.noise[:, None, :] * generator.standard_normal((loop.draws, samples, len(COMPARATORS)))
 
     if not np.any(loop.memory):
         codes, _ = resolve(loop, residue, thresholds)
@@ -248,7 +247,7 @@ def transition_levels(capacitors_p=IDEAL_CAPACITORS, capacitors_n=None, parasiti
     reach = 2 * loop.vdd + np.abs(loop.offsets).max(axis=-1) + np.abs(loop.kicks).sum(axis=-1)
     low = np.broadcast_to(-reach[:, None], (loop.draws, TRANSITIONS)).copy()
     high = -low
-    zeros = np.zeros((loop.draws, TRANSITIONS, COMPARATORS))
+    zeros = np.zeros((loop.draws, TRANSITIONS, len(COMPARATORS)))
     thresholds = zeros + loop.offsets[:, None, :]
     if np.any(resolve(loop, low, thresholds)[0] >= 1) or np.any(resolve(loop, high, thresholds)[0] < TRANSITIONS):
         raise BehaviourError("transition_levels: the bracket does not hold codes 0 and 63")
@@ -335,7 +334,7 @@ def monte_carlo(unit, parasitic, vdd, unit_sigma, offset_residual=0.0, draws=DRA
     generator = np.random.default_rng(seed)
     capacitors_p, capacitors_n = draw_capacitors(generator, unit, unit_sigma, draws)
     drawn_offsets = comparator_values("offsets", offsets) + generator.uniform(
-        -offset_residual, offset_residual, (draws, COMPARATORS))
+        -offset_residual, offset_residual, (draws, len(COMPARATORS)))
     loop_data = dict(capacitors_p=capacitors_p, capacitors_n=capacitors_n, parasitic_p=parasitic, vdd=vdd,
                      offsets=drawn_offsets, kicks=kicks)
 

@@ -13,6 +13,15 @@ class DesignError(ValueError):
     pass
 
 
+class SizingError(ValueError):
+    pass
+
+
+def significant(value, digits=4):
+    """A number rounded to a few significant digits, so that the written files do not follow float noise."""
+    return float(f"{value:.{digits}g}")
+
+
 def design_path(kit, root="."):
     return Path(root) / "designs" / kit / "design.json"
 

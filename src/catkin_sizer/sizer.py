@@ -1,6 +1,5 @@
 """Converter sizing: DAC unit, sampling switch and common mode"""
 
-import json
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -9,23 +8,20 @@ from pathlib import Path
 import numpy as np
 
 from catkin_sizer.capacitor import load_capacitor
+from catkin_sizer.comparator import ComparatorFiles
+from catkin_sizer.design import SizingError
 from catkin_sizer.kits import load_kit
 from catkin_sizer.lookup import open_table
 from catkin_sizer.tables import TableError
-from catkin_sizer.trajectory import CAPACITORS, trajectory
+from catkin_sizer.trajectory import BITS, CAPACITORS, trajectory
 
-BITS = 6
 BOLTZMANN = 1.380649e-23
-# Sensitivity of the mid-scale code width to the relative errors of the five capacitors, in LSB
+# Mid-scale code width per capacitor error (LSB)
 MIDSCALE_WEIGHTS = (16, 8, 4, 2, 1)
 MIDSCALE_DNL_SIGMA = 0.1
 SETTLING_LSB = 0.25
-# Cycles of the solve of the unit capacitor with the switch
+# Rounds of the unit and switch solve
 SOLVE_ROUNDS = 20
-
-
-class SizingError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -34,16 +30,16 @@ class Corner:
     process: str
     vdd: float
     temperature: int
-    cap: str
+    capacitor_corner: str
 
     @property
     def cap_process(self):
         """The capacitor corner as tt, ss (large) or ff (small)."""
-        return {"wcs": "ss", "high": "ss", "bcs": "ff", "low": "ff"}.get(self.cap, "tt")
+        return {"wcs": "ss", "high": "ss", "bcs": "ff", "low": "ff"}.get(self.capacitor_corner, "tt")
 
 
 @dataclass
-class Comparator:
+class ComparatorLoad:
     """What one comparator of the extracted or estimated kind puts on each top plate, with the six pair widths."""
     pair_width: float
     pair_length: float
@@ -73,7 +69,7 @@ class Design:
     rate: float
     corners: list
     crossing: Corner
-    comparator: Comparator
+    comparator_load: ComparatorLoad
     vcm_in: float = 0.0
     vcm_floor: float = 0.0
     unit_side: float = 0.0
@@ -91,6 +87,21 @@ class Design:
     full_scales: dict = field(default_factory=dict)
     trajectories: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
+    comparator_sizes: list = None
+
+    def corner(self, name):
+        return corner_named(self.corners + [self.crossing], name)
+
+    @property
+    def lsb(self):
+        return self.full_scale / 2 ** BITS
+
+
+def corner_named(corners, name):
+    for corner in corners:
+        if corner.name == name:
+            return corner
+    raise SizingError(f"no corner {name}: the corners are {', '.join(corner.name for corner in corners)}")
 
 
 def read_corners(kit, root="."):
@@ -107,35 +118,8 @@ def read_corners(kit, root="."):
         raise SizingError(f"{path}: expected the corners tt, ss_hot and ff_cold, found {', '.join(names) or 'none'}")
     slow = corners[names.index("ss_hot")]
     cold = min(corner.temperature for corner in corners)
-    crossing = Corner("ss_cold", slow.process, slow.vdd, cold, slow.cap)
+    crossing = Corner("ss_cold", slow.process, slow.vdd, cold, slow.capacitor_corner)
     return corners, crossing
-
-
-def read_characterisation(path):
-    """Figures of an extracted comparator, by corner, from a committed file that names its run."""
-    path = Path(path)
-    if not path.exists():
-        raise SizingError(f"{path}: no characterisation file")
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: unreadable ({error})") from error
-    if not isinstance(data.get("run"), str) or not data["run"]:
-        raise SizingError(f"{path}: no 'run' that names the run behind the figures")
-    figures = {}
-    for corner, values in data.get("corner", {}).items():
-        try:
-            figures[corner] = {name: float(values[name]) for name in ("input_cap_reset_ff", "input_cap_firing_ff")}
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: corner {corner} lacks a number for {error}") from None
-    if "tt" not in figures:
-        raise SizingError(f"{path}: no figures at tt")
-    try:
-        width = float(data["pair_width_um"])
-    except (KeyError, TypeError, ValueError):
-        raise SizingError(f"{path}: no pair_width_um") from None
-    return width, figures, data["run"]
 
 
 class Sizer:
@@ -148,6 +132,7 @@ class Sizer:
         self.devices = self.kit_data["devices"]
         self.corners, self.crossing = read_corners(kit, root)
         self.capacitors = {process: load_capacitor(self.kit_data, process) for process in ("tt", "ss", "ff")}
+        self.comparator_files = ComparatorFiles(kit, root)
         self.open_tables = {}
         self.lookups = {}
 
@@ -175,37 +160,36 @@ class Sizer:
 
     # Comparator loading
 
-    def comparator(self):
+    def comparator_load(self):
         """The comparators' load on each top plate: extracted figures where a characterisation exists."""
         length = self.settings["comparator_pair_length"]
-        path = self.root / "designs" / self.kit / "comparator_extracted.toml"
-        if path.exists():
-            width, figures, run = read_characterisation(path)
+        files = self.comparator_files
+        if files.extracted:
+            width, figures, run = files.extracted
             reset = {corner.name: figures.get(corner.name, figures["tt"])["input_cap_reset_ff"] * 1e-15 for corner in self.corners}
             firing = {corner.name: figures.get(corner.name, figures["tt"])["input_cap_firing_ff"] * 1e-15 for corner in self.corners}
             reset[self.crossing.name] = reset["ss_hot"]
             firing[self.crossing.name] = firing["ss_hot"]
-            comparator = Comparator(width, length, reset, firing, f"{path.relative_to(self.root)} ({run})")
-            self.pair_shares(comparator)
-            return comparator
+            load = ComparatorLoad(width, length, reset, firing, f"{files.extracted_path.relative_to(self.root)} ({run})")
+            self.pair_shares(load)
+            return load
 
-        # Estimate from the tables where no extracted comparator exists yet
-        hand = json.loads((self.root / "designs" / self.kit / "comparator_hand.json").read_text())
-        width = hand["cells"]["catkin_cmp_c5"]["devices"]["input"]["w"]
+        # Estimate from the tables
+        width = files.hand_devices["input"]["w"]
         reset, firing = {}, {}
         for corner in self.corners + [self.crossing]:
             vcm = 0.5 * corner.vdd
             reset[corner.name], firing[corner.name] = self.pair_capacitance(corner, width, length, vcm)
-        comparator = Comparator(width, length, reset, firing, "gm/ID tables, no extracted comparator yet")
-        self.pair_shares(comparator)
-        return comparator
+        load = ComparatorLoad(width, length, reset, firing, "gm/ID tables, no extracted comparator yet")
+        self.pair_shares(load)
+        return load
 
-    def pair_shares(self, comparator):
+    def pair_shares(self, load):
         """The input capacitance per um of pair width, in reset and firing, from the tables at half the supply."""
         for corner in self.corners + [self.crossing]:
-            reset, firing = self.pair_capacitance(corner, 1.0, comparator.pair_length, 0.5 * corner.vdd)
-            comparator.reset_per_width[corner.name] = reset
-            comparator.firing_per_width[corner.name] = firing
+            reset, firing = self.pair_capacitance(corner, 1.0, load.pair_length, 0.5 * corner.vdd)
+            load.reset_per_width[corner.name] = reset
+            load.firing_per_width[corner.name] = firing
 
     def pair_capacitance(self, corner, width, length, vcm):
         """Gate capacitance of one input device in reset (source risen to Vcm less VT) and while firing."""
@@ -280,10 +264,10 @@ class Sizer:
 
     # Common mode at the input
 
-    def choose_vcm_in(self, comparator):
+    def choose_vcm_in(self, load):
         """The lowest Vcm_in that gives comparator 5's pair its overdrive at ss, -40 C and VDD - 10%."""
         corner = self.crossing
-        threshold = self.lookup("nmos", corner, "vt", comparator.pair_length, 0.6, 0.6, 0.0)
+        threshold = self.lookup("nmos", corner, "vt", load.pair_length, 0.6, 0.6, 0.0)
         floor = math.ceil((threshold + self.settings["floor_overdrive"]) * 100 - 1e-6) / 100
         ceiling = self.settings["vcm_in_ceiling"]
         if floor > ceiling:
@@ -297,18 +281,18 @@ class Sizer:
         widths gives the six comparators' input-pair widths, comparator 5 first."""
         kit_data = self.kit_data
         vdd, full_scale = kit_data["vdd"], kit_data["full_scale"]
-        comparator = self.comparator()
+        load = self.comparator_load()
         if pair_scale != 1.0:
-            comparator = Comparator(comparator.pair_width * pair_scale, comparator.pair_length,
-                                    {name: value * pair_scale for name, value in comparator.reset.items()},
-                                    {name: value * pair_scale for name, value in comparator.firing.items()},
-                                    f"{comparator.source}, scaled by {pair_scale:g} for a trial")
-            self.pair_shares(comparator)
+            load = ComparatorLoad(load.pair_width * pair_scale, load.pair_length,
+                                  {name: value * pair_scale for name, value in load.reset.items()},
+                                  {name: value * pair_scale for name, value in load.firing.items()},
+                                  f"{load.source}, scaled by {pair_scale:g} for a trial")
+            self.pair_shares(load)
             widths = [width * pair_scale for width in widths] if widths is not None else None
         if widths is not None:
-            comparator.widths = tuple(widths)
-        design = Design(self.kit, vdd, full_scale, kit_data["rate"], self.corners, self.crossing, comparator)
-        design.vcm_in, design.vcm_floor, floor_threshold = self.choose_vcm_in(comparator)
+            load.widths = tuple(widths)
+        design = Design(self.kit, vdd, full_scale, kit_data["rate"], self.corners, self.crossing, load)
+        design.vcm_in, design.vcm_floor, floor_threshold = self.choose_vcm_in(load)
         if vcm_in is not None:
             design.vcm_in = vcm_in
         design.notes.append(f"c5's pair has VT = {floor_threshold:.3f} V at ss, {self.crossing.temperature} C, "
@@ -316,13 +300,13 @@ class Sizer:
         beta = full_scale / (2 * vdd)
         lsb = full_scale / 2 ** BITS
         tt = self.corners[0]
-        slow = next(corner for corner in self.corners if corner.name == "ss_hot")
-        fast = next(corner for corner in self.corners if corner.name == "ff_cold")
+        slow = corner_named(self.corners, "ss_hot")
+        fast = corner_named(self.corners, "ff_cold")
         window = (self.settings["sampling_pulse_ps"] - self.settings["bootstrap_rise_ps"]) * 1e-12
         time_constants = math.log(2 ** BITS / SETTLING_LSB)
         design.calibration_width = self.calibration_switch(design.vcm_in)
 
-        # Bounds that need no load, as capacitance at tt and as the side that meets each
+        # Bound the unit without the load
         hottest = max(corner.temperature for corner in self.corners) + 273.15
         capacitor = self.capacitor(tt)
         bounds = {
@@ -332,10 +316,10 @@ class Sizer:
         }
         sides = {name: capacitor.side_for(value) for name, value in bounds.items()}
 
-        # Solve the unit with the switch, whose off capacitance adds to the load
+        # Solve the unit with the switch
         width = 1.0
         for _ in range(SOLVE_ROUNDS):
-            fixed_fast = self.fixed_load(fast, comparator, width, design)
+            fixed_fast = self.fixed_load(fast, load, width, design)
             sides["full scale"] = self.capacitor(fast).side_for(fixed_fast / (16 * (1 / beta - 1)))
             bounds["full scale"] = capacitor.value(sides["full scale"])
             side = max(sides.values())
@@ -358,33 +342,32 @@ class Sizer:
         design.settling_window = window
         design.time_constants = time_constants
 
-        # Make up the rest of the load, as far as the corner that leaves least of it allows
+        # Make up the load
         allowed = []
         for corner in self.corners:
-            cap = self.capacitor(corner)
-            fixed = self.fixed_load(corner, comparator, design.switch_width, design)
-            allowed.append(16 * cap.value(side) * (1 / beta - 1) - fixed)
+            fixed = self.fixed_load(corner, load, design.switch_width, design)
+            allowed.append(16 * self.capacitor(corner).value(side) * (1 / beta - 1) - fixed)
         room = min(allowed)
-        cap_tt = self.capacitor(tt)
+        typical = self.capacitor(tt)
         design.makeup_side = 0.0
-        if room > cap_tt.value(cap_tt.smallest_side()):
+        if room > typical.value(typical.smallest_side()):
             worst = self.corners[int(np.argmin(allowed))]
-            makeup = cap_tt.side_for(room * cap_tt.area / self.capacitor(worst).area)
-            while makeup > cap_tt.smallest_side() and self.capacitor(worst).value(makeup) > room:
-                makeup = round(makeup - cap_tt.grid, 6)
+            makeup = typical.side_for(room * typical.area / self.capacitor(worst).area)
+            while makeup > typical.smallest_side() and self.capacitor(worst).value(makeup) > room:
+                makeup = round(makeup - typical.grid, 6)
             design.makeup_side = makeup if self.capacitor(worst).value(makeup) <= room else 0.0
 
-        # Full scale and trajectory at every corner
+        # Find each corner's full scale and trajectory
         design.switch_resistance = self.switch_resistance(slow, design.switch_width, design.vcm_in, full_scale)
         for corner in self.corners + [self.crossing]:
-            fixed = self.fixed_load(corner, comparator, design.switch_width, design)
+            fixed = self.fixed_load(corner, load, design.switch_width, design)
             design.fixed[corner.name] = fixed
-            node = self.total(corner, side, design.makeup_side, comparator, design.switch_width, design)
+            node = self.total(corner, side, design.makeup_side, load, design.switch_width, design)
             unit = self.capacitor(corner).value(side)
             corner_beta = 16 * unit / node
             design.full_scales[corner.name] = 2 * corner_beta * corner.vdd
-            kicks = [self.kick_charge(corner, comparator.width_of(index), comparator.pair_length) for index in range(6)]
-            extras = [comparator.firing_of(corner.name, index) - comparator.reset_of(corner.name, index) for index in range(6)]
+            kicks = [self.kick_charge(corner, load.width_of(index), load.pair_length) for index in range(6)]
+            extras = [load.firing_of(corner.name, index) - load.reset_of(corner.name, index) for index in range(6)]
             design.trajectories[corner.name] = trajectory(unit, node - 16 * unit, corner.vdd, design.vcm_in, kicks, extras)
         return design
 
@@ -394,17 +377,17 @@ class Sizer:
         relative = MIDSCALE_DNL_SIGMA / midscale_sigma(1.0, beta)
         return max(capacitor.mismatch / relative - capacitor.grow, 0.0)
 
-    def fixed_load(self, corner, comparator, width, design):
+    def fixed_load(self, corner, load, width, design):
         """Every load of a top plate that is not a MIM: six comparators in reset, both switches and the wiring."""
-        return (sum(comparator.reset_of(corner.name, index) for index in range(6))
+        return (sum(load.reset_of(corner.name, index) for index in range(6))
                 + self.switch_off_capacitance(corner, width, design.vcm_in)
                 + self.calibration_off_capacitance(corner, design.calibration_width, design.vcm_in)
                 + self.settings["wiring_allowance_ff"] * 1e-15)
 
-    def total(self, corner, side, makeup_side, comparator, width, design):
-        cap = self.capacitor(corner)
-        makeup = cap.value(makeup_side) if makeup_side else 0.0
-        return 16 * cap.value(side) + makeup + self.fixed_load(corner, comparator, width, design)
+    def total(self, corner, side, makeup_side, load, width, design):
+        capacitor = self.capacitor(corner)
+        makeup = capacitor.value(makeup_side) if makeup_side else 0.0
+        return 16 * capacitor.value(side) + makeup + self.fixed_load(corner, load, width, design)
 
 
 def pick_binding(bounds):
@@ -431,5 +414,4 @@ def midscale_sigma(relative_unit_sigma, beta):
     return relative_unit_sigma * math.sqrt(variance)
 
 
-__all__ = ["Sizer", "SizingError", "Design", "Corner", "read_corners", "read_characterisation", "midscale_sigma",
-           "TableError"]
+__all__ = ["Sizer", "SizingError", "Design", "Corner", "ComparatorLoad", "read_corners", "midscale_sigma", "TableError"]

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-BITS = 6
+from catkin_sizer.trajectory import BITS
+
 CODES = 2 ** BITS
 RECORD_LENGTH = 128
 INPUT_CYCLES = 61

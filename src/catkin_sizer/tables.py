@@ -21,7 +21,7 @@ GRIDS = ("full", "sizer")
 TERMINAL_STEP = 0.001
 COPIES = (("gate", "up"), ("gate", "down"), ("drain", "up"), ("drain", "down"), ("bulk", "up"), ("bulk", "down"))
 
-# Operating-point variables saved from each kit's device model
+# Saved operating-point variables
 SAVED = {
     "sg13g2": ("ids", "vth", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "sid", "sfl"),
     "sky130": ("id", "vth", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "capbd"),
@@ -130,7 +130,7 @@ def sweep_deck(kit_data, sweep, noise=True):
     lines.append("vg g 0 dc 0 ac 1")
     lines.append(f"vb b 0 {-sign * sweep.vsb:g}")
 
-    # Copies with one terminal moved, each on a drain source of its own
+    # Copies with one terminal moved
     lines.append(f"vgateup gateup g {sign * TERMINAL_STEP:g}")
     lines.append(f"vgatedown gatedown g {-sign * TERMINAL_STEP:g}")
     lines.append(f"vbulkup bulkup b {-sign * TERMINAL_STEP:g}")
@@ -264,7 +264,7 @@ def read_sweep(kit_data, sweep, folder, noise=True):
     def variable(name):
         return np.array([raw[f"{settings['instance'].format(name=f'x{index}')}[{name}]"] for index in range(1, devices + 1)])
 
-    # Drain current of every copy into its drain, positive for both polarities
+    # Drain current of each copy
     def copy_current(terminal, direction):
         return np.array([-sign * raw[f"i({copy_source(index, terminal, direction)})"] for index in range(1, devices + 1)])
 
@@ -289,7 +289,7 @@ def read_sweep(kit_data, sweep, folder, noise=True):
         else:
             result["sth"] = result["sfl"] = np.full((devices, points), np.nan)
 
-    # Central differences at the terminals
+    # Differentiate at the terminals
     step = 2 * TERMINAL_STEP
     result["gm"] = (copy_current("gate", "up") - copy_current("gate", "down")) / step
     result["gds"] = (copy_current("drain", "up") - copy_current("drain", "down")) / step
@@ -309,7 +309,7 @@ def build_tables(kit, grid="sizer", out=None, workers=None, devices=None, custom
     if custom_grid is not None:
         grid = "custom"
 
-    # Skip the noise analyses on the sizer's grid, which reads no noise; they take most of a SKY130 sweep
+    # Skip the noise analyses on the sizer's grid, which reads no noise. They take most of a SKY130 sweep.
     noise = grid != "sizer"
     noise_method = kit_data["tables"]["noise"]
     if not noise and noise_method == "analysis":

@@ -19,12 +19,19 @@ def comparators(design):
     return sorted(found, key=lambda comparator: -comparator["index"])
 
 
-def render(deck, kit, chosen):
-    """One testbench for the given comparators, each a table of name, index and Vcm."""
+def extra_load(design):
+    """Each top plate's fixed load at tt that is not a comparator, as the vcm testbench's capacitor."""
+    load = design["top_plate_load"]["tt"]
+    return f"{load['switch_ff'] + load['calibration_switch_ff'] + load['wiring_ff']:.4g}f"
+
+
+def render(deck, kit, chosen, design=None):
+    """One testbench for the given comparators, each a table of name, index and Vcm, and the design point."""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE_FOLDER), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
+    extras = {"design": design, "extra_load": extra_load(design)} if design else {}
     return environment.get_template(f"benches/{deck}.sp.j2").render(kit=kit, comparators=chosen,
-                                                                   benches=load_kit(kit)["benches"])
+                                                                   benches=load_kit(kit)["benches"], **extras)
 
 
 def write_testbenches(kit="sg13g2", root=".", out=None, progress=print):
@@ -34,7 +41,7 @@ def write_testbenches(kit="sg13g2", root=".", out=None, progress=print):
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for deck in load_kit(kit)["benches"]["generated"]:
-        text = render(deck, kit, comparators(design))
+        text = render(deck, kit, comparators(design), design)
         path = folder / f"{deck}.sp"
         path.write_text(text)
         progress(f"testbenches: wrote {path}")

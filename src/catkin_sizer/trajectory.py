@@ -13,6 +13,7 @@ CAPACITORS = (
     ("left Cu", 1, 1.0, 0.0),
     ("right Cu", 1, 0.5, 0.0),
 )
+BITS = 6
 COMPARATORS = ("c5", "c4", "c3", "c2", "c1", "c0")
 
 

@@ -19,16 +19,16 @@ The six comparators load each top plate by their input capacitance in reset, and
 
 ## Common mode against ngspice
 
-benches/vcm.sp checks the trajectory on SG13G2. It draws both DACs from the PDK's cap_cmim at the design point's size, with a capacitor for the switches and the wiring, and puts the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 on the top plates, clocked 1 ns apart. Ideal sources in the testbench drive the bottom plates through the switching sequence of an input of +21.5 LSB. The testbench prints the common mode just before each comparator's clock edge. The stretch rows vcm_c5 to vcm_c0 read it at tt, and the goals vcm_error_c5 to vcm_error_c0 hold each within 20 mV of the prediction.
+benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, checks the trajectory on SG13G2. It draws both DACs from the PDK's cap_cmim at the design point's size, with a capacitor for the switches and the wiring, and puts the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 on the top plates, clocked 1 ns apart. Ideal sources in the testbench drive the bottom plates through the switching sequence of an input of +21.5 LSB. The testbench prints the common mode just before each comparator's clock edge. The stretch rows vcm_c5 to vcm_c0 read it at tt, and the goals vcm_error_c5 to vcm_error_c0 hold each within 20 mV of the prediction.
 
-The predictions come from designs/sg13g2/design.json, at the Vcm_in of 0.80 V that the sizer chose. The simulated figures come from `signoff run signoff/catkin_sg13g2.toml` (tt) and `signoff sim signoff/catkin_sg13g2.toml vcm --corner ss_hot` and `--corner ff_cold`, on the six R and C extracted comparators, run on 2026-12-21.
+The predictions are those of designs/sg13g2/report.md (Common mode), at the Vcm_in of 0.80 V that the sizer chose. The simulated figures come from `signoff run signoff/catkin_sg13g2.toml` (tt) and `signoff sim signoff/catkin_sg13g2.toml vcm --corner ss_hot` and `--corner ff_cold`, on the six R and C extracted comparators, run on 2026-12-21.
 
 | Cycle | tt, predicted (mV) | tt, ngspice (mV) | ss_hot, predicted (mV) | ss_hot, ngspice (mV) | ff_cold, predicted (mV) | ff_cold, ngspice (mV) |
 |---|---|---|---|---|---|---|
 | c5 | 800.0 | 800.0 | 800.0 | 800.0 | 800.0 | 800.0 |
 | c4 | 947.4 | 946.4 | 940.2 | 939.5 | 951.1 | 950.0 |
-| c3 | 1009.0 | 1008.5 | 999.7 | 999.9 | 1012.0 | 1012.0 |
-| c2 | 1024.0 | 1025.4 | 1017.0 | 1018.0 | 1024.0 | 1026.3 |
+| c3 | 1008.6 | 1008.5 | 999.7 | 999.9 | 1011.8 | 1012.0 |
+| c2 | 1023.7 | 1025.4 | 1016.5 | 1018.0 | 1023.6 | 1026.3 |
 | c1 | 973.1 | 976.8 | 972.3 | 974.6 | 966.2 | 972.2 |
 | c0 | 935.2 | 940.1 | 939.6 | 942.2 | 922.4 | 930.6 |
 

@@ -59,7 +59,7 @@ Results of `make tables`, run on 2026-12-20 (pair sigmas, so sqrt(2) times a sin
 | SKY130 | sky130_fd_pr__pfet_01v8 | 1 x 0.15, 2 x 0.15, 4 x 0.15 | 20.79, 13.80, 9.62 | 7.67 | 0.134 | 5 |
 | SKY130 | sky130_fd_pr__nfet_g5v0d10v5 | 1 x 0.5, 2 x 1, 4 x 2 | 14.42, 8.37, 4.35 | 11.30 | 0.102 | 11 |
 
-The SG13G2 figures follow the kit's own mismatch parameters, for example 5.52 mV um for a pair of sg13_lv_nmos from the kit's 3.9 mV um a device. The SKY130 threshold spread does not scale as 1 / sqrt(W L) alone, because the kit adds terms in 1/L and 1/W, so its fit deviates more from its own areas (last column). A fit over squares of 0.5 to 2 um (6.25 mV um for sky130_fd_pr__nfet_01v8) predicted two thirds of the offset sigma that 40 schematic samples of the SKY130 comparators gave, so the SKY130 low-voltage devices are fitted at 0.15 um, the length of every comparator device but the varactors. The two SKY130 rows above are from `catkin-sizer tables --kit sky130 --grid sizer` on 2026-12-21. On SKY130 the kit models no current-factor spread of its own, so its small beta coefficient comes from the threshold spread alone.
+The SG13G2 figures follow the kit's own mismatch parameters: the kit's 3.9 mV um for one sg13_lv_nmos is sqrt(2) times that, 5.52 mV um, for a pair, within 0.2% of the fit in the table. The SKY130 threshold spread does not scale as 1 / sqrt(W L) alone, because the kit adds terms in 1/L and 1/W, so its fit deviates more from its own areas (last column). A fit over squares of 0.5 to 2 um (6.25 mV um for sky130_fd_pr__nfet_01v8) predicted two thirds of the offset sigma that 40 schematic samples of the SKY130 comparators gave, so the SKY130 low-voltage devices are fitted at 0.15 um, the length of every comparator device but the varactors. The two SKY130 rows above are from `catkin-sizer tables --kit sky130 --grid sizer` on 2026-12-21. On SKY130 the kit models no current-factor spread of its own, so its small beta coefficient comes from the threshold spread alone.
 
 ## Figures
 

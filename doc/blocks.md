@@ -1,0 +1,25 @@
+# Blocks
+
+Each block of the converter keeps its sizing in a module named after it, its netlist template beside the others in src/catkin_sizer/templates, and its layout generator under src/catkin_sizer/layout. The table tells you where to find each one. Shared physics stays in modules of its own: the gm/ID tables (tables.py, lookup.py, mismatch.py), the unit capacitor and switch solve (sizer.py, capacitor.py), the switching sequence and common mode (trajectory.py), the behavioural loop (behaviour.py) and the spectrum (spectrum.py). design_point.py chooses the design point and writes designs/KIT/design.json, and report.py renders designs/KIT/report.md from that file alone through templates/report.md.j2.
+
+## Comparators, catkin_cmp_c5 to catkin_cmp_c0
+
+| What | Where |
+|---|---|
+| Sizing module | src/catkin_sizer/comparator.py: hand sizes and extracted figures read once (ComparatorFiles), decision model (StrongArm), offset and trim reach (ComparatorSizer), the six cells and their predictions |
+| Inputs | designs/KIT/comparator_hand.json (comparator 5's hand sizing), designs/sg13g2/comparator_extracted.toml (its extracted figures), designs/sky130/comparator_schematic.toml (its schematic reach) |
+| Netlist template | src/catkin_sizer/templates/comparator.spice.j2, with devices_sg13g2.j2 and devices_sky130.j2 |
+| Netlists | designs/KIT/catkin_cmp_c5.spice to catkin_cmp_c0.spice, by `catkin-sizer netlist` |
+| Testbenches, generated | benches/trim.sp, mismatch.sp, memory.sp, decision.sp, calibration.sp and vcm.sp (SKY130: benches/sky130/trim.sp and mismatch.sp), from src/catkin_sizer/templates/benches by `catkin-sizer testbenches` |
+| Testbenches, written by hand | benches/comparator.sp, noise.sp, loading.sp, integrating_stage.sp |
+| Specification rows | cal_residual, offset_sigma_c5 to c0, trim_range_c5 to c0, and the goals trim_over_3sigma_c5 to c0 (signoff/catkin_KIT.limits.toml) |
+| Rows and goals of the project's own | memory_c5 to c0 and decision_c5 (signoff/catkin_sg13g2.toml), vcm_error, offset_sigma_ratio and decision_ratio goals (signoff/catkin_sg13g2.predictions.toml, by `catkin-sizer predict`) |
+| Layout generator | src/catkin_sizer/layout/comparator.py, on the SG13G2 primitives of src/catkin_sizer/layout/sg13g2 |
+| Layout check | src/catkin_sizer/checks/guard_ring.py (`make check-guard-rings`) |
+| Faults | tests/faults/guard_ring.patch, tests/faults/skewed_pair.patch |
+| Tests | tests/test_comparators.py, test_timing.py, test_benches.py, test_layout.py, test_guard_ring.py |
+| Document | doc/comparator.md |
+
+## Blocks not built yet
+
+The capacitive DAC cell catkin_cdac with its bottom-plate drivers, the OR gates catkin_or_b5 to catkin_or_b1, the bootstrapped switch catkin_bootstrap, the clock generator catkin_clkgen, the converter catkin_sar6 and the charge-sensitive amplifier have no module, template or layout yet. The sizer sizes the DAC unit and the sampling switch's width in sizer.py and times the placeholders of the others in timing.py, and signoff/pending lists each of them.
