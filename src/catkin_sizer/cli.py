@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from catkin_sizer.design import DesignError
-from catkin_sizer.kits import KIT_NAMES, KitError
+from catkin_sizer.kits import KIT_NAMES, KitError, load_kit
 from catkin_sizer.capacitor import CapacitorError
 from catkin_sizer.simulate import SimulationError
 from catkin_sizer.sizer import SizingError
@@ -24,7 +24,13 @@ def command_tables(arguments):
 
     out = arguments.out or f"build/tables/{arguments.kit}"
     build_tables(arguments.kit, arguments.grid, out, arguments.workers)
-    build_pelgrom(arguments.kit, out, arguments.workers)
+
+    # Fit only the devices of the offset model on the sizer's grid, which reads no spread of the switch
+    devices = None
+    if arguments.grid == "sizer":
+        roles = load_kit(arguments.kit)["devices"]
+        devices = [roles["nmos"], roles["pmos"]]
+    build_pelgrom(arguments.kit, out, arguments.workers, devices)
 
 
 def command_size(arguments):

@@ -7,9 +7,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from catkin_sizer.design import SizingError, significant
 from catkin_sizer.mismatch import load_pelgrom
 from catkin_sizer.simulate import expand
-from catkin_sizer.design import SizingError, significant
 from catkin_sizer.trajectory import COMPARATORS
 
 # Pair widths tried, each drawn as two halves

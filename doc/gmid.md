@@ -46,7 +46,7 @@ The named ratios are gm/id, id/w, cgg/w, ft and gm/gds, and any ratio of two sto
 
 ## Pelgrom coefficients
 
-For each device, 200 matched pairs are drawn with the kit's mismatch models at tt and 27 C, at three areas of the kit description. Each pair sits in the linear region at VDS = 50 mV. The threshold is read at a constant current of 100 nA times W/L, and beta from the peak gm. The coefficient A of sigma = A / sqrt(W L) is fitted by least squares on the relative error, because a sigma from 200 samples is uncertain in proportion to itself. The results go in build/tables/KIT/pelgrom.json, with the sigma of every area and the fit's largest deviation from them.
+For each device, 200 matched pairs are drawn with the kit's mismatch models at tt and 27 C, at three areas of the kit description. The sizer grid fits only the low-voltage NMOS and PMOS, whose spread the comparators' offset model reads. Each pair sits in the linear region at VDS = 50 mV. The threshold is read at a constant current of 100 nA times W/L, and beta from the peak gm. The coefficient A of sigma = A / sqrt(W L) is fitted by least squares on the relative error, because a sigma from 200 samples is uncertain in proportion to itself. The results go in build/tables/KIT/pelgrom.json, with the sigma of every area and the fit's largest deviation from them.
 
 Results of `make tables`, run on 2026-12-20 (pair sigmas, so sqrt(2) times a single device's):
 
@@ -59,7 +59,7 @@ Results of `make tables`, run on 2026-12-20 (pair sigmas, so sqrt(2) times a sin
 | SKY130 | sky130_fd_pr__pfet_01v8 | 1 x 0.15, 2 x 0.15, 4 x 0.15 | 20.79, 13.80, 9.62 | 7.67 | 0.134 | 5 |
 | SKY130 | sky130_fd_pr__nfet_g5v0d10v5 | 1 x 0.5, 2 x 1, 4 x 2 | 14.42, 8.37, 4.35 | 11.30 | 0.102 | 11 |
 
-The SG13G2 figures follow the kit's own mismatch parameters: the kit's 3.9 mV um for one sg13_lv_nmos is sqrt(2) times that, 5.52 mV um, for a pair, within 0.2% of the fit in the table. The SKY130 threshold spread does not scale as 1 / sqrt(W L) alone, because the kit adds terms in 1/L and 1/W, so its fit deviates more from its own areas (last column). A fit over squares of 0.5 to 2 um (6.25 mV um for sky130_fd_pr__nfet_01v8) predicted two thirds of the offset sigma that 40 schematic samples of the SKY130 comparators gave, so the SKY130 low-voltage devices are fitted at 0.15 um, the length of every comparator device but the varactors. The two SKY130 rows above are from `catkin-sizer tables --kit sky130 --grid sizer` on 2026-12-21. On SKY130 the kit models no current-factor spread of its own, so its small beta coefficient comes from the threshold spread alone.
+The SG13G2 figures follow the kit's own mismatch parameters: the kit gives 3.9 mV um for one sg13_lv_nmos, so 5.52 mV um for a pair, within 0.2% of the fit in the table. The SKY130 threshold spread does not scale as 1 / sqrt(W L) alone, because the kit adds terms in 1/L and 1/W, so its fit deviates more from its own areas (last column). A fit over squares of 0.5 to 2 um (6.25 mV um for sky130_fd_pr__nfet_01v8) predicted two thirds of the offset sigma that 40 schematic samples of the SKY130 comparators gave, so the SKY130 low-voltage devices are fitted at 0.15 um, the length of every comparator device but the varactors. The two SKY130 rows above are from `catkin-sizer tables --kit sky130 --grid sizer` on 2026-12-21. On SKY130 the kit models no current-factor spread of its own, so its small beta coefficient comes from the threshold spread alone.
 
 ## Figures
 
@@ -90,6 +90,6 @@ The table build is a benchmark, not a timed test. The first three rows were meas
 | Sizer grid, SG13G2, earlier grid | `catkin-sizer tables --kit sg13g2 --grid sizer` | 40 and 9 pair runs | 20 s | 0.6 CPU-minutes |
 | Sizer grid, SKY130, earlier grid | `catkin-sizer tables --kit sky130 --grid sizer` | 40 and 9 pair runs | 26 s | 1.1 CPU-minutes |
 | Full set, both kits, earlier range | `make tables` | 2268 and 18 pair runs | 255 s | 14.4 CPU-minutes |
-| Sizer grid, both kits, with the terminal copies | `make tables-sizer` | 160 and 18 pair runs | 93 s | 3.9 CPU-minutes |
+| Sizer grid, both kits, with the terminal copies | `make tables-sizer` | 160 and 12 pair runs | 72 s | 2.9 CPU-minutes |
 
 The budget is 3 CPU-minutes for the sizer grid of one kit and 10 minutes of wall time for the full set of both kits on 8 cores. On SKY130 each noise analysis saves only the two noise parts that the table reads, because saving every part of every device made the noise analyses of sky130_fd_pr__nfet_g5v0d10v5 take about ten times longer.
