@@ -182,17 +182,23 @@ def test_six_comparators_in_order():
     assert all(0.5 < comparator["vcm"] < 1.0 for comparator in found)
 
 
+def two_comparators_one_shifted(tmp_path, deck, node, shifted_name, replacements=()):
+    """Run a testbench of comparators 5 and 4 with 200 mV in series with one's inp, past any trim reach."""
+    two = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] in ("c5", "c4")]
+    text = render(deck, "sg13g2", two)
+    line = f"vinp_{shifted_name} {node} 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}"
+    for old, new in replacements + ((line, f"vinp_{shifted_name} shifted 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}\n"
+                                           f"vshift {node} shifted 200m"),):
+        assert old in text
+        text = text.replace(old, new)
+    figures, _ = simulate(text, tmp_path, cells=("catkin_cmp_c5", "catkin_cmp_c4"))
+    return figures, "c4" if shifted_name == "c5" else "c5"
+
+
 @pytest.mark.parametrize("shifted_name", ["c5", "c4"])
 def test_residual_is_the_largest_of_the_comparators(tmp_path, shifted_name):
     print(f"trim: with comparators 5 and 4, a 200 mV shift, past any reach, on {shifted_name} sets residual_mv")
-    two = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] in ("c5", "c4")]
-    deck = render("trim", "sg13g2", two)
-    line = f"vinp_{shifted_name} inp_{shifted_name} 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}"
-    assert line in deck
-    deck = deck.replace(line, f"vinp_{shifted_name} inp_source 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}\n"
-                              f"vshift inp_{shifted_name} inp_source 200m")
-    figures, _ = simulate(deck, tmp_path, cells=("catkin_cmp_c5", "catkin_cmp_c4"))
-    other = "c4" if shifted_name == "c5" else "c5"
+    figures, other = two_comparators_one_shifted(tmp_path, "trim", f"inp_{shifted_name}", shifted_name)
     assert figures["residual_mv"] == pytest.approx(abs(figures[f"offset_left_{shifted_name}_mv"]), abs=1e-9)
     assert abs(figures[f"offset_left_{other}_mv"]) < 0.5 < figures["residual_mv"]
 
@@ -243,18 +249,8 @@ def test_decision_bench_without_offset_prints_no_time(run_bench, sign):
 def test_full_calibration_residual_is_the_largest(tmp_path, shifted_name):
     print(f"calibration: with comparators 5 and 4, no noise and four firings a step, a 200 mV shift on {shifted_name} "
           "sets residual_full_mv")
-    two = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] in ("c5", "c4")]
-    deck = render("calibration", "sg13g2", two)
-    for old, new in ((".param noise=338u period=2n", ".param noise=0 period=2n"), ("set firings = 200", "set firings = 4")):
-        assert old in deck
-        deck = deck.replace(old, new)
-    line = f"vinp_{shifted_name} inp_source_{shifted_name} 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}"
-    assert line in deck
-    deck = deck.replace(line, f"vinp_{shifted_name} inp_shifted 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}\n"
-                              f"vshift inp_source_{shifted_name} inp_shifted 200m")
-    figures, _ = simulate(deck, tmp_path, cells=("catkin_cmp_c5", "catkin_cmp_c4"))
-    other = "c4" if shifted_name == "c5" else "c5"
+    quiet = ((".param noise=338u period=2n", ".param noise=0 period=2n"), ("set firings = 200", "set firings = 4"))
+    figures, other = two_comparators_one_shifted(tmp_path, "calibration", f"inp_source_{shifted_name}", shifted_name, quiet)
     assert abs(figures[f"trim_setting_full_{shifted_name}"]) > 0.99
     assert figures["residual_full_mv"] == pytest.approx(abs(figures[f"offset_left_full_{shifted_name}_mv"]), abs=1e-9)
     assert abs(figures[f"offset_left_full_{other}_mv"]) < 0.5 < figures["residual_full_mv"]
-
