@@ -14,7 +14,7 @@ from catkin_sizer.report import render_report
 from catkin_sizer.sizer import MIDSCALE_DNL_SIGMA, SETTLING_LSB, Sizer, midscale_sigma
 from catkin_sizer.spectrum import coherent_sine, spectrum_figures
 from catkin_sizer.timing import DRIVER_WIDTH_PER_UNIT, OR_OVER_SETTLING, OR_RESET_PS, least_slack, timing_for
-from catkin_sizer.trajectory import CAPACITORS, COMPARATORS, derive_step
+from catkin_sizer.trajectory import CAPACITORS, derive_step
 
 # Comparator 5's figures, which the behavioural loop takes for all six
 COMPARATOR_FIGURES = {
