@@ -218,21 +218,23 @@ By hand, the pair's thermal noise is sqrt(8 k T / gm) = 5.14 nV/rtHz at tt, so .
 
 ### Calibration
 
-The comparator is calibrated alone at its own Vcm until the converter exists. Both forms set the input to zero and end at a trim limit when no setting flips the comparator, and then print the offset left there.
+The six comparators are calibrated at their own Vcm until the converter exists, each in a testbench of its own kind that fires all six at once. Both forms set the input to zero and end at a trim limit when no setting flips a comparator, and then print the offset left there.
 
-- The short form (benches/trim.sp, in CI at every corner) takes no noise. It bisects the trim setting over 12 steps on the sign of one decision a step, then finds the offset left at that setting by bisection of the input, and prints it as residual_mv.
-- The full form (benches/calibration.sp, by `make calibrate`) follows the paper (Section III.C). It adds the noise sources, steps the trim by bisection over 8 steps on the share of ones in 200 firings at a 2 ns clock, and finds the offset left without noise.
+- The short form (benches/trim.sp, in CI at every corner) takes no noise. It bisects every trim setting over 10 steps on the sign of one decision a step, then finds the offset left at that setting by bisection of the input, and prints the largest as residual_mv.
+- The full form (benches/calibration.sp, by `make calibrate`) follows the paper (Section III.C). It puts a noise source in series with each input, steps every trim by bisection over 8 steps on its share of ones in 200 firings at a 2 ns clock, and finds the offset left without noise.
 
-`make calibrate` ran both forms on the first four mismatch samples at tt on the C-extracted netlist of the previous landing, with 327 uV a source from that netlist's noise testbench. It has not been run again on the R and C netlist.
+`make calibrate` ran both forms on the first four mismatch samples at tt on the R and C extracted netlists of commit 05cb5f9 (2026-12-21). Every input carried 353.6 uV a source, the figure of comparator 5's noise testbench on that netlist. The other comparators' own noise was not simulated, and comparators 4 to 1 have narrower pairs, so their sources are somewhat low. Each sample took 31 minutes on one core, four at a time.
 
-| Sample | Offset before (mV) | Trim, full form | Trim, short form | Offset left, full form (mV) | Offset left, short form (mV) |
-|---|---|---|---|---|---|
-| 1 | 1.14 | -0.0195 | -0.0193 | 0.009 | 0.009 |
-| 2 | -3.73 | 0.0664 | 0.0657 | 0.027 | 0.009 |
-| 3 | -10.34 | 0.1914 | 0.1863 | 0.302 | 0.009 |
-| 4 | -17.86 | 0.3242 | 0.3201 | 0.229 | 0.009 |
+| Comparator | Offset before, four samples (mV) | Largest trim difference, full less short | Largest offset left, full form (mV) | Offset left, short form (mV) |
+|---|---|---|---|---|
+| catkin_cmp_c5 | 5.31, 8.39, -2.60, -1.50 | 0.009 | 0.21 | 0.037 |
+| catkin_cmp_c4 | -5.75, 0.40, -4.36, -3.26 | 0.011 | 1.03 | 0.037 |
+| catkin_cmp_c3 | -13.22, 8.83, -13.22, 0.18 | 0.017 | 1.35 | 0.037 |
+| catkin_cmp_c2 | 5.31, 8.09, -0.33, 2.89 | 0.007 | 1.14 | 0.037 |
+| catkin_cmp_c1 | 1.21, 8.61, 5.60, 10.14 | 0.021 | 0.89 | 0.037 |
+| catkin_cmp_c0 | 8.24, -6.26, 14.83, 25.09 | 0.023 | 0.63 | 0.037 |
 
-The two forms agree within 0.005 of trim, about 0.25 mV. The full form's last trim step is 0.0078, so its offset left is up to 0.4 mV. Both are far inside the cal_residual row. Without mismatch the short form leaves 0.009 mV at tt, ss_hot and ff_cold (`signoff run`).
+The two forms agree within 0.023 of trim, about 1 mV of offset. The full form's last trim step is 0.0078, a quarter to half a millivolt, yet it leaves up to 1.35 mV, so near the end its bisection sometimes takes the wrong side of a share of ones that 200 firings cannot tell from a half. Both forms stay far inside the cal_residual row. The shares of ones at the full form's settings lie between 0.28 and 0.65.
 
 ### Mismatch
 
