@@ -83,13 +83,14 @@ The tests in tests/test_tables.py hold one point of each kit to a single ngspice
 
 ## Build time
 
-The table build is a benchmark, not a timed test. The first three rows were measured on 2026-12-20 on the 8-core machine with `/usr/bin/time`, with nothing else running, before the low-voltage devices' range was raised from VDD to VDD + 10%, the sizer grid gained the 1 um length and every VSB value, and each sweep gained its six copies for the terminal derivatives. The full set was not measured again after those changes. The last row is `make tables-sizer` with `/usr/bin/time` in a clean clone of the present grid on 2026-12-21, beside four calibration runs on the same machine.
+The table build is a benchmark, not a timed test. The first three rows were measured on 2026-12-20 on the 8-core machine with `/usr/bin/time`, with nothing else running, before the low-voltage devices' range was raised from VDD to VDD + 10%, the sizer grid gained the 1 um length and every VSB value, and each sweep gained its six copies for the terminal derivatives. The last two rows were measured on 2026-12-21 beside four calibration runs on the same machine: the full set by `catkin-sizer tables --grid full --workers 4` for each kit, which drew the figures below, and the sizer grid by `make tables-sizer`.
 
 | Build | Command | ngspice runs | Wall | CPU |
 |---|---|---|---|---|
 | Sizer grid, SG13G2, earlier grid | `catkin-sizer tables --kit sg13g2 --grid sizer` | 40 and 9 pair runs | 20 s | 0.6 CPU-minutes |
 | Sizer grid, SKY130, earlier grid | `catkin-sizer tables --kit sky130 --grid sizer` | 40 and 9 pair runs | 26 s | 1.1 CPU-minutes |
 | Full set, both kits, earlier range | `make tables` | 2268 and 18 pair runs | 255 s | 14.4 CPU-minutes |
+| Full set, both kits, with the terminal copies | `catkin-sizer tables --grid full --workers 4` | 2268 and 18 pair runs | 1321 s | 62.7 CPU-minutes |
 | Sizer grid, both kits, with the terminal copies | `make tables-sizer` | 160 and 12 pair runs | 72 s | 2.9 CPU-minutes |
 
-The budget is 3 CPU-minutes for the sizer grid of one kit and 10 minutes of wall time for the full set of both kits on 8 cores. On SKY130 each noise analysis saves only the two noise parts that the table reads, because saving every part of every device made the noise analyses of sky130_fd_pr__nfet_g5v0d10v5 take about ten times longer.
+The budget is 3 CPU-minutes for the sizer grid of one kit and 10 minutes of wall time for the full set of both kits on 8 cores. The full set has grown fourfold, most of it in the SKY130 noise analyses, which now carry the six copies of every device too, so on 8 free cores it is near that budget; it was not timed on a quiet machine. On SKY130 each noise analysis saves only the two noise parts that the table reads, because saving every part of every device made the noise analyses of sky130_fd_pr__nfet_g5v0d10v5 take about ten times longer.
