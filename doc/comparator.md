@@ -223,7 +223,7 @@ The six comparators are calibrated at their own Vcm until the converter exists, 
 - The short form (benches/trim.sp, in CI at every corner) takes no noise. It bisects every trim setting over 10 steps on the sign of one decision a step, then finds the offset left at that setting by bisection of the input, and prints the largest as residual_mv.
 - The full form (benches/calibration.sp, by `make calibrate`) follows the paper (Section III.C). It puts a noise source in series with each input, steps every trim by bisection over 8 steps on its share of ones in 200 firings at a 2 ns clock, and finds the offset left without noise.
 
-`make calibrate` ran both forms on the first four mismatch samples at tt on the R and C extracted netlists of commit 05cb5f9 (2026-12-21). Every input carried 353.6 uV a source, the figure of comparator 5's noise testbench on that netlist. The other comparators' own noise was not simulated, and comparators 4 to 1 have narrower pairs, so their sources are somewhat low. Each sample took 31 minutes on one core, four at a time.
+`make calibrate` ran both forms on the first four mismatch samples at tt on the R and C extracted netlists of commit cdb872c (2026-12-21). Every input carried 353.6 uV a source, the figure of comparator 5's noise testbench on that netlist. The other comparators' own noise was not simulated, and comparators 4 to 1 have narrower pairs, so their sources are somewhat low. Each sample took 31 minutes on one core, four at a time.
 
 | Comparator | Offset before, four samples (mV) | Largest trim difference, full less short | Largest offset left, full form (mV) | Offset left, short form (mV) |
 |---|---|---|---|---|
