@@ -401,8 +401,8 @@ def size_comparators(sizer, design, progress=print):
     lsb = design.lsb
     widths, seen, floors = None, [], (0.0,) * len(COMPARATORS)
     for _ in range(ROUNDS):
-        sizes = [pair_sizer(sizer).size_one(index, cycle.vcm + cycle.kick, base, (slow, design.crossing), lsb,
-                                                  floors[index])
+        pairs = pair_sizer(sizer)
+        sizes = [pairs.size_one(index, cycle.vcm + cycle.kick, base, (slow, design.crossing), lsb, floors[index])
                  for index, cycle in enumerate(design.trajectories["tt"])]
         new_widths = tuple(size.pair_width for size in sizes)
         progress(f"size: comparator pairs {', '.join(f'{width:g}' for width in new_widths)} um")
