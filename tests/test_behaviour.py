@@ -17,8 +17,7 @@ UNIT = 1e-15
 DESIGN = json.loads((ROOT / "designs" / "sg13g2" / "design.json").read_text())
 DESIGN_UNIT = DESIGN["cdac"]["unit_ff"] * 1e-15
 DESIGN_PARASITIC = DESIGN["top_plate_load"]["tt"]["total_ff"] * 1e-15
-# Hold an ideal quantiser to 44.45 dB. The design review rounds its least SFDR to 44.5 dB, and a finer sweep of the
-# phase finds 44.49 dB at pi/128.
+# Least SFDR of an ideal quantiser. A finer phase sweep finds 44.49 dB at pi/128.
 SFDR_FLOOR_DB = 44.45
 PHASES = 16
 
@@ -74,8 +73,7 @@ def test_swapped_sides_mirror_the_transfer():
 
 
 def test_ideal_quantiser_spectrum_over_phases():
-    # Step the phase within one sample's advance of the sine, 2 pi / 128, since phases that differ by a multiple of it
-    # give the same record shifted in time
+    # Step the phase within one sample's advance, since whole advances only shift the record
     phases = np.arange(PHASES) / PHASES * 2 * np.pi / 128
     print(f"spectrum: ideal 6-bit quantiser, -0.5 dBFS, 61 cycles in 128 points, {PHASES} phases from 0 to 2 pi / 128")
     full_scale = 2.0
@@ -126,7 +124,7 @@ def test_wide_code_in_both_orders(wide, narrow):
     assert result.dnl[narrow - 1] == pytest.approx(-0.3)
     assert float(result.worst_dnl) == pytest.approx(0.5)
     assert int(result.worst_dnl_code) == wide
-    # Expect INL after the wide code to carry its half LSB and the narrow code's -0.3 LSB when it came first
+    # Expect the wide code's half LSB, and the narrow one's -0.3 LSB before it
     before = (wide - 1) - (1 if narrow < wide else 0)
     assert result.inl[wide] == pytest.approx(before * other + 0.5 - (0.3 if narrow < wide else 0))
     assert not result.missing.any()
@@ -257,7 +255,7 @@ def test_memory_follows_previous_decision():
     print(f"loop: second decisions of comparator 5 without memory {plain[:, 1].astype(int).tolist()}, "
           f"with memory {remembered[:, 1].astype(int).tolist()}")
     assert plain[:, 1].tolist() == [True, False, True, False, True, False]
-    # Expect the opposite of the first decision inside the memory and the sample's own sign past it
+    # Expect memory to flip decisions inside its reach only
     assert remembered[:, 1].tolist() == [False, False, True, True, True, False]
     assert np.array_equal(remembered[:, 0], plain[:, 0])
 
@@ -297,3 +295,185 @@ def test_garbled_transitions_fail():
         linearity(np.arange(62.0))
     with pytest.raises(BehaviourError, match="does not lie above"):
         linearity(-np.arange(63.0))
+
+
+@pytest.mark.parametrize("full_scale", [1e-300, 1.0])
+def test_smallest_full_scale_passes(full_scale):
+    print(f"spectrum: a full scale of {full_scale:g} V gives a sine")
+    sine = coherent_sine(full_scale)
+    assert np.all(np.isfinite(sine)) and np.abs(sine).max() > 0
+
+
+@pytest.mark.parametrize("full_scale", [0.0, -1e-300, float("nan"), float("inf")])
+def test_full_scale_at_zero_fails(full_scale):
+    print(f"spectrum: a full scale of {full_scale:g} V is refused")
+    with pytest.raises(SpectrumError, match="full scale must be positive and finite"):
+        coherent_sine(full_scale)
+
+
+@pytest.mark.parametrize("cycles", [1, 63])
+def test_cycles_at_the_limits_pass(cycles):
+    print(f"spectrum: {cycles} input cycles in 128 points give a sine")
+    assert coherent_sine(1.0, cycles=cycles).shape == (128,)
+
+
+@pytest.mark.parametrize("cycles", [0, 64])
+def test_cycles_past_the_limits_fail(cycles):
+    print(f"spectrum: {cycles} input cycles in 128 points are refused")
+    with pytest.raises(SpectrumError, match="between 0 and 64"):
+        coherent_sine(1.0, cycles=cycles)
+
+
+@pytest.mark.parametrize("length", [127, 129])
+def test_record_one_point_off_fails(length):
+    print(f"spectrum: a record of {length} points is refused")
+    with pytest.raises(SpectrumError, match="128 points"):
+        coherent_sine(1.0, length=length)
+
+
+def test_record_without_signal_power():
+    print("spectrum: a record of zeros is refused and one with a single code of 1 is not")
+    with pytest.raises(SpectrumError, match="no power at the input's bin"):
+        spectrum_figures(np.zeros(128, dtype=int))
+    codes = np.zeros(128, dtype=int)
+    codes[0] = 1
+    assert np.isfinite(spectrum_figures(codes).sndr_db)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(capacitors_p=np.array([8, 4, 2, 1, 0]) * UNIT),
+    dict(capacitors_p=np.zeros(5), parasitic_p=1e-30),
+    dict(parasitic_p=0.0, parasitic_n=0.0),
+    dict(noise=np.zeros(6)),
+    dict(vdd=1e-300),
+    dict(offsets=np.zeros((1, 6))),
+    dict(offsets=np.zeros(1)),
+])
+def test_loop_inputs_at_their_limits_pass(arguments):
+    print(f"loop: {sorted(arguments)} at the limit of its check converts")
+    assert convert(np.zeros(4), **arguments).shape == (1, 4)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (dict(capacitors_p=np.array([8, 4, 2, 1, -1e-30]) * UNIT), "negative capacitance"),
+    (dict(capacitors_p=np.zeros(5)), "a side holds no capacitance"),
+    (dict(parasitic_p=-1e-30), "parasitic"),
+    (dict(noise=np.array([0, 0, 0, 0, 0, -1e-30])), "noise cannot be negative"),
+    (dict(vdd=0.0), "vdd"),
+    (dict(offsets=np.zeros((1, 1, 6))), "one value per comparator"),
+    (dict(offsets=np.zeros(7)), "one value per comparator"),
+])
+def test_loop_inputs_just_past_their_limits_fail(arguments, message):
+    print(f"loop: {sorted(arguments)} just past the limit of its check is refused with '{message}'")
+    with pytest.raises(BehaviourError, match=message):
+        convert(np.zeros(4), **arguments)
+
+
+def test_inputs_of_three_dimensions_fail():
+    print("loop: inputs shaped (1, 4) convert and inputs shaped (1, 1, 4) are refused")
+    assert convert(np.zeros((1, 4))).shape == (1, 4)
+    with pytest.raises(BehaviourError, match="at most 2 dimensions"):
+        convert(np.zeros((1, 1, 4)))
+
+
+def test_fewest_draws_pass():
+    print("monte carlo: 2 draws with no unit sigma and no offset residual run")
+    result = monte_carlo(UNIT, 0.0, VDD, 0.0, offset_residual=0.0, draws=2)
+    assert result.draws == 2 and result.dnl_yield == 1.0
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (dict(draws=1), "at least 2"),
+    (dict(draws=2.0), "at least 2"),
+    (dict(unit_sigma=-1e-30), "cannot be negative"),
+    (dict(offset_residual=-1e-30), "cannot be negative"),
+])
+def test_monte_carlo_just_past_its_limits_fails(arguments, message):
+    print(f"monte carlo: {arguments} is refused with '{message}'")
+    settings = dict(unit=UNIT, parasitic=0.0, vdd=VDD, unit_sigma=0.0, draws=2)
+    settings.update(arguments)
+    with pytest.raises(BehaviourError, match=message):
+        monte_carlo(**settings)
+
+
+def test_transitions_without_span_fail():
+    print("linearity: equal end points are refused and a span of 1 fV is not")
+    with pytest.raises(BehaviourError, match="does not lie above"):
+        linearity(np.zeros(63))
+    transitions = np.zeros(63)
+    transitions[-1] = 1e-15
+    assert linearity(transitions).lsb == pytest.approx(1e-15 / 62)
+
+
+def plate_steps(unit, ground_p, ground_n, coupling, vdd=VDD):
+    """Each side's differential steps by hand: one plate's bottom plate moves, and both plates float.
+
+    The plates' totals to ground are T_p and T_n and the coupling between them C_c, so charge conservation gives
+    (T_p + C_c) dV_p - C_c dV_n = C_k dV_b and (T_n + C_c) dV_n - C_c dV_p = 0 for a move on the p side."""
+    total_p, total_n = 16 * unit + ground_p, 16 * unit + ground_n
+    nodes = np.array([[total_p + coupling, -coupling], [-coupling, total_n + coupling]])
+    moves = np.array([1.0, 1.0, 1.0, 1.0, 0.5]) * vdd
+    steps = {"p": [], "n": []}
+    for units, move in zip(UNITS, moves):
+        for side, charge in (("p", [units * unit * move, 0.0]), ("n", [0.0, units * unit * move])):
+            plate_p, plate_n = np.linalg.solve(nodes, charge)
+            steps[side].append(abs(plate_p - plate_n))
+    return steps
+
+
+def hand_midscale_dnl(steps):
+    """DNL of code 32 against the end-point line, from the transitions that the switching sequence gives."""
+    sp, sn = steps["p"], steps["n"]
+    first = -(sp[0] + sp[1] + sp[2] + sn[3] + sn[4])
+    last = sn[0] + sn[1] + sn[2] + sp[3] + sp[4]
+    above = sn[0] - sp[1] - sp[2] - sn[3] - sn[4]
+    return above / ((last - first) / 62) - 1
+
+
+@pytest.mark.parametrize("extra_p, extra_n", [(5e-15, 0.0), (0.0, 5e-15)])
+def test_unequal_plates_against_charge_conservation(extra_p, extra_n):
+    heavier = "p" if extra_p else "n"
+    print(f"loop: 5 fF more on the {heavier} plate, with 4.171 fF units, 43.45 fF to ground and 5 fF between the "
+          f"plates, against the DNL of code 32 by hand (design review R23)")
+    unit, ground, coupling = 4.171e-15, 43.45e-15, 5e-15
+    capacitors = UNITS * unit
+    hand = hand_midscale_dnl(plate_steps(unit, ground + extra_p, ground + extra_n, coupling))
+    result = linearity(transition_levels(capacitors, capacitors, ground + extra_p, ground + extra_n, VDD,
+                                         coupling=coupling))
+    loop = result.dnl[0, 32 - 1]
+    print(f"loop: DNL of code 32 {loop:+.4f} LSB, by hand {hand:+.4f} LSB")
+    assert loop == pytest.approx(hand, rel=0.10)
+    assert (loop > 0) == (heavier == "p")
+    assert abs(hand) > 0.4
+
+
+def test_unequal_plates_match_the_review():
+    print("loop: 5 fF of difference with 4.171 fF units and 43.45 fF to ground gives 0.57 LSB at code 32 (design "
+          "review R23), 1 fF gives 0.11 LSB")
+    capacitors = UNITS * 4.171e-15
+    for extra, expected in ((5e-15, 0.57), (1e-15, 0.11)):
+        result = linearity(transition_levels(capacitors, capacitors, 43.45e-15 + extra, 43.45e-15, VDD))
+        print(f"loop: {extra * 1e15:g} fF, DNL of code 32 {result.dnl[0, 31]:+.3f} LSB")
+        assert abs(result.dnl[0, 31]) == pytest.approx(expected, abs=0.02)
+
+
+def test_coupling_shrinks_the_differential_step():
+    print("loop: 5 fF between two 100 fF plates shrinks every step to 100 / (100 + 2 x 5) of its size, and the "
+          "full scale with it")
+    unit = 4e-15
+    ground = 100e-15 - 16 * unit
+    plain = transition_levels(UNITS * unit, parasitic_p=ground, vdd=VDD)
+    coupled = transition_levels(UNITS * unit, parasitic_p=ground, vdd=VDD, coupling=5e-15)
+    span_plain = plain[0, -1] - plain[0, 0]
+    span_coupled = coupled[0, -1] - coupled[0, 0]
+    print(f"loop: span {span_plain * 1e3:.2f} mV alone, {span_coupled * 1e3:.2f} mV with the coupling")
+    assert span_coupled / span_plain == pytest.approx(100 / 110, rel=1e-4)
+    steps = plate_steps(unit, ground, ground, 5e-15)
+    assert steps["p"][0] == pytest.approx(8 * unit * VDD / 110e-15, rel=1e-9)
+
+
+def test_negative_coupling_fails():
+    print("loop: a coupling of 0 F passes and one of -1e-30 F fails")
+    transition_levels(coupling=0.0)
+    with pytest.raises(BehaviourError, match="coupling"):
+        transition_levels(coupling=-1e-30)

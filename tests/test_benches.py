@@ -67,7 +67,7 @@ def test_offset_sign_and_scale(run_bench, planted):
     figures, _ = run_bench(only_own_vcm(shifted(COMPARATOR, planted)))
     assert figures["offset_mv_vcm070"] == pytest.approx(-planted, abs=0.3)
 
-    # The decision is timed 1 mV past the offset, so a shifted comparator still decides as fast
+    # Time 1 mV past the offset, so a shift keeps the speed
     assert figures["decision_ps_vcm070"] == pytest.approx(plain["decision_ps_vcm070"], rel=0.05)
 
 
@@ -84,7 +84,7 @@ def test_trim_range_picks_weaker_side(run_bench, plain_trim, planted):
     plain = plain_trim
     figures, _ = run_bench(shifted(TRIM, planted))
     assert figures["offset_mid_c5_mv"] == pytest.approx(-planted, abs=0.3)
-    # The varactor's pull changes with the input level, so the ends move by the shift within 2.5% of the reach
+    # Allow 2.5% of the reach, since the varactor's pull follows the input level
     slack = 0.025 * plain["range_c5_mv"]
     assert figures["offset_max_c5_mv"] == pytest.approx(plain["offset_max_c5_mv"] - planted, abs=slack)
     assert figures["offset_min_c5_mv"] == pytest.approx(plain["offset_min_c5_mv"] - planted, abs=slack)
@@ -113,7 +113,7 @@ def test_short_calibration_cancels_offset(run_bench, plain_trim, planted):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_short_calibration_ends_at_limit(run_bench, plain_trim, sign):
-    # The shift also moves the pair's common mode, which changes the reach by several mV, so plant 15 mV past it
+    # Plant 15 mV past the reach, which the shifted common mode moves by several mV
     planted = sign * round(plain_trim["range_c5_mv"] + 15)
     print(f"trim: a planted {planted} mV shift, past the reach, leaves the trim at its limit")
     figures, _ = run_bench(shifted(TRIM, planted))
@@ -147,7 +147,7 @@ def test_noise_against_hand_calculation(run_bench):
     ratio = figures["noise_density_nv"] / hand
     print(f"noise: {figures['noise_density_nv']:.2f} nV/rtHz from .noise, {hand:.2f} nV/rtHz by hand, ratio {ratio:.2f}")
 
-    # The ratio is the square root of the excess noise factor, between 0.56 and 1.7 for this channel length
+    # Bound the square root of the excess noise factor
     assert 0.75 < ratio < 1.3
 
     # Check the window and the split between the two inputs
@@ -176,10 +176,15 @@ def test_testbenches_of_the_kit(tmp_path, kit):
 
 
 def test_six_comparators_in_order():
-    print("testbenches: the committed design point gives six comparators, comparator 5 first, each at its own Vcm")
-    found = comparators(load_design("sg13g2", ROOT))
+    print("testbenches: the committed design point gives six comparators, comparator 5 first, each at its cycle's Vcm "
+          "at tt less its own kick, inside the supply")
+    design = load_design("sg13g2", ROOT)
+    found = comparators(design)
     assert [comparator["name"] for comparator in found] == ["c5", "c4", "c3", "c2", "c1", "c0"]
-    assert all(0.5 < comparator["vcm"] < 1.0 for comparator in found)
+    for comparator in found:
+        own = (design["trajectory_mv"]["tt"][comparator["name"]] + design["kick_mv"]["tt"][comparator["name"]]) / 1e3
+        assert comparator["vcm"] == pytest.approx(own, abs=1e-3)
+        assert 0.5 < comparator["vcm"] < design["vdd"] - 0.1
 
 
 def two_comparators_one_shifted(tmp_path, deck, node, shifted_name, replacements=()):
@@ -212,8 +217,7 @@ def test_memory_against_reset_window(run_bench, window, short):
     memory = figures["memory_c5_mv"]
     print(f"memory: {memory:.3f} mV after a 1 less after a 0")
 
-    # A comparator that leans to its last decision needs a more negative input after a 1. The three figures are
-    # echoed to six digits each, so they agree to a tenth of a microvolt.
+    # Expect a more negative input after a 1. The six-digit echoes agree to 0.1 uV.
     assert memory == pytest.approx(figures["offset_after_one_c5_mv"] - figures["offset_after_zero_c5_mv"], abs=1e-4)
     if short:
         assert memory < -5

@@ -8,6 +8,7 @@ from catkin_sizer.comparator import PAIR_WIDTHS, ComparatorFiles, instance_sprea
 from catkin_sizer.kits import load_kit
 from catkin_sizer.sizer import SizingError
 from conftest import ROOT
+from test_sizer import loading_text
 
 @pytest.fixture(scope="module")
 def comparator_sizer(sized):
@@ -85,8 +86,13 @@ def test_instance_spread_from_the_pdk():
 
 
 HAND = {"source": "a hand sizing", "cells": {"catkin_cmp_c5": {"template": "comparator", "vcm": 0.7, "devices": {}}}}
-EXTRACTED = ('run = "a run"\npair_width_um = 4.0\ndrain_wiring_ff = 5.0\nlatch_wiring_ff = 3.0\n'
-             '[corner.tt]\ninput_cap_reset_ff = 5.5\ninput_cap_firing_ff = 7.3\n')
+LOOP = ('[loop.noise]\nrun = "a run"\nvalue_mv = 0.5\n[loop.residual]\nrun = "a run"\nvalue_mv = 0.2\n'
+        '[loop.memory]\nrun = "a run"\nvalue_mv = -0.01\n')
+
+
+def extracted_text(reference=""):
+    """An extracted comparator file: wiring, a trim reference, the loop's errors and the loading figures."""
+    return "drain_wiring_ff = 5.0\nlatch_wiring_ff = 3.0\n" + reference + LOOP + loading_text()
 
 
 def kit_folder(root, kit):
@@ -100,10 +106,10 @@ def kit_folder(root, kit):
 def test_garbled_reference_fails(tmp_path):
     print("comparators: a characterisation file without trim ranges or their Vcm fails with a clear message")
     folder = kit_folder(tmp_path, "sg13g2")
-    (folder / "comparator_extracted.toml").write_text(EXTRACTED + "[trim_range_mv]\n")
+    (folder / "comparator_extracted.toml").write_text(extracted_text("[trim_range_mv]\n"))
     with pytest.raises(SizingError, match="no trim_range_mv"):
         ComparatorFiles("sg13g2", tmp_path)
-    (folder / "comparator_extracted.toml").write_text(EXTRACTED + "[trim_range_mv]\ntt = 60.0\n")
+    (folder / "comparator_extracted.toml").write_text(extracted_text("[trim_range_mv]\ntt = 60.0\n"))
     with pytest.raises(SizingError, match="no trim_vcm"):
         ComparatorFiles("sg13g2", tmp_path)
     (folder / "comparator_extracted.toml").write_text("run = [garbled\n")
@@ -124,15 +130,17 @@ def test_committed_cells_follow_the_sizer():
 def test_schematic_reference_where_no_layout(tmp_path):
     print("comparators: a kit with no extracted comparator takes its schematic reach; an extracted one comes first")
     folder = kit_folder(tmp_path, "sky130")
-    (folder / "comparator_schematic.toml").write_text('trim_vcm = 0.9\n[trim_range_mv]\ntt = 80.0\nss_hot = 70.0\n')
-    reference = ComparatorFiles("sky130", tmp_path).reference
-    assert reference["reach"] == pytest.approx(70e-3) and not reference["wiring"]
-    (folder / "comparator_extracted.toml").write_text(EXTRACTED.replace('run = "a run"', 'run = "a run"\ntrim_vcm = 0.7')
-                                                      + "[trim_range_mv]\ntt = 60.0\nss_hot = 65.0\n")
+    (folder / "comparator_schematic.toml").write_text('trim_vcm = 0.9\n[trim_range_mv]\ntt = 80.0\nss_hot = 70.0\n'
+                                                      + loading_text().replace("a run", "a schematic run"))
+    files = ComparatorFiles("sky130", tmp_path)
+    assert files.reference["reach"] == pytest.approx(70e-3) and not files.reference["wiring"]
+    assert files.loading.run == "a schematic run" and files.loop is None
+    (folder / "comparator_extracted.toml").write_text(extracted_text("trim_vcm = 0.7\n[trim_range_mv]\ntt = 60.0\n"
+                                                                                     "ss_hot = 65.0\n"))
     files = ComparatorFiles("sky130", tmp_path)
     assert files.reference["reach"] == pytest.approx(60e-3) and files.reference["wiring"]
     assert files.wiring == {"drain_wiring": pytest.approx(5e-15), "latch_wiring": pytest.approx(3e-15)}
-    assert files.extracted == (4.0, {"tt": {"input_cap_reset_ff": 5.5, "input_cap_firing_ff": 7.3}}, "a run")
+    assert files.loading.run == "a run" and files.loop["residual"][0] == [pytest.approx(0.2e-3)] * 6
 
 
 def test_schematic_reach_loses_the_wiring(comparator_sizer, monkeypatch):

@@ -6,8 +6,8 @@ import shutil
 
 import pytest
 
-from catkin_sizer.design import DesignError, load_design
-from catkin_sizer.kits import KitError, load_kit
+from catkin_sizer.design import DesignError, _check_device, load_design
+from catkin_sizer.kits import KIT_NAMES, KitError, load_kit
 from catkin_sizer.netlist import render_cell, write_netlists
 from conftest import ROOT
 
@@ -136,3 +136,33 @@ def test_sky130_comparator_decides(tmp_path, millivolts, expected):
     difference = run_figure(deck, tmp_path, "sky130", "difference")
     print(f"render: outp - outn = {difference:.3f} V at the end of the decision")
     assert (difference > 1.5) if expected == "outp" else (difference < -1.5)
+
+
+def limit_cases(kit):
+    """Devices at each limit of a kit's grid, and one grid step past it."""
+    grid = load_kit(kit)["grid"]
+    step = grid["step"]
+    length, finger = grid["length_min"], grid["finger_width_min"]
+    plain = {"type": "nmos", "w": 1.0, "l": 1.0, "ng": 1}
+    at = [dict(plain, ng=1), dict(plain, l=length), dict(plain, w=round(2 * finger, 6), ng=2)]
+    past = [(dict(plain, ng=0), "ng: must be at least 1"),
+            (dict(plain, l=round(length - step, 6)), f"under the kit's {length} um"),
+            (dict(plain, w=round(2 * finger - step, 6), ng=2), f"is under the kit's {finger} um")]
+    return grid, at, past
+
+
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_devices_at_the_kit_limits_pass(kit):
+    grid, at, _ = limit_cases(kit)
+    for device in at:
+        print(f"design: {kit} device {device} at a limit passes")
+        _check_device("cell", "device", device, grid)
+
+
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_devices_one_step_past_the_kit_limits_fail(kit):
+    grid, _, past = limit_cases(kit)
+    for device, message in past:
+        print(f"design: {kit} device {device} one step past a limit fails with '{message}'")
+        with pytest.raises(DesignError, match=re.escape(message)):
+            _check_device("cell", "device", device, grid)

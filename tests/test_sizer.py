@@ -8,7 +8,7 @@ import pytest
 
 from catkin_sizer import sizer as sizer_module
 from catkin_sizer.kits import KitError, load_kit
-from catkin_sizer.comparator import read_characterisation
+from catkin_sizer.comparator import LOADING_FIGURES, read_loading
 from catkin_sizer.sizer import Sizer, SizingError, midscale_sigma, pick_binding
 from catkin_sizer.simulate import expand
 from catkin_sizer.tables import TableError
@@ -126,7 +126,7 @@ echo "resistance = $&resistance"
 
     print(f"sizer: switch of {width} um at VSB {vin} V, ss_hot: table {table:.1f} ohm, ngspice {simulated:.1f} ohm")
 
-    # The tables' 1 um width loses more to the narrow-width offset than the switch's wider fingers
+    # Expect the 1 um tables to read high, from the narrow-width loss
     assert simulated < table < 1.06 * simulated
 
 
@@ -142,30 +142,62 @@ def test_missing_table_fails(tmp_path):
         Sizer("sg13g2", tmp_path, ROOT).size()
 
 
+def loading_text(**changes):
+    """A [loading] table of six comparators and the calibration switch at tt, with some lines changed."""
+    lines = ["[loading]", 'run = "a run"',
+             "pair_width_um = { c5 = 3.2, c4 = 2.4, c3 = 2.4, c2 = 2.4, c1 = 2.4, c0 = 3.2 }",
+             "calibration_switch_nmos_um = 1.0"]
+    for name in ("c5", "c4", "c3", "c2", "c1", "c0"):
+        lines.append(f"[loading.corner.tt.{name}]")
+        lines += [f"{figure} = {changes.get(figure, 1.0) if name == 'c3' else 1.0}" for figure in LOADING_FIGURES]
+    lines += ["[loading.corner.tt.calibration_switch]", "ground_ff = 2.4", f"coupling_ff = {changes.get('switch', 0.0)}"]
+    return "\n".join(lines) + "\n"
+
+
 @pytest.mark.parametrize("text, message", [
-    ("run = 'a run'\npair_width_um = 4.0\n[corner.tt]\ninput_cap_reset_ff = 'five'\ninput_cap_firing_ff = 7.3\n", "lacks a number"),
-    ("run = 'a run'\npair_width_um = 4.0\n[corner.tt\n", "unreadable"),
-    ("pair_width_um = 4.0\n[corner.tt]\ninput_cap_reset_ff = 5.5\ninput_cap_firing_ff = 7.3\n", "no 'run'"),
-    ("run = 'a run'\npair_width_um = 4.0\n[corner.ss_hot]\ninput_cap_reset_ff = 5.5\ninput_cap_firing_ff = 7.3\n", "no figures at tt"),
+    (loading_text(coupling_reset_ff="'five'"), "c3 lacks a number for coupling_reset_ff"),
+    (loading_text(ground_firing_ff=0.0), "a load to ground must be positive"),
+    (loading_text(coupling_firing_ff=-1e-6), "a coupling cannot be negative"),
+    (loading_text(switch=-1e-6), "a coupling cannot be negative"),
+    (loading_text().replace("[loading.corner.tt.c0]", "[loading.corner.tt.c9]"), "c0 lacks a number"),
+    (loading_text().replace("corner.tt", "corner.ss_hot"), "no figures at tt"),
+    (loading_text().replace('run = "a run"', ""), "no 'run'"),
+    (loading_text().replace(", c0 = 3.2", ""), "pair_width_um lacks a number for c0"),
+    (loading_text() + "[loading.corner.tt\n", "unreadable"),
+    ("run = 'a run'\n", "no \\[loading\\] table"),
 ])
-def test_garbled_characterisation_fails(tmp_path, text, message):
-    print(f"sizer: a characterisation file that {message} fails")
+def test_garbled_loading_fails(tmp_path, text, message):
+    print(f"sizer: a loading table that {message} fails")
     path = tmp_path / "comparator_extracted.toml"
     path.write_text(text)
     with pytest.raises(SizingError, match=message):
-        read_characterisation(path)
-    with pytest.raises(SizingError, match="no characterisation file"):
-        read_characterisation(tmp_path / "missing.toml")
+        read_loading(path)
+    with pytest.raises(SizingError, match="no comparator file"):
+        read_loading(tmp_path / "missing.toml")
 
 
-def test_kick_against_extracted_comparator(sized):
+def test_loading_just_at_its_limits(tmp_path):
+    print("sizer: a coupling of exactly zero and a load to ground just above zero are read as they are")
+    path = tmp_path / "comparator_extracted.toml"
+    path.write_text(loading_text(coupling_reset_ff=0.0, ground_reset_ff=1e-9))
+    figures = read_loading(path).comparators["tt"]["c3"]
+    assert figures["coupling_reset_ff"] == 0.0 and figures["ground_reset_ff"] == 1e-9
+
+
+def test_kick_against_extracted_comparators(sized):
     sizer, design = sized
-    print("sizer: the kick model at 0.70 V against the extracted loading testbench's 4.0 fC (design review R14)")
+    print("sizer: the kick model of each comparator at its own Vcm against the charge that the loading testbench's "
+          "extracted copy draws from its 60 fF source, (60 fF + Cg fired) times its common-mode step (design review R14)")
     tt = sizer.corners[0]
-    charge = sizer.kick_charge(tt, 4.0, 0.13)(0.70)
-    print(f"sizer: {charge * 1e15:.2f} fC a side")
-    assert charge == pytest.approx(4.0e-15, rel=0.15)
-    assert sizer_module.Sizer.kick_charge(sizer, tt, 4.0, 0.13)(1.05) > charge
+    cells = json.loads((ROOT / "designs" / "sg13g2" / "design.json").read_text())["cells"]
+    measured = sizer.comparator_files.loading.comparators["tt"]
+    for name, figures in measured.items():
+        cell = cells[f"catkin_cmp_{name}"]
+        charge = -figures["kickback_cm_mv"] * 1e-3 * (60e-15 + figures["ground_firing_ff"] * 1e-15)
+        model = sizer.kick_charge(tt, cell["devices"]["input"]["w"], 0.13)(cell["vcm"])
+        print(f"sizer: {name} at {cell['vcm']} V, model {model * 1e15:.2f} fC, testbench {charge * 1e15:.2f} fC")
+        assert model == pytest.approx(charge, rel=0.10)
+    assert sizer_module.Sizer.kick_charge(sizer, tt, 3.2, 0.13)(1.05) > sizer.kick_charge(tt, 3.2, 0.13)(0.70)
 
 
 def test_predictions_hold_each_cycle(tmp_path):
@@ -221,3 +253,81 @@ def test_kept_lookups_match_the_table(sized):
     for _ in range(2):
         with pytest.raises(TableError):
             sizer.lookup("nmos", tt, "id", 0.13, 5.0, 0.6, 0.0)
+
+
+def test_side_for_at_its_limits(sized):
+    print("sizer: a MIM of 0 F gives the smallest square, and one of -1e-30 F or an infinite one fails")
+    from catkin_sizer.capacitor import CapacitorError
+
+    sizer, _ = sized
+    capacitor = sizer.capacitor(sizer.corners[0])
+    assert capacitor.side_for(0.0) == capacitor.smallest_side()
+    for value in (-1e-30, float("inf")):
+        with pytest.raises(CapacitorError, match="finite and not negative"):
+            capacitor.side_for(value)
+
+
+def test_full_scale_sees_the_coupling_twice(sized):
+    sizer, design = sized
+    print("sizer: each corner's full scale is 2 x 16 Cu VDD / (16 Cu + Cg + 2 Cc), with the six comparators' "
+          "coupling in Cc, and the common-mode node takes Cg alone (design review R22)")
+    load = design.comparator_load
+    for corner in sizer.corners:
+        unit = sizer.capacitor(corner).value(design.unit_side)
+        ground, coupling = design.ground[corner.name], design.coupling[corner.name]
+        hand = 2 * 16 * unit * corner.vdd / (16 * unit + ground + 2 * coupling)
+        comparators = sum(load.coupling_of(corner.name, index) for index in range(6))
+        print(f"sizer: {corner.name} Cg {ground * 1e15:.2f} fF, Cc {coupling * 1e15:.2f} fF (comparators "
+              f"{comparators * 1e15:.2f} fF), full scale {design.full_scales[corner.name]:.4f} V, by hand {hand:.4f} V")
+        assert design.full_scales[corner.name] == pytest.approx(hand, rel=1e-9)
+        assert comparators > 3e-15
+        node = sizer.total(corner, design.unit_side, design.makeup_side, load, design.switch_width, design)
+        assert node == pytest.approx(16 * unit + ground, rel=1e-12)
+        assert design.trajectories[corner.name][0].step == pytest.approx(
+            unit * 8 * corner.vdd / node / 2, rel=0.05)
+
+
+def test_coupling_follows_the_pair_width(sized):
+    sizer, design = sized
+    print("sizer: a comparator drawn wider than its loading run couples in proportion and loads more to ground")
+    load = design.comparator_load
+    tt = sizer.corners[0].name
+    measured = load.measured_widths[1]
+    before = (load.coupling_of(tt, 1), load.reset_of(tt, 1))
+    widths = list(load.widths or load.measured_widths)
+    load.widths = tuple(widths[:1] + [2 * measured] + widths[2:])
+    try:
+        assert load.coupling_of(tt, 1) == pytest.approx(2 * before[0])
+        assert load.reset_of(tt, 1) > before[1]
+    finally:
+        load.widths = tuple(widths)
+
+
+LOOP_TEXT = ('[loop.noise]\nrun = "a run"\nvalue_mv = 0.5\n[loop.residual]\nrun = "a run"\n'
+             'value_mv = { c5 = 0.2, c4 = 1.0, c3 = 1.3, c2 = 1.1, c1 = 0.9, c0 = 0.6 }\n'
+             '[loop.memory]\nrun = "a run"\nvalue_mv = -0.01\n')
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOOP_TEXT.replace('[loop.memory]\nrun = "a run"\n', "[loop.memory]\n"), "loop.memory has no 'run'"),
+    (LOOP_TEXT.replace("c0 = 0.6", "c0 = -0.01"), "cannot be negative"),
+    (LOOP_TEXT.replace(", c0 = 0.6", ""), "lacks a number for c0"),
+    (LOOP_TEXT.replace("value_mv = 0.5", "value_mv = 'half'"), "lacks a number for value_mv"),
+    (LOOP_TEXT.replace("[loop.noise]", "[loop.sound]"), "loop.noise has no 'run'"),
+    ("", "no \\[loop\\] table"),
+])
+def test_garbled_loop_figures_fail(text, message):
+    print(f"sizer: a loop table that {message} fails")
+    from catkin_sizer.comparator import loop_figures
+
+    with pytest.raises(SizingError, match=message):
+        loop_figures(tomllib.loads(text), "comparator_extracted.toml")
+
+
+def test_loop_figures_at_their_limits():
+    print("sizer: a residual of exactly 0 mV and a negative memory are read, one value standing for all six")
+    from catkin_sizer.comparator import loop_figures
+
+    figures = loop_figures(tomllib.loads(LOOP_TEXT.replace("c0 = 0.6", "c0 = 0.0")), "comparator_extracted.toml")
+    assert figures["residual"][0][-1] == 0.0
+    assert figures["memory"][0] == [pytest.approx(-1e-5)] * 6

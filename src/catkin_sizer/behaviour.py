@@ -12,7 +12,7 @@ UNITS = np.array([units for _, units, _, _ in CAPACITORS])
 UNIT_CAPACITOR = 1e-15
 IDEAL_CAPACITORS = UNITS * UNIT_CAPACITOR
 TRANSITIONS = CODES - 1
-# Bottom-plate move after comparators 5 to 1 as a fraction of VDD, and whether it raises the lower plate
+# Bottom-plate moves in VDD, and which raise the lower plate
 MOVES = tuple(end - start for _, _, start, end in CAPACITORS)
 RAISES_LOWER = tuple(move > 0 for move in MOVES)
 DNL_LIMIT = 0.8
@@ -123,12 +123,13 @@ def comparator_values(name, values):
 
 
 def prepare_loop(capacitors_p, capacitors_n, parasitic_p, parasitic_n, vdd, offsets, noise, memory, kicks,
-                 inputs=None):
+                 inputs=None, coupling=0.0):
     """Check a converter's plain data and broadcast it over the draws."""
     capacitors_p = side_capacitors("capacitors_p", capacitors_p)
     capacitors_n = capacitors_p if capacitors_n is None else side_capacitors("capacitors_n", capacitors_n)
     parasitic_p = side_parasitic("parasitic_p", parasitic_p)
     parasitic_n = parasitic_p if parasitic_n is None else side_parasitic("parasitic_n", parasitic_n)
+    coupling = side_parasitic("coupling", coupling)
     if not (np.ndim(vdd) == 0 and np.isfinite(vdd) and vdd > 0):
         raise BehaviourError(f"vdd: expected one positive number in V, got {vdd!r}")
     errors = {name: comparator_values(name, values)
@@ -142,6 +143,7 @@ def prepare_loop(capacitors_p, capacitors_n, parasitic_p, parasitic_n, vdd, offs
         "capacitors_n": leading_draws("capacitors_n", capacitors_n, 2),
         "parasitic_p": leading_draws("parasitic_p", parasitic_p, 1),
         "parasitic_n": leading_draws("parasitic_n", parasitic_n, 1),
+        "coupling": leading_draws("coupling", coupling, 1),
     }
     counts.update({name: leading_draws(name, values, 2) for name, values in errors.items()})
     if inputs is not None:
@@ -152,13 +154,16 @@ def prepare_loop(capacitors_p, capacitors_n, parasitic_p, parasitic_n, vdd, offs
         raise BehaviourError(f"the arrays disagree on the number of draws: {listed}")
     draws = named.pop() if named else 1
 
-    # Take each side's steps from charge conservation on its node
-    steps = []
+    # Take each side's differential steps from charge conservation on both floating plates
+    totals = {}
     for capacitors, parasitic, side in ((capacitors_p, parasitic_p, "p"), (capacitors_n, parasitic_n, "n")):
-        total = capacitors.sum(axis=-1) + parasitic
-        if np.any(total <= 0):
+        totals[side] = capacitors.sum(axis=-1) + parasitic
+        if np.any(totals[side] <= 0):
             raise BehaviourError(f"capacitors_{side}: a side holds no capacitance")
-        step = capacitors * np.abs(MOVES) * vdd / np.expand_dims(total, -1)
+    shared = totals["p"] * totals["n"] + coupling * (totals["p"] + totals["n"])
+    steps = []
+    for capacitors, other in ((capacitors_p, totals["n"]), (capacitors_n, totals["p"])):
+        step = capacitors * np.abs(MOVES) * vdd * np.expand_dims(other / shared, -1)
         steps.append(np.broadcast_to(step, (draws, len(UNITS))))
     broadcast = {name: np.broadcast_to(values, (draws, len(COMPARATORS))) for name, values in errors.items()}
     return Loop(steps[0], steps[1], broadcast["offsets"], broadcast["noise"], broadcast["memory"],
@@ -191,11 +196,12 @@ def resolve(loop, residue, thresholds):
 
 
 def convert(inputs, capacitors_p=IDEAL_CAPACITORS, capacitors_n=None, parasitic_p=0.0, parasitic_n=None, vdd=1.2,
-            offsets=0.0, noise=0.0, generator=None, memory=0.0, kicks=0.0):
+            offsets=0.0, noise=0.0, generator=None, memory=0.0, kicks=0.0, coupling=0.0):
     """Output codes shaped (draws, samples) for differential inputs vinp - vinn in V.
 
     inputs is broadcastable to (draws, samples). Each side's capacitors (8, 4, 2, 1 and 1 Cu, in F) are broadcastable
-    to (draws, 5), and its parasitic to (draws,). capacitors_n and parasitic_n default to the p side's. offsets,
+    to (draws, 5), and its parasitic to ground to (draws,). capacitors_n and parasitic_n default to the p side's.
+    coupling is the capacitance between the two plates, in F, broadcastable to (draws,). offsets,
     noise, memory and kicks are in V, one per comparator with comparator 5 first, broadcastable to (draws, 6).
 
     Comparator k decides 1 when the residue exceeds its offset, plus a Gaussian noise of rms noise[k] drawn per
@@ -207,7 +213,7 @@ def convert(inputs, capacitors_p=IDEAL_CAPACITORS, capacitors_n=None, parasitic_
     if not np.all(np.isfinite(inputs)):
         raise BehaviourError("inputs: values must be finite numbers")
     loop = prepare_loop(capacitors_p, capacitors_n, parasitic_p, parasitic_n, vdd, offsets, noise, memory, kicks,
-                        inputs)
+                        inputs, coupling)
     residue = np.broadcast_to(np.atleast_1d(inputs), (loop.draws, np.atleast_1d(inputs).shape[-1])).copy()
     samples = residue.shape[1]
 
@@ -234,13 +240,14 @@ def convert(inputs, capacitors_p=IDEAL_CAPACITORS, capacitors_n=None, parasitic_
 
 
 def transition_levels(capacitors_p=IDEAL_CAPACITORS, capacitors_n=None, parasitic_p=0.0, parasitic_n=None, vdd=1.2,
-                      offsets=0.0, kicks=0.0, tolerance_lsb=TOLERANCE_LSB):
+                      offsets=0.0, kicks=0.0, tolerance_lsb=TOLERANCE_LSB, coupling=0.0):
     """The inputs in V at which the code rises from below k to k or above, for k = 1 to 63, shaped (draws, 63).
 
     Each level is bisected on the loop without noise or memory to tolerance_lsb of the nominal LSB. All levels of a draw share one
     bracket, so a code that the loop skips gets two exactly equal levels and a width of exactly zero.
     """
-    loop = prepare_loop(capacitors_p, capacitors_n, parasitic_p, parasitic_n, vdd, offsets, 0.0, 0.0, kicks)
+    loop = prepare_loop(capacitors_p, capacitors_n, parasitic_p, parasitic_n, vdd, offsets, 0.0, 0.0, kicks,
+                        coupling=coupling)
     targets = np.arange(1, TRANSITIONS + 1)
 
     # Bracket past every step, offset and kick
@@ -318,25 +325,26 @@ def draw_capacitors(generator, unit, unit_sigma, draws):
 
 def monte_carlo(unit, parasitic, vdd, unit_sigma, offset_residual=0.0, draws=DRAWS, seed=SEED, offsets=0.0,
                 noise=0.0, kicks=0.0, amplitude_dbfs=AMPLITUDE_DBFS, phase=PHASE, dnl_limit=DNL_LIMIT,
-                inl_limit=INL_LIMIT):
+                inl_limit=INL_LIMIT, coupling=0.0, parasitic_n=None):
     """Linearity yields and the SNDR spread over capacitor mismatch and calibrated comparator offsets.
 
-    unit and parasitic are per side in F and unit_sigma is one unit's relative sigma. Each comparator's offset is
-    offsets plus a residual drawn uniform between -offset_residual and +offset_residual in V. noise and kicks pass
-    to the loop as they are. The SNDR comes from a coherent sine at amplitude_dbfs of the ideal full scale
-    2 beta VDD, with beta = 16 unit / (16 unit + parasitic). The mid-scale DNL sigma is taken over the draws in which
-    code 32 is present.
+    unit is in F and unit_sigma is one unit's relative sigma. parasitic is the p side's load to ground in F,
+    parasitic_n the n side's (the p side's by default), and coupling the capacitance between the plates. Each
+    comparator's offset is offsets plus a residual drawn uniform between -offset_residual and +offset_residual in V,
+    one residual or one a comparator. noise and kicks pass to the loop as they are. The SNDR comes from a coherent
+    sine at amplitude_dbfs of the full scale 2 beta VDD of the p side, with beta = 16 unit / (16 unit + parasitic +
+    2 coupling). The mid-scale DNL sigma is taken over the draws in which code 32 is present.
     """
     if not (isinstance(draws, (int, np.integer)) and draws >= 2):
         raise BehaviourError(f"monte_carlo: expected a whole number of draws, at least 2, got {draws!r}")
-    if unit_sigma < 0 or offset_residual < 0:
+    if unit_sigma < 0 or np.any(np.asarray(offset_residual) < 0):
         raise BehaviourError("monte_carlo: unit_sigma and offset_residual cannot be negative")
     generator = np.random.default_rng(seed)
     capacitors_p, capacitors_n = draw_capacitors(generator, unit, unit_sigma, draws)
     drawn_offsets = comparator_values("offsets", offsets) + generator.uniform(
         -offset_residual, offset_residual, (draws, len(COMPARATORS)))
-    loop_data = dict(capacitors_p=capacitors_p, capacitors_n=capacitors_n, parasitic_p=parasitic, vdd=vdd,
-                     offsets=drawn_offsets, kicks=kicks)
+    loop_data = dict(capacitors_p=capacitors_p, capacitors_n=capacitors_n, parasitic_p=parasitic,
+                     parasitic_n=parasitic_n, vdd=vdd, offsets=drawn_offsets, kicks=kicks, coupling=coupling)
 
     # Judge the transfer of every draw
     result = linearity(transition_levels(**loop_data))
@@ -345,7 +353,7 @@ def monte_carlo(unit, parasitic, vdd, unit_sigma, offset_residual=0.0, draws=DRA
     midscale = midscale[~np.isnan(midscale)]
 
     # Convert one coherent record per draw
-    beta = 16 * unit / (16 * unit + parasitic)
+    beta = 16 * unit / (16 * unit + parasitic + 2 * coupling)
     sine = coherent_sine(2 * beta * vdd, amplitude_dbfs, phase)
     codes = convert(sine[None, :], noise=noise, generator=generator, **loop_data)
     sndr = spectrum_figures(codes).sndr_db

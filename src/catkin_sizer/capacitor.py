@@ -31,6 +31,8 @@ class Capacitor:
 
     def side_for(self, capacitance):
         """The smallest square on the grid that gives at least a capacitance."""
+        if not 0 <= capacitance < math.inf:
+            raise CapacitorError(f"a MIM of {capacitance} F was asked for; a capacitance must be finite and not negative")
         a, b, c = self.area, 2 * self.area * self.grow + 4 * self.perimeter, self.area * self.grow ** 2 - capacitance
         side = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
         steps = math.ceil(side / self.grid - 1e-9)

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from catkin_sizer.design import DesignError
-from catkin_sizer.kits import KIT_NAMES, KitError, load_kit
+from catkin_sizer.kits import KIT_NAMES, KitError, load_kit, pdk_folder
 from catkin_sizer.capacitor import CapacitorError
 from catkin_sizer.simulate import SimulationError
 from catkin_sizer.sizer import SizingError
@@ -25,7 +25,7 @@ def command_tables(arguments):
     out = arguments.out or f"build/tables/{arguments.kit}"
     build_tables(arguments.kit, arguments.grid, out, arguments.workers)
 
-    # Fit only the devices of the offset model on the sizer's grid, which reads no spread of the switch
+    # Fit only the offset model's devices on the sizer's grid
     devices = None
     if arguments.grid == "sizer":
         roles = load_kit(arguments.kit)["devices"]
@@ -36,6 +36,8 @@ def command_tables(arguments):
 def command_size(arguments):
     from catkin_sizer.design_point import write_design
 
+    # Check the kit before the sizer reads its capacitor models
+    pdk_folder(load_kit(arguments.kit))
     write_design(arguments.kit, arguments.tables, arguments.root, arguments.out)
 
 

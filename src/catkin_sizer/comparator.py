@@ -18,7 +18,7 @@ PAIR_WIDTHS = (2.0, 2.4, 3.2, 4.0, 4.8, 5.6, 6.4, 8.0)
 VARACTOR_LENGTHS = (0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
 TRIM_SIGMAS = 3
 TRIM_OVER_THREE_SIGMA = 1.2
-# A pair may be this much slower than comparator 5's hand sizing at the same Vcm, where it saves input capacitance
+# Decision slowdown allowed against the hand sizing, for less input capacitance
 SLOWER_ALLOWED = 0.10
 HALVES = 2
 ROUNDS = 6
@@ -76,30 +76,97 @@ def read_toml(path):
         raise SizingError(f"{path}: unreadable ({error})") from error
 
 
-def characterisation(data, path):
-    """Figures of an extracted comparator, by corner, from a committed file that names its run."""
-    if not isinstance(data.get("run"), str) or not data["run"]:
-        raise SizingError(f"{path}: no 'run' that names the run behind the figures")
-    figures = {}
-    for corner, values in data.get("corner", {}).items():
-        try:
-            figures[corner] = {name: float(values[name]) for name in ("input_cap_reset_ff", "input_cap_firing_ff")}
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: corner {corner} lacks a number for {error}") from None
-    if "tt" not in figures:
-        raise SizingError(f"{path}: no figures at tt")
+LOADING_FIGURES = ("ground_reset_ff", "coupling_reset_ff", "ground_firing_ff", "coupling_firing_ff", "kickback_cm_mv",
+                   "kickback_dm_mv")
+SWITCH_FIGURES = ("ground_ff", "coupling_ff")
+
+
+@dataclass
+class Loading:
+    """Each comparator's load on a top plate, to ground and to the other plate, by corner, from the loading runs."""
+    run: str
+    widths: dict
+    switch_width: float
+    comparators: dict
+    switch: dict
+    source: str
+
+
+def number(values, name, where):
     try:
-        width = float(data["pair_width_um"])
+        value = float(values[name])
     except (KeyError, TypeError, ValueError):
-        raise SizingError(f"{path}: no pair_width_um") from None
-    return width, figures, data["run"]
+        raise SizingError(f"{where} lacks a number for {name}") from None
+    if not math.isfinite(value):
+        raise SizingError(f"{where}: {name} is not a finite number")
+    return value
 
 
-def read_characterisation(path):
+def loading_figures(data, path):
+    """The [loading] table of a comparator file: a run, the pair widths it was run at, and figures by corner."""
+    table = data.get("loading")
+    if not isinstance(table, dict):
+        raise SizingError(f"{path}: no [loading] table; run the loading testbench and commit its figures")
+    if not isinstance(table.get("run"), str) or not table["run"]:
+        raise SizingError(f"{path}: [loading] has no 'run' that names the run behind the figures")
+    widths = table.get("pair_width_um")
+    if not isinstance(widths, dict):
+        raise SizingError(f"{path}: [loading] has no pair_width_um of each comparator")
+    widths = {name: number(widths, name, f"{path}: pair_width_um") for name in COMPARATORS}
+    switch_width = number(table, "calibration_switch_nmos_um", f"{path}: [loading]")
+    corners = table.get("corner")
+    if not isinstance(corners, dict) or "tt" not in corners:
+        raise SizingError(f"{path}: [loading] has no figures at tt")
+    comparators, switch = {}, {}
+    for corner, elements in corners.items():
+        if not isinstance(elements, dict):
+            raise SizingError(f"{path}: loading.corner.{corner} is not a table")
+        comparators[corner] = {}
+        for name in COMPARATORS:
+            where = f"{path}: loading.corner.{corner}.{name}"
+            values = {figure: number(elements.get(name, {}), figure, where) for figure in LOADING_FIGURES}
+            if values["ground_reset_ff"] <= 0 or values["ground_firing_ff"] <= 0:
+                raise SizingError(f"{where}: a load to ground must be positive")
+            if values["coupling_reset_ff"] < 0 or values["coupling_firing_ff"] < 0:
+                raise SizingError(f"{where}: a coupling cannot be negative")
+            comparators[corner][name] = values
+        where = f"{path}: loading.corner.{corner}.calibration_switch"
+        switch[corner] = {figure: number(elements.get("calibration_switch", {}), figure, where) for figure in SWITCH_FIGURES}
+        if switch[corner]["coupling_ff"] < 0:
+            raise SizingError(f"{where}: a coupling cannot be negative")
+    return Loading(table["run"], widths, switch_width, comparators, switch, str(path))
+
+
+LOOP_FIGURES = ("noise", "residual", "memory")
+
+
+def loop_figures(data, path):
+    """The [loop] table of a comparator file: each error of the behavioural loop in V, one a comparator, with its run."""
+    table = data.get("loop")
+    if not isinstance(table, dict):
+        raise SizingError(f"{path}: no [loop] table of the comparator errors that the behavioural loop takes")
+    figures = {}
+    for name in LOOP_FIGURES:
+        entry = table.get(name)
+        where = f"{path}: loop.{name}"
+        if not isinstance(entry, dict) or not isinstance(entry.get("run"), str) or not entry["run"]:
+            raise SizingError(f"{where} has no 'run' that names the run behind it")
+        value = entry.get("value_mv")
+        if isinstance(value, dict):
+            values = [number(value, comparator, f"{where}.value_mv") for comparator in COMPARATORS]
+        else:
+            values = [number(entry, "value_mv", where)] * len(COMPARATORS)
+        if name != "memory" and min(values) < 0:
+            raise SizingError(f"{where}: an rms or a residual cannot be negative")
+        figures[name] = ([value * 1e-3 for value in values], entry["run"])
+    return figures
+
+
+def read_loading(path):
     path = Path(path)
     if not path.exists():
-        raise SizingError(f"{path}: no characterisation file")
-    return characterisation(read_toml(path), path)
+        raise SizingError(f"{path}: no comparator file")
+    return loading_figures(read_toml(path), path)
 
 
 def reference_reach(data, path, wiring):
@@ -114,8 +181,8 @@ def reference_reach(data, path, wiring):
 
 
 class ComparatorFiles:
-    """A kit's comparator inputs, each read once: comparator 5's hand sizing, its extracted figures where they exist,
-    and the trim reach that the sizer scales from."""
+    """A kit's comparator inputs, each read once: comparator 5's hand sizing, the trim reach that the sizer scales
+    from, and each comparator's top-plate load, extracted where a layout exists and from the schematic elsewhere."""
 
     def __init__(self, kit, root="."):
         self.root = Path(root)
@@ -125,17 +192,21 @@ class ComparatorFiles:
         self.hand_source = hand["source"]
         self.hand = hand["cells"]["catkin_cmp_c5"]
         self.extracted_path = folder / "comparator_extracted.toml"
-        self.extracted = None
         self.wiring = {}
         self.reference = None
+        self.loading = None
+        self.loop = None
         if self.extracted_path.exists():
             data = read_toml(self.extracted_path)
-            self.extracted = characterisation(data, self.extracted_path)
             self.wiring = {"drain_wiring": data["drain_wiring_ff"] * 1e-15, "latch_wiring": data["latch_wiring_ff"] * 1e-15}
             self.reference = reference_reach(data, self.extracted_path, True)
+            self.loading = loading_figures(data, self.extracted_path.relative_to(self.root))
+            self.loop = loop_figures(data, self.extracted_path.relative_to(self.root))
         elif (folder / "comparator_schematic.toml").exists():
             path = folder / "comparator_schematic.toml"
-            self.reference = reference_reach(read_toml(path), path, False)
+            data = read_toml(path)
+            self.reference = reference_reach(data, path, False)
+            self.loading = loading_figures(data, path.relative_to(self.root))
 
     @property
     def hand_devices(self):
@@ -156,7 +227,7 @@ def tail_operating_point(sizer, corner, vcm, pair, tail, drain):
 
     def excess(source):
         device = pair_width * sizer.lookup("nmos", corner, "id", pair_length, vcm - source, drain - source, source)
-        # Take the tail's current as linear in its drain voltage below the table's first point, as in deep triode
+        # Take the tail as linear below the table's first VDS, as in deep triode
         tail_current = tail_width * sizer.lookup("nmos", corner, "id", tail_length, corner.vdd, max(source, first), 0.0)
         return 2 * device - tail_current * min(source / first, 1.0)
 
@@ -215,7 +286,7 @@ class StrongArm:
         pair = devices["input"]
         current, ratio, _ = self.operating_point(corner, vcm, devices)
         threshold = self.latch_threshold(corner, devices)
-        # The drains follow the latch nodes one latch threshold below them as those fall from VDD to VDD/2
+        # Drains follow the latch nodes one threshold below
         falling, _, _ = self.operating_point(corner, vcm, devices, (vdd + half) / 2 - threshold)
 
         # Integrate the drains
@@ -228,7 +299,7 @@ class StrongArm:
         # Fall and regenerate
         latch = self.latch_capacitance(corner, devices) + self.scaled("pmos", corner, devices["reset"], "cdd", 0.0, half)
         tau = latch / self.latch_conductance(corner, devices)
-        # Discharge the drains with the latch nodes, since the latch NMOS devices follow them down as cascodes
+        # Discharge the drains with the latch nodes, whose NMOS act as cascodes
         fall = (latch + drain) * half / falling
         gain = ratio * threshold
         regeneration = tau * math.log(max(half / (gain * residue), 1.0))
@@ -409,7 +480,7 @@ def size_comparators(sizer, design, progress=print):
         if new_widths == widths:
             return design, sizes
 
-        # Settle a pair that swings between two widths, as Cu follows it, on the wider one
+        # Settle a swinging pair on its wider width
         wider = tuple(max(new, old) for new, old in zip(new_widths, widths or new_widths))
         if new_widths in seen and wider != floors:
             floors = wider

@@ -7,38 +7,39 @@ import numpy as np
 import sympy
 
 from catkin_sizer.behaviour import DRAWS, PHASE, SEED, convert, linearity, monte_carlo, transition_levels
-from catkin_sizer.comparator import (DECISION_INPUT, OUTPUT_LOAD, comparator_cells, comparator_predictions,
-                                     pair_sizer, size_comparators, sized_devices)
+from catkin_sizer.comparator import (DECISION_INPUT, OUTPUT_LOAD, ComparatorFiles, comparator_cells,
+                                     comparator_predictions, pair_sizer, size_comparators, sized_devices)
 from catkin_sizer.design import significant
 from catkin_sizer.report import render_report
 from catkin_sizer.sizer import MIDSCALE_DNL_SIGMA, SETTLING_LSB, Sizer, midscale_sigma
 from catkin_sizer.spectrum import coherent_sine, spectrum_figures
 from catkin_sizer.timing import DRIVER_WIDTH_PER_UNIT, OR_OVER_SETTLING, OR_RESET_PS, least_slack, timing_for
-from catkin_sizer.trajectory import CAPACITORS, derive_step
+from catkin_sizer.trajectory import CAPACITORS, COMPARATORS, derive_step
 
-# Comparator 5's figures, which the behavioural loop takes for all six
-COMPARATOR_FIGURES = {
-    "noise": (479e-6, "input-referred noise rms, noise testbench at tt"),
-    "residual": (0.4e-3, "offset left by the full calibration, make calibrate"),
-    "memory": (0.33e-3, "offset after a 1 less that after a 0, halved, with a 700 ps reset (design review R13)"),
-    "kick": (0.12e-3, "differential kick of a firing on a 60 fF source, loading testbench at tt"),
-}
 KIT_TITLES = {"sg13g2": "SG13G2", "sky130": "SKY130"}
 # Full reset of comparator 5 at ss_hot
 RESET_WINDOW_PS = 700
+# The loading testbench's floating sources, on which each comparator's differential kick is measured
+KICK_SOURCE = 60e-15
 
 def design_record(sizer, design):
     """The design point as written to design.json, with every figure that the report prints."""
     files = sizer.comparator_files
     settings = sizer.settings
+    load = design.comparator_load
     loads = {}
     for corner in design.corners + [design.crossing]:
         loads[corner.name] = {
-            "comparators_ff": significant(6 * design.comparator_load.reset[corner.name] * 1e15),
+            "comparators_ff": significant(sum(load.reset_of(corner.name, index) for index in range(6)) * 1e15),
+            "comparators_coupling_ff": significant(sum(load.coupling_of(corner.name, index) for index in range(6)) * 1e15),
             "switch_ff": significant(sizer.switch_off_capacitance(corner, design.switch_width, design.vcm_in) * 1e15),
             "calibration_switch_ff": significant(sizer.calibration_off_capacitance(corner, design.calibration_width, design.vcm_in) * 1e15),
+            "calibration_switch_coupling_ff": significant(sizer.calibration_coupling(corner, design.calibration_width) * 1e15),
             "wiring_ff": settings["wiring_allowance_ff"],
-            "total_ff": significant(design.fixed[corner.name] * 1e15),
+            "wiring_coupling_ff": settings["plate_coupling_allowance_ff"],
+            "total_ff": significant(design.ground[corner.name] * 1e15),
+            "coupling_ff": significant(design.coupling[corner.name] * 1e15),
+            "differential_ff": significant((design.ground[corner.name] + 2 * design.coupling[corner.name]) * 1e15),
         }
     return {
         "generator": f"catkin-sizer size --kit {sizer.kit}; do not edit",
@@ -124,7 +125,8 @@ def report_figures(sizer, design):
         "performance": performance_figures(sizer, design),
         "timing": timing_figures(sizer, design),
         "trials": trial_figures(sizer, design),
-        "placeholders": placeholder_figures(sizer),
+        "placeholders": placeholder_figures(sizer, design),
+        "step_8cu_mv": step_prediction(sizer, design),
     }
 
 
@@ -167,24 +169,44 @@ def comparator_figures(sizer, design):
     }
 
 
+def loop_errors(sizer, design):
+    """Each comparator's noise, calibration residual, memory and differential kick in the behavioural loop, in V.
+
+    The kick is measured on the loading testbench's 60 fF sources and scaled to the plate's differential load."""
+    files = sizer.comparator_files
+    figures = files.loop or ComparatorFiles("sg13g2", sizer.root).loop
+    errors = {name: values for name, (values, _) in figures.items()}
+    tt = design.corner("tt")
+    plate = (sizer.total(tt, design.unit_side, design.makeup_side, design.comparator_load, design.switch_width, design)
+             + 2 * design.coupling["tt"])
+    measured = files.loading.comparators["tt"]
+    errors["kick"] = [measured[name]["kickback_dm_mv"] * 1e-3 * KICK_SOURCE / plate for name in COMPARATORS]
+    sources = {name: run for name, (_, run) in figures.items()}
+    sources["kick"] = f"{files.loading.run.replace('CORNER', 'tt')}, scaled from the 60 fF sources to the plate"
+    return errors, sources, files.loop is None
+
+
 def performance_figures(sizer, design):
     """Predicted spectrum, linearity and yield from the behavioural loop at tt."""
     tt = design.corner("tt")
     unit = design.unit
-    parasitic = sizer.total(tt, design.unit_side, design.makeup_side, design.comparator_load, design.switch_width, design) - 16 * unit
+    ground = sizer.total(tt, design.unit_side, design.makeup_side, design.comparator_load, design.switch_width, design) - 16 * unit
+    coupling = design.coupling["tt"]
     capacitors = [unit * units for _, units, _, _ in CAPACITORS]
-    figures = {name: value for name, (value, _) in COMPARATOR_FIGURES.items()}
+    errors, _, _ = loop_errors(sizer, design)
+    sides = dict(capacitors_p=capacitors, capacitors_n=capacitors, parasitic_p=ground, parasitic_n=ground,
+                 coupling=coupling, vdd=design.vdd, kicks=errors["kick"])
 
     # Convert the fft record once
     sine = coherent_sine(design.full_scale, -0.5, PHASE)
-    codes = convert(sine[None, :], capacitors, parasitic_p=parasitic, vdd=design.vdd, noise=figures["noise"],
-                    generator=np.random.default_rng(SEED), memory=figures["memory"], kicks=figures["kick"])
+    codes = convert(sine[None, :], noise=errors["noise"], generator=np.random.default_rng(SEED), memory=errors["memory"],
+                    **sides)
     spectrum = spectrum_figures(codes[0])
-    nominal = linearity(transition_levels(capacitors, parasitic_p=parasitic, vdd=design.vdd, kicks=figures["kick"]))
+    nominal = linearity(transition_levels(**sides))
     unit_sigma = sizer.capacitor(tt).sigma(design.unit_side)
-    carlo = monte_carlo(unit, parasitic, design.vdd, unit_sigma, offset_residual=figures["residual"],
-                        noise=figures["noise"], kicks=figures["kick"])
-    beta = 16 * unit / (16 * unit + parasitic)
+    carlo = monte_carlo(unit, ground, design.vdd, unit_sigma, offset_residual=np.array(errors["residual"]),
+                        noise=errors["noise"], kicks=errors["kick"], coupling=coupling)
+    beta = 16 * unit / (16 * unit + ground + 2 * coupling)
     return {
         "sndr_db": round(float(spectrum.sndr_db), 2),
         "sfdr_db": round(float(spectrum.sfdr_db), 2),
@@ -194,7 +216,7 @@ def performance_figures(sizer, design):
         "draws": DRAWS,
         "seed": SEED,
         "unit_sigma_pct": round(unit_sigma * 100, 3),
-        "residual_mv": figures["residual"] * 1e3,
+        "residual_mv": [round(value * 1e3, 3) for value in errors["residual"]],
         "dnl_yield": round(carlo.dnl_yield, 3),
         "inl_yield": round(carlo.inl_yield, 3),
         "missing_draws": int(carlo.missing_draws),
@@ -204,6 +226,18 @@ def performance_figures(sizer, design):
         "sndr_mean_db": round(carlo.sndr_mean_db, 2),
         "sndr_greatest_db": round(carlo.sndr_max_db, 2),
     }
+
+
+def step_prediction(sizer, design):
+    """The differential step of the 8 Cu capacitor at tt in mV, with comparator 5 fired and the others in reset, as
+    the vcm testbench takes it."""
+    tt = design.corner("tt")
+    load = design.comparator_load
+    makeup = sizer.capacitor(tt).value(design.makeup_side) if design.makeup_side else 0.0
+    ground = (16 * design.unit + makeup
+              + sizer.ground_load(tt, load, design.switch_width, design, fired=(0,)))
+    coupling = sizer.coupling_load(tt, load, design, fired=(0,))
+    return round(8 * design.unit * tt.vdd / (ground + 2 * coupling) * 1e3, 2)
 
 
 def timing_figures(sizer, design):
@@ -269,18 +303,20 @@ def trial_figures(sizer, design):
     return {"higher_vcm_in_v": higher, "ceiling_v": ceiling, "rows": rows}
 
 
-def placeholder_figures(sizer):
-    """Sizes that are not the sizer's own yet."""
+def placeholder_figures(sizer, design):
+    """Sizes that are not the sizer's own yet, and the comparator errors that the behavioural loop takes."""
     settings = sizer.settings
+    errors, sources, stand_in = loop_errors(sizer, design)
     return {
         "wiring_ff": settings["wiring_allowance_ff"],
+        "plate_coupling_ff": settings["plate_coupling_allowance_ff"],
         "driver_width_per_unit_um": DRIVER_WIDTH_PER_UNIT,
         "or_over_settling": OR_OVER_SETTLING,
         "or_reset_ps": OR_RESET_PS,
         "output_load_ff": round(OUTPUT_LOAD * 1e15, 3),
-        "comparator_figures": [{"name": name, "value_mv": significant(value * 1e3, 3), "source": source}
-                               for name, (value, source) in COMPARATOR_FIGURES.items()],
-        "stand_in": sizer.kit != "sg13g2",
+        "comparator_figures": [{"name": name, "values_mv": [significant(value * 1e3, 3) for value in errors[name]],
+                                "source": sources[name], "stand_in": stand_in and name != "kick"}
+                               for name in ("noise", "residual", "memory", "kick")],
     }
 
 

@@ -16,5 +16,5 @@ def render_report(design):
     """The sizing report in Markdown, from the design point as written to design.json."""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE_FOLDER), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    environment.filters["fmt"] = formatted
+    environment.filters["number"] = formatted
     return environment.get_template("report.md.j2").render(design=design)

@@ -13,7 +13,7 @@ from catkin_sizer.design import SizingError
 from catkin_sizer.kits import load_kit
 from catkin_sizer.lookup import open_table
 from catkin_sizer.tables import TableError
-from catkin_sizer.trajectory import BITS, CAPACITORS, trajectory
+from catkin_sizer.trajectory import BITS, CAPACITORS, COMPARATORS, trajectory
 
 BOLTZMANN = 1.380649e-23
 # Mid-scale code width per capacitor error (LSB)
@@ -40,25 +40,38 @@ class Corner:
 
 @dataclass
 class ComparatorLoad:
-    """What one comparator of the extracted or estimated kind puts on each top plate, with the six pair widths."""
-    pair_width: float
+    """What each comparator puts on each top plate, to ground and to the other plate, in reset and after firing.
+
+    The figures are those of the loading runs at the pair widths of that run. A comparator sized to another width
+    moves its load to ground by the tables' gate capacitance per um, and its coupling in proportion to its width."""
+    figures: dict
+    measured_widths: tuple
     pair_length: float
-    reset: dict
-    firing: dict
     source: str
     widths: tuple = ()
+    scale: float = 1.0
     reset_per_width: dict = field(default_factory=dict)
     firing_per_width: dict = field(default_factory=dict)
 
     def width_of(self, index):
-        return self.widths[index] if self.widths else self.pair_width
+        return self.widths[index] if self.widths else self.scale * self.measured_widths[index]
+
+    def measured(self, corner, index, figure):
+        return self.scale * self.figures[corner][index][figure]
 
     def reset_of(self, corner, index):
-        """Input capacitance in reset of comparator index, its pair's share moved with its width."""
-        return self.reset[corner] + (self.width_of(index) - self.pair_width) * self.reset_per_width.get(corner, 0.0)
+        """Load to ground of comparator index in reset."""
+        moved = self.width_of(index) - self.scale * self.measured_widths[index]
+        return self.measured(corner, index, "ground_reset") + moved * self.reset_per_width.get(corner, 0.0)
 
     def firing_of(self, corner, index):
-        return self.firing[corner] + (self.width_of(index) - self.pair_width) * self.firing_per_width.get(corner, 0.0)
+        moved = self.width_of(index) - self.scale * self.measured_widths[index]
+        return self.measured(corner, index, "ground_firing") + moved * self.firing_per_width.get(corner, 0.0)
+
+    def coupling_of(self, corner, index, fired=False):
+        """Coupling of comparator index from one top plate to the other."""
+        figure = "coupling_firing" if fired else "coupling_reset"
+        return self.measured(corner, index, figure) * self.width_of(index) / (self.scale * self.measured_widths[index])
 
 
 @dataclass
@@ -83,7 +96,8 @@ class Design:
     makeup_side: float = 0.0
     settling_window: float = 0.0
     time_constants: float = 0.0
-    fixed: dict = field(default_factory=dict)
+    ground: dict = field(default_factory=dict)
+    coupling: dict = field(default_factory=dict)
     full_scales: dict = field(default_factory=dict)
     trajectories: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
@@ -161,26 +175,19 @@ class Sizer:
     # Comparator loading
 
     def comparator_load(self):
-        """The comparators' load on each top plate: extracted figures where a characterisation exists."""
-        length = self.settings["comparator_pair_length"]
-        files = self.comparator_files
-        if files.extracted:
-            width, figures, run = files.extracted
-            reset = {corner.name: figures.get(corner.name, figures["tt"])["input_cap_reset_ff"] * 1e-15 for corner in self.corners}
-            firing = {corner.name: figures.get(corner.name, figures["tt"])["input_cap_firing_ff"] * 1e-15 for corner in self.corners}
-            reset[self.crossing.name] = reset["ss_hot"]
-            firing[self.crossing.name] = firing["ss_hot"]
-            load = ComparatorLoad(width, length, reset, firing, f"{files.extracted_path.relative_to(self.root)} ({run})")
-            self.pair_shares(load)
-            return load
-
-        # Estimate from the tables
-        width = files.hand_devices["input"]["w"]
-        reset, firing = {}, {}
-        for corner in self.corners + [self.crossing]:
-            vcm = 0.5 * corner.vdd
-            reset[corner.name], firing[corner.name] = self.pair_capacitance(corner, width, length, vcm)
-        load = ComparatorLoad(width, length, reset, firing, "gm/ID tables, no extracted comparator yet")
+        """The comparators' load on each top plate, from the kit's loading runs."""
+        loading = self.comparator_files.loading
+        if loading is None:
+            raise SizingError(f"{self.kit} has no comparator file with loading figures in designs/{self.kit}")
+        figures = {}
+        for corner in self.corners:
+            measured = loading.comparators.get(corner.name, loading.comparators["tt"])
+            figures[corner.name] = [{figure.removesuffix("_ff"): measured[name][figure] * 1e-15
+                                     for figure in ("ground_reset_ff", "coupling_reset_ff", "ground_firing_ff",
+                                                    "coupling_firing_ff")} for name in COMPARATORS]
+        figures[self.crossing.name] = figures["ss_hot"]
+        widths = tuple(loading.widths[name] for name in COMPARATORS)
+        load = ComparatorLoad(figures, widths, self.settings["comparator_pair_length"], f"{loading.source} ({loading.run})")
         self.pair_shares(load)
         return load
 
@@ -262,6 +269,12 @@ class Sizer:
         return (width * self.lookup("nmos", corner, "cdd", length, 0.0, vcm_in, 0.0)
                 + 2 * width * self.lookup("pmos", corner, "cdd", length, 0.0, corner.vdd - vcm_in, 0.0))
 
+    def calibration_coupling(self, corner, width):
+        """The off calibration switch's coupling between the plates, from the loading runs, in proportion to width."""
+        loading = self.comparator_files.loading
+        name = corner.name if corner.name in loading.switch else ("ss_hot" if corner == self.crossing else "tt")
+        return loading.switch[name]["coupling_ff"] * 1e-15 * width / loading.switch_width
+
     # Common mode at the input
 
     def choose_vcm_in(self, load):
@@ -283,11 +296,8 @@ class Sizer:
         vdd, full_scale = kit_data["vdd"], kit_data["full_scale"]
         load = self.comparator_load()
         if pair_scale != 1.0:
-            load = ComparatorLoad(load.pair_width * pair_scale, load.pair_length,
-                                  {name: value * pair_scale for name, value in load.reset.items()},
-                                  {name: value * pair_scale for name, value in load.firing.items()},
-                                  f"{load.source}, scaled by {pair_scale:g} for a trial")
-            self.pair_shares(load)
+            load.scale = pair_scale
+            load.source = f"{load.source}, scaled by {pair_scale:g} for a trial"
             widths = [width * pair_scale for width in widths] if widths is not None else None
         if widths is not None:
             load.widths = tuple(widths)
@@ -324,7 +334,7 @@ class Sizer:
             bounds["full scale"] = capacitor.value(sides["full scale"])
             side = max(sides.values())
 
-            # Take the node at ss_hot as the full scale sets it, 16 units over beta
+            # Take the ss_hot node that the full scale sets
             total_slow = 16 * self.capacitor(slow).value(side) / beta
             needed = window / (time_constants * total_slow)
             new_width = math.ceil(self.switch_resistance(slow, 1.0, design.vcm_in, full_scale) / needed / 0.1) * 0.1
@@ -360,11 +370,13 @@ class Sizer:
         # Find each corner's full scale and trajectory
         design.switch_resistance = self.switch_resistance(slow, design.switch_width, design.vcm_in, full_scale)
         for corner in self.corners + [self.crossing]:
-            fixed = self.fixed_load(corner, load, design.switch_width, design)
-            design.fixed[corner.name] = fixed
+            design.ground[corner.name] = self.ground_load(corner, load, design.switch_width, design)
+            design.coupling[corner.name] = self.coupling_load(corner, load, design)
             node = self.total(corner, side, design.makeup_side, load, design.switch_width, design)
             unit = self.capacitor(corner).value(side)
-            corner_beta = 16 * unit / node
+
+            # Take the full scale from the differential steps, which see the coupling twice
+            corner_beta = 16 * unit / (node + 2 * design.coupling[corner.name])
             design.full_scales[corner.name] = 2 * corner_beta * corner.vdd
             kicks = [self.kick_charge(corner, load.width_of(index), load.pair_length) for index in range(6)]
             extras = [load.firing_of(corner.name, index) - load.reset_of(corner.name, index) for index in range(6)]
@@ -377,17 +389,36 @@ class Sizer:
         relative = MIDSCALE_DNL_SIGMA / midscale_sigma(1.0, beta)
         return max(capacitor.mismatch / relative - capacitor.grow, 0.0)
 
-    def fixed_load(self, corner, load, width, design):
-        """Every load of a top plate that is not a MIM: six comparators in reset, both switches and the wiring."""
-        return (sum(load.reset_of(corner.name, index) for index in range(6))
-                + self.switch_off_capacitance(corner, width, design.vcm_in)
+    def ground_load(self, corner, load, width, design, fired=()):
+        """Every load of a top plate to ground that is not a MIM: six comparators, both switches and the wiring.
+
+        The comparators whose index is in fired take their load after firing, the others theirs in reset."""
+        comparators = sum(load.firing_of(corner.name, index) if index in fired else load.reset_of(corner.name, index)
+                          for index in range(len(COMPARATORS)))
+        return (comparators + self.switch_off_capacitance(corner, width, design.vcm_in)
                 + self.calibration_off_capacitance(corner, design.calibration_width, design.vcm_in)
                 + self.settings["wiring_allowance_ff"] * 1e-15)
 
+    def coupling_load(self, corner, load, design, fired=()):
+        """Every coupling from one top plate to the other: six comparators, the calibration switch and the wiring."""
+        comparators = sum(load.coupling_of(corner.name, index, index in fired) for index in range(len(COMPARATORS)))
+        return (comparators + self.calibration_coupling(corner, design.calibration_width)
+                + self.settings["plate_coupling_allowance_ff"] * 1e-15)
+
+    def fixed_load(self, corner, load, width, design):
+        """The fixed load that a differential step sees on a plate, its load to ground and twice the coupling."""
+        return self.ground_load(corner, load, width, design) + 2 * self.coupling_load(corner, load, design)
+
     def total(self, corner, side, makeup_side, load, width, design):
+        """A top plate's whole capacitance to ground, which sets the common-mode steps."""
         capacitor = self.capacitor(corner)
         makeup = capacitor.value(makeup_side) if makeup_side else 0.0
-        return 16 * capacitor.value(side) + makeup + self.fixed_load(corner, load, width, design)
+        return 16 * capacitor.value(side) + makeup + self.ground_load(corner, load, width, design)
+
+    def differential_total(self, corner, side, makeup_side, load, width, design):
+        """A top plate's capacitance as a differential step sees it, with the coupling twice."""
+        return (self.total(corner, side, makeup_side, load, width, design)
+                + 2 * self.coupling_load(corner, load, design))
 
 
 def pick_binding(bounds):

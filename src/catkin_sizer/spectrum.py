@@ -42,8 +42,8 @@ def coherent_sine(full_scale, amplitude_dbfs=-0.5, phase=0.0, length=RECORD_LENG
     if not isinstance(cycles, (int, np.integer)):
         raise SpectrumError(f"spectrum: the input's cycle count must be a whole number, got {cycles!r}")
     check_record(length, cycles)
-    if not full_scale > 0:
-        raise SpectrumError(f"spectrum: the full scale must be positive, got {full_scale}")
+    if not 0 < full_scale < math.inf:
+        raise SpectrumError(f"spectrum: the full scale must be positive and finite, got {full_scale}")
     amplitude = full_scale / 2 * 10 ** (amplitude_dbfs / 20)
     samples = np.arange(length)
     return amplitude * np.sin(2 * np.pi * cycles * samples / length + phase)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from catkin_sizer.kits import load_kit
+from catkin_sizer.kits import load_kit, pdk_folder
 from catkin_sizer.simulate import SimulationError, expand, ngspice_version, prepare_folder, run_decks
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "vt", "cgg", "cgs", "cgd", "cdd", "sth", "sfl")
@@ -16,8 +16,7 @@ VGS_STEP = 0.01
 PROCESSES = ("tt", "ss", "ff")
 GRIDS = ("full", "sizer")
 
-# Move one terminal of a device copy by this much either way, so that gm, gds and gmb are central differences of
-# the terminal current. The models' own gm reads the inner nodes, inside the series and body resistors.
+# Terminal step of the device copies. The models' own gm reads inner nodes, inside the series resistors.
 TERMINAL_STEP = 0.001
 COPIES = (("gate", "up"), ("gate", "down"), ("drain", "up"), ("drain", "down"), ("bulk", "up"), ("bulk", "down"))
 
@@ -301,6 +300,7 @@ def read_sweep(kit_data, sweep, folder, noise=True):
 def build_tables(kit, grid="sizer", out=None, workers=None, devices=None, custom_grid=None, progress=print, generator=None):
     """Sweep every device of a kit at every corner of a grid, and write a table per device and corner."""
     kit_data = load_kit(kit)
+    pdk_folder(kit_data)
     out = Path(out or Path("build") / "tables" / kit)
     devices = devices or list(kit_data["tables"]["devices"])
     version = ngspice_version()
@@ -309,7 +309,7 @@ def build_tables(kit, grid="sizer", out=None, workers=None, devices=None, custom
     if custom_grid is not None:
         grid = "custom"
 
-    # Skip the noise analyses on the sizer's grid, which reads no noise. They take most of a SKY130 sweep.
+    # Skip noise on the sizer's grid, where it takes most of a SKY130 sweep
     noise = grid != "sizer"
     noise_method = kit_data["tables"]["noise"]
     if not noise and noise_method == "analysis":

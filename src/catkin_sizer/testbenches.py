@@ -20,16 +20,22 @@ def comparators(design):
 
 
 def extra_load(design):
-    """Each top plate's fixed load at tt that is not a comparator, as the vcm testbench's capacitor."""
+    """Each top plate's fixed load to ground at tt that is not a comparator, as the vcm testbench's capacitor."""
     load = design["top_plate_load"]["tt"]
     return f"{load['switch_ff'] + load['calibration_switch_ff'] + load['wiring_ff']:.4g}f"
+
+
+def extra_coupling(design):
+    """The coupling between the top plates at tt that is not a comparator's, as the vcm testbench's capacitor."""
+    load = design["top_plate_load"]["tt"]
+    return f"{load['calibration_switch_coupling_ff'] + load['wiring_coupling_ff']:.4g}f"
 
 
 def render(deck, kit, chosen, design=None):
     """One testbench for the given comparators, each a table of name, index and Vcm, and the design point."""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE_FOLDER), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    extras = {"design": design, "extra_load": extra_load(design)} if design else {}
+    extras = {"design": design, "extra_load": extra_load(design), "extra_coupling": extra_coupling(design)} if design else {}
     return environment.get_template(f"benches/{deck}.sp.j2").render(kit=kit, comparators=chosen,
                                                                    benches=load_kit(kit)["benches"], **extras)
 

@@ -104,8 +104,10 @@ class Timing:
         return (1 / self.design.rate) / 5e-9
 
     def sampling(self, corner):
-        """The switch's settling and the comparators' reset window inside the sampling pulse, in s."""
-        node = self.sizer.total(corner, self.design.unit_side, self.design.makeup_side, self.design.comparator_load,
+        """The switch's settling and the comparators' reset window inside the sampling pulse, in s.
+
+        The differential input settles on each plate's capacitance with the coupling counted twice."""
+        node = self.sizer.differential_total(corner, self.design.unit_side, self.design.makeup_side, self.design.comparator_load,
                                 self.design.switch_width, self.design)
         resistance = self.sizer.switch_resistance(corner, self.design.switch_width, self.design.vcm_in, self.design.full_scale)
         pulse = self.settings["sampling_pulse_ps"] * 1e-12

@@ -1,40 +1,40 @@
 {#- Shared pieces of the six-comparator testbenches -#}
 {%- macro sources(comparators, trimmed, load="5f") -%}
-{%- for c in comparators %}
-* comparator {{ c.index }} at {{ "%.3f" % c.vcm }} V
-vinp_{{ c.name }} inp_{{ c.name }} 0 {vcm_{{ c.name }}+vin_{{ c.name }}/2}
-vinn_{{ c.name }} inn_{{ c.name }} 0 {vcm_{{ c.name }}-vin_{{ c.name }}/2}
+{%- for comparator in comparators %}
+* comparator {{ comparator.index }} at {{ "%.3f" % comparator.vcm }} V
+vinp_{{ comparator.name }} inp_{{ comparator.name }} 0 {vcm_{{ comparator.name }}+vin_{{ comparator.name }}/2}
+vinn_{{ comparator.name }} inn_{{ comparator.name }} 0 {vcm_{{ comparator.name }}-vin_{{ comparator.name }}/2}
 {%- if trimmed %}
-vcalp_{{ c.name }} calp_{{ c.name }} 0 {supply*(1+trim_{{ c.name }})/2}
-vcalm_{{ c.name }} calm_{{ c.name }} 0 {supply*(1-trim_{{ c.name }})/2}
-x{{ c.name }} clk inp_{{ c.name }} inn_{{ c.name }} calp_{{ c.name }} calm_{{ c.name }} outp_{{ c.name }} outn_{{ c.name }} vdd 0 catkin_cmp_{{ c.name }}
+vcalp_{{ comparator.name }} calp_{{ comparator.name }} 0 {supply*(1+trim_{{ comparator.name }})/2}
+vcalm_{{ comparator.name }} calm_{{ comparator.name }} 0 {supply*(1-trim_{{ comparator.name }})/2}
+x{{ comparator.name }} clk inp_{{ comparator.name }} inn_{{ comparator.name }} calp_{{ comparator.name }} calm_{{ comparator.name }} outp_{{ comparator.name }} outn_{{ comparator.name }} vdd 0 catkin_cmp_{{ comparator.name }}
 {%- else %}
-x{{ c.name }} clk inp_{{ c.name }} inn_{{ c.name }} half half outp_{{ c.name }} outn_{{ c.name }} vdd 0 catkin_cmp_{{ c.name }}
+x{{ comparator.name }} clk inp_{{ comparator.name }} inn_{{ comparator.name }} half half outp_{{ comparator.name }} outn_{{ comparator.name }} vdd 0 catkin_cmp_{{ comparator.name }}
 {%- endif %}
-cloadp_{{ c.name }} outp_{{ c.name }} 0 {{ load }}
-cloadn_{{ c.name }} outn_{{ c.name }} 0 {{ load }}
+cloadp_{{ comparator.name }} outp_{{ comparator.name }} 0 {{ load }}
+cloadn_{{ comparator.name }} outn_{{ comparator.name }} 0 {{ load }}
 {%- endfor %}
 {%- endmacro %}
 
 {%- macro bisect(comparators, parameter, low, high, steps, sense, step="20p", stop="1.1n") -%}
-{%- for c in comparators %}
-set low_{{ c.name }} = "{{ low }}"
-set high_{{ c.name }} = "{{ high }}"
+{%- for comparator in comparators %}
+set low_{{ comparator.name }} = "{{ low }}"
+set high_{{ comparator.name }} = "{{ high }}"
 {%- endfor %}
 repeat {{ steps }}
-{%- for c in comparators %}
-  let middle = ($low_{{ c.name }} + $high_{{ c.name }})/2
-  set middle_{{ c.name }} = "$&middle"
-  alterparam {{ parameter }}_{{ c.name }} = $middle_{{ c.name }}
+{%- for comparator in comparators %}
+  let middle = ($low_{{ comparator.name }} + $high_{{ comparator.name }})/2
+  set middle_{{ comparator.name }} = "$&middle"
+  alterparam {{ parameter }}_{{ comparator.name }} = $middle_{{ comparator.name }}
 {%- endfor %}
   reset
   tran {{ step }} {{ stop }}
-{%- for c in comparators %}
-  let final = v(outp_{{ c.name }})[length(v(outp_{{ c.name }}))-1] - v(outn_{{ c.name }})[length(v(outn_{{ c.name }}))-1]
+{%- for comparator in comparators %}
+  let final = v(outp_{{ comparator.name }})[length(v(outp_{{ comparator.name }}))-1] - v(outn_{{ comparator.name }})[length(v(outn_{{ comparator.name }}))-1]
   if final > 0
-    set {{ "high" if sense == "input" else "low" }}_{{ c.name }} = "$middle_{{ c.name }}"
+    set {{ "high" if sense == "input" else "low" }}_{{ comparator.name }} = "$middle_{{ comparator.name }}"
   else
-    set {{ "low" if sense == "input" else "high" }}_{{ c.name }} = "$middle_{{ c.name }}"
+    set {{ "low" if sense == "input" else "high" }}_{{ comparator.name }} = "$middle_{{ comparator.name }}"
   end
 {%- endfor %}
 end

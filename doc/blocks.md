@@ -7,11 +7,11 @@ Each block of the converter keeps its sizing in a module named after it, its net
 | What | Where |
 |---|---|
 | Sizing module | src/catkin_sizer/comparator.py: hand sizes and extracted figures read once (ComparatorFiles), decision model (StrongArm), offset and trim reach (ComparatorSizer), the six cells and their predictions |
-| Inputs | designs/KIT/comparator_hand.json (comparator 5's hand sizing), designs/sg13g2/comparator_extracted.toml (its extracted figures), designs/sky130/comparator_schematic.toml (its schematic reach) |
+| Inputs | designs/KIT/comparator_hand.json (comparator 5's hand sizing), designs/sg13g2/comparator_extracted.toml (comparator 5's extracted wiring and reach, every comparator's top-plate load, and the comparator errors of the behavioural loop), designs/sky130/comparator_schematic.toml (the same from the schematic, without the loop's errors) |
 | Netlist template | src/catkin_sizer/templates/comparator.spice.j2, with devices_sg13g2.j2 and devices_sky130.j2 |
 | Netlists | designs/KIT/catkin_cmp_c5.spice to catkin_cmp_c0.spice, by `catkin-sizer netlist` |
-| Testbenches, generated | benches/trim.sp, mismatch.sp, memory.sp, decision.sp, calibration.sp and vcm.sp (SKY130: benches/sky130/trim.sp and mismatch.sp), from src/catkin_sizer/templates/benches by `catkin-sizer testbenches` |
-| Testbenches, written by hand | benches/comparator.sp, noise.sp, loading.sp, integrating_stage.sp |
+| Testbenches, generated | benches/trim.sp, mismatch.sp, memory.sp, decision.sp, calibration.sp, vcm.sp and loading.sp (SKY130: benches/sky130/trim.sp, mismatch.sp and loading.sp), from src/catkin_sizer/templates/benches by `catkin-sizer testbenches` |
+| Testbenches, written by hand | benches/comparator.sp, noise.sp, integrating_stage.sp |
 | Specification rows | cal_residual, offset_sigma_c5 to c0, trim_range_c5 to c0, and the goals trim_over_3sigma_c5 to c0 (signoff/catkin_KIT.limits.toml) |
 | Rows and goals of the project's own | memory_c5 to c0 and decision_c5 (signoff/catkin_sg13g2.toml), vcm_error, offset_sigma_ratio and decision_ratio goals (signoff/catkin_sg13g2.predictions.toml, by `catkin-sizer predict`) |
 | Layout generator | src/catkin_sizer/layout/comparator.py, on the SG13G2 primitives of src/catkin_sizer/layout/sg13g2 |

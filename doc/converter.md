@@ -15,24 +15,44 @@ You size both kits with `make size`, or one with `catkin-sizer size --kit sg13g2
 | Vcm_in | the floor (comparator 5's threshold at ss, -40 C and VDD - 10%, plus 0.15 V), the midpoint or the ceiling, whichever converts fastest at the slow-cold crossing |
 | Vcm of each cycle | charge conservation on each top plate, with every firing pair's gate-charge change from the tables |
 
-The six comparators load each top plate by their input capacitance in reset, and the fired ones by their capacitance after firing. On SG13G2 the figures of the extracted comparator 5 (designs/sg13g2/comparator_extracted.toml, which names the loading runs that gave them) are scaled to each comparator's pair, and the sizer sizes the pairs and solves Cu again until both agree (doc/comparator.md). SKY130 has no extracted comparator yet, so its loads come from the tables at the sized pairs. Each report lists its placeholders in its last table.
+The six comparators load each top plate by their load in reset, and the fired ones by their load after firing. benches/loading.sp, written by `catkin-sizer testbenches`, measures each comparator's load to ground and its coupling to the other plate, on SG13G2 on the R and C extracted comparators and on SKY130 on the schematic. Its figures are committed with the runs that made them (designs/sg13g2/comparator_extracted.toml, designs/sky130/comparator_schematic.toml), and a comparator sized to another pair width is scaled from them. The sizer sizes the pairs and solves Cu again until both agree (doc/comparator.md). Each report lists its placeholders in its last table.
+
+### Coupling between the plates
+
+After sampling both top plates float, and each comparator's input pair and wiring couple one to the other. When one plate's bottom plate moves, the other plate follows through that coupling Cc, so a differential step sees Cg + 2 Cc, where Cg is each plate's load to ground, and a common-mode step sees Cg alone. The sizer keeps the two apart for the comparators, the calibration switch and a wiring allowance. The full scale and the unit's full-scale bound take Cg + 2 Cc, and the trajectory takes Cg (designs/KIT/report.md, Top-plate load).
+
+The loading testbench steps one input by 10 mV while the other floats on 100 fF, and solves Cg and Cc from the charge drawn and the share of the step that reaches the floating input. The runs are `signoff sim signoff/catkin_sg13g2.toml loading --corner tt`, `--corner ss_hot` and `--corner ff_cold` on the design point of this document, on 2026-12-21.
+
+| Element at tt | Cg in reset (fF) | Cc in reset (fF) | Cg fired (fF) | Cc fired (fF) |
+|---|---|---|---|---|
+| catkin_cmp_c5, 3.2 um pair | 4.01 | 0.71 | 5.69 | 0.56 |
+| catkin_cmp_c4, 2.4 um pair | 3.32 | 0.65 | 4.61 | 0.56 |
+| catkin_cmp_c3, 2.4 um pair | 3.33 | 0.66 | 4.63 | 0.56 |
+| catkin_cmp_c2, 2.4 um pair | 3.33 | 0.66 | 4.64 | 0.56 |
+| catkin_cmp_c1, 2.4 um pair | 3.33 | 0.65 | 4.62 | 0.56 |
+| catkin_cmp_c0, 2.4 um pair | 3.32 | 0.65 | 4.61 | 0.56 |
+| calibration switch, off | 2.42 | 0.00 | | |
+
+In reset the pair's sources float, so the pair couples its two gates through the tail node. Once the comparator fires, the tail holds the sources near ground, and what remains is the layout's own coupling. The calibration switch couples nothing that the PDK's models show. The 1 fF allowance between the plates stands in for the layout's buses until the converter is laid out.
+
+The vcm testbench checks the split. With comparator 5 fired and the others in reset, the 8 Cu capacitor's differential step on both floating plates is 361.08 mV at tt (`signoff run signoff/catkin_sg13g2.toml`, the stretch row step_8cu), against the sizer's 360.29 mV, and the goal step_8cu_ratio holds it within 2%. A sizer that counted the coupling once would predict 372.7 mV, 3.2% more than the testbench gives.
 
 ## Common mode against ngspice
 
-benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, checks the trajectory on SG13G2. It draws both DACs from the PDK's cap_cmim at the design point's size, with a capacitor for the switches and the wiring, and puts the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 on the top plates, clocked 1 ns apart. Ideal sources in the testbench drive the bottom plates through the switching sequence of an input of +21.5 LSB. The testbench prints the common mode just before each comparator's clock edge. The stretch rows vcm_c5 to vcm_c0 read it at tt, and the goals vcm_error_c5 to vcm_error_c0 hold each within 20 mV of the prediction.
+benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, checks the trajectory on SG13G2. It draws both DACs from the PDK's cap_cmim at the design point's size, with a capacitor to ground for the switches and the wiring and one between the plates for the calibration switch's and the wiring's coupling, and puts the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 on the top plates, clocked 1 ns apart. Ideal sources in the testbench drive the bottom plates through the switching sequence of an input of +21.5 LSB. The testbench prints the common mode just before each comparator's clock edge. The stretch rows vcm_c5 to vcm_c0 read it at tt, and the goals vcm_error_c5 to vcm_error_c0 hold each within 20 mV of the prediction.
 
 The predictions are those of designs/sg13g2/report.md (Common mode), at the Vcm_in of 0.80 V that the sizer chose. The simulated figures come from `signoff run signoff/catkin_sg13g2.toml` (tt) and `signoff sim signoff/catkin_sg13g2.toml vcm --corner ss_hot` and `--corner ff_cold`, on the six R and C extracted comparators, run on 2026-12-21.
 
 | Cycle | tt, predicted (mV) | tt, ngspice (mV) | ss_hot, predicted (mV) | ss_hot, ngspice (mV) | ff_cold, predicted (mV) | ff_cold, ngspice (mV) |
 |---|---|---|---|---|---|---|
 | c5 | 800.0 | 800.0 | 800.0 | 800.0 | 800.0 | 800.0 |
-| c4 | 947.4 | 946.4 | 940.2 | 939.5 | 951.1 | 950.0 |
-| c3 | 1008.6 | 1008.5 | 999.7 | 999.9 | 1011.8 | 1012.0 |
-| c2 | 1023.7 | 1025.4 | 1016.5 | 1018.0 | 1023.6 | 1026.3 |
-| c1 | 973.1 | 976.8 | 972.3 | 974.6 | 966.2 | 972.2 |
-| c0 | 935.2 | 940.1 | 939.6 | 942.2 | 922.4 | 930.6 |
+| c4 | 966.8 | 965.7 | 957.3 | 956.4 | 973.1 | 971.9 |
+| c3 | 1039.4 | 1039.2 | 1027.0 | 1026.8 | 1046.6 | 1046.6 |
+| c2 | 1062.4 | 1063.9 | 1050.7 | 1051.8 | 1067.3 | 1069.8 |
+| c1 | 1014.3 | 1017.9 | 1008.4 | 1010.7 | 1012.9 | 1018.6 |
+| c0 | 979.3 | 984.4 | 978.1 | 981.2 | 972.6 | 980.6 |
 
-Every cycle lies within 8.2 mV of its prediction at all three corners, and within 4.9 mV at tt, where the goals judge it. The model's kick of comparator 5 at tt is -31.8 mV against -33.6 mV in the testbench. The decisions of the cycles with a residue of half an LSB vary with the corner, which moves the common mode only through the differential part of the kick.
+Every cycle lies within 8.1 mV of its prediction at all three corners, and within 5.2 mV at tt, where the goals judge it. The model's kick of comparator 5 at tt is -26.1 mV against -27.7 mV in the testbench. The decisions of the cycles with a residue of half an LSB vary with the corner, which moves the common mode only through the differential part of the kick.
 
 ## SKY130
 
