@@ -56,4 +56,4 @@ Every cycle lies within 8.1 mV of its prediction at all three corners, and withi
 
 ## SKY130
 
-The SKY130 design point and trajectory are in designs/sky130/report.md. Their ngspice check needs a SKY130 vcm testbench, which is not built yet; the SKY130 comparators are simulated at schematic level (doc/comparator.md, SKY130).
+The SKY130 design point and trajectory are in designs/sky130/report.md. Their ngspice check needs a SKY130 vcm testbench, which is not built yet, and the SKY130 comparators are simulated at schematic level (doc/comparator.md, SKY130). Their loads on the top plates come from the schematic too, so they carry none of a layout's wiring. On SG13G2 the extracted comparators 5 and 4 load each plate to ground 1.5 and 1.6 times as much as their schematics, and couple the plates three and four times as much (`signoff sim signoff/catkin_sg13g2.toml loading --corner tt`, with and without `--schematic`), so SKY130's full scale will fall once it is laid out.
