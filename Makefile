@@ -8,10 +8,12 @@ KITS := sg13g2 sky130
 JOBS ?= 4
 CALIBRATE_SAMPLES ?= 4
 MC_SAMPLES ?= 300
+# Folder of each kit's offset_monte_carlo.toml
+MC_OUT ?= designs
 CONFIGS := $(wildcard signoff/catkin_*.toml signoff/csa_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout size size-build tables tables-sizer gmid-plots check-guard-rings test signoff clean hand-sizing calibrate mc
+.PHONY: all netlists layout size size-build tables tables-sizer gmid-plots check-guard-rings test signoff clean hand-sizing calibrate mc sensitivities
 
 all: netlists layout
 
@@ -99,11 +101,24 @@ calibrate: layout
 	  done; \
 	done
 
-# Run the comparators' mismatch testbench on more samples than CI does
-# Check each figure here, because signoff sim exits 1 for the rows that it cannot judge.
+# Run the comparators' mismatch testbench on more samples than CI does, on both kits, and keep each sigma
+# The SKY130 run is on the schematic, which has no layout yet.
 mc: layout
-	mkdir -p build
-	signoff sim signoff/catkin_sg13g2.toml mismatch --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc > build/mc.txt || true
-	for comparator in c5 c4 c3 c2 c1 c0; do \
-	  grep -E "row offset_sigma_$$comparator, measured: [0-9][0-9.]* mV" build/mc.txt || { echo "mc: no offset sigma of $$comparator"; exit 1; }; \
+	mkdir -p build/mc
+	for kit in $(KITS); do \
+	  signoff sim signoff/catkin_$$kit.toml mismatch --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc/$$kit > build/mc/$$kit.txt || true; \
+	  $(BIN)/catkin-sizer monte-carlo --kit $$kit --log build/mc/$$kit.txt --out $(MC_OUT)/$$kit/offset_monte_carlo.toml \
+	    --run "make mc: signoff sim signoff/catkin_$$kit.toml mismatch --samples $(MC_SAMPLES), signoff's seeds, at commit $$(git rev-parse --short HEAD), $$(date +%F)" || exit 1; \
+	done
+
+# Measure every comparator device's offset sensitivity on both kits, SG13G2 on the extracted cells
+sensitivities: layout
+	mkdir -p build/sensitivity
+	for kit in $(KITS); do \
+	  for comparator in c5 c4 c3 c2 c1 c0; do \
+	    signoff sim signoff/catkin_$$kit.toml sensitivity_$$comparator --corner tt --out build/sensitivity/$${kit}_$$comparator > build/sensitivity/$${kit}_$$comparator.txt & \
+	  done; wait; \
+	  $(BIN)/catkin-sizer sensitivities --kit $$kit \
+	    --run "make sensitivities: signoff sim signoff/catkin_$$kit.toml sensitivity_cN --corner tt, at commit $$(git rev-parse --short HEAD), $$(date +%F)" \
+	    $$(for comparator in c5 c4 c3 c2 c1 c0; do echo build/sensitivity/$${kit}_$$comparator/spec/sensitivity_$$comparator/tt/sensitivity.json; done) || exit 1; \
 	done

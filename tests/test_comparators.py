@@ -172,7 +172,7 @@ def test_swinging_pair_settles_on_the_wider(monkeypatch, first, second):
     class SwingingSizer:
         """Each comparator takes the width that the last design point's pairs do not have, above a floor."""
 
-        def __init__(self, sizer, factory, reference):
+        def __init__(self, sizer, factory, reference, sensitivities=None):
             pass
 
         def size_one(self, index, vcm, base, corners, residue, narrowest=0.0):
@@ -180,8 +180,37 @@ def test_swinging_pair_settles_on_the_wider(monkeypatch, first, second):
             width = second if widths is None or widths[index] == first else first
             return ComparatorSize(f"c{5 - index}", vcm, max(width, narrowest), 1.0, 0.01, {}, 0.04, 0.0, 0.0)
 
-    files = SimpleNamespace(reference={"reach": 0.04}, hand_devices={}, model=lambda sizer, devices=None: None)
+    files = SimpleNamespace(reference={"reach": 0.04}, hand_devices={}, model=lambda sizer, devices=None: None,
+                            sensitivity={})
     sizer = SimpleNamespace(kit="sg13g2", root=ROOT, size=lambda vcm_in, widths: design_with(widths), comparator_files=files)
     monkeypatch.setattr(comparator, "ComparatorSizer", SwingingSizer)
     _, sizes = comparator.size_comparators(sizer, design_with(None), progress=print)
     assert [size.pair_width for size in sizes] == [4.8] * 6
+
+
+def test_measured_offset_by_hand(comparator_sizer):
+    print("comparators: at comparator 3's tested pair and Vcm the sigma is the root sum of each device's threshold "
+          "spread, A_VT / sqrt(2 W L), times its sensitivity, with the pair's current-factor and instance parts")
+    import math
+
+    sizer = comparator_sizer.sizer
+    tt = sizer.corners[0]
+    design = json.loads((ROOT / "designs" / "sg13g2" / "design.json").read_text())
+    cell = design["cells"]["catkin_cmp_c3"]
+    measured = comparator_sizer.sensitivities["c3"]
+    assert measured["vcm"] == cell["vcm"] and measured["pair_width_um"] == cell["devices"]["input"]["w"]
+    sigma, parts = comparator_sizer.offset(tt, cell["devices"], cell["vcm"], "c3")
+    roles = {"inp": "input", "inn": "input", "latchnp": "latch_n", "latchnn": "latch_n", "latchpp": "latch_p",
+             "latchpn": "latch_p", "resetlp": "reset", "resetln": "reset", "resetdp": "reset", "resetdn": "reset",
+             "varp": "varactor", "varn": "varactor", "invnp": "inverter_n", "invnn": "inverter_n",
+             "invpp": "inverter_p", "invpn": "inverter_p"}
+    variance = 0.0
+    for device, role in roles.items():
+        size = cell["devices"][role]
+        a_vt, _ = comparator_sizer.pair_coefficients(size["type"])
+        variance += (measured[device] * a_vt / math.sqrt(2 * size["w"] * size["l"])) ** 2
+    input_parts = parts["pair current factor"] ** 2 + parts["pair width and length"] ** 2
+    hand = math.sqrt(variance + input_parts)
+    print(f"comparators: c3 model {sigma * 1e3:.3f} mV, by hand {hand * 1e3:.3f} mV")
+    assert sigma == pytest.approx(hand, rel=1e-6)
+    assert comparator_sizer.offset(tt, cell["devices"], cell["vcm"])[0] != pytest.approx(sigma, rel=0.02)

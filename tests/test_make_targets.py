@@ -20,7 +20,9 @@ def run_make(folder, target):
     if shutil.which("make") is None:
         pytest.fail("make is not on PATH")
     environment = dict(os.environ, PATH=f"{folder}:{os.environ['PATH']}")
-    command = ["make", "-C", str(ROOT), "-o", "layout", "-o", ".venv/.installed", target]
+    for kit in ("sg13g2", "sky130"):
+        (folder / "results" / kit).mkdir(parents=True, exist_ok=True)
+    command = ["make", "-C", str(ROOT), "-o", "layout", "-o", ".venv/.installed", f"MC_OUT={folder / 'results'}", target]
     print(f"make: running {' '.join(command)} with a stand-in signoff")
     return subprocess.run(command, capture_output=True, text=True, env=environment, timeout=120)
 
@@ -34,8 +36,8 @@ def run_make(folder, target):
         ("mc", "", "no offset sigma of c5"),
         ("mc", "mismatch tt mismatch: offset_c4_mv=1..2(sigma 3)", "no offset sigma of c5"),
         ("mc", "row offset_sigma_c5, measured: nan mV (no limit) at tt", "no offset sigma of c5"),
-        ("mc", "\n".join(f"row offset_sigma_c{index}, measured: 9.1 mV (no limit) at tt" for index in (5, 4, 3, 2, 1)),
-         "no offset sigma of c0"),
+        ("mc", "\n".join(f"row offset_sigma_c{index}, measured: 9.1 mV (no limit) at tt, sigma of 300 samples"
+                          for index in (5, 4, 3, 2, 1)), "no offset sigma of c0"),
     ],
 )
 def test_target_fails_without_its_figure(tmp_path, target, output, message):
@@ -52,3 +54,4 @@ def test_mc_passes_with_sigma(tmp_path):
                                      for index in (5, 4, 3, 2, 1, 0)))
     result = run_make(tmp_path, "mc")
     assert result.returncode == 0, result.stdout + result.stderr
+    assert "c0 = 8.01" in (tmp_path / "results" / "sky130" / "offset_monte_carlo.toml").read_text()

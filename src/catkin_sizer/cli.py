@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from catkin_sizer.design import DesignError
 from catkin_sizer.kits import KIT_NAMES, KitError, load_kit, pdk_folder
@@ -53,6 +54,23 @@ def command_testbenches(arguments):
     write_testbenches(arguments.kit, arguments.root, arguments.out)
 
 
+def command_sensitivities(arguments):
+    from catkin_sizer.sensitivity import FIGURES, collect
+
+    out = arguments.out or f"{arguments.root}/designs/{load_kit(arguments.kit)['name']}/{FIGURES}"
+    print(f"sensitivities: wrote {collect(arguments.kit, arguments.records, arguments.run, out)}")
+
+
+def command_monte_carlo(arguments):
+    from catkin_sizer.monte_carlo import RESULTS, write_results
+
+    log = Path(arguments.log)
+    if not log.exists():
+        raise SizingError(f"{log}: no output of the mismatch run; run make mc")
+    out = arguments.out or f"{arguments.root}/designs/{load_kit(arguments.kit)['name']}/{RESULTS}"
+    print(f"monte-carlo: wrote {write_results(arguments.kit, log.read_text(), arguments.run, out)}")
+
+
 def command_plots(arguments):
     from catkin_sizer.plots import plot_kit
 
@@ -95,6 +113,15 @@ def parser():
     kit_command(commands, "predict", "write the sizer's predictions as sign-off goals", command_predict, "signoff")
     kit_command(commands, "testbenches", "render the six comparators' testbenches that the kit lists", command_testbenches,
                 "benches")
+
+    sensitivities = kit_command(commands, "sensitivities", "collect the comparators' measured offset sensitivities",
+                                command_sensitivities, "designs/KIT/comparator_sensitivity.toml")
+    sensitivities.add_argument("--run", required=True, help="the runs behind the records, as the file names them")
+    sensitivities.add_argument("records", nargs="+", help="sensitivity.json of each comparator's run")
+    monte_carlo = kit_command(commands, "monte-carlo", "write the long mismatch run's offset sigmas",
+                              command_monte_carlo, "designs/KIT/offset_monte_carlo.toml")
+    monte_carlo.add_argument("--run", required=True, help="the run, as the file names it")
+    monte_carlo.add_argument("--log", required=True, help="what signoff sim printed")
 
     plots = commands.add_parser("plots", help="plot gm/ID, fT and intrinsic gain of every device at tt")
     plots.add_argument("--kit", default="sg13g2", help=f"one of {', '.join(KIT_NAMES)}")

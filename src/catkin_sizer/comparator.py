@@ -9,6 +9,7 @@ from pathlib import Path
 
 from catkin_sizer.design import SizingError, significant
 from catkin_sizer.mismatch import load_pelgrom
+from catkin_sizer.sensitivity import DEVICES, FIGURES, read_figures
 from catkin_sizer.simulate import expand
 from catkin_sizer.trajectory import COMPARATORS
 
@@ -30,6 +31,13 @@ OUTPUT_LOAD = 10e-15
 DRAIN_WIRING = 5.5e-15
 LATCH_WIRING = 3.1e-15
 DECISION_INPUT = 1e-3
+
+
+# The design point's device of each shifted instance
+SIZE_ROLES = {"INP": "input", "INN": "input", "LATCHNP": "latch_n", "LATCHNN": "latch_n", "LATCHPP": "latch_p",
+              "LATCHPN": "latch_p", "RESETLP": "reset", "RESETLN": "reset", "RESETDP": "reset", "RESETDN": "reset",
+              "VARP": "varactor", "VARN": "varactor", "INVNP": "inverter_n", "INVNN": "inverter_n",
+              "INVPP": "inverter_p", "INVPN": "inverter_p"}
 
 
 class ComparatorError(SizingError):
@@ -196,6 +204,8 @@ class ComparatorFiles:
         self.reference = None
         self.loading = None
         self.loop = None
+        self.sensitivity = read_figures(folder / FIGURES) if (folder / FIGURES).exists() else {}
+        self.sensitivity_path = (folder / FIGURES).relative_to(self.root)
         if self.extracted_path.exists():
             data = read_toml(self.extracted_path)
             self.wiring = {"drain_wiring": data["drain_wiring_ff"] * 1e-15, "latch_wiring": data["latch_wiring_ff"] * 1e-15}
@@ -347,8 +357,9 @@ def instance_spread(kit_data, polarity):
 class ComparatorSizer:
     """Sizes the six comparators' input pairs and varactors from the tables and the Pelgrom coefficients."""
 
-    def __init__(self, sizer, model_factory, reference):
+    def __init__(self, sizer, model_factory, reference, sensitivities=None):
         self.sizer = sizer
+        self.sensitivities = sensitivities or {}
         self.kit_data = sizer.kit_data
         self.model_factory = model_factory
         self.reference = reference
@@ -363,30 +374,66 @@ class ComparatorSizer:
         values = self.pelgrom[device]
         return values["a_vt_mv_um"] * 1e-3, values["a_beta_pct_um"] * 1e-2
 
-    def offset(self, corner, devices, vcm):
+    def offset(self, corner, devices, vcm, name=None):
         """Input-referred offset sigma of a comparator, in V, with each part's share.
 
-        The pair carries its threshold and current-factor spread from the fitted coefficients, and the PDK's width
-        and length spread of each instance, which a device drawn as two halves averages. The latch pairs' spread is
-        divided by the preamplifier gain, gm/ID of the pair above its tail times the latch threshold.
-        """
-        pair = devices["input"]
+        Where the comparator's sensitivities are measured, every device's own spread counts times its sensitivity.
+        Elsewhere the pair's spread counts as it is and the latch pairs' spread is divided by the preamplifier gain."""
+        if name in self.sensitivities:
+            return self.measured_offset(corner, devices, vcm, name)
+        return self.gain_offset(corner, devices, vcm)
+
+    def gain(self, corner, devices, vcm):
+        """The preamplifier gain, gm/ID of the pair above its tail times the latch threshold, and the pair's gm/ID."""
         model = self.model_factory(devices)
         _, ratio, _ = model.operating_point(corner, vcm, devices)
-        gain = ratio * model.latch_threshold(corner, devices)
-        a_vt, a_beta = self.pair_coefficients("nmos")
-        a_vt_p, _ = self.pair_coefficients("pmos")
+        return ratio * model.latch_threshold(corner, devices), ratio
+
+    def input_parts(self, devices, ratio, scale):
+        """The pair's threshold, current-factor and instance spread, in V, for one device or for the pair's difference."""
+        pair = devices["input"]
         area = pair["w"] * pair["l"]
+        a_vt, a_beta = self.pair_coefficients("nmos")
         width_spread, length_spread = self.spread_n
         finger = pair["w"] / HALVES
         instance = math.sqrt(2 / HALVES) * math.hypot(width_spread / (finger * 1e-6), length_spread / (pair["l"] * 1e-6))
+        return (scale * a_vt / math.sqrt(area), scale * a_beta / math.sqrt(area) / ratio, scale * instance / ratio)
+
+    def gain_offset(self, corner, devices, vcm):
+        """The pair's spread with the latch pairs' spread divided by the preamplifier gain."""
+        gain, ratio = self.gain(corner, devices, vcm)
+        a_vt, _ = self.pair_coefficients("nmos")
+        a_vt_p, _ = self.pair_coefficients("pmos")
+        threshold, current, instance = self.input_parts(devices, ratio, 1.0)
         parts = {
-            "pair threshold": a_vt / math.sqrt(area),
-            "pair current factor": a_beta / math.sqrt(area) / ratio,
-            "pair width and length": instance / ratio,
+            "pair threshold": threshold,
+            "pair current factor": current,
+            "pair width and length": instance,
             "latch NMOS": a_vt / math.sqrt(devices["latch_n"]["w"] * devices["latch_n"]["l"]) / gain,
             "latch PMOS": a_vt_p / math.sqrt(devices["latch_p"]["w"] * devices["latch_p"]["l"]) / gain,
         }
+        return math.sqrt(sum(value ** 2 for value in parts.values())), parts
+
+    def measured_offset(self, corner, devices, vcm, name):
+        """Each device's threshold spread times its measured sensitivity, and the pair's current-factor and instance
+        spread times the input devices'. A sensitivity other than the input devices' is scaled by the gain at its
+        testbench's size and Vcm over the gain here, since the latch's share falls as the gain rises."""
+        measured = self.sensitivities[name]
+        gain, ratio = self.gain(corner, devices, vcm)
+        tested = dict(devices, input=dict(devices["input"], w=measured["pair_width_um"]))
+        tested_gain, _ = self.gain(self.sizer.corners[0], tested, measured["vcm"])
+        _, current, instance = self.input_parts(devices, ratio, 1 / math.sqrt(2))
+        shares = {}
+        for device, (role, kind, _, _) in DEVICES.items():
+            size = devices[SIZE_ROLES[device]]
+            a_vt, _ = self.pair_coefficients("nmos" if kind == "n" else "pmos")
+            sensitivity = measured[device.lower()] * (1.0 if role == "input" else tested_gain / gain)
+            part = "pair threshold" if role == "input" else role
+            shares.setdefault(part, []).append(sensitivity * a_vt / math.sqrt(2 * size["w"] * size["l"]))
+            if role == "input":
+                shares.setdefault("pair current factor", []).append(sensitivity * current)
+                shares.setdefault("pair width and length", []).append(sensitivity * instance)
+        parts = {part: math.sqrt(sum(value ** 2 for value in values)) for part, values in shares.items()}
         return math.sqrt(sum(value ** 2 for value in parts.values())), parts
 
     def reach(self, corner, devices, reference_devices, vcm):
@@ -420,9 +467,9 @@ class ComparatorSizer:
         for width in (width for width in PAIR_WIDTHS if width >= narrowest):
             devices = {name: dict(size) for name, size in base.items()}
             devices["input"] = dict(devices["input"], w=width, ng=4)
-            sigma, parts = self.offset(slow, devices, vcm)
             for length in VARACTOR_LENGTHS:
                 devices["varactor"] = dict(base["varactor"], l=length)
+                sigma, parts = self.offset(slow, devices, vcm, COMPARATORS[index])
                 reach = self.reach(slow, devices, base, vcm)
                 model = self.model_factory(devices)
                 if reach >= TRIM_SIGMAS * TRIM_OVER_THREE_SIGMA * sigma and model.decision(slow, vcm, residue).total <= limit:
@@ -431,6 +478,13 @@ class ComparatorSizer:
                                           model.decision(cold, vcm, DECISION_INPUT).total)
         raise SizingError(f"{COMPARATORS[index]}: no pair up to {PAIR_WIDTHS[-1]} um and varactor up to "
                           f"{VARACTOR_LENGTHS[-1]} um covers three offset sigmas at {vcm:.3f} V")
+
+
+def least_covered(ratios):
+    """The index of the comparator whose trim covers its three sigmas least."""
+    if not ratios:
+        raise SizingError("no trim ratios to pick the least from")
+    return min(range(len(ratios)), key=lambda index: ratios[index])
 
 
 def sized_devices(base, size):
@@ -444,7 +498,7 @@ def sized_devices(base, size):
 def pair_sizer(sizer):
     """The sizer of the comparators' pairs and varactors, on the kit's comparator files."""
     files = sizer.comparator_files
-    return ComparatorSizer(sizer, lambda devices=None: files.model(sizer, devices), files.reference)
+    return ComparatorSizer(sizer, lambda devices=None: files.model(sizer, devices), files.reference, files.sensitivity)
 
 
 def comparator_cells(files, sizes):
@@ -503,7 +557,7 @@ def comparator_predictions(sizer, design):
     predictions = {}
     for size in sizes:
         devices = sized_devices(files.hand_devices, size)
-        sigma, _ = pairs.offset(tt, devices, size.vcm)
+        sigma, _ = pairs.offset(tt, devices, size.vcm, size.name)
         model = files.model(sizer, devices)
         decisions = {corner.name: significant(model.decision(corner, size.vcm, DECISION_INPUT).total * 1e12)
                      for corner in design.corners if corner.name in PREDICTED_DECISIONS}

@@ -8,8 +8,11 @@ import sympy
 
 from catkin_sizer.behaviour import DRAWS, PHASE, SEED, convert, linearity, monte_carlo, transition_levels
 from catkin_sizer.comparator import (DECISION_INPUT, OUTPUT_LOAD, ComparatorFiles, comparator_cells,
-                                     comparator_predictions, pair_sizer, size_comparators, sized_devices)
+                                     comparator_predictions, least_covered, pair_sizer, size_comparators,
+                                     sized_devices)
 from catkin_sizer.design import significant
+from catkin_sizer.monte_carlo import AIM, RESULTS, TOLERANCE, outside, ratios, read_results
+from catkin_sizer.sensitivity import largest_share
 from catkin_sizer.report import render_report
 from catkin_sizer.sizer import MIDSCALE_DNL_SIGMA, SETTLING_LSB, Sizer, midscale_sigma
 from catkin_sizer.spectrum import coherent_sine, spectrum_figures
@@ -142,7 +145,7 @@ def comparator_figures(sizer, design):
     rows = []
     for size in sizes:
         devices = sized_devices(files.hand_devices, size)
-        sigma_tt, _ = pairs.offset(tt, devices, size.vcm)
+        sigma_tt, parts = pairs.offset(tt, devices, size.vcm, size.name)
         decision_tt = files.model(sizer, devices).decision(tt, size.vcm, DECISION_INPUT).total
         rows.append({
             "name": size.name,
@@ -155,6 +158,8 @@ def comparator_figures(sizer, design):
             "decision_tt_ps": round(decision_tt * 1e12),
             "decision_slow_ps": round(size.decision_slow * 1e12),
             "decision_cold_ps": round(size.decision_cold * 1e12),
+            "model": "sensitivities" if size.name in pairs.sensitivities else "gain",
+            "largest_part": largest_share(parts),
         })
     hand_vcm = files.hand["vcm"]
     sigma_hand, parts = pairs.offset(tt, files.hand_devices, hand_vcm)
@@ -166,6 +171,28 @@ def comparator_figures(sizer, design):
         "hand_vcm_v": round(hand_vcm, 2),
         "hand_sigma_mv": round(sigma_hand * 1e3, 2),
         "hand_parts_mv": {name: round(value * 1e3, 2) for name, value in parts.items()},
+        "binding": rows[least_covered([row["reach_over_three_sigma"] for row in rows])]["name"],
+        "sensitivity_source": str(files.sensitivity_path) if pairs.sensitivities else None,
+        "monte_carlo": monte_carlo_figures(sizer, design),
+    }
+
+
+def monte_carlo_figures(sizer, design):
+    """Each comparator's predicted sigma at tt over the committed long mismatch run's, where one exists."""
+    path = sizer.root / "designs" / sizer.kit / RESULTS
+    if not path.exists():
+        return None
+    run, samples, measured = read_results(path)
+    predicted = {name: value["offset_sigma_mv"] * 1e-3 for name, value in comparator_predictions(sizer, design).items()}
+    found = ratios(predicted, measured)
+    return {
+        "run": run,
+        "samples": samples,
+        "rows": [{"name": name, "predicted_mv": round(predicted[name] * 1e3, 2), "measured_mv": round(measured[name] * 1e3, 2),
+                  "ratio": round(found[name], 3)} for name in COMPARATORS],
+        "outside_aim": outside(found, AIM),
+        "outside_tolerance": outside(found, TOLERANCE),
+        "aim": AIM,
     }
 
 

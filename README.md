@@ -26,7 +26,8 @@ Other targets are listed below.
 | `make check-guard-rings` | checks that every comparator's input pair and latch sit in a closed p-tap ring tied to vss |
 | `make hand-sizing` | prints the operating point behind the comparator's hand sizing |
 | `make calibrate` | calibrates the six comparators in the full form with noise and in the short form, outside CI |
-| `make mc` | runs the six comparators' mismatch testbench on 300 samples, outside CI |
+| `make mc` | runs the six comparators' mismatch testbench on 300 samples on both kits, outside CI, and writes designs/KIT/offset_monte_carlo.toml |
+| `make sensitivities` | measures every comparator device's offset sensitivity on both kits, outside CI, and writes designs/KIT/comparator_sensitivity.toml (doc/comparator.md, Offset sensitivities) |
 
 ## Sign-off
 
@@ -42,7 +43,9 @@ The pending list is signoff/pending. It holds every row of the specification tha
 | `catkin-sizer plots --kit sg13g2` | doc/figures/gmid_*.png from the tables |
 | `catkin-sizer size --kit sg13g2` | designs/sg13g2/design.json and report.md, from the tables |
 | `catkin-sizer predict --kit sg13g2` | signoff/catkin_sg13g2.predictions.toml, the predictions as sign-off goals |
-| `catkin-sizer testbenches --kit sg13g2` | benches/trim.sp, mismatch.sp, memory.sp, decision.sp, calibration.sp and vcm.sp for the design point's six comparators (the kit's list; SKY130's go to benches/sky130 with `--out`) |
+| `catkin-sizer testbenches --kit sg13g2` | benches/trim.sp, mismatch.sp, memory.sp, decision.sp, calibration.sp, vcm.sp and loading.sp for the design point's six comparators (the kit's list; SKY130's go to benches/sky130 with `--out`) |
+| `catkin-sizer sensitivities --kit sg13g2 --run TEXT RECORDS` | designs/sg13g2/comparator_sensitivity.toml from the six sensitivity runs' records |
+| `catkin-sizer monte-carlo --kit sg13g2 --run TEXT --log FILE` | designs/sg13g2/offset_monte_carlo.toml from what `signoff sim ... mismatch --samples 300` printed |
 | `catkin-sizer netlist --kit sg13g2` | designs/sg13g2/*.spice from designs/sg13g2/design.json |
 | `catkin-sizer layout --kit sg13g2` | build/gds/*.gds |
 

@@ -7,7 +7,8 @@ Each block of the converter keeps its sizing in a module named after it, its net
 | What | Where |
 |---|---|
 | Sizing module | src/catkin_sizer/comparator.py: hand sizes and extracted figures read once (ComparatorFiles), decision model (StrongArm), offset and trim reach (ComparatorSizer), the six cells and their predictions |
-| Inputs | designs/KIT/comparator_hand.json (comparator 5's hand sizing), designs/sg13g2/comparator_extracted.toml (comparator 5's extracted wiring and reach, every comparator's top-plate load, and the comparator errors of the behavioural loop), designs/sky130/comparator_schematic.toml (the same from the schematic, without the loop's errors) |
+| Characterisation | src/catkin_sizer/sensitivity.py (each device's offset sensitivity, with benches/sensitivity.sp.j2), src/catkin_sizer/monte_carlo.py (the long mismatch run's sigmas) |
+| Inputs | designs/KIT/comparator_hand.json (comparator 5's hand sizing), designs/KIT/comparator_sensitivity.toml and offset_monte_carlo.toml (by `make sensitivities` and `make mc`), designs/sg13g2/comparator_extracted.toml (comparator 5's extracted wiring and reach, every comparator's top-plate load, and the comparator errors of the behavioural loop), designs/sky130/comparator_schematic.toml (the same from the schematic, without the loop's errors) |
 | Netlist template | src/catkin_sizer/templates/comparator.spice.j2, with devices_sg13g2.j2 and devices_sky130.j2 |
 | Netlists | designs/KIT/catkin_cmp_c5.spice to catkin_cmp_c0.spice, by `catkin-sizer netlist` |
 | Testbenches, generated | benches/trim.sp, mismatch.sp, memory.sp, decision.sp, calibration.sp, vcm.sp and loading.sp (SKY130: benches/sky130/trim.sp, mismatch.sp and loading.sp), from src/catkin_sizer/templates/benches by `catkin-sizer testbenches` |
@@ -17,7 +18,7 @@ Each block of the converter keeps its sizing in a module named after it, its net
 | Layout generator | src/catkin_sizer/layout/comparator.py, on the SG13G2 primitives of src/catkin_sizer/layout/sg13g2 |
 | Layout check | src/catkin_sizer/checks/guard_ring.py (`make check-guard-rings`) |
 | Faults | tests/faults/guard_ring.patch, tests/faults/skewed_pair.patch |
-| Tests | tests/test_comparators.py, test_timing.py, test_benches.py, test_layout.py, test_guard_ring.py |
+| Tests | tests/test_comparators.py, test_sensitivity.py, test_timing.py, test_benches.py, test_layout.py, test_guard_ring.py |
 | Document | doc/comparator.md |
 
 ## Blocks not built yet

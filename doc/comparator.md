@@ -51,6 +51,53 @@ Forty samples leave each sigma uncertain by about 11%, and the goals offset_sigm
 
 The sizer's reach model scales comparator 5's extracted reach by varactor area over drain capacitance and by gm/ID. At the 0.75 um varactors of the sizing before, it was within 9% of every extracted reach at ss_hot; at these 0.5 um varactors it is 10 to 20% high, since part of a varactor's capacitance does not follow its gate. The memory of the six comparators at ss_hot with a 700 ps reset is -0.020 to -0.068 mV (rows memory_c5 to c0). The row trim_range_c5 to c0 and the goals trim_over_3sigma_c5 to c0 take the reach at tt, as the specification's table sets them. At ss_hot, where the reach is weakest, it still covers 1.23 to 1.60 times three sigmas. The fault skewed_pair is still caught by cal_residual.
 
+### Offset sensitivities
+
+The sizer predicts each comparator's offset sigma from the spread of every one of its devices times that device's offset sensitivity. You measure the sensitivities with `make sensitivities`, which runs the bench sensitivity_c5 to sensitivity_c0 of signoff/catkin_KIT.toml at tt for each kit. Each bench hands the comparator's netlist to `python -m catkin_sizer.sensitivity`, which finds the 16 devices of the cell by their nets, renders benches/sensitivity.sp.j2 with 33 copies of the cell at its own Vcm, and shifts one device's threshold (the model's delvto) by +10 mV or -10 mV in each copy but one. All 33 copies are bisected at once, without noise, to 3.7 uV over 14 steps. The results are in designs/KIT/comparator_sensitivity.toml, SG13G2's from the R and C extracted cells and SKY130's from the schematic, and the file names the run.
+
+The table gives the magnitude in volts of offset per volt of shift, the mean over each pair (the largest of four for the reset devices and the inverters), from the runs of commit c5e6a12 on 2026-12-21.
+
+| Device | SG13G2 c5 | c4 | c3 | c2 | c1 | c0 | SKY130 c5 | c4 | c3 | c2 | c1 | c0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| input device | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 | 1.064 | 1.090 | 1.098 | 1.099 | 1.091 | 1.086 |
+| latch NMOS | 0.340 | 0.648 | 0.822 | 0.896 | 0.759 | 0.679 | 0.243 | 0.549 | 0.707 | 0.750 | 0.581 | 0.484 |
+| latch PMOS | 0.081 | 0.146 | 0.181 | 0.196 | 0.169 | 0.152 | 0.012 | 0.018 | 0.019 | 0.019 | 0.019 | 0.015 |
+| varactor | 0.032 | 0.055 | 0.059 | 0.061 | 0.059 | 0.057 | 0.072 | 0.091 | 0.109 | 0.114 | 0.093 | 0.089 |
+| reset device | 0.001 | 0.003 | 0.004 | 0.004 | 0.003 | 0.003 | 0.009 | 0.019 | 0.024 | 0.026 | 0.020 | 0.017 |
+| output inverter | 0.004 | 0.007 | 0.009 | 0.010 | 0.009 | 0.008 | 0.009 | 0.018 | 0.024 | 0.025 | 0.020 | 0.016 |
+
+A threshold shift of an input device moves its drain current as a gate shift of the same size in the other sense would, so the input must move by the shift to balance it, a sensitivity of 1. SG13G2 gives 1.002, and SKY130's models give 6 to 10% more, which is not explained here. The latch NMOS moves the offset 0.24 to 0.90 times its shift and grows with Vcm, where the pair's gm/ID and so the preamplifier gain fall, while the gain model divides the latch's spread by a gain of 2.0 to 3.7, a sensitivity of 0.27 to 0.51 on both kits (`make size`, designs/KIT/report.md). SG13G2's latch PMOS moves the offset 0.08 to 0.20 times its shift, SKY130's less than 0.02.
+
+Every response is checked for linearity: the one-sided sensitivities of both signs must agree within 10% of their mean plus what the bisection leaves, and a run that misses fails. At comparator 2 they came out as follows.
+
+| Device of comparator 2 | SG13G2, +10 mV | SG13G2, -10 mV | SKY130, +10 mV | SKY130, -10 mV |
+|---|---|---|---|---|
+| INP | +1.0012 | +1.0012 | +1.0983 | +1.1004 |
+| LATCHNP | +0.9038 | +0.8884 | +0.7559 | +0.7445 |
+| LATCHPP | -0.1945 | -0.1981 | +0.0194 | +0.0190 |
+| VARP | -0.0601 | -0.0615 | -0.1124 | -0.1157 |
+
+The model adds, for every device, its threshold spread from the fitted Pelgrom coefficients times its sensitivity. The input devices also carry their current-factor spread and the PDK's width and length spread of each of their two halves, divided by the pair's gm/ID. A sensitivity other than the input devices' is scaled by the preamplifier gain at the tested pair and Vcm over the gain at the size tried, so the sizer can try other pairs. The hand sizing of comparator 5, which has no measured sensitivities, keeps the gain model (designs/KIT/report.md, Comparators).
+
+`make mc` ran the mismatch testbench on signoff's first 300 seeds on both kits at commit c5e6a12 (2026-12-21), SG13G2 on the R and C extracted cells and SKY130 on the schematic, in 78 CPU-minutes on 8 cores. Each kit's sigmas are committed in designs/KIT/offset_monte_carlo.toml, and tests/test_sensitivity.py holds every prediction within 30% of them. The table gives both models' predictions at tt against those runs.
+
+| Comparator | 300 samples (mV) | Predicted from the sensitivities (mV) | Ratio | Predicted by the gain model (mV) | Ratio |
+|---|---|---|---|---|---|
+| SG13G2 c5 | 9.23 | 9.86 | 1.069 | 9.82 | 1.064 |
+| SG13G2 c4 | 13.07 | 13.15 | 1.006 | 12.27 | 0.939 |
+| SG13G2 c3 | 14.58 | 14.52 | 0.996 | 12.91 | 0.885 |
+| SG13G2 c2 | 14.04 | 15.12 | 1.077 | 13.13 | 0.935 |
+| SG13G2 c1 | 12.93 | 14.01 | 1.084 | 12.68 | 0.981 |
+| SG13G2 c0 | 12.77 | 13.38 | 1.048 | 12.38 | 0.969 |
+| SKY130 c5 | 13.95 | 13.75 | 0.986 | 13.66 | 0.979 |
+| SKY130 c4 | 17.31 | 16.06 | 0.928 | 15.35 | 0.887 |
+| SKY130 c3 | 20.91 | 17.61 | 0.842 | 16.11 | 0.770 |
+| SKY130 c2 | 21.90 | 18.06 | 0.825 | 16.24 | 0.742 |
+| SKY130 c1 | 18.36 | 16.35 | 0.891 | 15.50 | 0.844 |
+| SKY130 c0 | 16.22 | 15.48 | 0.954 | 15.01 | 0.925 |
+
+On SG13G2 the sensitivities bring every comparator within 8% of its 300 samples. On SKY130 they lift the predictions by 1 to 11% and bring comparators 3 and 2 back inside the specification's 30%, but those two stay 16 and 18% low, outside the project's aim of 15%, so they are listed in signoff/pending. A threshold shift of SKY130's latch NMOS moves those two comparators' offsets by 0.71 and 0.75 of the shift, while their samples would need 1.0 and 1.1 if the latch NMOS carried all that the model lacks (the same model with that one sensitivity solved for, `make size` tables). The model takes only the threshold part of each device's spread, fitted on a pair at one bias, so the likeliest cause is a part of SKY130's latch mismatch that the PDK draws in other parameters. This is not shown yet.
+
 ### Decision times
 
 The decision testbench (benches/decision.sp) finds each comparator's offset without noise, puts its input 1 mV past it, and times the decision from the clock's half-supply crossing to 0.7 VDD on outp, with 10 fF on each output. The sizer's model (designs/sg13g2/report.md, Timing) predicts each time, and the goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0 hold the measured time within 30% of it. The figures are from the same signoff run.
@@ -79,7 +126,7 @@ On SKY130 the same template renders all six comparators (designs/sky130/catkin_c
 | catkin_cmp_c1 | 1.413 | 3.2 | 0.75 | 15.50 | 17.44 | 1.13 | 208 | 4.0 |
 | catkin_cmp_c0 | 1.354 | 3.2 | 0.75 | 15.01 | 17.90 | 1.19 | 190 | 3.5 |
 
-The calibration leaves 0.22 mV at every corner (cal_residual on the schematic). The goals trim_over_3sigma_c5 to c0 read the layout's figures, so on SKY130 they stay open until it is drawn; the table gives the schematic's ratio. The offset model runs 13 to 25% low against these samples (the 40 samples leave each sigma uncertain by about 11%), although its Pelgrom coefficients are fitted at the comparators' 0.15 um length. The tables' terminal gm, which replaced the model's own (doc/gmid.md), raised the predictions of the five unchanged comparators by 0.7 to 2.1% and so closes little of the gap. The fingers do not explain it: the tables' pair deck for sky130_fd_pr__nfet_01v8 at 4 um by 0.15 um, run once outside the project's commands with 100 pairs on 2026-12-21 and not kept, gave 10.1 mV with one finger and 9.2 mV with four; nor does the pair's spread at its operating current: the same deck in saturation at 3.2 um by 0.15 um gave 11.7 to 12.1 mV from 1 to 300 uA, where the model takes 12.4 mV. Offsets planted at comparator 5's devices in the SKY130 trim testbench at tt (10 mV in series with one gate, runs outside the project's commands, not kept) came back as 10.0 mV from the pair, 2.4 mV from a latch NMOS, 0.13 mV from a latch PMOS and 0.77 mV from a varactor, so the model's latch terms err high, not low, and the part that it lacks is not found yet. SKY130's offset predictions are not goals yet. The varactors reach three to four sigmas on the schematic, since the sizer expects the drain wiring of a layout to take about half of it.
+The calibration leaves 0.22 mV at every corner (cal_residual on the schematic). The goals trim_over_3sigma_c5 to c0 read the layout's figures, so on SKY130 they stay open until it is drawn; the table gives the schematic's ratio. The offset model runs 13 to 25% low against these samples (the 40 samples leave each sigma uncertain by about 11%), although its Pelgrom coefficients are fitted at the comparators' 0.15 um length. The tables' terminal gm, which replaced the model's own (doc/gmid.md), raised the predictions of the five unchanged comparators by 0.7 to 2.1% and so closes little of the gap. The fingers do not explain it: the tables' pair deck for sky130_fd_pr__nfet_01v8 at 4 um by 0.15 um, run once outside the project's commands with 100 pairs on 2026-12-21 and not kept, gave 10.1 mV with one finger and 9.2 mV with four; nor does the pair's spread at its operating current: the same deck in saturation at 3.2 um by 0.15 um gave 11.7 to 12.1 mV from 1 to 300 uA, where the model takes 12.4 mV. The gain model's latch terms were the part that erred: it took the latch NMOS's share as 0.27 to 0.50 of its spread, while the measured sensitivities give 0.24 to 0.75 (Offset sensitivities), and it took the latch PMOS's share as large, where it is almost nothing. SKY130's offset predictions are not signoff goals yet, because SKY130 has no layout, and tests/test_sensitivity.py holds them to the 300-sample run of the schematic. The varactors reach three to four sigmas on the schematic, since the sizer expects the drain wiring of a layout to take about half of it.
 
 ### Output loads
 

@@ -62,18 +62,33 @@ Vcm_in is 0.80 V. Its floor is comparator 5's threshold at ss, -40 C and 1.08 V 
 
 ## Comparators
 
-Each comparator is sized at its cycle's Vcm at tt less its own kick. Its offset sigma adds the pair's threshold and current-factor spread from the Pelgrom coefficients, the PDK's width and length spread of each of the pair's two halves, and the latch pairs' spread divided by the preamplifier gain. The trim reach scales comparator 5's extracted reach (designs/sg13g2/comparator_extracted.toml) by varactor area over drain capacitance, and by the pair's gm/ID at the reference's 0.70 V over that at its own Vcm. The sizer takes the narrowest pair whose offset a varactor covers three times with a fifth to spare, and whose decision at ss_hot on one LSB is at most a tenth slower than comparator 5's hand sizing at the same Vcm. The other devices keep comparator 5's hand sizes.
+Each comparator is sized at its cycle's Vcm at tt less its own kick. Where a comparator's offset sensitivities are measured (designs/sg13g2/comparator_sensitivity.toml), its offset sigma adds every device's threshold spread from the Pelgrom coefficients times that device's sensitivity, and the input devices' current-factor spread and the PDK's width and length spread of each of their two halves, divided by the pair's gm/ID and times their sensitivity. A sensitivity other than the input devices' is scaled by the preamplifier gain, gm/ID of the pair times the latch threshold, at its testbench's pair and Vcm over the gain at the size tried. Where none is measured, the offset sigma adds the pair's threshold and current-factor spread, the PDK's width and length spread of each of the pair's two halves, and the latch pairs' spread divided by the preamplifier gain. The trim reach scales comparator 5's extracted reach (designs/sg13g2/comparator_extracted.toml) by varactor area over drain capacitance, and by the pair's gm/ID at the reference's 0.70 V over that at its own Vcm. The sizer takes the narrowest pair whose offset a varactor covers three times with a fifth to spare, and whose decision at ss_hot on one LSB is at most a tenth slower than comparator 5's hand sizing at the same Vcm. The other devices keep comparator 5's hand sizes.
 
-| Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| c5 | 773.9 | 3.2 | 0.5 | 9.82 | 37.7 | 1.30 | 305 | 518 | 851 |
-| c4 | 943.8 | 2.4 | 0.5 | 12.27 | 60.7 | 1.68 | 261 | 469 | 781 |
-| c3 | 1015.0 | 2.4 | 0.5 | 12.91 | 69.4 | 1.82 | 249 | 456 | 773 |
-| c2 | 1037.7 | 2.4 | 0.5 | 13.13 | 72.3 | 1.87 | 247 | 454 | 772 |
-| c1 | 990.9 | 2.4 | 0.5 | 12.68 | 66.4 | 1.78 | 253 | 460 | 775 |
-| c0 | 956.9 | 2.4 | 0.5 | 12.38 | 62.3 | 1.70 | 258 | 466 | 779 |
+| Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset model | Largest part | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| c5 | 773.9 | 3.2 | 0.5 | sensitivities | pair threshold | 9.86 | 37.7 | 1.29 | 305 | 518 | 851 |
+| c4 | 943.8 | 2.4 | 0.5 | sensitivities | pair threshold | 13.15 | 60.7 | 1.57 | 261 | 469 | 781 |
+| c3 | 1015.0 | 2.4 | 0.5 | sensitivities | pair threshold | 14.52 | 69.4 | 1.64 | 249 | 456 | 773 |
+| c2 | 1037.7 | 2.4 | 0.5 | sensitivities | pair threshold | 15.12 | 72.3 | 1.64 | 247 | 454 | 772 |
+| c1 | 990.9 | 2.4 | 0.5 | sensitivities | pair threshold | 14.01 | 66.4 | 1.62 | 253 | 460 | 775 |
+| c0 | 956.9 | 2.4 | 0.5 | sensitivities | pair threshold | 13.38 | 62.3 | 1.59 | 258 | 466 | 779 |
 
-At comparator 5's hand sizes and 0.70 V the model gives 8.60 mV at tt, made of 7.64 mV from the pair threshold, 1.60 mV from the pair current factor, 1.95 mV from the pair width and length, 2.63 mV from the latch NMOS, 1.50 mV from the latch PMOS. The reach over three sigmas uses the offset at ss_hot, where the reach is weakest.
+c5 binds: its trim covers its three sigmas least.
+
+The predicted sigma at tt is held against 300 mismatch samples (make mc: signoff sim signoff/catkin_sg13g2.toml mismatch --samples 300, signoff's seeds, at commit c5e6a12, 2026-12-21). A test holds every ratio within the specification's 30%, and the project aims at 15%.
+
+| Comparator | Predicted sigma (mV) | Monte Carlo sigma (mV) | Predicted over Monte Carlo |
+|---|---|---|---|
+| c5 | 9.86 | 9.23 | 1.069 |
+| c4 | 13.15 | 13.07 | 1.006 |
+| c3 | 14.52 | 14.58 | 0.996 |
+| c2 | 15.12 | 14.04 | 1.077 |
+| c1 | 14.01 | 12.93 | 1.084 |
+| c0 | 13.38 | 12.77 | 1.048 |
+
+Every comparator lies within the aim of 15%.
+
+At comparator 5's hand sizes and 0.70 V, where no sensitivity is measured, the gain model gives 8.60 mV at tt, made of 7.64 mV from the pair threshold, 1.60 mV from the pair current factor, 1.95 mV from the pair width and length, 2.63 mV from the latch NMOS, 1.50 mV from the latch PMOS. The reach over three sigmas uses the offset at ss_hot, where the reach is weakest.
 
 ## Predicted performance
 

@@ -62,18 +62,33 @@ Vcm_in is 1.20 V. Its floor is comparator 5's threshold at ss, -40 C and 1.62 V 
 
 ## Comparators
 
-Each comparator is sized at its cycle's Vcm at tt less its own kick. Its offset sigma adds the pair's threshold and current-factor spread from the Pelgrom coefficients, the PDK's width and length spread of each of the pair's two halves, and the latch pairs' spread divided by the preamplifier gain. The trim reach scales comparator 5's reach on the schematic, with the drain wiring of a layout added, since this kit has no layout yet (designs/sky130/comparator_schematic.toml) by varactor area over drain capacitance, and by the pair's gm/ID at the reference's 0.90 V over that at its own Vcm. The sizer takes the narrowest pair whose offset a varactor covers three times with a fifth to spare, and whose decision at ss_hot on one LSB is at most a tenth slower than comparator 5's hand sizing at the same Vcm. The other devices keep comparator 5's hand sizes.
+Each comparator is sized at its cycle's Vcm at tt less its own kick. Where a comparator's offset sensitivities are measured (designs/sky130/comparator_sensitivity.toml), its offset sigma adds every device's threshold spread from the Pelgrom coefficients times that device's sensitivity, and the input devices' current-factor spread and the PDK's width and length spread of each of their two halves, divided by the pair's gm/ID and times their sensitivity. A sensitivity other than the input devices' is scaled by the preamplifier gain, gm/ID of the pair times the latch threshold, at its testbench's pair and Vcm over the gain at the size tried. Where none is measured, the offset sigma adds the pair's threshold and current-factor spread, the PDK's width and length spread of each of the pair's two halves, and the latch pairs' spread divided by the preamplifier gain. The trim reach scales comparator 5's reach on the schematic, with the drain wiring of a layout added, since this kit has no layout yet (designs/sky130/comparator_schematic.toml) by varactor area over drain capacitance, and by the pair's gm/ID at the reference's 0.90 V over that at its own Vcm. The sizer takes the narrowest pair whose offset a varactor covers three times with a fifth to spare, and whose decision at ss_hot on one LSB is at most a tenth slower than comparator 5's hand sizing at the same Vcm. The other devices keep comparator 5's hand sizes.
 
-| Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| c5 | 1156.9 | 3.2 | 1 | 13.66 | 54.5 | 1.34 | 260 | 395 | 605 |
-| c4 | 1394.5 | 3.2 | 0.75 | 15.35 | 67.0 | 1.49 | 222 | 351 | 583 |
-| c3 | 1479.2 | 3.2 | 0.75 | 16.11 | 75.8 | 1.61 | 217 | 346 | 586 |
-| c2 | 1492.9 | 3.2 | 0.75 | 16.24 | 77.2 | 1.63 | 216 | 346 | 586 |
-| c1 | 1412.7 | 3.2 | 0.75 | 15.50 | 68.9 | 1.52 | 221 | 350 | 584 |
-| c0 | 1353.6 | 3.2 | 0.75 | 15.01 | 62.9 | 1.43 | 225 | 355 | 583 |
+| Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset model | Largest part | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| c5 | 1156.9 | 3.2 | 1 | sensitivities | pair threshold | 13.75 | 54.5 | 1.32 | 260 | 395 | 605 |
+| c4 | 1394.5 | 3.2 | 0.75 | sensitivities | pair threshold | 16.06 | 67.0 | 1.42 | 222 | 351 | 583 |
+| c3 | 1479.2 | 3.2 | 0.75 | sensitivities | pair threshold | 17.61 | 75.8 | 1.48 | 217 | 346 | 586 |
+| c2 | 1492.9 | 3.2 | 0.75 | sensitivities | pair threshold | 18.06 | 77.2 | 1.47 | 216 | 346 | 586 |
+| c1 | 1412.7 | 3.2 | 0.75 | sensitivities | pair threshold | 16.35 | 68.9 | 1.43 | 221 | 350 | 584 |
+| c0 | 1353.6 | 3.2 | 0.75 | sensitivities | pair threshold | 15.48 | 62.9 | 1.37 | 225 | 355 | 583 |
 
-At comparator 5's hand sizes and 0.90 V the model gives 11.41 mV at tt, made of 11.08 mV from the pair threshold, 0.16 mV from the pair current factor, 0.00 mV from the pair width and length, 2.02 mV from the latch NMOS, 1.81 mV from the latch PMOS. The reach over three sigmas uses the offset at ss_hot, where the reach is weakest.
+c5 binds: its trim covers its three sigmas least.
+
+The predicted sigma at tt is held against 300 mismatch samples (make mc: signoff sim signoff/catkin_sky130.toml mismatch --samples 300, signoff's seeds, at commit c5e6a12, 2026-12-21). A test holds every ratio within the specification's 30%, and the project aims at 15%. This kit has no layout yet, so no signoff goal holds these predictions, and the test holds them to the schematic's samples until it has one.
+
+| Comparator | Predicted sigma (mV) | Monte Carlo sigma (mV) | Predicted over Monte Carlo |
+|---|---|---|---|
+| c5 | 13.75 | 13.95 | 0.986 |
+| c4 | 16.06 | 17.31 | 0.928 |
+| c3 | 17.61 | 20.91 | 0.842 |
+| c2 | 18.06 | 21.90 | 0.825 |
+| c1 | 16.35 | 18.36 | 0.891 |
+| c0 | 15.48 | 16.22 | 0.954 |
+
+Outside the aim of 15%: c3, c2.
+
+At comparator 5's hand sizes and 0.90 V, where no sensitivity is measured, the gain model gives 11.41 mV at tt, made of 11.08 mV from the pair threshold, 0.16 mV from the pair current factor, 0.00 mV from the pair width and length, 2.02 mV from the latch NMOS, 1.81 mV from the latch PMOS. The reach over three sigmas uses the offset at ss_hot, where the reach is weakest.
 
 ## Predicted performance
 
