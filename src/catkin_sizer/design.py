@@ -1,6 +1,7 @@
 """Design point"""
 
 import json
+import tomllib
 from pathlib import Path
 
 from catkin_sizer.kits import load_kit
@@ -20,6 +21,20 @@ class SizingError(ValueError):
 def significant(value, digits=4):
     """A number rounded to a few significant digits, so that the written files do not follow float noise."""
     return float(f"{value:.{digits}g}")
+
+
+def read_run_file(path, error, missing):
+    """A committed TOML file of figures that must exist, parse and name the run behind it."""
+    path = Path(path)
+    if not path.exists():
+        raise error(f"{path}: {missing}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: unreadable ({problem})") from None
+    if not isinstance(data.get("run"), str) or not data["run"]:
+        raise error(f"{path}: no 'run' that names the run behind the figures")
+    return data
 
 
 def design_path(kit, root="."):

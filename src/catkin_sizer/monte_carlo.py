@@ -2,10 +2,9 @@
 
 import math
 import re
-import tomllib
 from pathlib import Path
 
-from catkin_sizer.design import SizingError
+from catkin_sizer.design import SizingError, read_run_file
 from catkin_sizer.trajectory import COMPARATORS
 
 RESULTS = "offset_monte_carlo.toml"
@@ -52,15 +51,7 @@ def write_results(kit, text, run_line, out):
 
 def read_results(path):
     """The run, its sample count and each comparator's sigma in V from a committed result file."""
-    path = Path(path)
-    if not path.exists():
-        raise MonteCarloError(f"{path}: no Monte Carlo result; run make mc")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MonteCarloError(f"{path}: unreadable ({error})") from None
-    if not isinstance(data.get("run"), str) or not data["run"]:
-        raise MonteCarloError(f"{path}: no 'run' that names the run behind the figures")
+    data = read_run_file(path, MonteCarloError, "no Monte Carlo result; run make mc")
     if not isinstance(data.get("samples"), int) or data["samples"] < 2:
         raise MonteCarloError(f"{path}: no whole sample count of 2 or more")
     table = data.get("sigma_mv")

@@ -27,30 +27,10 @@ def predictions_text(kit, design):
               f"makeup_side = {design['cdac']['makeup_side_um']}, extra_load = \"{extra_load(design)}\", "
               f"extra_coupling = \"{extra_coupling(design)}\"}}")
     for comparator in COMPARATORS:
-        lines += [
-            "[[spec]]",
-            f'name = "vcm_{comparator}"',
-            f'about = "Top-plate common mode at comparator {comparator[1]}\'s clock edge"',
-            f'figure = "vcm.vcm_{comparator}_mv"',
-            'unit = "mV"',
-            "stretch = true",
-            'corners = ["tt"]',
-            'reason = "the predictions are held at the typical corner"',
-            vcm_at,
-            "",
-        ]
-    lines += [
-        "[[spec]]",
-        'name = "step_8cu"',
-        'about = "Differential step of the 8 Cu capacitor on both floating plates, comparator 5 fired"',
-        'figure = "vcm.step_8cu_mv"',
-        'unit = "mV"',
-        "stretch = true",
-        'corners = ["tt"]',
-        'reason = "the predictions are held at the typical corner"',
-        vcm_at,
-        "",
-    ]
+        lines += vcm_row(f"vcm_{comparator}", f"Top-plate common mode at comparator {comparator[1]}\'s clock edge",
+                         f"vcm.vcm_{comparator}_mv", vcm_at)
+    lines += vcm_row("step_8cu", "Differential step of the 8 Cu capacitor on both floating plates, comparator 5 fired",
+                     "vcm.step_8cu_mv", vcm_at)
     lines += ratio_goal("step_8cu_ratio", "spec.step_8cu", design["report"]["step_8cu_mv"], STEP_TOLERANCE)
     for comparator in COMPARATORS:
         predicted = design["trajectory_mv"]["tt"][comparator]
@@ -81,6 +61,22 @@ def predictions_text(kit, design):
             ]
             lines += ratio_goal(f"decision_ratio_{corner}_{comparator}", f"spec.{row}", predicted)
     return "\n".join(lines)
+
+
+def vcm_row(name, about, figure, at):
+    """A stretch row of the vcm testbench at tt."""
+    return [
+        "[[spec]]",
+        f'name = "{name}"',
+        f'about = "{about}"',
+        f'figure = "{figure}"',
+        'unit = "mV"',
+        "stretch = true",
+        'corners = ["tt"]',
+        'reason = "the predictions are held at the typical corner"',
+        at,
+        "",
+    ]
 
 
 def ratio_goal(figure, measured, predicted, tolerance=SIGMA_TOLERANCE):

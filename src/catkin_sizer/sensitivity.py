@@ -7,13 +7,12 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
-from catkin_sizer.design import SizingError, load_design
+from catkin_sizer.design import SizingError, load_design, read_run_file
 from catkin_sizer.kits import KitError, load_kit
 from catkin_sizer.netlist import TEMPLATE_FOLDER
 from catkin_sizer.simulate import SimulationError, environment, prepare_folder
@@ -253,15 +252,7 @@ def collect(kit, paths, run_line, out):
 
 def read_figures(path):
     """Each comparator's sensitivities, Vcm and pair width from a committed file."""
-    path = Path(path)
-    if not path.exists():
-        raise SensitivityError(f"{path}: no sensitivity file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SensitivityError(f"{path}: unreadable ({error})") from None
-    if not isinstance(data.get("run"), str) or not data["run"]:
-        raise SensitivityError(f"{path}: no 'run' that names the runs behind the figures")
+    data = read_run_file(path, SensitivityError, "no sensitivity file; run make sensitivities")
     table = data.get("comparator")
     if not isinstance(table, dict):
         raise SensitivityError(f"{path}: no [comparator.NAME] tables")

@@ -36,18 +36,18 @@ These hand sizes are kept in designs/sg13g2/comparator_hand.json. The sizer star
 
 ### The six sized comparators
 
-The run `signoff run signoff/catkin_sg13g2.toml` of commit a644270 (2026-12-21) passed DRC, LVS (17 devices and 9 ports each) and R and C extraction for every cell. The trim, mismatch, memory and decision testbenches, written by `catkin-sizer testbenches` from the design point, fire all six comparators at once, each at its own Vcm. The table gives that run's figures, with the offset sigma of 40 mismatch samples at tt beside the sizer's prediction (designs/sg13g2/report.md, Comparators).
+The run `signoff run signoff/catkin_sg13g2.toml` of commit e84868d (2026-12-21) passed DRC, LVS (17 devices and 9 ports each) and R and C extraction for every cell. The trim, mismatch, memory and decision testbenches, written by `catkin-sizer testbenches` from the design point, fire all six comparators at once, each at its own Vcm. The table gives that run's figures, with the offset sigma of 40 mismatch samples at tt beside the sizer's prediction (designs/sg13g2/report.md, Comparators).
 
 | Cell | Vcm (V) | Pair W (um) | Varactor L (um) | Area (um2) | Wiring (fF) | Trim range at tt (mV) | at ss_hot (mV) | Offset sigma (mV) | Predicted sigma (mV) | Trim over three sigmas |
 |---|---|---|---|---|---|---|---|---|---|---|
-| catkin_cmp_c5 | 0.774 | 3.2 | 0.5 | 174.7 | 28.5 | 36.0 | 31.5 | 8.54 | 9.82 | 1.41 |
-| catkin_cmp_c4 | 0.944 | 2.4 | 0.5 | 172.9 | 28.3 | 57.8 | 52.4 | 11.19 | 12.27 | 1.72 |
-| catkin_cmp_c3 | 1.015 | 2.4 | 0.5 | 172.9 | 28.3 | 67.9 | 62.4 | 13.87 | 12.91 | 1.63 |
-| catkin_cmp_c2 | 1.038 | 2.4 | 0.5 | 172.9 | 28.3 | 71.6 | 65.7 | 14.62 | 13.13 | 1.63 |
-| catkin_cmp_c1 | 0.991 | 2.4 | 0.5 | 172.9 | 28.3 | 64.4 | 58.9 | 12.30 | 12.68 | 1.75 |
-| catkin_cmp_c0 | 0.957 | 2.4 | 0.5 | 172.9 | 28.3 | 59.5 | 54.1 | 13.99 | 12.38 | 1.42 |
+| catkin_cmp_c5 | 0.774 | 3.2 | 0.5 | 174.7 | 28.5 | 36.0 | 31.5 | 8.54 | 9.86 | 1.41 |
+| catkin_cmp_c4 | 0.944 | 2.4 | 0.5 | 172.9 | 28.3 | 57.8 | 52.4 | 11.19 | 13.15 | 1.72 |
+| catkin_cmp_c3 | 1.015 | 2.4 | 0.5 | 172.9 | 28.3 | 67.9 | 62.4 | 13.87 | 14.52 | 1.63 |
+| catkin_cmp_c2 | 1.038 | 2.4 | 0.5 | 172.9 | 28.3 | 71.6 | 65.7 | 14.62 | 15.12 | 1.63 |
+| catkin_cmp_c1 | 0.991 | 2.4 | 0.5 | 172.9 | 28.3 | 64.4 | 58.9 | 12.30 | 14.01 | 1.75 |
+| catkin_cmp_c0 | 0.957 | 2.4 | 0.5 | 172.9 | 28.3 | 59.5 | 54.1 | 13.99 | 13.38 | 1.42 |
 
-Forty samples leave each sigma uncertain by about 11%, and the goals offset_sigma_ratio_c5 to c0 hold each within 30% of its prediction. `make mc` (300 samples) ran two sizings before this one, whose pairs were 3.2, 3.2, 2.4, 2.4, 3.2 and 3.2 um with 0.75 um varactors: it gave 9.28, 11.41, 14.39, 13.28, 12.42 and 11.05 mV for comparators 5 to 0, 0.95 to 1.15 of that sizing's predictions, where its 40 samples had put comparator 0 at 0.74. It took 61.8 CPU-minutes, 12.4 CPU-s a sample: the mismatch testbench bisects each input in nine steps to 0.6 mV.
+Forty samples leave each sigma uncertain by about 11%, and the goals offset_sigma_ratio_c5 to c0 hold each within 30% of its prediction. The predictions are those of the sensitivity model, and the 300-sample runs of this design point are under Offset sensitivities.
 
 The sizer's reach model scales comparator 5's extracted reach by varactor area over drain capacitance and by gm/ID. At the 0.75 um varactors of the sizing before, it was within 9% of every extracted reach at ss_hot; at these 0.5 um varactors it is 10 to 20% high, since part of a varactor's capacitance does not follow its gate. The memory of the six comparators at ss_hot with a 700 ps reset is -0.020 to -0.068 mV (rows memory_c5 to c0). The row trim_range_c5 to c0 and the goals trim_over_3sigma_c5 to c0 take the reach at tt, as the specification's table sets them. At ss_hot, where the reach is weakest, it still covers 1.23 to 1.60 times three sigmas. The fault skewed_pair is still caught by cal_residual.
 
@@ -115,18 +115,18 @@ The model runs fast by 6% at comparator 5's Vcm and by 16 to 22% at 0.94 to 1.04
 
 ### SKY130
 
-On SKY130 the same template renders all six comparators (designs/sky130/catkin_cmp_c5.spice to catkin_cmp_c0.spice), and the sizer sizes their pairs and varactors at each cycle's own Vcm, with Vcm_in at 1.20 V (designs/sky130/report.md). SKY130 has no layout yet, so the trim reach that the sizer scales from is comparator 5's at its hand sizes on the schematic (designs/sky130/comparator_schematic.toml), with the drain wiring of the SG13G2 layout added to every sized comparator. The run `signoff run signoff/catkin_sky130.toml` of commit a644270 (2026-12-21) simulated the schematics with the trim and mismatch testbenches (benches/sky130/, with a trim search of 0.3 V a side):
+On SKY130 the same template renders all six comparators (designs/sky130/catkin_cmp_c5.spice to catkin_cmp_c0.spice), and the sizer sizes their pairs and varactors at each cycle's own Vcm, with Vcm_in at 1.20 V (designs/sky130/report.md). SKY130 has no layout yet, so the trim reach that the sizer scales from is comparator 5's at its hand sizes on the schematic (designs/sky130/comparator_schematic.toml), with the drain wiring of the SG13G2 layout added to every sized comparator. The run `signoff run signoff/catkin_sky130.toml` of commit e84868d (2026-12-21) simulated the schematics with the trim and mismatch testbenches (benches/sky130/, with a trim search of 0.3 V a side):
 
 | Cell | Vcm (V) | Pair W (um) | Varactor L (um) | Predicted sigma (mV) | Offset sigma, 40 samples (mV) | Measured over predicted | Trim range at tt (mV) | Trim over three sigmas |
 |---|---|---|---|---|---|---|---|---|
-| catkin_cmp_c5 | 1.157 | 3.2 | 1 | 13.66 | 16.94 | 1.24 | 160 | 3.1 |
-| catkin_cmp_c4 | 1.394 | 3.2 | 0.75 | 15.35 | 17.59 | 1.15 | 202 | 3.8 |
-| catkin_cmp_c3 | 1.479 | 3.2 | 0.75 | 16.11 | 20.09 | 1.25 | 229 | 3.8 |
-| catkin_cmp_c2 | 1.493 | 3.2 | 0.75 | 16.24 | 19.05 | 1.17 | 233 | 4.1 |
-| catkin_cmp_c1 | 1.413 | 3.2 | 0.75 | 15.50 | 17.44 | 1.13 | 208 | 4.0 |
-| catkin_cmp_c0 | 1.354 | 3.2 | 0.75 | 15.01 | 17.90 | 1.19 | 190 | 3.5 |
+| catkin_cmp_c5 | 1.157 | 3.2 | 1 | 13.75 | 16.94 | 1.23 | 160 | 3.1 |
+| catkin_cmp_c4 | 1.394 | 3.2 | 0.75 | 16.06 | 17.59 | 1.10 | 202 | 3.8 |
+| catkin_cmp_c3 | 1.479 | 3.2 | 0.75 | 17.61 | 20.09 | 1.14 | 229 | 3.8 |
+| catkin_cmp_c2 | 1.493 | 3.2 | 0.75 | 18.06 | 19.05 | 1.05 | 233 | 4.1 |
+| catkin_cmp_c1 | 1.413 | 3.2 | 0.75 | 16.35 | 17.44 | 1.07 | 208 | 4.0 |
+| catkin_cmp_c0 | 1.354 | 3.2 | 0.75 | 15.48 | 17.90 | 1.16 | 190 | 3.5 |
 
-The calibration leaves 0.22 mV at every corner (cal_residual on the schematic). The goals trim_over_3sigma_c5 to c0 read the layout's figures, so on SKY130 they stay open until it is drawn; the table gives the schematic's ratio. The offset model runs 13 to 25% low against these samples (the 40 samples leave each sigma uncertain by about 11%), although its Pelgrom coefficients are fitted at the comparators' 0.15 um length. The tables' terminal gm, which replaced the model's own (doc/gmid.md), raised the predictions of the five unchanged comparators by 0.7 to 2.1% and so closes little of the gap. The fingers do not explain it: the tables' pair deck for sky130_fd_pr__nfet_01v8 at 4 um by 0.15 um, run once outside the project's commands with 100 pairs on 2026-12-21 and not kept, gave 10.1 mV with one finger and 9.2 mV with four; nor does the pair's spread at its operating current: the same deck in saturation at 3.2 um by 0.15 um gave 11.7 to 12.1 mV from 1 to 300 uA, where the model takes 12.4 mV. The gain model's latch terms were the part that erred: it took the latch NMOS's share as 0.27 to 0.50 of its spread, while the measured sensitivities give 0.24 to 0.75 (Offset sensitivities), and it took the latch PMOS's share as large, where it is almost nothing. SKY130's offset predictions are not signoff goals yet, because SKY130 has no layout, and tests/test_sensitivity.py holds them to the 300-sample run of the schematic. The varactors reach three to four sigmas on the schematic, since the sizer expects the drain wiring of a layout to take about half of it.
+The calibration leaves 0.22 mV at every corner (cal_residual on the schematic). The goals trim_over_3sigma_c5 to c0 read the layout's figures, so on SKY130 they stay open until it is drawn, and the table gives the schematic's ratio. The sensitivity model runs 5 to 23% below these 40 samples, which leave each sigma uncertain by about 11%, and 1 to 18% below the 300-sample run (Offset sensitivities). Neither the fingers nor the pair's operating current explain the rest. The tables' pair deck for sky130_fd_pr__nfet_01v8 at 4 um by 0.15 um, run once outside the project's commands with 100 pairs on 2026-12-21 and not kept, gave 10.1 mV with one finger and 9.2 mV with four, and the same deck in saturation at 3.2 um by 0.15 um gave 11.7 to 12.1 mV from 1 to 300 uA, where the model takes 12.4 mV. The gain model's latch terms were the part that erred most. It took the latch NMOS's share as 0.27 to 0.50 of its spread, while the measured sensitivities give 0.24 to 0.75, and it took the latch PMOS's share as large, where it is almost nothing. SKY130's offset predictions are not signoff goals yet, because SKY130 has no layout, and tests/test_sensitivity.py holds them to the 300-sample run of the schematic. The varactors reach three to four sigmas on the schematic, since the sizer expects the drain wiring of a layout to take about half of it.
 
 ### Output loads
 
