@@ -201,7 +201,7 @@ Before the DAC, the other cells and the whole converter were laid out, the plan 
      - The loading testbench holds inn on a source, so the coupling Cc between the inputs enters the sizer as load to ground, while on the converter's floating plates the differential step is Ck dV / (Cg + 2 Cc). The six comparators (0.7 to 1.1 fF each in reset), S0 and the wiring leave 4 to 7 fF uncounted, and with 6 fF the full scale falls to about 1.38 V at tt and 1.455 V at ff_cold against the 1.40 V and 1.54 V that the testbench drives (Design review of the plan, R22).
      - High
      - The sizer keeps the load to ground Cg and the coupling Cc apart, with S0 counted as coupling, and the loading testbench measures both with the other input floating. The full scale and the differential steps use Cg + 2 Cc, and the common-mode steps use Cg alone.
-     - The loading testbench (benches/loading.sp, written by ``catkin-sizer testbenches`` from the design point) steps one input of each of the six extracted comparators while the other floats on 100 fF, in reset and after firing, and steps the calibration switch the same way. Its figures are committed with their runs in designs/sg13g2/comparator_extracted.toml (SKY130's, from the schematic, in designs/sky130/comparator_schematic.toml). The sizer keeps each element's load to ground Cg and its coupling Cc apart, and takes the full scale and the full-scale bound from Cg + 2 Cc and the common mode from Cg (designs/KIT/report.md, Top-plate load). tests/test_sizer.py holds each corner's full scale at or above vfs vdd / vdd_nom and to a hand calculation from Cg + 2 Cc. benches/vcm.sp measures the 8 Cu capacitor's differential step on both floating plates with the six extracted comparators, and the goal step_8cu_ratio holds it within 2% of the sizer's prediction at tt (signoff run). Not built yet: the carry testbench, whose (T(63) - T(1)) 64/62 is to lie within 1% of the sizer's full scale at every corner (``catkin_sg13g2:spec:carry_inl``).
+     - The loading testbench (benches/loading.sp, written by ``catkin-sizer testbenches`` from the design point) steps one input of each of the six extracted comparators while the other floats on 100 fF, in reset and after firing, and steps the calibration switch the same way. The PDK's models give the off calibration switch no coupling between the plates, so its off capacitance stays in Cg, and a 1 fF allowance stands in for the layout's coupling. Its figures are committed with their runs in designs/sg13g2/comparator_extracted.toml (SKY130's, from the schematic, in designs/sky130/comparator_schematic.toml). The sizer keeps each element's load to ground Cg and its coupling Cc apart, and takes the full scale and the full-scale bound from Cg + 2 Cc and the common mode from Cg (designs/KIT/report.md, Top-plate load). tests/test_sizer.py holds each corner's full scale at or above vfs vdd / vdd_nom and to a hand calculation from Cg + 2 Cc. benches/vcm.sp measures the 8 Cu capacitor's differential step on both floating plates with the six extracted comparators, and the goal step_8cu_ratio holds it within 2% of the sizer's prediction at tt (signoff run). Not built yet: the carry testbench, whose (T(63) - T(1)) 64/62 is to lie within 1% of the sizer's full scale at every corner (``catkin_sg13g2:spec:carry_inl``).
    * - R23
      - The MSB step lands on the n plate for positive inputs and on the p plate for negative ones, so unequal totals on the two plates put a step at mid-scale, which calibration at zero input cannot see. With Cu = 4.171 fF and 43.45 fF of fixed load the DNL at code 32 is 0.23 LSB for 2 fF of difference and about 0.8 LSB for 7 fF, and a floorplan with each row's logic beside its comparator lets one input stub cross it, 0.6 to 0.9 fF a row and 4 to 5 fF over six rows (Design review of the plan, R23).
      - High
