@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from catkin_sizer.design import SizingError, significant
+from catkin_sizer.design import SizingError, number, significant
 from catkin_sizer.mismatch import load_pelgrom
 from catkin_sizer.sensitivity import DEVICES, FIGURES, read_figures
 from catkin_sizer.simulate import expand
@@ -98,16 +98,6 @@ class Loading:
     comparators: dict
     switch: dict
     source: str
-
-
-def number(values, name, where):
-    try:
-        value = float(values[name])
-    except (KeyError, TypeError, ValueError):
-        raise SizingError(f"{where} lacks a number for {name}") from None
-    if not math.isfinite(value):
-        raise SizingError(f"{where}: {name} is not a finite number")
-    return value
 
 
 def loading_figures(data, path):

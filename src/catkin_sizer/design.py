@@ -1,6 +1,7 @@
 """Design point"""
 
 import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -21,6 +22,16 @@ class SizingError(ValueError):
 def significant(value, digits=4):
     """A number rounded to a few significant digits, so that the written files do not follow float noise."""
     return float(f"{value:.{digits}g}")
+
+
+def number(values, name, where, error=SizingError):
+    """A finite number of a table of figures, which must be a TOML number and not a string or a boolean."""
+    value = values.get(name) if isinstance(values, dict) else None
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise error(f"{where} lacks a number for {name}")
+    if not math.isfinite(value):
+        raise error(f"{where}: {name} is not a finite number")
+    return float(value)
 
 
 def read_run_file(path, error, missing):

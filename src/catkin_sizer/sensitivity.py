@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from catkin_sizer.design import SizingError, load_design, read_run_file
+from catkin_sizer.design import SizingError, load_design, number, read_run_file
 from catkin_sizer.kits import KitError, load_kit
 from catkin_sizer.netlist import TEMPLATE_FOLDER
 from catkin_sizer.simulate import SimulationError, environment, prepare_folder
@@ -262,10 +262,7 @@ def read_figures(path):
             raise SensitivityError(f"{path}: comparator.{name} is no comparator of the converter")
         entry = {}
         for key in ["vcm", "pair_width_um"] + [device.lower() for device in DEVICES]:
-            value = values.get(key)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-                raise SensitivityError(f"{path}: comparator.{name} lacks a number for {key}")
-            entry[key] = float(value)
+            entry[key] = number(values, key, f"{path}: comparator.{name}", SensitivityError)
         figures[name] = entry
     return figures
 

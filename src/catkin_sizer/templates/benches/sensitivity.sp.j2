@@ -1,4 +1,4 @@
-* sensitivity: offset of {{ cell }} with one device's threshold shifted at a time, written by python -m catkin_sizer.sensitivity from its netlist
+* sensitivity: {{ cell }} offset per device, written by python -m catkin_sizer.sensitivity
 .include {{ header }}
 .include {{ netlist }}
 
