@@ -13,10 +13,11 @@ vinn inn 0 {vcm-vin/2}
 vcalp calp 0 {supply/2}
 vcalm calm 0 {supply/2}
 
-* device under test, with each output's largest load in the converter
+* device under test, with each output's largest load in the converter, the drawn cells' input capacitance in
+* designs/sg13g2/design.json (or_gates.output_load_ff)
 xdut clk inp inn calp calm outp outn vdd 0 catkin_cmp_c5
-cloadp outp 0 {10f+extra_load}
-cloadn outn 0 10f
+cloadp outp 0 {8.132f+extra_load}
+cloadn outn 0 8.132f
 
 .control
 let half = supply/2

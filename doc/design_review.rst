@@ -116,7 +116,7 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - Under the converter's loads comparator 5 takes 671 ps at ss_hot (floating plate, 100 ps clock edge, 15 fF on each output) against 530 ps on the testbench, and the six decisions along the trajectory take 3543 ps, which leaves 51 ps for each of five DAC and OR waits (Design review of the plan, R11).
      - High
      - Each comparator output drives only its OR gate's input. The DAC switch drivers and the d pin hang on buffers of their own with a stated largest load, and each OR gate ends in a driver that sharpens the next clock. The sizer prints the per-cycle budget at ss_hot.
-     - doc/comparator.md lists what each comparator output drives, and benches/comparator.sp loads both outputs with that largest load of 10 fF. The sizer's timing budget (designs/KIT/report.md, Timing) takes each comparator with 10 fF on its output, two buffer delays to the DAC drivers, and an OR delay of 1.2 times its bit's settling, at ss_hot and at the crossing. tests/test_timing.py holds the decision model to the extracted comparator testbench within 10% at tt, ss_hot and ff_cold, its pair current and tail node to benches/integrating_stage.sp, and the MSB settling to an ngspice run of its driver. benches/decision.sp times all six extracted comparators 1 mV past their offsets with 10 fF on each output, and the goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0 hold each within 30% of the model (signoff run; doc/comparator.md, Decision times). Not built yet: the buffers and the clock generator (``unbuilt:adc:clock_ready``), the OR gates (``unbuilt:sizer:or_delays``) and the settling testbench that holds the table (``catkin_sg13g2:spec:settling``).
+     - The OR gates, the DAC buffers and drivers and the d buffers are drawn (doc/dac.md). Each comparator output carries its OR gate's input, its DAC buffer's NAND and a d buffer, 8.13 fF from the tables at tt, and benches/comparator.sp and benches/decision.sp load both outputs with it (doc/comparator.md, Output loads). The DAC testbench measures the charge that each comparator-like edge draws (doc/dac.md, Results). Each OR gate ends in three inverters sized for a clock edge of 60 ps at ss_hot, and benches/dac.sp prints the edge at every corner (clock_edge_b5_ps to b1). The sizer's timing budget (designs/KIT/report.md, Timing) takes each cycle as the decision plus the longer of the drawn settling and the drawn OR delay at ss_hot and at the crossing. tests/test_timing.py holds the decision model to the extracted comparator testbench within 10% at tt, ss_hot and ff_cold and its pair current and tail node to benches/integrating_stage.sp, and the goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0 hold the decision testbench within 30% of the model (doc/comparator.md, Decision times). Not built yet: the clock generator, the ready NOR and the ready buffer (``unbuilt:adc:clock_ready``), and the settling testbench with the d pins loaded by 20 fF that holds the table (``catkin_sg13g2:spec:settling``).
    * - R12
      - At ss, -40 C and 1.08 V comparator 5 takes 712 to 796 ps between 0.70 and 0.87 V, so six decisions take 4388 ps on the testbench and 5097 ps under real loads, over the 3800 ps for six cycles (Design review of the plan, R12).
      - High for the crossing study
@@ -161,7 +161,7 @@ The review drew a double-tail comparator at transistor level at the slow-cold cr
      - The OR delay is sized from the bare comparator output, while the DAC driver sits behind a buffer of about 101 ps at ss_hot. With an OR delay of 1.2 times the RC settling, bit 5's OR fires when about 9 of its 16 LSB are still to settle (Design review of the plan, R17).
      - High
      - Each bit's settling is measured from its comparator's output edge, through the buffer and the driver, and its OR delay is sized above that with margin. The settling goals and the or_delay_b3 patch use the same edge.
-     - Not built yet: the OR gates and drivers (``unbuilt:sizer:or_delays``), the settling predictions (``unbuilt:predictions:settling``), the settling testbench (``catkin_sg13g2:spec:settling``) and the fault (``unbuilt:fault:or_delay_b3``).
+     - benches/dac.sp drives each bit's DAC buffer and its OR gate from the same comparator-like edge and prints each bit's settling to a quarter LSB (t_b5_ps to t_b1_ps) and each OR delay from that edge. The rows or_after_settling_b5 to b1 (signoff/catkin_KIT.toml) hold every OR delay above its bit's settling at every corner, and the goals settling_ratio_tt_b5 to b1 and settling_ratio_ss_hot_b5 to b1 hold the sizer's settling within 30% of the testbench (doc/dac.md). tests/test_dac.py holds bit 5's settling to a hand calculation and to an ngspice run of its drawn driver, and the sizer's OR delays above 1.2 times the settling at ss_hot and at the crossing. Not built yet: the settling testbench on the converter (``catkin_sg13g2:spec:settling``) and the fault (``unbuilt:fault:or_delay_b3``).
    * - R18
      - The sampling switch's channel charge and gate feedthrough drop the top plates by 140 to 210 mV over the corners (168 to 176 mV at tt on 96 fF), so comparator 5 works below its 0.70 V floor and every Vcm prediction is 7 to 10 times its 20 mV tolerance off. The pedestal's slope of -39 to -53 mV/V shrinks the sampled difference by 3.9 to 5.3% (Design review of the plan, R18).
      - High
@@ -181,7 +181,7 @@ The review drew a double-tail comparator at transistor level at the slow-cold cr
      - A fixed VB near threshold cannot serve calibration at cold: a starving device at 0.45 V carries 3.2 uA at ff_cold and 0.09 uA at ss and -40 C, so five OR delays take about 90 ns against the 40 ns period at fs/8, and in normal mode they grow by about 670 ps at the crossing (Design review of the plan, R21).
      - High
      - The OR delays of both modes come from a bias that tracks the corner, or from switched load capacitance. The sizer computes both modes' delays at every corner and at the crossing, with at least eight S0 time constants and a conversion within the calibration period in calibration mode.
-     - Not built yet: the OR gates and their bias (``unbuilt:sizer:or_delays``) and the short calibration at ss and -40 C in the corner study (``unbuilt:study:corner_crossings``).
+     - Every starving device copies one replica (catkin_or_bias) that the vb pin's current biases, so the delays follow that current and not a gate voltage. The sizer computes both modes' OR delays at every corner and at the crossing (designs/KIT/report.md, OR gates) and sets the calibration current so that the shortest calibration OR delay is at least eight S0 time constants everywhere, with every calibration conversion within the calibration period. tests/test_dac.py holds both bounds, that 5% more current breaks the first, and that the delay falls with more current in the model and in an ngspice run of the drawn OR gate. Not built yet: the short calibration of the converter at ss and -40 C in the corner study (``unbuilt:study:corner_crossings``).
 
 Findings on the layout and the views
 ------------------------------------
@@ -222,3 +222,45 @@ Before the DAC, the other cells and the whole converter were laid out, the plan 
      - Medium
      - The check reads every limit from the model file, and the switch is drawn so that every junction stays within the file's bulk limits, through a PMOS in a well on the boosted node or a stack that divides the swing. A feasibility study after the review left one drain-bulk junction at 2.03 to 2.33 V (Design review of the plan, R26), so the item is expected to stay listed with its best figure and the file's two figures side by side after three recorded attempts.
      - Not built yet: the bootstrapped switch and the thin-oxide check of the project's own, with its cases (an NMOS drain at VDD + 0.45 V must fail) and the drawn switch at ff_cold with the largest input (``unbuilt:sizer:bootstrap``, ``unbuilt:check:thin_oxide``).
+
+Findings on the drawn DAC drivers and OR gates
+----------------------------------------------
+
+When the DAC drivers, the OR gates, their bias and the comparator output buffers were drawn (doc/dac.md), the change to the plan went to one reader who had only the specification, the plan and the change with the netlists of the new cells. The reader broke it with short ngspice runs of those cells on the SG13G2 models and with hand calculations, and kept the decks outside the repository. The netlists that the reader had came before the fixes below, so the figures of the failing cases are those of the first drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R27
+     - The drivers returned to their sampling state only when their comparator's output fell, after the OR gates' reset path (255 to 275 ps) and the comparator's own reset (207 ps into 7 fF). At ss_hot with zero input after a conversion of all ones, the left unit was still at 1.040 V and the right unit at 0.490 V at the end of the 800 ps pulse, and the sampled difference was 4.6 LSB off with an 800 ohm sampling switch and 0.18 LSB with an ideal one.
+     - High
+     - Each DAC buffer starts with a NAND of its decision and clkse, so every driver takes its sampling state as soon as clkse falls. Each OR gate's last inverter has its input lifted by a PMOS on clkse, so the next comparator's clock falls without waiting for the dynamic node.
+     - The driver cells and the OR gates carry both (designs/KIT/catkin_drv_b*.spice, catkin_or_b*.spice), and benches/dac.sp prints each OR gate's reset path (or_reset_b5_ps to b1). Not built yet: the sampling switch sized from the last bottom-plate edge and the previous-code case in the settling testbench (``unbuilt:sizer:bootstrap``, ``catkin_sg13g2:spec:settling``).
+   * - R28
+     - The vrefm transmission gate of 1 um a side measured 7.1 kohm at tt, 23.5 kohm at ss_hot and 169 kohm at ss, -40 C and 1.08 V, where VDD/2 leaves both devices near threshold. The right unit came back to only 0.442 V of 0.54 V in the pulse at the crossing, and the MSB step kicked the held unit to 0.65 V, so the comparators fired 0.30 to 0.45 LSB off there and 0.26 LSB off at ss_hot.
+     - High at the crossing, medium at ss_hot
+     - The sizer takes the narrowest gate that returns the unit within half the sampling window at every corner of the specification, which leaves the other half for the unit to hold against the first steps, and the return starts from clkse (R27). A split right unit of two half units on vrefh and ground would need no mid-supply switch, but half a SKY130 unit lies below the PDK's smallest MIM.
+     - The sizer reports the gate's resistance and return at every corner and at the crossing (designs/KIT/report.md, DAC drivers). tests/test_dac.py holds the return at the crossing against the window as a listed miss (``misses:sg13g2:vrefm_switch_crossing``).
+   * - R29
+     - The sizer's OR delays were 27 to 42% shorter than those of the drawn gates clocking the drawn comparator, so the five waits at ss_hot took 2073 ps against the 1509 ps planned, and the bits' OR delays were 1.5 to 2.1 times their settling where 1.2 was meant.
+     - Medium
+     - Not fixed. The inverter model already took the input's ramp and the gate-drain capacitance, and it still runs short by a quarter to two fifths on the OR gates. The sizer's margin of 20% is taken on the model, so the drawn gates wait longer than the model says, which is safe for the settling and costs time in the budget.
+     - benches/dac.sp prints each OR delay at every corner, and doc/dac.md (Results) gives them beside the model's with the budget that they leave at ss_hot. The model's OR delays are not held to a tolerance.
+   * - R30
+     - The reset window check failed on its own figures: 800 ps less a reset path of 220 ps leaves 580 ps against the 700 ps that comparator 5 needs at ss_hot.
+     - Medium
+     - The PMOS on clkse of R27 takes the reset path to the last inverter alone.
+     - The sizer states the reset path and the window at ss_hot and at the crossing (designs/KIT/report.md, Timing), and benches/dac.sp prints the reset path at every corner. Not built yet: the memory testbench at each comparator's own window from the clock generator (``unbuilt:adc:clock_ready``).
+   * - R31
+     - With a 3 sigma threshold mismatch (13 mV) between the replica and a starving device at ss, -40 C and 1.08 V, bit 4's calibration delay was 2195 ps against a bound of 2.22 ns.
+     - Low
+     - The calibration current is lowered until every bound holds with three sigmas of each starving device's current spread against the replica, from the PDK's Pelgrom coefficient and the replica's gm/ID at its bias.
+     - tests/test_dac.py holds every calibration OR delay above its bound at every corner and at the crossing.
+
+What this reader found sound: each bit's settling at ss_hot and tt with the drivers as drawn, a 3 sigma mismatch in normal operation (5 to 16 ps shorter OR delays), the vb line's recovery before each firing (within 3 mV), the precharge fight without a foot device, the dynamic node's leakage over a calibration conversion (80 mV in 39 ns at ff and 85 C), the comparator output loads (7.1 fF, matched on dp and dn, and a losing output that peaks at 0.148 V), and the dynamic node's lift above the supply when clkse rises (at most 1.456 V at ff_cold).

@@ -1,5 +1,6 @@
 """Shared test helpers"""
 
+import json
 import os
 import re
 import shutil
@@ -46,6 +47,22 @@ def simulate(deck_text, folder, cells=("catkin_cmp_c5",), vdd=1.2, temp=27, sect
     if result.returncode != 0 or "Error" in result.stdout:
         pytest.fail(f"ngspice failed, see {folder / 'run.out'}")
     return read_figures(result.stdout), folder
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A project folder that holds a copy of the committed SG13G2 design point."""
+    (tmp_path / "designs" / "sg13g2").mkdir(parents=True)
+    shutil.copy(ROOT / "designs" / "sg13g2" / "design.json", tmp_path / "designs" / "sg13g2" / "design.json")
+    return tmp_path
+
+
+def edit_design(project, change):
+    """Change the design point in a project folder."""
+    path = project / "designs" / "sg13g2" / "design.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
 
 
 @pytest.fixture

@@ -14,10 +14,12 @@ from conftest import ROOT, simulate
 
 COMPARATOR = (ROOT / "benches" / "comparator.sp").read_text()
 # Render the six-comparator testbenches for comparator 5 alone, through the same templates
-FIVE = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] == "c5"]
+DESIGN = load_design("sg13g2", ROOT)
+FIVE = [comparator for comparator in comparators(DESIGN) if comparator["name"] == "c5"]
 TRIM = render("trim", "sg13g2", FIVE)
 MISMATCH = render("mismatch", "sg13g2", FIVE)
-DECISION = render("decision", "sg13g2", FIVE)
+DECISION = render("decision", "sg13g2", FIVE, DESIGN)
+OUTPUT_LOAD = f"{DESIGN['or_gates']['output_load_ff']:.4g}f"
 NOISE = (ROOT / "benches" / "noise.sp").read_text()
 SOURCE_LINES = {
     "vinp inp 0 {vcm+vin/2}": "vinp inp_source 0 {vcm+vin/2}\nvshift inp inp_source ",
@@ -190,7 +192,7 @@ def test_six_comparators_in_order():
 def two_comparators_one_shifted(tmp_path, deck, node, shifted_name, replacements=()):
     """Run a testbench of comparators 5 and 4 with 200 mV in series with one's inp, past any trim reach."""
     two = [comparator for comparator in comparators(load_design("sg13g2", ROOT)) if comparator["name"] in ("c5", "c4")]
-    text = render(deck, "sg13g2", two)
+    text = render(deck, "sg13g2", two, DESIGN)
     line = f"vinp_{shifted_name} {node} 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}"
     for old, new in replacements + ((line, f"vinp_{shifted_name} shifted 0 {{vcm_{shifted_name}+vin_{shifted_name}/2}}\n"
                                            f"vshift {node} shifted 200m"),):
@@ -226,8 +228,8 @@ def test_memory_against_reset_window(run_bench, window, short):
 
 
 def test_decision_bench_against_waveform(run_bench):
-    print("decision: comparator 5's decision time from meas against the waveform read in Python, 10 fF a side")
-    assert "cloadp_c5 outp_c5 0 10f" in DECISION
+    print(f"decision: comparator 5's decision time from meas against the waveform read in Python, {OUTPUT_LOAD} a side")
+    assert f"cloadp_c5 outp_c5 0 {OUTPUT_LOAD}" in DECISION
     waveform_decision(run_bench, DECISION, DECISION_TRAN, "outp_c5", "decision_c5_ps")
 
 

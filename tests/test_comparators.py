@@ -122,8 +122,10 @@ def test_garbled_reference_fails(tmp_path):
 def test_committed_cells_follow_the_sizer():
     print("comparators: the design point holds six cells whose pairs and varactors the sizer chose")
     design = json.loads((ROOT / "designs" / "sg13g2" / "design.json").read_text())
-    assert list(design["cells"]) == [f"catkin_cmp_c{index}" for index in (5, 4, 3, 2, 1, 0)]
-    for cell in design["cells"].values():
+    comparators = [name for name, cell in design["cells"].items() if cell["template"] == "comparator"]
+    assert comparators == [f"catkin_cmp_c{index}" for index in (5, 4, 3, 2, 1, 0)]
+    for name in comparators:
+        cell = design["cells"][name]
         assert cell["devices"]["input"]["w"] in PAIR_WIDTHS and cell["devices"]["input"]["ng"] == 4
 
 

@@ -1,31 +1,15 @@
 """Netlist rendering tests"""
 
-import json
 import re
-import shutil
 
 import pytest
 
 from catkin_sizer.design import DesignError, _check_device, load_design
 from catkin_sizer.kits import KIT_NAMES, KitError, load_kit
 from catkin_sizer.netlist import render_cell, write_netlists
-from conftest import ROOT
+from conftest import ROOT, edit_design
 
 PORTS = "clk inp inn calp calm outp outn vdd vss"
-
-
-@pytest.fixture
-def project(tmp_path):
-    (tmp_path / "designs" / "sg13g2").mkdir(parents=True)
-    shutil.copy(ROOT / "designs" / "sg13g2" / "design.json", tmp_path / "designs" / "sg13g2" / "design.json")
-    return tmp_path
-
-
-def edit_design(project, change):
-    path = project / "designs" / "sg13g2" / "design.json"
-    data = json.loads(path.read_text())
-    change(data)
-    path.write_text(json.dumps(data))
 
 
 def test_renders_ports_and_sizes(project):

@@ -1,7 +1,6 @@
 """Offset sensitivity and Monte Carlo tests"""
 
 import json
-import tomllib
 
 import pytest
 

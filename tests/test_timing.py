@@ -6,10 +6,8 @@ import tomllib
 import pytest
 
 from catkin_sizer.comparator import ComparatorError
-from catkin_sizer.kits import load_kit
-from catkin_sizer.simulate import expand
 from catkin_sizer.timing import CycleBudget, TimingError, least_slack, pick_worst, smallest_residue, timing_for
-from conftest import ROOT, run_figure
+from conftest import ROOT
 
 @pytest.fixture(scope="module")
 def timing(sized):
@@ -45,40 +43,6 @@ def test_decision_grows_as_residue_falls(timing):
     assert small.total - large.total == pytest.approx(large.tau * math.log(10), rel=1e-6)
     with pytest.raises(ComparatorError, match="positive"):
         timing.comparator.decision(slow, 0.8, 0.0)
-
-
-def test_settling_against_ngspice(timing, tmp_path):
-    slow = next(corner for corner in timing.sizer.corners if corner.name == "ss_hot")
-    design = timing.design
-    model = timing.settling(slow, 0) * 1e12
-    unit = timing.sizer.capacitor(slow).value(design.unit_side)
-    node = timing.sizer.total(slow, design.unit_side, design.makeup_side, design.comparator_load, design.switch_width, design)
-    series = 8 * unit * (node - 8 * unit) / node
-    sizes = timing.driver(8)
-    kit_data = load_kit("sg13g2")
-    folder = tmp_path / "settling"
-    models = expand(kit_data["model_root"])
-
-    # Drive the MSB's series capacitance from the driver's input edge and time the output to a quarter LSB of 16
-    simulated = run_figure(f"""* bottom-plate driver settling at ss_hot
-.lib {models}/cornerMOSlv.lib mos_ss
-.temp {slow.temperature}
-xn out in 0 0 sg13_lv_nmos w={sizes['width_n']}u l=0.13u ng=1
-xp out in vdd vdd sg13_lv_pmos w={sizes['width_p']}u l=0.13u ng=1
-vdd vdd 0 {slow.vdd}
-vin in 0 pulse({slow.vdd} 0 100p 10p 10p 5n 10n)
-cload out 0 {series}
-.control
-tran 0.5p 2n
-meas tran settled when v(out)={slow.vdd * (1 - 0.25 / 16)} rise=1
-let settled_ps = (settled - 105e-12) * 1e12
-echo "settled_ps = $&settled_ps"
-.endc
-.end
-""", folder, "sg13g2", "settled_ps")
-
-    print(f"timing: MSB settling at ss_hot, model {model:.0f} ps, ngspice driver {simulated:.0f} ps")
-    assert model == pytest.approx(simulated, rel=0.30)
 
 
 @pytest.mark.parametrize("values, worst, least", [([3.0, 5.0, 4.0], 1, 0), ([5.0, 3.0, 4.0], 0, 1)])

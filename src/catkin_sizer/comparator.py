@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from catkin_sizer.design import SizingError, number, significant
+from catkin_sizer.logic import largest_output_load
 from catkin_sizer.mismatch import load_pelgrom
 from catkin_sizer.sensitivity import DEVICES, FIGURES, read_figures
 from catkin_sizer.simulate import expand
@@ -25,8 +26,6 @@ HALVES = 2
 ROUNDS = 6
 # Corners of the predicted decisions
 PREDICTED_DECISIONS = ("tt", "ss_hot")
-# Largest load on each output
-OUTPUT_LOAD = 10e-15
 # Wiring without an extracted layout, from comparator 5's first extraction
 DRAIN_WIRING = 5.5e-15
 LATCH_WIRING = 3.1e-15
@@ -247,12 +246,13 @@ def tail_operating_point(sizer, corner, vcm, pair, tail, drain):
 class StrongArm:
     """The StrongARM's decision from the gm/ID tables, for one set of devices."""
 
-    def __init__(self, sizer, devices, drain_wiring=DRAIN_WIRING, latch_wiring=LATCH_WIRING, output_load=OUTPUT_LOAD):
+    def __init__(self, sizer, devices, drain_wiring=DRAIN_WIRING, latch_wiring=LATCH_WIRING, output_load=None):
         self.sizer = sizer
         self.devices = devices
         self.drain_wiring = drain_wiring
         self.latch_wiring = latch_wiring
-        self.output_load = output_load
+        # Take the drawn cells' largest input capacitance on each output
+        self.output_load = largest_output_load(sizer) if output_load is None else output_load
 
     def scaled(self, role, corner, size, quantity, vgs, vds):
         """A table quantity of a device, times its width."""

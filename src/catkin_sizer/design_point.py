@@ -7,16 +7,19 @@ import numpy as np
 import sympy
 
 from catkin_sizer.behaviour import DRAWS, PHASE, SEED, convert, linearity, monte_carlo, transition_levels
-from catkin_sizer.comparator import (DECISION_INPUT, OUTPUT_LOAD, ComparatorFiles, comparator_cells,
+from catkin_sizer.comparator import (DECISION_INPUT, ComparatorFiles, comparator_cells,
                                      comparator_predictions, least_covered, pair_sizer, size_comparators,
                                      sized_devices)
+from catkin_sizer.dac import BIT_NAMES, SETTLING_LSB as DAC_SETTLING_LSB
 from catkin_sizer.design import significant
+from catkin_sizer.logic import clock_edge, largest_output_load, output_loads, pin_buffer, pin_buffer_cell
+from catkin_sizer.or_gate import CALIBRATION_TIME_CONSTANTS, calibration_resistance
 from catkin_sizer.monte_carlo import AIM, RESULTS, TOLERANCE, outside, ratios, read_results
 from catkin_sizer.sensitivity import largest_share
 from catkin_sizer.report import render_report
 from catkin_sizer.sizer import MIDSCALE_DNL_SIGMA, SETTLING_LSB, Sizer, midscale_sigma
 from catkin_sizer.spectrum import coherent_sine, spectrum_figures
-from catkin_sizer.timing import DRIVER_WIDTH_PER_UNIT, OR_OVER_SETTLING, OR_RESET_PS, least_slack, timing_for
+from catkin_sizer.timing import least_slack, timing_for
 from catkin_sizer.trajectory import CAPACITORS, COMPARATORS, derive_step
 
 KIT_TITLES = {"sg13g2": "SG13G2", "sky130": "SKY130"}
@@ -30,6 +33,11 @@ def design_record(sizer, design):
     files = sizer.comparator_files
     settings = sizer.settings
     load = design.comparator_load
+    timing = timing_for(sizer, design)
+    cells = comparator_cells(files, design.comparator_sizes)
+    cells.update(timing.dac.cells())
+    cells.update(timing.or_gates.cells())
+    cells.update(pin_buffer_cell(sizer))
     loads = {}
     for corner in design.corners + [design.crossing]:
         loads[corner.name] = {
@@ -53,7 +61,7 @@ def design_record(sizer, design):
         "vcm_in": design.vcm_in,
         "comparator_source": (f"input pairs and varactors sized by catkin-sizer size, the other devices from {files.hand_path}"
                               if design.comparator_sizes else f"{files.hand_path}: {files.hand_source}"),
-        "cells": comparator_cells(files, design.comparator_sizes),
+        "cells": cells,
         "cdac": {
             "weights": [units for _, units, _, _ in CAPACITORS],
             "unit_side_um": design.unit_side,
@@ -77,11 +85,107 @@ def design_record(sizer, design):
         "top_plate_load": loads,
         "full_scale_v": {name: significant(value) for name, value in design.full_scales.items()},
         "comparator_predictions": comparator_predictions(sizer, design),
+        "comparator_output_load_ff": {name: significant(value * 1e15)
+                                      for name, value in zip(COMPARATORS, output_loads(sizer, design.corner("tt")))},
+        "dac": dac_figures(sizer, design, timing),
+        "or_gates": or_gate_figures(sizer, design, timing),
         "trajectory_mv": {name: {cycle.comparator: round(cycle.vcm * 1e3, 1) for cycle in cycles}
                           for name, cycles in design.trajectories.items()},
         "kick_mv": {name: {cycle.comparator: round(cycle.kick * 1e3, 1) for cycle in cycles}
                     for name, cycles in design.trajectories.items()},
         "report": report_figures(sizer, design),
+    }
+
+
+def dac_figures(sizer, design, timing):
+    """Each bit's driver and its predicted settling from its comparator's output edge, at every corner."""
+    dac = timing.dac
+    corners = design.corners + [design.crossing]
+    reference = dac.drivers[-1]
+    drivers = []
+    for index, driver in enumerate(dac.drivers):
+        slow = dac.settling(design.corner("ss_hot"), index)
+        drivers.append({
+            "bit": driver.bit,
+            "kind": driver.kind,
+            "units": driver.units,
+            "active_role": driver.active_role,
+            "active_um": driver.active,
+            "hold_um": driver.hold if driver.kind != "reference" else driver.gate_n,
+            "buffer_stages": len(driver.buffer),
+            "resistance_ss_hot_ohm": significant(slow.resistance),
+            "current_ss_hot_ua": significant(slow.current * 1e6),
+            "node_ss_hot_ff": significant(slow.capacitance * 1e15),
+            "knee_ss_hot_mv": round(slow.knee * 1e3),
+            "buffer_ss_hot_ps": round(slow.buffer * 1e12),
+            "saturated_ss_hot_ps": round(slow.saturated * 1e12),
+            "tail_ss_hot_ps": round((slow.settling - slow.saturated) * 1e12),
+        })
+    return {
+        "settling_lsb": DAC_SETTLING_LSB,
+        "edge_ps": round(clock_edge(sizer) * 1e12),
+        "drivers": drivers,
+        "reference_switch_ohm": {corner.name: significant(reference.reference_resistance(sizer, corner))
+                                 for corner in corners},
+        "reference_switch_um": reference.gate_n,
+        "reference_return_ps": {corner.name: round(dac.reference_return(corner, len(dac.drivers) - 1, reference) * 1e12)
+                                for corner in corners},
+        "sampling_window_ps": round(dac.sampling_window() * 1e12),
+        "settling_ps": {corner.name: {name: significant(dac.settling(corner, index).total * 1e12)
+                                      for index, name in enumerate(BIT_NAMES)} for corner in corners},
+    }
+
+
+def or_gate_figures(sizer, design, timing):
+    """The OR gates' starving devices, the vb current and bias of both modes, and their delays at every corner."""
+    gates = timing.or_gates
+    corners = design.corners + [design.crossing]
+    modes = {"normal": gates.current, "calibration": gates.calibration_current}
+    delays, biases = {}, {}
+    for mode, current in modes.items():
+        delays[mode] = {corner.name: {name: significant(gates.delay(corner, index, current=current).total * 1e12)
+                                      for index, name in enumerate(BIT_NAMES)} for corner in corners}
+        biases[mode] = {corner.name: round(gates.bias(corner, current), 3) for corner in corners}
+    calibration = []
+    for corner in corners:
+        cycles = design.trajectories[corner.name]
+        devices = timing.cycle_devices or [None] * len(cycles)
+        decisions = [timing.comparator.decision(corner, cycle.vcm, 1e-3, devices=found).total
+                     for cycle, found in zip(cycles, devices)]
+        calibration.append({
+            "corner": corner.name,
+            "switch_ohm": significant(max(calibration_resistance(sizer, corner, design.calibration_width, cycle.vcm)
+                                          for cycle in cycles)),
+            "time_constant_ps": round(gates.time_constant(corner) * 1e12),
+            "bound_ps": round(gates.calibration_bound(corner) * 1e12),
+            "shortest_ps": round(min(delays["calibration"][corner.name].values())),
+            "conversion_ps": round(gates.calibration_conversion(corner, decisions) * 1e12),
+        })
+    tightest = {}
+    for corner in corners:
+        index, spare = gates.tightest(corner)
+        tightest[corner.name] = {"bit": BIT_NAMES[index], "spare_ps": round(spare[index] * 1e12)}
+    return {
+        "starve_um": {name: width for name, width in zip(BIT_NAMES, gates.widths)},
+        "starve_length_um": gates.starve_length,
+        "replica_um": gates.replica_width,
+        "margin": gates.margin,
+        "vb_current_ua": {mode: significant(current * 1e6) for mode, current in modes.items()},
+        "vb_v": biases,
+        "delay_ps": delays,
+        "reset_ps": {corner.name: round(max(gates.reset(corner, index) for index in range(len(BIT_NAMES))) * 1e12)
+                     for corner in corners},
+        "edge_ps": {corner.name: round(max(gates.edge(corner, index) for index in range(len(BIT_NAMES))) * 1e12)
+                    for corner in corners},
+        "clock_load_ff": {name: significant(value * 1e15) for name, value in zip(COMPARATORS[1:], gates.clock_loads)},
+        "chain_um": [[stage.n, stage.p] for stage in gates.chains[0]],
+        "calibration_time_constants": CALIBRATION_TIME_CONSTANTS,
+        "calibration_period_ps": round(gates.calibration_period() * 1e12),
+        "calibration": calibration,
+        "tightest": tightest,
+        "pin_buffer_um": [[stage.n, stage.p] for stage in pin_buffer(sizer)],
+        "pin_load_ff": significant(sizer.kit_data["logic"]["pin_load"] * 1e15),
+        "output_load_ff": significant(largest_output_load(sizer) * 1e15),
     }
 
 
@@ -337,10 +441,6 @@ def placeholder_figures(sizer, design):
     return {
         "wiring_ff": settings["wiring_allowance_ff"],
         "plate_coupling_ff": settings["plate_coupling_allowance_ff"],
-        "driver_width_per_unit_um": DRIVER_WIDTH_PER_UNIT,
-        "or_over_settling": OR_OVER_SETTLING,
-        "or_reset_ps": OR_RESET_PS,
-        "output_load_ff": round(OUTPUT_LOAD * 1e15, 3),
         "comparator_figures": [{"name": name, "values_mv": [significant(value * 1e3, 3) for value in errors[name]],
                                 "source": sources[name], "stand_in": stand_in and name != "kick"}
                                for name in ("noise", "residual", "memory", "kick")],

@@ -102,6 +102,8 @@ class Design:
     trajectories: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
     comparator_sizes: list = None
+    # The timing of this design point with its drawn drivers and OR gates, kept once sized
+    timing: object = None
 
     def corner(self, name):
         return corner_named(self.corners + [self.crossing], name)

@@ -8,6 +8,8 @@ from catkin_sizer.design import load_design
 from catkin_sizer.kits import load_kit
 from catkin_sizer.netlist import TEMPLATE_FOLDER
 
+DAC_PRINT_STEP_PS = 2
+
 
 def comparators(design):
     """Each comparator cell's name and its own Vcm, comparator 5 first."""
@@ -31,11 +33,19 @@ def extra_coupling(design):
     return f"{load['calibration_switch_coupling_ff'] + load['wiring_coupling_ff']:.4g}f"
 
 
+def dac_bench(design):
+    """The DAC testbench's timing, in proportion to the period: the window of each bit, the comparator-like edge
+    and the print step."""
+    scale = (1 / design["rate"]) / 5e-9
+    return {"window": 1e-9 * scale, "edge_ps": design["dac"]["edge_ps"], "print_step_ps": round(DAC_PRINT_STEP_PS * scale)}
+
+
 def render(deck, kit, chosen, design=None):
     """One testbench for the given comparators, each a table of name, index and Vcm, and the design point."""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE_FOLDER), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    extras = {"design": design, "extra_load": extra_load(design), "extra_coupling": extra_coupling(design)} if design else {}
+    extras = {"design": design, "extra_load": extra_load(design), "extra_coupling": extra_coupling(design),
+              "dac": dac_bench(design)} if design else {}
     return environment.get_template(f"benches/{deck}.sp.j2").render(kit=kit, comparators=chosen,
                                                                    benches=load_kit(kit)["benches"], **extras)
 

@@ -4,17 +4,16 @@ import math
 from dataclasses import dataclass
 
 from catkin_sizer.comparator import sized_devices
+from catkin_sizer.dac import Dac
+from catkin_sizer.or_gate import OrGates, clock_load
 from catkin_sizer.sizer import SETTLING_LSB
-from catkin_sizer.trajectory import BITS, CAPACITORS
+from catkin_sizer.trajectory import BITS, CAPACITORS, COMPARATORS
 
 # Residue steps before each comparator (LSB)
 STEPS_BEFORE = (None, 16, 8, 4, 2, 1)
 NEAR_ZERO = 1e-3
 # Smallest residue of the other cycles (LSB)
 SMALLEST_RESIDUE = 0.5
-OR_OVER_SETTLING = 1.2
-DRIVER_WIDTH_PER_UNIT = 0.5
-OR_RESET_PS = 100
 MARGIN_PS = 400
 
 
@@ -34,7 +33,8 @@ class CycleBudget:
 
     @property
     def cycle(self):
-        return self.decision + self.buffers + max(self.settling, self.or_delay)
+        """The decision and the longer of the settling, which holds the buffers, and the OR delay."""
+        return self.decision + max(self.settling, self.or_delay)
 
 
 class Timing:
@@ -44,49 +44,31 @@ class Timing:
         self.sizer = sizer
         self.design = design
         self.comparator = comparator
-        self.output_load = comparator.output_load
         self.settings = sizer.settings
-        self.length = sizer.settings["comparator_pair_length"]
         self.cycle_devices = None
-
-    def inverter_delay(self, corner, load, width_n=1.0, width_p=2.0):
-        """Delay of a driver inverter with an effective resistance of 0.75 VDD over its saturation current."""
-        length = self.length
-        current_n = width_n * self.sizer.lookup("nmos", corner, "id", length, corner.vdd, corner.vdd, 0.0)
-        current_p = width_p * self.sizer.lookup("pmos", corner, "id", length, corner.vdd, corner.vdd, 0.0)
-        resistance = 0.75 * corner.vdd / min(current_n, current_p)
-        return 0.69 * resistance * load, resistance
+        self.sizes = None
+        self.dac = None
+        self.or_gates = None
 
     def settling(self, corner, index):
-        """Settling of bit index's DAC step to a quarter LSB through its bottom-plate driver."""
-        unit = self.sizer.capacitor(corner).value(self.design.unit_side)
-        node = self.sizer.total(corner, self.design.unit_side, self.design.makeup_side, self.design.comparator_load,
-                                self.design.switch_width, self.design)
-        _, units, start, end = CAPACITORS[index]
-        moved = units * unit
-        series = moved * (node - moved) / node
-        _, resistance = self.inverter_delay(corner, series, **self.driver(units))
-        step = STEPS_BEFORE[index + 1]
-        return resistance * series * math.log(step / SETTLING_LSB)
-
-    def driver(self, units):
-        """Bottom-plate driver sizes, a placeholder that scales with the capacitor until the drivers are drawn."""
-        return {"width_n": DRIVER_WIDTH_PER_UNIT * units, "width_p": 2 * DRIVER_WIDTH_PER_UNIT * units}
+        """Bit index's settling to a quarter LSB from its comparator's output edge, through the drawn driver."""
+        return self.dac.settling(corner, index).total
 
     def budget(self, corner, near_zero_cycle):
         """Each cycle's times when cycle near_zero_cycle decides on 1 mV and the others on their smallest residue."""
         lsb = self.design.full_scale / 2 ** BITS
         trajectory = self.design.trajectories[corner.name]
-        buffers, _ = self.inverter_delay(corner, 2 * self.output_load)
         rows = []
         for index, cycle in enumerate(trajectory):
             residue = NEAR_ZERO if index == near_zero_cycle else smallest_residue(index, near_zero_cycle) * lsb
             devices = self.cycle_devices[index] if self.cycle_devices else None
             decision = self.comparator.decision(corner, cycle.vcm, residue, devices=devices).total
-            settling = self.settling(corner, index) if index < len(CAPACITORS) else 0.0
-            or_delay = OR_OVER_SETTLING * settling if index < len(CAPACITORS) else 0.0
-            rows.append(CycleBudget(cycle.comparator, cycle.vcm, residue, decision, settling, or_delay,
-                                    2 * buffers if index < len(CAPACITORS) else buffers))
+            settling = or_delay = buffers = 0.0
+            if index < len(CAPACITORS):
+                parts = self.dac.settling(corner, index)
+                settling, buffers = parts.total, parts.buffer
+                or_delay = self.or_gates.delay(corner, index).total
+            rows.append(CycleBudget(cycle.comparator, cycle.vcm, residue, decision, settling, or_delay, buffers))
         return rows
 
     def worst(self, corner):
@@ -112,7 +94,8 @@ class Timing:
         resistance = self.sizer.switch_resistance(corner, self.design.switch_width, self.design.vcm_in, self.design.full_scale)
         pulse = self.settings["sampling_pulse_ps"] * 1e-12
         settling = self.settings["bootstrap_rise_ps"] * 1e-12 + resistance * node * math.log(2 ** BITS / SETTLING_LSB)
-        return settling, pulse - OR_RESET_PS * 1e-12 * self.scale(), pulse
+        reset = max(self.or_gates.reset(corner, index) for index in range(len(CAPACITORS)))
+        return settling, pulse - reset, pulse
 
     def metastability(self, corner, near_zero_cycle, rows):
         """Conversions a second that have not decided when the time runs out, from the regeneration constant."""
@@ -129,10 +112,20 @@ class Timing:
 
 def timing_for(sizer, design):
     """The timing of a design point, each cycle with its own comparator where the sizer sized them."""
+    if design.timing is not None and design.timing.sizes is design.comparator_sizes:
+        return design.timing
     files = sizer.comparator_files
     timing = Timing(sizer, design, files.model(sizer))
+    timing.sizes = design.comparator_sizes
     if design.comparator_sizes:
         timing.cycle_devices = [sized_devices(files.hand_devices, size) for size in design.comparator_sizes]
+    devices = timing.cycle_devices or [files.hand_devices] * len(COMPARATORS)
+    tt = design.corner("tt")
+
+    # Size the drivers, then the OR gates that clock comparators 4 to 0
+    timing.dac = Dac(sizer, design)
+    timing.or_gates = OrGates(sizer, design, timing.dac, [clock_load(sizer, tt, found) for found in devices[1:]])
+    design.timing = timing
     return timing
 
 

@@ -21,6 +21,21 @@ Each block of the converter keeps its sizing in a module named after it, its net
 | Tests | tests/test_comparators.py, test_sensitivity.py, test_timing.py, test_benches.py, test_layout.py, test_guard_ring.py |
 | Document | doc/comparator.md |
 
+## DAC, drivers, OR gates and d buffer
+
+| What | Where |
+|---|---|
+| Cells | catkin_cdac (both DACs), catkin_drv_b5 to catkin_drv_b1 (each bit's DAC buffer and bottom-plate drivers), catkin_or_b5 to catkin_or_b1 (dynamic OR gates), catkin_or_bias (their replica), catkin_dbuf (the d buffer) |
+| Sizing modules | src/catkin_sizer/dac.py (drivers, settling, the vrefm switch), src/catkin_sizer/or_gate.py (starving devices, vb current of both modes, delays, reset path, calibration bounds), src/catkin_sizer/logic.py (inverters, buffers and the comparators' output loads) |
+| Netlist templates | src/catkin_sizer/templates/cdac.spice.j2, driver.spice.j2, or_gate.spice.j2, or_bias.spice.j2, buffer.spice.j2 |
+| Netlists | designs/KIT/catkin_cdac.spice, catkin_drv_b*.spice, catkin_or_b*.spice, catkin_or_bias.spice, catkin_dbuf.spice, by `catkin-sizer netlist` |
+| Testbench, generated | benches/dac.sp and benches/sky130/dac.sp, by `catkin-sizer testbenches` |
+| Rows and goals of the project's own | or_after_settling_b5 to b1 (signoff/catkin_KIT.toml), settling_ratio goals at tt and ss_hot (signoff/catkin_sg13g2.predictions.toml) |
+| Tests | tests/test_dac.py |
+| Document | doc/dac.md |
+
+No layout is drawn for these cells yet (``unbuilt:layout:cdac``, ``unbuilt:layout:top``), so signoff simulates their schematics inside the testbenches, beside the extracted comparators.
+
 ## Blocks not built yet
 
-The capacitive DAC cell catkin_cdac with its bottom-plate drivers, the OR gates catkin_or_b5 to catkin_or_b1, the bootstrapped switch catkin_bootstrap, the clock generator catkin_clkgen, the converter catkin_sar6 and the charge-sensitive amplifier have no module, template or layout yet. The sizer sizes the DAC unit and the sampling switch's width in sizer.py and times the placeholders of the others in timing.py, and signoff/pending lists each of them.
+The bootstrapped switch catkin_bootstrap, the clock generator catkin_clkgen with the ready NOR, the converter catkin_sar6 and the charge-sensitive amplifier have no module, template or layout yet. The sizer sizes the sampling switch's width in sizer.py and times the bootstrapped gate's rise and the margin before the next clock as placeholders, and signoff/pending lists each of them.

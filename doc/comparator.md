@@ -100,18 +100,18 @@ On SG13G2 the sensitivities bring every comparator within 8% of its 300 samples.
 
 ### Decision times
 
-The decision testbench (benches/decision.sp) finds each comparator's offset without noise, puts its input 1 mV past it, and times the decision from the clock's half-supply crossing to 0.7 VDD on outp, with 10 fF on each output. The sizer's model (designs/sg13g2/report.md, Timing) predicts each time, and the goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0 hold the measured time within 30% of it. The figures are from the same signoff run.
+The decision testbench (benches/decision.sp) finds each comparator's offset without noise, puts its input 1 mV past it, and times the decision from the clock's half-supply crossing to 0.7 VDD on outp, with the drawn cells' largest load on each output (Output loads). The sizer's model (designs/sg13g2/report.md, Timing) predicts each time, and the goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0 hold the measured time within 30% of it. The figures are from the same signoff run.
 
 | Cell | Predicted at tt (ps) | Measured at tt (ps) | Ratio | Predicted at ss_hot (ps) | Measured at ss_hot (ps) | Ratio |
 |---|---|---|---|---|---|---|
-| catkin_cmp_c5 | 305 | 323 | 1.06 | 518 | 548 | 1.06 |
-| catkin_cmp_c4 | 261 | 307 | 1.18 | 468 | 546 | 1.17 |
-| catkin_cmp_c3 | 249 | 301 | 1.21 | 456 | 547 | 1.20 |
-| catkin_cmp_c2 | 247 | 301 | 1.22 | 454 | 545 | 1.20 |
-| catkin_cmp_c1 | 253 | 302 | 1.19 | 460 | 544 | 1.18 |
-| catkin_cmp_c0 | 258 | 303 | 1.17 | 466 | 542 | 1.16 |
+| catkin_cmp_c5 | 298 | 313 | 1.05 | 507 | 533 | 1.05 |
+| catkin_cmp_c4 | 253 | 297 | 1.17 | 457 | 532 | 1.16 |
+| catkin_cmp_c3 | 242 | 292 | 1.21 | 445 | 532 | 1.20 |
+| catkin_cmp_c2 | 239 | 292 | 1.22 | 442 | 531 | 1.20 |
+| catkin_cmp_c1 | 245 | 292 | 1.19 | 448 | 530 | 1.18 |
+| catkin_cmp_c0 | 251 | 293 | 1.17 | 454 | 527 | 1.16 |
 
-The model runs fast by 6% at comparator 5's Vcm and by 16 to 22% at 0.94 to 1.04 V, so it misses some of the way the decision slows as Vcm rises. It takes the pair above its tail node, which sits in triode, and lets the latch nodes pull the drains down with them; without these two parts it ran 21 to 27% fast against the extracted comparator 5 at 0.70 V.
+The model runs fast by 5% at comparator 5's Vcm and by 16 to 22% at 0.94 to 1.04 V, so it misses some of the way the decision slows as Vcm rises. It takes the pair above its tail node, which sits in triode, and lets the latch nodes pull the drains down with them; without these two parts it ran 21 to 27% fast against the extracted comparator 5 at 0.70 V.
 
 ### SKY130
 
@@ -130,17 +130,16 @@ The calibration leaves 0.22 mV at every corner (cal_residual on the schematic). 
 
 ### Output loads
 
-Each comparator output drives only its OR gate's input and two buffers, one for the DAC switch driver and one for the d pin (design review R11). None of these is drawn yet, so the loads are estimated from the gm/ID tables at tt.
+Each comparator output drives only its OR gate's input device, its DAC buffer and its d buffer (design review R11, S3). These cells are drawn (doc/dac.md), and the sizer takes their input capacitance from the gm/ID tables at tt, with each gate-drain part counted twice for the output that swings the other way.
 
-| Load on outp or outn | Input capacitance |
+| Load on outp or outn of comparators 5 to 1 | Devices |
 |---|---|
-| OR gate input, an NMOS of 1 um | 1.5 fF |
-| buffer of the DAC switch driver, the smallest inverter | 2.2 fF |
-| buffer of the d pin, the smallest inverter | 2.2 fF |
-| wiring allowance | 4 fF |
-| largest load | 10 fF |
+| OR gate input | NMOS of 0.5 um |
+| DAC buffer | NAND with clkse, of 1 um NMOS and 1 um PMOS on this input |
+| d buffer, catkin_dbuf | inverter of 0.5 um NMOS and 1 um PMOS |
+| largest load | 8.13 fF (designs/sg13g2/report.md, OR gates) |
 
-benches/comparator.sp loads both outputs with that 10 fF.
+Comparator 0 drives the ready NOR and a d buffer. Until the ready NOR is drawn its input is taken equal to an OR gate's input, 4.07 fF in all. The DAC testbench measures the charge that each comparator-like edge draws from its source (doc/dac.md, Results). benches/comparator.sp and benches/decision.sp load both outputs with the largest load.
 
 The rest of this document describes comparator 5 at its hand sizes (a 4 um pair and a 1 um varactor), as it was signed off before the sizer resized it. Its extracted wiring and trim reach are what the sizer scales from (designs/sg13g2/comparator_extracted.toml).
 
@@ -245,123 +244,6 @@ benches/loading.sp, written by `catkin-sizer testbenches` for the six comparator
 | Differential step, 1 mV input | +0.093 mV | +0.080 mV | +0.111 mV |
 
 The sizer takes every comparator's Cg and Cc from that file, so the unit capacitor's full-scale bound follows the extracted figures (design review R10 and R22). The kickback is larger than the plan's trial comparator gave, so the sizer's Vcm model takes each comparator's whole gate charge (design review R9 and R14).
-
-### Output loads
-
-Each comparator output drives only its OR gate's input and two buffers, one for the DAC switch driver and one for the d pin (design review R11). None of these is drawn yet, so the loads are estimated from the gm/ID tables at tt.
-
-| Load on outp or outn | Input capacitance |
-|---|---|
-| OR gate input, an NMOS of 1 um | 1.5 fF |
-| buffer of the DAC switch driver, the smallest inverter | 2.2 fF |
-| buffer of the d pin, the smallest inverter | 2.2 fF |
-| wiring allowance | 4 fF |
-| largest load | 10 fF |
-
-benches/comparator.sp loads both outputs with that 10 fF.
-
-The rest of this document describes comparator 5 at its hand sizes (a 4 um pair and a 1 um varactor), as it was signed off before the sizer resized it. Its extracted wiring and trim reach are what the sizer scales from (designs/sg13g2/comparator_extracted.toml).
-
-### Hand calculation
-
-You get the operating point of the integrating stage with `make hand-sizing`, which runs benches/integrating_stage.sp with the PDK's models: one input device of the pair with the tail on, its gate at 0.70 V and its drain held at 0.9 V.
-
-| Quantity | tt, 1.2 V, 27 C | ss, 1.08 V, 85 C |
-|---|---|---|
-| Drain current of one input device | 157 uA | 117 uA |
-| gm of one input device | 1.25 mS | 0.97 mS |
-| gm/ID | 8.0 /V | 8.2 /V |
-| Input-device threshold | 458 mV | 487 mV |
-| Latch NMOS threshold | 542 mV | 570 mV |
-| Tail node | 27 mV | 28 mV |
-
-At 0.70 V the input pair keeps 215 mV of overdrive at tt and 185 mV at ss and 85 C, so its gm/ID of about 8 /V gives the preamplifier gain that suppresses the latch's offset (Section III.A of the paper).
-
-The PDK gives a threshold mismatch of 3.9 mV um for one sg13_lv_nmos and 2.2 mV um for one sg13_lv_pmos. For the input pair (W L = 0.52 um2) the pair's sigma(dVT) is 1.41 x 3.9 / 0.72 = 7.6 mV. The drains integrate until the latch NMOS devices turn on, about one latch threshold below vdd, so the preamplifier gain is gm/ID times that threshold, 8.0 x 0.54 = 4.3 at tt. The latch NMOS pair (0.26 um2) adds 10.8 mV and the latch PMOS pair 6.1 mV before that gain, so the comparator's offset sigma is expected near sqrt(7.6^2 + 2.5^2 + 1.4^2) = 8.1 mV. Three sigmas are then about 25 mV, which the varactors must reach in both directions. A 1 um by 0.5 um varactor reached 43.5 mV on the schematic (`trim --corner tt --schematic` at that size), but the drain wiring of the first layout halved the span between the trim ends, so the varactors are 1 um long. The Monte Carlo sigma and the extracted reach are in the results below.
-
-## Layout
-
-You build the layout with `make layout` (or `catkin-sizer layout --kit sg13g2`), which writes build/gds/catkin_cmp_c5.gds from the design point, so a new sizing gives a new layout. The cell is 8.81 um wide and 19.61 um tall (172.8 um2, the figure catkin_cmp_c5.area_um2 of signoff run).
-
-| Row, from the bottom | Devices, left to right |
-|---|---|
-| 0, outside the ring | TAIL |
-| 1 | INN half b, INP half b |
-| 2 | VARP, INP half a, INN half a, VARN |
-| 3 | INVNN, LATCHNP, LATCHNN, INVNP |
-| 4, n-well | INVPN, LATCHPP, LATCHPN, INVPP |
-| 5, n-well | RESETDP, n-tap, RESETLP, RESETLN, n-tap, RESETDN |
-
-Each input device is split into two halves of 2 um and two fingers, placed as a cross-quad on rows 1 and 2, so both devices have their centroid on the centre line at the same height. The right half of the cell is the mirror image of the left half with every net swapped for its partner (inp and inn, drain_p and drain_n, latch_p and latch_n, outp and outn, calp and calm). The shared nets tail and vdd run on the centre line, and clk runs as a mirrored pair over the ring's sides, away from the drains and latch nodes. Only the input gates, the input-pair drains and the latch nodes cross the centre line. Each of these pairs crosses once, on two adjacent Metal2 tracks between two ground wires, so both nets of a pair see the same neighbours. Each output inverter shares its poly gate with the latch device that drives it, so everything on a latch node sits in rows 3 to 5.
-
-A closed p-tap guard ring tied to vss encloses rows 1 to 5, so the input pair, the latch, the inverters and the resets sit inside it. The n-wells of rows 4 and 5 are joined and tapped with 1 um n-taps tied to vdd. Ports clk, inp, inn, calp, calm and vdd are labelled on Metal2, outp and outn on their Metal3 trunks, and vss on a Metal2 ground wire that joins the tail's ground under the ring.
-
-Every transistor, tap and contact is an instance of the PDK's own KLayout PCells (library SG13_dev: nmos, pmos, ptap1, ntap1 and via_stack), drawn once per size into build/gds/primitives/sg13g2_primitives.gds. laygo2 places every device, n-well tap, contact and side of the guard ring on its grids, and routes all the wiring. The routing grids are built for each layout from the pins of the placed devices. The poly straps, the n-well covers and the ring's Metal1 are laygo2 rectangles placed directly rather than routed on a grid. klayout.db only draws the PDK's PCells and writes the laygo2 design to GDS, because laygo2 0.6.9's own writer needs gdspy and leaves out instance transforms. No part of the cell falls back to klayout.db drawing.
-
-Three hazards shape the layout. Magic joins two via cuts that are exactly the PDK's via space apart into one contact, so Metal2 tracks are one 10 nm step wider than that. The PDK's ntap1 draws nBuLay, and Magic reads P+ Activ over it as a parasitic pnp, so PMOS devices stay 0.3 um from an n-well tap. The PDK's PCell library writes temporary files under fixed names when it is imported, so each build imports it in a private temporary folder.
-
-## Results
-
-Every figure below comes from `signoff sim signoff/catkin_sg13g2.toml TESTBENCH --corner CORNER` or from `signoff run signoff/catkin_sg13g2.toml`, which simulate the netlist that Magic extracts from the layout with R and C (parasitics = "rc"), unless a table says otherwise. The runs were made on 2026-12-20 and are named above each table. The extracted cell has 29.2 fF of wiring capacitance and 163 wire resistors (catkin_cmp_c5.wiring_fF and the pex item of signoff run). Every testbench of these results loaded each output with 5 fF.
-
-### R and C against C extraction
-
-The C column comes from the signoff run of the previous landing (commit c757b81), which extracted capacitance only. The R and C column comes from `signoff run` with parasitics = "rc".
-
-| Figure at Vcm = 0.70 V | Corner | C extraction | R and C extraction |
-|---|---|---|---|
-| Decision time, 1 mV past the offset | tt | 321 ps | 319 ps |
-| | ss_hot | 533 ps | 530 ps |
-| | ff_cold | 222 ps | 223 ps |
-| Trim range | tt | 51.1 mV | 57.6 mV |
-| | ss_hot | 44.4 mV | 51.2 mV |
-| | ff_cold | 57.3 mV | 63.0 mV |
-
-The wire resistance adds nothing that the decision time shows. The trim range grows by about 6.5 mV because the R and C netlist splits each varactor's source and drain into nodes of their own and gives the varactor its drawn diffusion (a drain area of 0.34 pm2 and no source area), while the C netlist counted the drain node's diffusion a second time as the varactor's source (2.19 pm2).
-
-### Decision time and offset against Vcm
-
-benches/comparator.sp first finds the offset at each Vcm by bisection of the input. It then applies 1 mV past that offset and times the decision from clk crossing vdd/2 to outp reaching 0.7 vdd. The runs are `comparator --corner tt`, `--corner ss_hot`, `--corner ff_cold`, and the two crossings `--corner ss_hot --at temp=-40` (ss, -40 C, 1.08 V) and `--corner ff_cold --at temp=85 --at vdd=1.08` (ff, 85 C, 1.08 V).
-
-| Vcm (V) | tt (ps) | ss_hot (ps) | ff_cold (ps) | ss, -40 C, 1.08 V (ps) | ff, 85 C, 1.08 V (ps) |
-|---|---|---|---|---|---|
-| 0.50 | 1034 | 1661 | 735 | no decision within 3 ns | 466 |
-| 0.60 | 468 | 725 | 340 | 1401 | 314 |
-| 0.70 | 319 | 530 | 223 | 799 | 266 |
-| 0.80 | 275 | 485 | 184 | 731 | 250 |
-| 0.90 | 262 | 482 | 169 | 757 | 247 |
-| 1.00 | 260 | 493 | 164 | 805 | 248 |
-| 1.10 | 263 | 508 | 163 | 858 | 253 |
-
-The systematic offset lies between -0.20 mV and -0.02 mV wherever the comparator decides, because the layout is mirror-symmetric. On the schematic (`comparator --corner tt --schematic` and `--corner ss_hot --schematic`) the decision at 0.70 V takes 277 ps at tt and 464 ps at ss_hot, so the wiring adds about 15%.
-
-At its own Vcm the comparator misses the stretch row decision_c5 at ss_hot and meets it at tt and ff_cold. A sixth of the 3800 ps conversion budget is 633 ps, so at ss_hot the OR delay keeps about 100 ps of it instead of the 160 ps that the plan assumed, and at the ss, -40 C crossing the decision alone takes more than the 633 ps. The crossing's timing is carried by the converter's corner study (unbuilt:study:corner_crossings in signoff/pending). Most of the wiring's cost is on the latch nodes (3.1 fF each) and the input-pair drains (5.5 fF each).
-
-### Trim
-
-The runs are `trim --corner tt`, `--corner ss_hot` and `--corner ff_cold` (benches/trim.sp) of `signoff run`, with no mismatch. The trim range, the smaller reach, is in the table above.
-
-| Offset | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| at t = -1 | -57.6 mV | -51.3 mV | -63.1 mV |
-| at t = 0 | -0.05 mV | -0.05 mV | -0.05 mV |
-| at t = 1 | +57.6 mV | +51.2 mV | +63.0 mV |
-
-The schematic reaches 81.0 mV at tt (`trim --corner tt --schematic`). The wiring on the drains takes the rest of the varactors' pull.
-
-### Input capacitance and kickback
-
-benches/loading.sp steps inp by 10 mV once in reset and once after the decision and integrates the charge drawn. A second copy of the comparator sits on two floating 60 fF sources at 0.70 V and is fired once with 1 mV across them. The runs are `loading --corner tt`, `--corner ss_hot` and `--corner ff_cold`.
-
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Input capacitance in reset | 5.5 fF | 5.4 fF | 5.5 fF |
-| Input capacitance after the decision | 7.3 fF | 7.1 fF | 7.6 fF |
-| Common-mode step on a 60 fF source when it fires | -59.6 mV | -54.0 mV | -65.8 mV |
-| Charge onto the 60 fF source | 3.6 fC | 3.2 fC | 3.9 fC |
-| Differential step, 1 mV input | +0.12 mV | +0.13 mV | +0.14 mV |
-
-The input capacitance in reset is 1.6 fF above the 3.85 fF a comparator that the plan's Cp budget allows (design review R8), so the unit capacitor's full-scale bound must use the extracted figure (design review R10). The kickback is larger than the plan's trial comparator gave (40 mV), so the sizer's Vcm model must take this comparator's whole gate charge (design review R9 and R14).
 
 ### Output load
 

@@ -14,6 +14,8 @@ You size both kits with `make size`, or one with `catkin-sizer size --kit sg13g2
 | Makeup MIM | as large as the corner with least room allows, none when no MIM fits |
 | Vcm_in | the floor (comparator 5's threshold at ss, -40 C and VDD - 10%, plus 0.15 V), the midpoint or the ceiling, whichever converts fastest at the slow-cold crossing |
 | Vcm of each cycle | charge conservation on each top plate, with every firing pair's gate-charge change from the tables |
+| DAC drivers | the narrowest driver whose settling at ss_hot lies within 5% of the fastest tried (doc/dac.md) |
+| OR gates | the widest starving device whose delay covers its bit's settling by 20% at ss_hot and at the crossing, and a calibration current for eight calibration-switch time constants (doc/dac.md) |
 
 The six comparators load each top plate by their load in reset, and the fired ones by their load after firing. benches/loading.sp, written by `catkin-sizer testbenches`, measures each comparator's load to ground and its coupling to the other plate, on SG13G2 on the R and C extracted comparators and on SKY130 on the schematic. Its figures are committed with the runs that made them (designs/sg13g2/comparator_extracted.toml, designs/sky130/comparator_schematic.toml), and a comparator sized to another pair width is scaled from them. The sizer sizes the pairs and solves Cu again until both agree (doc/comparator.md). Each report lists its placeholders in its last table.
 

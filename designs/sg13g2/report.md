@@ -66,12 +66,12 @@ Each comparator is sized at its cycle's Vcm at tt less its own kick. Where a com
 
 | Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset model | Largest part | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| c5 | 773.9 | 3.2 | 0.5 | sensitivities | pair threshold | 9.86 | 37.7 | 1.29 | 305 | 518 | 851 |
-| c4 | 943.8 | 2.4 | 0.5 | sensitivities | pair threshold | 13.15 | 60.7 | 1.57 | 261 | 469 | 781 |
-| c3 | 1015.0 | 2.4 | 0.5 | sensitivities | pair threshold | 14.52 | 69.4 | 1.64 | 249 | 456 | 773 |
-| c2 | 1037.7 | 2.4 | 0.5 | sensitivities | pair threshold | 15.12 | 72.3 | 1.64 | 247 | 454 | 772 |
-| c1 | 990.9 | 2.4 | 0.5 | sensitivities | pair threshold | 14.01 | 66.4 | 1.62 | 253 | 460 | 775 |
-| c0 | 956.9 | 2.4 | 0.5 | sensitivities | pair threshold | 13.38 | 62.3 | 1.59 | 258 | 466 | 779 |
+| c5 | 773.9 | 3.2 | 0.5 | sensitivities | pair threshold | 9.86 | 37.7 | 1.29 | 298 | 507 | 839 |
+| c4 | 943.8 | 2.4 | 0.5 | sensitivities | pair threshold | 13.15 | 60.7 | 1.57 | 253 | 457 | 770 |
+| c3 | 1015.0 | 2.4 | 0.5 | sensitivities | pair threshold | 14.52 | 69.4 | 1.64 | 242 | 445 | 762 |
+| c2 | 1037.7 | 2.4 | 0.5 | sensitivities | pair threshold | 15.12 | 72.3 | 1.64 | 239 | 442 | 761 |
+| c1 | 990.9 | 2.4 | 0.5 | sensitivities | pair threshold | 14.01 | 66.4 | 1.62 | 245 | 448 | 763 |
+| c0 | 956.9 | 2.4 | 0.5 | sensitivities | pair threshold | 13.38 | 62.3 | 1.59 | 251 | 454 | 768 |
 
 c5 binds: its trim covers its three sigmas least.
 
@@ -112,45 +112,119 @@ A Monte Carlo of 1000 draws (seed 20261220) takes each unit capacitor with its P
 | sigma of the mid-scale DNL | 0.0399 LSB, against 0.0359 LSB by the matching formula |
 | SNDR, least, mean and greatest | 36.91, 37.29 and 37.56 dB |
 
+## DAC drivers
+
+Each capacitor of each side has a bottom-plate driver behind a DAC buffer on the output of the comparator that moves it. Every buffer starts with a NAND of the decision and clkse, so that every driver takes its sampling state as soon as clkse falls. The 8, 4 and 2 Cu rise from ground to vrefh through a PMOS behind the NAND alone. The left unit falls from vrefh and the right unit from vrefm through an NMOS, behind the NAND and an inverter, and vrefm reaches the right unit through a transmission gate of its own. Each driver is the narrowest whose settling at ss_hot lies within 5% of the fastest tried, because a wider driver loads its buffer more than it shortens the step.
+
+A bit's settling runs from its comparator's output edge at half supply, a 40 ps ramp as the DAC testbench drives it. The buffer's delay comes first, with half the time that the driver's gate takes from half swing to full drive, or all of it for the left unit, whose holding PMOS on vrefh fights the driver until the gate nears the supply. The driver then carries its mean saturation current from the tables until what is left of the bottom plate's swing falls to the knee, the saturation current times the on-resistance in triode. From the knee it settles on that resistance to 0.25 LSB of the step. The node is the capacitor in series with the rest of its plate, which reaches the other floating plate through the coupling, with the comparators that have fired and the driver's own drains.
+
+| Bit | Kind | Units | Driving device | W (um) | Holding W (um) | Buffer stages | R at ss_hot (ohm) | Current at ss_hot (uA) | Node at ss_hot (fF) | Knee (mV) | Buffer (ps) | Saturated (ps) | Tail (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| b5 | rise | 8 | pmos | 4 | 2 | 1 | 713 | 328 | 37.45 | 234 | 115 | 97 | 70 |
+| b4 | rise | 4 | pmos | 3 | 1.5 | 1 | 951 | 246 | 23.83 | 234 | 94 | 82 | 44 |
+| b3 | rise | 2 | pmos | 2 | 1 | 1 | 1427 | 164 | 13.50 | 234 | 73 | 70 | 24 |
+| b2 | fall | 1 | nmos | 1 | 0.5 | 2 | 1058 | 162 | 7.07 | 171 | 112 | 40 | 2 |
+| b1 | reference | 1 | nmos | 1 | 1.5 | 2 | 1058 | 133 | 9.25 | 140 | 133 | 28 | 0 |
+
+The vrefm switch is a transmission gate of 1.5 um on each side, the narrowest that brings the right unit back from ground to within a quarter LSB of vrefm, as the unit's share of the plate sees it, in the 700 ps that the sampling pulse leaves after the gate's rise at every corner of the specification.
+
+| Corner | vrefm switch (ohm) | Return (ps) |
+|---|---|---|
+| tt | 6537 | 80 |
+| ss_hot | 24620 | 332 |
+| ff_cold | 2601 | 29 |
+| ss_cold | 243200 | 3266 |
+
+At ss_cold the return takes longer than the window, because VDD/2 leaves both devices of the gate near threshold there.
+
+| Corner | t_b5 (ps) |t_b4 (ps) |t_b3 (ps) |t_b2 (ps) |t_b1 (ps) |
+|---|---|---|---|---|---|
+| tt | 180 |140 |105 |97 |103 |
+| ss_hot | 282 |220 |166 |153 |161 |
+| ff_cold | 117 |91 |68 |65 |71 |
+| ss_cold | 264 |206 |157 |149 |157 |
+
+## OR gates
+
+Each OR gate precharges its dynamic node while clkse is low and pulls it down through either decision and a starving NMOS of L = 1 um below them. A MOS capacitor adds to the node's capacitance. Three inverters then drive the next comparator's clock, the last one wide enough for a 10% to 90% edge within the kit's target at ss_hot, and a PMOS on clkse lifts the last one's input as soon as clkse falls, so that the clock falls at once. Every starving device copies one replica of 1 um (catkin_or_bias), which the vb current biases, so each delay follows that current and not a gate voltage near threshold (design review R21). Each starving device is the widest whose delay covers its bit's settling with a margin of 20% at ss_hot and at the crossing. In calibration mode the vb current falls until every OR delay at every corner is at least 8 time constants of the calibration switch on the two plates.
+
+| Bit | Starving W (um) | Next comparator's clock load (fF) |
+|---|---|---|
+| b5 | 1.6 | 23.27 |
+| b4 | 2.95 | 23.27 |
+| b3 | 4.1 | 23.27 |
+| b2 | 4.1 | 23.27 |
+| b1 | 4.1 | 23.27 |
+
+| Mode | vb current (uA) | VB at tt (V) |VB at ss_hot (V) |VB at ff_cold (V) |VB at ss_cold (V) |
+|---|---|---|---|---|---|
+| normal | 20 | 0.604 |0.676 |0.537 |0.643 |
+| calibration | 0.1045 | 0.214 |0.212 |0.221 |0.317 |
+
+| Mode | Corner | t_OR b5 (ps) |t_OR b4 (ps) |t_OR b3 (ps) |t_OR b2 (ps) |t_OR b1 (ps) |
+|---|---|---|---|---|---|---|
+| normal | tt | 267 |197 |171 |171 |171 |
+| normal | ss_hot | 342 |265 |237 |237 |237 |
+| normal | ff_cold | 212 |149 |126 |126 |126 |
+| normal | ss_cold | 352 |269 |240 |240 |240 |
+| calibration | tt | 13060 |5811 |3344 |3344 |3344 |
+| calibration | ss_hot | 11550 |5063 |2843 |2843 |2843 |
+| calibration | ff_cold | 14710 |6657 |3919 |3919 |3919 |
+| calibration | ss_cold | 13460 |6339 |3876 |3876 |3876 |
+
+The clock's edge is 57 ps at ss_hot, from 10% to 90%, and the OR gates' reset path from clkse falling to the clock at half supply is 76 ps there. The bit whose OR delay leaves the least over its settling is b4 at tt (57 ps), b4 at ss_hot (45 ps), b1 at ff_cold (56 ps), b4 at ss_cold (62 ps).
+
+In calibration mode each conversion must also end within the calibration period of 40000 ps, the sampling pulse, six decisions at 1 mV and five calibration OR delays.
+
+| Corner | Calibration switch (ohm) | Time constant (ps) | Bound (ps) | Shortest OR delay (ps) | Conversion (ps) |
+|---|---|---|---|---|---|
+| tt | 2674 | 193 | 1541 | 3344 | 31203 |
+| ss_hot | 3244 | 248 | 1981 | 2843 | 28666 |
+| ff_cold | 2073 | 140 | 1124 | 3919 | 34895 |
+| ss_cold | 3643 | 278 | 2221 | 3876 | 36854 |
+
+Each comparator output drives its OR gate's input device, its DAC buffer's first inverter and a d buffer (catkin_dbuf, 0.5/1 um then 2/4 um for 20 fF). Comparator 0 drives the ready NOR and a d buffer. From the tables at tt that is 8.13, 8.13, 8.13, 8.13, 8.13, 4.07 fF on each output of c5 to c0, and every comparator testbench that loads the outputs takes the largest, 8.13 fF.
+
 ## Timing
 
-Each cycle takes its decision, the buffers that carry it to the DAC drivers, and the longer of its bit's DAC settling to 0.25 LSB and its OR delay (paper, equation 1). The decision comes from a model of the StrongARM on the tables: the input pair runs above its triode tail, the drains integrate one latch threshold, the latch nodes fall to VDD/2 and pull the drains down with them, the latch regenerates the input times the preamplifier gain to VDD/2 with its time constant, and the output inverter rises to 0.7 VDD. The decision testbench holds the model within 30% on all six extracted comparators at tt and ss_hot (goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0). In a binary search only one residue of a conversion can be near zero, so each table takes the cycle whose 1 mV decision gives the longest conversion, and the other cycles at the smallest residue they can see. The six cycles have 3800 ps, the period less the sampling pulse and the margin before the next clock.
+Each cycle takes its decision and the longer of its bit's DAC settling to 0.25 LSB, which holds the DAC buffer, and its OR delay, both from the comparator's output edge (paper, equation 1; design review R17). The decision comes from a model of the StrongARM on the tables: the input pair runs above its triode tail, the drains integrate one latch threshold, the latch nodes fall to VDD/2 and pull the drains down with them, the latch regenerates the input times the preamplifier gain to VDD/2 with its time constant, and the output inverter rises to 0.7 VDD. The decision testbench holds the model within 30% on all six extracted comparators at tt and ss_hot (goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0). In a binary search only one residue of a conversion can be near zero, so each table takes the cycle whose 1 mV decision gives the longest conversion, and the other cycles at the smallest residue they can see. The six cycles have 3800 ps, the period less the sampling pulse and the margin before the next clock.
 
 ### ss_hot
 
 The longest conversion puts the near-zero residue in c0.
 
-| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | OR delay (ps) | Buffers (ps) | Cycle (ps) | Slack on a sixth (ps) |
+| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 800.0 | 21.88 | 334 | 121 | 145 | 101 | 580 | 54 |
-| c4 | 957.3 | 21.88 | 300 | 126 | 151 | 101 | 552 | 82 |
-| c3 | 1027.0 | 21.88 | 289 | 111 | 133 | 101 | 523 | 111 |
-| c2 | 1050.7 | 21.88 | 287 | 87 | 104 | 101 | 492 | 142 |
-| c1 | 1008.4 | 21.88 | 291 | 58 | 69 | 101 | 462 | 172 |
-| c0 | 978.1 | 1.00 | 462 | 0 | 0 | 50 | 512 | 121 |
+| c5 | 800.0 | 21.88 | 323 | 282 | 115 | 343 | 665 | -32 |
+| c4 | 957.3 | 21.88 | 288 | 220 | 94 | 265 | 553 | 80 |
+| c3 | 1027.0 | 21.88 | 277 | 166 | 73 | 237 | 515 | 119 |
+| c2 | 1050.7 | 21.88 | 275 | 153 | 112 | 237 | 512 | 121 |
+| c1 | 1008.4 | 21.88 | 280 | 161 | 133 | 237 | 517 | 116 |
+| c0 | 978.1 | 1.00 | 450 | 0 | 0 | 0 | 450 | 183 |
 
-The six cycles take 3119 ps, so the slack is 681 ps, which is positive. c5 has the least slack on its sixth of the time.
-With the regeneration time constant of c0 the slack leaves 28.5 conversions a second undecided at 200 MS/s, 1.43e-07 of all conversions.
+The six cycles take 3212 ps, so the slack is 588 ps, which is positive. c5 has the least slack on its sixth of the time.
+The slack on a sixth is negative at c5, which borrow from the other cycles.
+With the regeneration time constant of c0 the slack leaves 161 conversions a second undecided at 200 MS/s, 8.07e-07 of all conversions.
 
-In the 800 ps sampling pulse the switch settles in 751 ps, and the comparators' reset window after the OR gates' reset path is 700 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
+In the 800 ps sampling pulse the switch settles in 751 ps, and the comparators' reset window after the OR gates' reset path is 724 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
 
 ### ss, -40 C, 1.08 V
 
 The longest conversion puts the near-zero residue in c0.
 
-| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | OR delay (ps) | Buffers (ps) | Cycle (ps) | Slack on a sixth (ps) |
+| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 800.0 | 21.88 | 459 | 116 | 139 | 97 | 695 | -62 |
-| c4 | 958.1 | 21.88 | 418 | 121 | 145 | 97 | 660 | -26 |
-| c3 | 1028.2 | 21.88 | 411 | 107 | 128 | 97 | 636 | -3 |
-| c2 | 1052.2 | 21.88 | 411 | 84 | 100 | 97 | 608 | 25 |
-| c1 | 1010.1 | 21.88 | 412 | 56 | 67 | 97 | 576 | 57 |
-| c0 | 979.9 | 1.00 | 776 | 0 | 0 | 48 | 824 | -191 |
+| c5 | 800.0 | 21.88 | 448 | 264 | 110 | 352 | 800 | -166 |
+| c4 | 958.1 | 21.88 | 407 | 206 | 90 | 269 | 675 | -42 |
+| c3 | 1028.2 | 21.88 | 400 | 157 | 70 | 240 | 640 | -7 |
+| c2 | 1052.2 | 21.88 | 400 | 149 | 109 | 240 | 640 | -6 |
+| c1 | 1010.1 | 21.88 | 401 | 157 | 130 | 240 | 641 | -8 |
+| c0 | 979.9 | 1.00 | 765 | 0 | 0 | 0 | 765 | -131 |
 
-The six cycles take 3999 ps, so the slack is -199 ps, which is negative, so the conversion does not finish in time. c0 has the least slack on its sixth of the time.
-The slack on a sixth is negative at c5, c4, c3, c0, which borrow from the other cycles.
+The six cycles take 4160 ps, so the slack is -360 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
+The slack on a sixth is negative at c5, c4, c3, c2, c1, c0, which borrow from the other cycles.
 
-In the 800 ps sampling pulse the switch settles in 572 ps, and the comparators' reset window after the OR gates' reset path is 700 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
+In the 800 ps sampling pulse the switch settles in 572 ps, and the comparators' reset window after the OR gates' reset path is 725 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
 
 ### Trials
 
@@ -158,8 +232,8 @@ Vcm_in sits at its ceiling of 0.80 V, so no higher Vcm_in is tried. The model wa
 
 | Trial | Vcm_in (V) | Cu (fF) | ss_hot (ps) | Crossing (ps) |
 |---|---|---|---|---|
-| design point | 0.80 | 5.458 | 3119 | 3999 |
-| pairs and inverters twice as wide | 0.80 | 9.622 | 3312 | 4227 |
+| design point | 0.80 | 5.458 | 3212 | 4160 |
+| pairs and inverters twice as wide | 0.80 | 9.622 | 3176 | 4189 |
 
 No trial finishes within the time at both corners.
 
@@ -173,10 +247,8 @@ These sizes are not the sizer's own yet.
 | wiring allowance | 5.0 fF a side | the converter is laid out |
 | bootstrapped gate's rise | 100 ps | the bootstrapped switch is drawn |
 | calibration switch resistance | 2700 ohm | the calibration testbench sets it |
-| bottom-plate drivers | 0.5 um of NMOS and twice that of PMOS for each unit capacitor | the drivers are drawn |
-| OR delay | 1.2 times its bit's settling | the OR gates are sized |
-| OR gates' reset path | 100 ps at 200 MS/s, in proportion at other rates | the clock generator is drawn |
-| comparator output load | 10 fF, the OR gate's input and two buffers | the OR gates and buffers are drawn |
+| ready NOR's input on comparator 0 | an OR gate's input device | the ready NOR is drawn |
+| margin before the next clock | 400 ps at 200 MS/s, in proportion at other rates | the clock generator states it |
 | coupling allowance | 1.0 fF between the plates | the converter is laid out |
 | comparator noise in the loop | 0.479, 0.479, 0.479, 0.479, 0.479, 0.479 mV for c5 to c0, signoff sim signoff/catkin_sg13g2.toml noise --corner tt, comparator 5's input-referred rms, taken for all six | the converter is characterised |
 | comparator residual in the loop | 0.21, 1.03, 1.35, 1.14, 0.89, 0.63 mV for c5 to c0, make calibrate at commit cdb872c, largest offset left by the full form over four samples at tt | the converter is characterised |

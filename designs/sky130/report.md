@@ -66,12 +66,12 @@ Each comparator is sized at its cycle's Vcm at tt less its own kick. Where a com
 
 | Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset model | Largest part | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| c5 | 1156.9 | 3.2 | 1 | sensitivities | pair threshold | 13.75 | 54.5 | 1.32 | 260 | 395 | 605 |
-| c4 | 1394.5 | 3.2 | 0.75 | sensitivities | pair threshold | 16.06 | 67.0 | 1.42 | 222 | 351 | 583 |
-| c3 | 1479.2 | 3.2 | 0.75 | sensitivities | pair threshold | 17.61 | 75.8 | 1.48 | 217 | 346 | 586 |
-| c2 | 1492.9 | 3.2 | 0.75 | sensitivities | pair threshold | 18.06 | 77.2 | 1.47 | 216 | 346 | 586 |
-| c1 | 1412.7 | 3.2 | 0.75 | sensitivities | pair threshold | 16.35 | 68.9 | 1.43 | 221 | 350 | 584 |
-| c0 | 1353.6 | 3.2 | 0.75 | sensitivities | pair threshold | 15.48 | 62.9 | 1.37 | 225 | 355 | 583 |
+| c5 | 1156.9 | 3.2 | 1 | sensitivities | pair threshold | 13.75 | 54.5 | 1.32 | 221 | 345 | 543 |
+| c4 | 1394.5 | 3.2 | 0.75 | sensitivities | pair threshold | 16.06 | 67.0 | 1.42 | 184 | 302 | 522 |
+| c3 | 1479.2 | 3.2 | 0.75 | sensitivities | pair threshold | 17.61 | 75.8 | 1.48 | 179 | 297 | 524 |
+| c2 | 1492.9 | 3.2 | 0.75 | sensitivities | pair threshold | 18.06 | 77.2 | 1.47 | 178 | 296 | 525 |
+| c1 | 1412.7 | 3.2 | 0.75 | sensitivities | pair threshold | 16.35 | 68.9 | 1.43 | 182 | 300 | 522 |
+| c0 | 1353.6 | 3.2 | 0.75 | sensitivities | pair threshold | 15.48 | 62.9 | 1.37 | 187 | 305 | 521 |
 
 c5 binds: its trim covers its three sigmas least.
 
@@ -112,45 +112,118 @@ A Monte Carlo of 1000 draws (seed 20261220) takes each unit capacitor with its P
 | sigma of the mid-scale DNL | 0.0293 LSB, against 0.0271 LSB by the matching formula |
 | SNDR, least, mean and greatest | 37.06, 37.30 and 37.55 dB |
 
+## DAC drivers
+
+Each capacitor of each side has a bottom-plate driver behind a DAC buffer on the output of the comparator that moves it. Every buffer starts with a NAND of the decision and clkse, so that every driver takes its sampling state as soon as clkse falls. The 8, 4 and 2 Cu rise from ground to vrefh through a PMOS behind the NAND alone. The left unit falls from vrefh and the right unit from vrefm through an NMOS, behind the NAND and an inverter, and vrefm reaches the right unit through a transmission gate of its own. Each driver is the narrowest whose settling at ss_hot lies within 5% of the fastest tried, because a wider driver loads its buffer more than it shortens the step.
+
+A bit's settling runs from its comparator's output edge at half supply, a 100 ps ramp as the DAC testbench drives it. The buffer's delay comes first, with half the time that the driver's gate takes from half swing to full drive, or all of it for the left unit, whose holding PMOS on vrefh fights the driver until the gate nears the supply. The driver then carries its mean saturation current from the tables until what is left of the bottom plate's swing falls to the knee, the saturation current times the on-resistance in triode. From the knee it settles on that resistance to 0.25 LSB of the step. The node is the capacitor in series with the rest of its plate, which reaches the other floating plate through the coupling, with the comparators that have fired and the driver's own drains.
+
+| Bit | Kind | Units | Driving device | W (um) | Holding W (um) | Buffer stages | R at ss_hot (ohm) | Current at ss_hot (uA) | Node at ss_hot (fF) | Knee (mV) | Buffer (ps) | Saturated (ps) | Tail (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| b5 | rise | 8 | pmos | 4 | 2 | 1 | 1183 | 333 | 19.82 | 394 | 104 | 73 | 64 |
+| b4 | rise | 4 | pmos | 3 | 1.5 | 1 | 1578 | 250 | 12.81 | 394 | 86 | 63 | 41 |
+| b3 | rise | 2 | pmos | 2 | 1 | 1 | 2366 | 167 | 7.22 | 394 | 67 | 53 | 23 |
+| b2 | fall | 1 | nmos | 1 | 0.5 | 2 | 1300 | 214 | 3.84 | 278 | 95 | 24 | 2 |
+| b1 | reference | 1 | nmos | 0.5 | 0.5 | 2 | 2600 | 88 | 3.85 | 228 | 82 | 25 | 1 |
+
+The vrefm switch is a transmission gate of 0.5 um on each side, the narrowest that brings the right unit back from ground to within a quarter LSB of vrefm, as the unit's share of the plate sees it, in the 1750 ps that the sampling pulse leaves after the gate's rise at every corner of the specification.
+
+| Corner | vrefm switch (ohm) | Return (ps) |
+|---|---|---|
+| tt | 27980 | 130 |
+| ss_hot | 78320 | 486 |
+| ff_cold | 9178 | 31 |
+| ss_cold | 1132000 | 7031 |
+
+At ss_cold the return takes longer than the window, because VDD/2 leaves both devices of the gate near threshold there.
+
+| Corner | t_b5 (ps) |t_b4 (ps) |t_b3 (ps) |t_b2 (ps) |t_b1 (ps) |
+|---|---|---|---|---|---|
+| tt | 167 |131 |101 |89 |79 |
+| ss_hot | 242 |190 |144 |121 |108 |
+| ff_cold | 126 |100 |77 |73 |63 |
+| ss_cold | 246 |195 |150 |127 |109 |
+
+## OR gates
+
+Each OR gate precharges its dynamic node while clkse is low and pulls it down through either decision and a starving NMOS of L = 1 um below them. A MOS capacitor adds to the node's capacitance. Three inverters then drive the next comparator's clock, the last one wide enough for a 10% to 90% edge within the kit's target at ss_hot, and a PMOS on clkse lifts the last one's input as soon as clkse falls, so that the clock falls at once. Every starving device copies one replica of 1 um (catkin_or_bias), which the vb current biases, so each delay follows that current and not a gate voltage near threshold (design review R21). Each starving device is the widest whose delay covers its bit's settling with a margin of 20% at ss_hot and at the crossing. In calibration mode the vb current falls until every OR delay at every corner is at least 8 time constants of the calibration switch on the two plates.
+
+| Bit | Starving W (um) | Next comparator's clock load (fF) |
+|---|---|---|
+| b5 | 1.4 | 15.37 |
+| b4 | 2.25 | 15.37 |
+| b3 | 4.4 | 15.37 |
+| b2 | 4.4 | 15.37 |
+| b1 | 4.4 | 15.37 |
+
+| Mode | vb current (uA) | VB at tt (V) |VB at ss_hot (V) |VB at ff_cold (V) |VB at ss_cold (V) |
+|---|---|---|---|---|---|
+| normal | 20 | 1.014 |1.059 |0.972 |1.034 |
+| calibration | 0.37 | 0.607 |0.590 |0.639 |0.682 |
+
+| Mode | Corner | t_OR b5 (ps) |t_OR b4 (ps) |t_OR b3 (ps) |t_OR b2 (ps) |t_OR b1 (ps) |
+|---|---|---|---|---|---|---|
+| normal | tt | 268 |205 |149 |149 |149 |
+| normal | ss_hot | 291 |229 |174 |174 |174 |
+| normal | ff_cold | 269 |203 |144 |144 |144 |
+| normal | ss_cold | 351 |270 |201 |201 |201 |
+| calibration | tt | 7180 |4217 |1819 |1819 |1819 |
+| calibration | ss_hot | 6460 |3794 |1634 |1634 |1634 |
+| calibration | ff_cold | 7812 |4603 |2006 |2006 |2006 |
+| calibration | ss_cold | 7641 |4690 |2270 |2270 |2270 |
+
+The clock's edge is 143 ps at ss_hot, from 10% to 90%, and the OR gates' reset path from clkse falling to the clock at half supply is 85 ps there. The bit whose OR delay leaves the least over its settling is b3 at tt (48 ps), b3 at ss_hot (31 ps), b3 at ff_cold (67 ps), b3 at ss_cold (51 ps).
+
+In calibration mode each conversion must also end within the calibration period of 100000 ps, the sampling pulse, six decisions at 1 mV and five calibration OR delays.
+
+| Corner | Calibration switch (ohm) | Time constant (ps) | Bound (ps) | Shortest OR delay (ps) | Conversion (ps) |
+|---|---|---|---|---|---|
+| tt | 2630 | 87 | 699 | 1819 | 19960 |
+| ss_hot | 2551 | 101 | 808 | 1634 | 18969 |
+| ff_cold | 2895 | 81 | 650 | 2006 | 21229 |
+| ss_cold | 4443 | 176 | 1407 | 2270 | 24300 |
+
+Each comparator output drives its OR gate's input device, its DAC buffer's first inverter and a d buffer (catkin_dbuf, 0.42/0.84 um then 1.7/3.4 um for 20 fF). Comparator 0 drives the ready NOR and a d buffer. From the tables at tt that is 4.40, 4.40, 4.40, 4.40, 4.40, 2.20 fF on each output of c5 to c0, and every comparator testbench that loads the outputs takes the largest, 4.40 fF.
+
 ## Timing
 
-Each cycle takes its decision, the buffers that carry it to the DAC drivers, and the longer of its bit's DAC settling to 0.25 LSB and its OR delay (paper, equation 1). The decision comes from a model of the StrongARM on the tables: the input pair runs above its triode tail, the drains integrate one latch threshold, the latch nodes fall to VDD/2 and pull the drains down with them, the latch regenerates the input times the preamplifier gain to VDD/2 with its time constant, and the output inverter rises to 0.7 VDD. No testbench holds the model on this kit yet, because its comparators have no layout and no decision testbench runs on their schematics. In a binary search only one residue of a conversion can be near zero, so each table takes the cycle whose 1 mV decision gives the longest conversion, and the other cycles at the smallest residue they can see. The six cycles have 9500 ps, the period less the sampling pulse and the margin before the next clock.
+Each cycle takes its decision and the longer of its bit's DAC settling to 0.25 LSB, which holds the DAC buffer, and its OR delay, both from the comparator's output edge (paper, equation 1; design review R17). The decision comes from a model of the StrongARM on the tables: the input pair runs above its triode tail, the drains integrate one latch threshold, the latch nodes fall to VDD/2 and pull the drains down with them, the latch regenerates the input times the preamplifier gain to VDD/2 with its time constant, and the output inverter rises to 0.7 VDD. No testbench holds the model on this kit yet, because its comparators have no layout and no decision testbench runs on their schematics. In a binary search only one residue of a conversion can be near zero, so each table takes the cycle whose 1 mV decision gives the longest conversion, and the other cycles at the smallest residue they can see. The six cycles have 9500 ps, the period less the sampling pulse and the margin before the next clock.
 
 ### ss_hot
 
 The longest conversion puts the near-zero residue in c0.
 
-| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | OR delay (ps) | Buffers (ps) | Cycle (ps) | Slack on a sixth (ps) |
+| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 1200.0 | 31.25 | 276 | 87 | 105 | 132 | 512 | 1071 |
-| c4 | 1452.3 | 31.25 | 241 | 93 | 112 | 132 | 484 | 1099 |
-| c3 | 1548.4 | 31.25 | 237 | 83 | 100 | 132 | 468 | 1115 |
-| c2 | 1570.8 | 31.25 | 236 | 65 | 79 | 132 | 446 | 1137 |
-| c1 | 1494.3 | 31.25 | 239 | 44 | 52 | 132 | 423 | 1161 |
-| c0 | 1438.6 | 1.00 | 349 | 0 | 0 | 66 | 414 | 1169 |
+| c5 | 1200.0 | 31.25 | 226 | 242 | 104 | 291 | 517 | 1067 |
+| c4 | 1452.3 | 31.25 | 191 | 190 | 86 | 229 | 420 | 1164 |
+| c3 | 1548.4 | 31.25 | 187 | 144 | 67 | 174 | 361 | 1223 |
+| c2 | 1570.8 | 31.25 | 186 | 121 | 95 | 174 | 360 | 1223 |
+| c1 | 1494.3 | 31.25 | 189 | 108 | 82 | 174 | 363 | 1220 |
+| c0 | 1438.6 | 1.00 | 299 | 0 | 0 | 0 | 299 | 1285 |
 
-The six cycles take 2748 ps, so the slack is 6752 ps, which is positive. c5 has the least slack on its sixth of the time.
-With the regeneration time constant of c0 the slack leaves 1.38e-88 conversions a second undecided at 80 MS/s, 1.72e-96 of all conversions.
+The six cycles take 2319 ps, so the slack is 7181 ps, which is positive. c5 has the least slack on its sixth of the time.
+With the regeneration time constant of c0 the slack leaves 1.41e-94 conversions a second undecided at 80 MS/s, 1.77e-102 of all conversions.
 
-In the 2000 ps sampling pulse the switch settles in 1628 ps, and the comparators' reset window after the OR gates' reset path is 1750 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
+In the 2000 ps sampling pulse the switch settles in 1628 ps, and the comparators' reset window after the OR gates' reset path is 1915 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
 
 ### ss, -40 C, 1.62 V
 
 The longest conversion puts the near-zero residue in c0.
 
-| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | OR delay (ps) | Buffers (ps) | Cycle (ps) | Slack on a sixth (ps) |
+| Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 1200.0 | 31.25 | 349 | 108 | 129 | 163 | 641 | 942 |
-| c4 | 1455.1 | 31.25 | 339 | 115 | 138 | 163 | 640 | 943 |
-| c3 | 1553.7 | 31.25 | 343 | 103 | 123 | 163 | 629 | 955 |
-| c2 | 1578.4 | 31.25 | 344 | 81 | 97 | 163 | 604 | 980 |
-| c1 | 1504.0 | 31.25 | 341 | 54 | 65 | 163 | 568 | 1015 |
-| c0 | 1450.3 | 1.00 | 585 | 0 | 0 | 81 | 666 | 917 |
+| c5 | 1200.0 | 31.25 | 288 | 246 | 89 | 351 | 639 | 945 |
+| c4 | 1455.1 | 31.25 | 278 | 195 | 75 | 270 | 548 | 1035 |
+| c3 | 1553.7 | 31.25 | 281 | 150 | 61 | 201 | 482 | 1101 |
+| c2 | 1578.4 | 31.25 | 283 | 127 | 106 | 201 | 483 | 1100 |
+| c1 | 1504.0 | 31.25 | 279 | 109 | 87 | 201 | 480 | 1103 |
+| c0 | 1450.3 | 1.00 | 523 | 0 | 0 | 0 | 523 | 1060 |
 
-The six cycles take 3747 ps, so the slack is 5753 ps, which is positive. c0 has the least slack on its sixth of the time.
-With the regeneration time constant of c0 the slack leaves 2.54e-29 conversions a second undecided at 80 MS/s, 3.18e-37 of all conversions.
+The six cycles take 3156 ps, so the slack is 6344 ps, which is positive. c5 has the least slack on its sixth of the time.
+With the regeneration time constant of c0 the slack leaves 6.37e-33 conversions a second undecided at 80 MS/s, 7.97e-41 of all conversions.
 
-In the 2000 ps sampling pulse the switch settles in 1286 ps, and the comparators' reset window after the OR gates' reset path is 1750 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
+In the 2000 ps sampling pulse the switch settles in 1286 ps, and the comparators' reset window after the OR gates' reset path is 1889 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
 
 ### Trials
 
@@ -158,8 +231,8 @@ Vcm_in sits at its ceiling of 1.20 V, so no higher Vcm_in is tried. The model wa
 
 | Trial | Vcm_in (V) | Cu (fF) | ss_hot (ps) | Crossing (ps) |
 |---|---|---|---|---|
-| design point | 1.20 | 2.645 | 2748 | 3747 |
-| pairs and inverters twice as wide | 1.20 | 4.033 | 2628 | 3637 |
+| design point | 1.20 | 2.645 | 2319 | 3156 |
+| pairs and inverters twice as wide | 1.20 | 4.033 | 2257 | 3125 |
 
 The trials that finish within the time at both corners: design point, pairs and inverters twice as wide.
 
@@ -173,10 +246,8 @@ These sizes are not the sizer's own yet.
 | wiring allowance | 5.0 fF a side | the converter is laid out |
 | bootstrapped gate's rise | 250 ps | the bootstrapped switch is drawn |
 | calibration switch resistance | 2700 ohm | the calibration testbench sets it |
-| bottom-plate drivers | 0.5 um of NMOS and twice that of PMOS for each unit capacitor | the drivers are drawn |
-| OR delay | 1.2 times its bit's settling | the OR gates are sized |
-| OR gates' reset path | 100 ps at 200 MS/s, in proportion at other rates | the clock generator is drawn |
-| comparator output load | 10 fF, the OR gate's input and two buffers | the OR gates and buffers are drawn |
+| ready NOR's input on comparator 0 | an OR gate's input device | the ready NOR is drawn |
+| margin before the next clock | 400 ps at 200 MS/s, in proportion at other rates | the clock generator states it |
 | coupling allowance | 1.0 fF between the plates | the converter is laid out |
 | comparator noise in the loop | 0.479, 0.479, 0.479, 0.479, 0.479, 0.479 mV for c5 to c0, signoff sim signoff/catkin_sg13g2.toml noise --corner tt, comparator 5's input-referred rms, taken for all six, SG13G2's standing in | the converter is characterised |
 | comparator residual in the loop | 0.21, 1.03, 1.35, 1.14, 0.89, 0.63 mV for c5 to c0, make calibrate at commit cdb872c, largest offset left by the full form over four samples at tt, SG13G2's standing in | the converter is characterised |

@@ -1,0 +1,109 @@
+# DAC, drivers and OR gates
+
+The converter's two capacitive DACs of [8, 4, 2, 1, 1] Cu sit in one cell, catkin_cdac. Each bit that moves a capacitor has a cell of its own, catkin_drv_b5 to catkin_drv_b1, with the DAC buffers and bottom-plate drivers of both sides. The decision of comparator k drives its bit's DAC buffer, and through a dynamic OR gate, catkin_or_bk, it clocks comparator k-1 (A 0.95-mW 6-b 700-MS/s Single-Channel Loop-Unrolled SAR ADC in 40-nm CMOS, Section III.B). Every cell is rendered for both kits from the design point by `catkin-sizer netlist`, with the sizes that `catkin-sizer size` chose (designs/KIT/report.md, DAC drivers and OR gates).
+
+## Cells
+
+| Cell | Ports | Contents |
+|---|---|---|
+| catkin_cdac | top_p top_n, bottom8_p bottom4_p bottom2_p bottom_left_p bottom_right_p, the same of the n side, vss | both DACs on cap_cmim (SG13G2) or sky130_fd_pr__cap_mim_m3_1 (SKY130), top plate on the MIM's top plate, and the makeup MIM where the sizer takes one |
+| catkin_drv_b5 to b1 | dp dn bottom_p bottom_n reference vdd vss | each side's DAC buffer and driver; reference is vrefh for bits 5 to 2 and vrefm for bit 1 |
+| catkin_or_b5 to b1 | dp dn clkse vb clk vdd vss | the dynamic OR of comparator k's outputs, reset while clkse is low, ending in the next comparator's clock driver |
+| catkin_or_bias | vb vdd vss | the replica of the starving devices, diode-connected on the vb pin, with a MOS capacitor on the line |
+| catkin_dbuf | in out vdd vss | the d buffer, one on each comparator output, for 20 fF on the pin |
+
+## Switching
+
+Sampling is on [0, 0, 0, 1, 1/2]. The 8, 4 and 2 Cu of the lower side rise from ground to vrefh, so dp drives the n side's driver and dn the p side's. The left unit of the higher side falls from vrefh to ground, and the right unit from vrefm to ground, so dp drives the p side there.
+
+| Bit | Step on the plates | Buffer | Driver |
+|---|---|---|---|
+| b5, b4, b3 | 16, 8 and 4 LSB | a NAND of the decision and clkse | PMOS from vrefh, NMOS holding ground while sampling |
+| b2 | 2 LSB | the NAND and an inverter | NMOS to ground, PMOS of half its width holding vrefh while sampling |
+| b1 | 1 LSB | the NAND and an inverter | NMOS to ground, and a transmission gate that holds the unit at vrefm until the bit moves |
+
+The NAND puts every driver into its sampling state as soon as clkse falls, so the bottom plates return without waiting for their comparators to reset (design review R27). The holding PMOS of b2 sits on vrefh and fights the driver until the gate nears the supply, so it is kept at half the driver's width.
+
+The vrefm gate is the narrowest that brings the right unit back from ground within half the sampling window at every corner of the specification, 1.5 um a side on SG13G2. At ss, -40 C and 1.08 V, VDD/2 leaves both of its devices near threshold, and the return takes 3.3 ns against the 700 ps window (design review R28), so that crossing is listed in signoff/pending. On SKY130 it takes 7.0 ns there against 1750 ps.
+
+## OR gates
+
+Each OR gate precharges its dynamic node through a PMOS while clkse is low, so the next comparator's clock stays low and that comparator resets. Either decision then pulls the node down through its input NMOS and a starving NMOS of L = 1 um, whose gate is the vb line. Three inverters drive the next comparator's clock. A PMOS on clkse lifts the last inverter's input as soon as clkse falls, so the clock falls without waiting for the dynamic node, and the reset path stays short inside the sampling pulse (design review R13).
+
+Every starving device copies the one replica in catkin_or_bias, which the current into the vb pin biases. The delays therefore follow that current and not a gate voltage near threshold, which would carry 35 times more current at ff_cold than at ss and -40 C (design review R21). You set the current for each mode.
+
+| Mode | vb current, SG13G2 | vb current, SKY130 |
+|---|---|---|
+| normal | 20 uA | 20 uA |
+| calibration | 0.1045 uA | 0.37 uA |
+
+The starving device of each gate is the widest whose delay covers its bit's settling with 20% to spare at ss_hot and at the slow-cold crossing. In calibration the sizer lowers the current until every OR delay at every corner is at least eight time constants of the calibration switch on the two plates, with three sigmas of the starving device's current spread against the replica. Each calibration conversion must then end within the calibration period of eight sampling periods. On SG13G2 the shortest calibration OR delay is 2.84 ns at ss_hot against a bound of 1.98 ns, and the longest conversion takes 36.9 ns of the 40 ns, at ss, -40 C and 1.08 V (designs/sg13g2/report.md, OR gates).
+
+The starving device sits below the inputs with its source on vss. A trial drawing put it on the dynamic node, where the node shares no charge with the node below it, but its gate-drain capacitance then swung the shared vb line each time a gate fired, and the OR delays grew from 324 to 650 ps over the five bits of a conversion (`signoff sim signoff/catkin_sg13g2.toml dac --corner tt` on that drawing, not kept).
+
+## Testbench
+
+benches/dac.sp (benches/sky130/dac.sp for SKY130) is generated by `catkin-sizer testbenches` from the design point. It holds the top plates at Vcm_in until they float, with the six comparators on them, and drives each bit's DAC buffer and OR gate with a comparator-like edge, a 40 ps ramp at 200 MS/s, 1 ns after the one before. The comparators on the plates fire late in each bit's window, so that their kick never lands inside a settling window, and each OR gate clocks an extracted copy of the next comparator off the plates. The d buffers drive 20 fF each. ngspice's print step is 2 ps, which the quarter-LSB crossing needs.
+
+| Figure | What it is |
+|---|---|
+| t_b5_ps to t_b1_ps | from the edge's half-supply crossing to the last time the plates' difference lay more than a quarter LSB from its settled value |
+| or_b5_ps to or_b1_ps | from the same edge to the next comparator's clock at half supply |
+| or_over_settling_b5_ps to b1 | the OR delay less the settling, which the rows or_after_settling_b5 to b1 hold above zero at every corner |
+| clock_edge_b5_ps to b1 | the next comparator's clock from 10% to 90% |
+| or_reset_b5_ps to b1 | from clkse falling to the next comparator's clock at half supply |
+| load_b5_ff to b1 | the charge that the edge draws, over the supply: one comparator output's load |
+
+A quarter LSB is that of the specification's full scale, scaled with the supply as the DAC steps are. The goals settling_ratio_tt_b5 to b1 and settling_ratio_ss_hot_b5 to b1 hold the sizer's settling within 30% of the testbench on SG13G2.
+
+## Results
+
+The figures come from `signoff run signoff/catkin_sg13g2.toml` and `signoff run signoff/catkin_sky130.toml` on the design point of this document, 2026-12-21, with the six comparators R and C extracted on SG13G2 and every cell at schematic level on SKY130. The sizer's figures are those of designs/KIT/report.md.
+
+### Settling on SG13G2
+
+| Bit | tt, sizer (ps) | tt, testbench (ps) | ss_hot, sizer (ps) | ss_hot, testbench (ps) | ff_cold, sizer (ps) | ff_cold, testbench (ps) |
+|---|---|---|---|---|---|---|
+| b5 | 179.9 | 183.7 | 281.9 | 277.3 | 116.9 | 128.4 |
+| b4 | 139.6 | 133.2 | 219.7 | 207.7 | 90.7 | 88.8 |
+| b3 | 105.3 | 95.3 | 166.2 | 149.9 | 68.5 | 65.3 |
+| b2 | 97.0 | 111.3 | 153.3 | 179.0 | 64.8 | 64.9 |
+| b1 | 103.2 | 101.3 | 160.9 | 157.9 | 70.6 | 70.8 |
+
+The testbench lies within 0.90 to 1.17 times the sizer at tt and ss_hot, where the goals settling_ratio_tt_b5 to b1 and settling_ratio_ss_hot_b5 to b1 hold it within 30%. tests/test_dac.py holds bit 5 at ss_hot to a hand calculation of the saturated charge and the triode tail (0.78 of the sizer) and to an ngspice run of its drawn driver alone. The on-resistance alone, times the node and ln 64, gives 96 ps against the sizer's 167 ps after the buffer, because the driver carries its saturation current over most of the swing, so that test is listed as a miss.
+
+### OR delays on SG13G2
+
+| Bit | tt, sizer (ps) | tt, testbench (ps) | ss_hot, sizer (ps) | ss_hot, testbench (ps) | ff_cold, sizer (ps) | ff_cold, testbench (ps) | Least over settling, testbench (ps) |
+|---|---|---|---|---|---|---|---|
+| b5 | 266.8 | 333.6 | 342.5 | 438.4 | 211.8 | 290.2 | 149.9 |
+| b4 | 196.7 | 246.1 | 265.2 | 360.8 | 149.3 | 190.5 | 101.7 |
+| b3 | 171.0 | 224.2 | 237.2 | 337.8 | 126.1 | 161.7 | 96.4 |
+| b2 | 171.0 | 224.3 | 237.2 | 337.8 | 126.1 | 161.8 | 96.9 |
+| b1 | 171.0 | 224.3 | 237.2 | 337.9 | 126.1 | 161.8 | 91.0 |
+
+Every OR delay lies above its bit's settling at every corner, and the goals or_over_settling_b5 to b1 hold the least of the three corners above zero. The sizer's OR delays run 20 to 24% short at tt and 22 to 30% short at ss_hot, so the drawn gates wait longer than the budget says (design review R29). Bits 3 to 1 sit at the widest starving device, where the three inverters set the delay.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| next clock's edge, 10% to 90% | 48.6 to 49.5 ps | 72.6 to 73.3 ps | 33.7 to 35.1 ps |
+| reset path, clkse to the next clock | 61.4 ps | 96.4 ps | 40.0 ps |
+| load of one comparator output | 8.22 to 8.23 fF | 7.79 to 7.80 fF | 8.68 to 8.69 fF |
+
+The sizer takes 8.13 fF of load from the tables at tt. The reset path leaves 704 ps of the 800 ps pulse at ss_hot for the comparators' reset, against the 700 ps that comparator 5 needs.
+
+### Timing at ss_hot and at the crossing
+
+The sizer's budget puts the worst conversion at ss_hot at 3212 ps of the 3800 ps for six cycles, and at ss, -40 C and 1.08 V at 4160 ps, 360 ps over (designs/sg13g2/report.md, Timing). With the testbench's OR delays in place of the sizer's, the five waits at ss_hot take 1813 ps, and the conversion 3706 ps with the model's decisions. The decision testbench runs 1.05 to 1.22 times the model (doc/comparator.md, Decision times), and with that the conversion at ss_hot comes to about 4050 ps, over the time. The converter's settling testbench judges it (``catkin_sg13g2:spec:settling``), and the clock generator sets the margin and the pulse that close or open it (design review R12, R16).
+
+### SKY130
+
+| Bit | Settling at ss_hot, sizer (ps) | testbench (ps) | OR delay at ss_hot, sizer (ps) | testbench (ps) | Least over settling, testbench (ps) |
+|---|---|---|---|---|---|
+| b5 | 241.6 | 228.7 | 290.6 | 364.5 | 135.8 |
+| b4 | 190.1 | 174.2 | 228.8 | 301.3 | 112.2 |
+| b3 | 143.5 | 123.9 | 174.1 | 263.6 | 86.0 |
+| b2 | 121.0 | 153.5 | 174.1 | 263.6 | 88.0 |
+| b1 | 108.2 | 113.7 | 174.1 | 263.6 | 94.4 |
+
+The goals or_over_settling_b5 to b1 of signoff/catkin_sky130.toml hold every OR delay above its settling at every corner on the schematic. The six cycles have 9500 ps at 80 MS/s, so the OR delays that the three inverters set leave SKY130 far inside its time.
