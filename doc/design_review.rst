@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan of the converter was broken against concrete cases by readers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the plan now carries. The findings R1 to R26 and their figures come from the Design review of the plan, cited by section, and the decks and models of that review are not part of this repository. A second reading of the plan added cases S1 to S3. Later rounds read the plan again after the first signed-off comparator (R10 to R15), on the comparator's topology and the converter's remaining cells (R16 to R21), and before the layout (R22 to R26). A row whose test is not built yet says so, and its part keeps its ``unbuilt:`` row in signoff/pending.
+Before design work, the plan of the converter was broken against concrete cases by readers who had only the requirements and the plan. Each finding below is a case that fails in the plan as first written, with the fix that the plan now carries. The findings R1 to R26 and their figures come from the Design review of the plan, cited by section, and the decks and models of that review are not part of this repository. A second reading of the plan added cases S1 to S3. Later rounds read the plan again after the first signed-off comparator (R10 to R15), on the comparator's topology and the converter's remaining cells (R16 to R21), before the layout (R22 to R26), and on the drawn DAC drivers and OR gates (R27 to R31). A row whose test is not built yet says so, and its part keeps its ``unbuilt:`` row in signoff/pending.
 
 Findings of the first review
 ----------------------------
