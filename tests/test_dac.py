@@ -172,6 +172,20 @@ def test_settling_just_past_a_quarter_lsb_fails(share, passes):
         residual_lsb(16, elapsed, 0.0)
 
 
+@pytest.mark.parametrize("share, passes", [(0.999, False), (1.001, True)])
+def test_bit_just_short_of_its_settling_fails(drawn, share, passes):
+    sizer, design, timing = drawn
+    settling = timing.dac.settling(corner_named(sizer, "ss_hot"), 0)
+    residual = settling.residual(share * settling.total)
+    print(f"dac: b5 at {share:g} of its {settling.total * 1e12:.0f} ps settling at ss_hot leaves {residual:.4f} LSB")
+    if passes:
+        assert check_settled("b5", residual) <= SETTLING_LSB
+    else:
+        with pytest.raises(DacError, match="more than 0.25 LSB"):
+            check_settled("b5", residual)
+    assert settling.residual(0.0) == 16
+
+
 def test_calibration_bounds(drawn):
     sizer, design, timing = drawn
     gates = timing.or_gates

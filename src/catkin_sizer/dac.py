@@ -122,6 +122,14 @@ class Settling:
     def total(self):
         return self.buffer + self.settling
 
+    def residual(self, elapsed):
+        """What is left of the step, in LSB, a time after the comparator's edge."""
+        tail = elapsed - self.buffer - self.saturated
+        if tail < 0:
+            return self.step_lsb
+        start = self.step_lsb * self.knee / self.swing if self.swing else self.step_lsb
+        return residual_lsb(start, tail, self.resistance * self.capacitance)
+
 
 def residual_lsb(step_lsb, elapsed, time_constant):
     """What is left of a step after some time on one time constant."""

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from catkin_sizer.dac import BIT_NAMES, worst_bit
+from catkin_sizer.dac import BIT_NAMES, check_settled, worst_bit
 from catkin_sizer.mismatch import load_pelgrom
 from catkin_sizer.design import SizingError
 from catkin_sizer.logic import (Inverter, chain_delay, clock_edge, device, drain_capacitance, gate_capacitance,
@@ -170,6 +170,10 @@ class OrGates:
                 chosen = width
         if chosen is None:
             raise OrGateError(f"{BIT_NAMES[index]}: even a {minimum} um starving device is faster than its settling")
+
+        # Refuse a gate that fires before its bit has settled
+        for corner in corners:
+            check_settled(BIT_NAMES[index], self.dac.settling(corner, index).residual(self.delay(corner, index, chosen).total))
         return chosen
 
     def corners(self):

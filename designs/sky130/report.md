@@ -146,7 +146,7 @@ At ss_cold the return takes longer than the window, because VDD/2 leaves both de
 
 ## OR gates
 
-Each OR gate precharges its dynamic node while clkse is low and pulls it down through either decision and a starving NMOS of L = 1 um below them. A MOS capacitor adds to the node's capacitance. Three inverters then drive the next comparator's clock, the last one wide enough for a 10% to 90% edge within the kit's target at ss_hot, and a PMOS on clkse lifts the last one's input as soon as clkse falls, so that the clock falls at once. Every starving device copies one replica of 1 um (catkin_or_bias), which the vb current biases, so each delay follows that current and not a gate voltage near threshold (design review R21). Each starving device is the widest whose delay covers its bit's settling with a margin of 20% at ss_hot and at the crossing. In calibration mode the vb current falls until every OR delay at every corner is at least 8 time constants of the calibration switch on the two plates.
+Each OR gate precharges its dynamic node while clkse is low and pulls it down through either decision and a starving NMOS of L = 1 um below them. A MOS capacitor adds to the node's capacitance. Three inverters then drive the next comparator's clock, the last one wide enough for a 10% to 90% edge within the kit's target at ss_hot, and a PMOS on clkse lifts the last one's input as soon as clkse falls, so that the clock falls at once. Every starving device copies one replica of 1 um (catkin_or_bias), which the vb current biases, so each delay follows that current and not a gate voltage near threshold (design review R21). Each starving device is the widest whose delay covers its bit's settling with a margin of 20% at ss_hot and at the crossing. In calibration mode the vb current falls until every OR delay at every corner is at least 8 time constants of the calibration switch on the two plates, with three sigmas of each starving device's current spread against the replica.
 
 | Bit | Starving W (um) | Next comparator's clock load (fF) |
 |---|---|---|
@@ -183,7 +183,7 @@ In calibration mode each conversion must also end within the calibration period 
 | ff_cold | 2895 | 81 | 650 | 2006 | 21229 |
 | ss_cold | 4443 | 176 | 1407 | 2270 | 24300 |
 
-Each comparator output drives its OR gate's input device, its DAC buffer's first inverter and a d buffer (catkin_dbuf, 0.42/0.84 um then 1.7/3.4 um for 20 fF). Comparator 0 drives the ready NOR and a d buffer. From the tables at tt that is 4.40, 4.40, 4.40, 4.40, 4.40, 2.20 fF on each output of c5 to c0, and every comparator testbench that loads the outputs takes the largest, 4.40 fF.
+Each comparator output drives its OR gate's input device, its DAC buffer's NAND and a d buffer (catkin_dbuf, 0.42/0.84 um then 1.7/3.4 um for 20 fF). Comparator 0 drives the ready NOR and a d buffer. From the tables at tt that is 4.40, 4.40, 4.40, 4.40, 4.40, 2.20 fF on each output of c5 to c0, and every comparator testbench that loads the outputs takes the largest, 4.40 fF.
 
 ## Timing
 
