@@ -4,10 +4,10 @@ import math
 from dataclasses import dataclass
 
 from catkin_sizer.dac import BIT_NAMES, check_settled, worst_bit
-from catkin_sizer.mismatch import load_pelgrom
 from catkin_sizer.design import SizingError
 from catkin_sizer.logic import (Inverter, chain_delay, clock_edge, device, drain_capacitance, gate_capacitance,
                                 on_grid)
+from catkin_sizer.mismatch import load_pelgrom
 
 # Every OR gate's delay at least this many calibration-switch time constants in calibration mode, with this many
 # sigmas of its starving device's mismatch against the replica
@@ -59,6 +59,8 @@ class OrGates:
         self.chains = [self.chain_for(first, load) for load in clock_loads]
         self.margin = self.logic["or_margin"]
         self.widths = [self.size_starve(index) for index in range(len(BIT_NAMES))]
+        pelgrom = load_pelgrom(sizer.kit, sizer.tables)["devices"][sizer.devices["nmos"]]
+        self.threshold_coefficient = pelgrom["a_vt_mv_um"] * 1e-3
         self.calibration_current = self.size_calibration()
 
     def chain_for(self, first, clock_load):
@@ -217,8 +219,7 @@ class OrGates:
     def current_spread(self, corner, index, current):
         """Relative sigma of a starving device's current against its replica's, from the threshold spread of the
         two and the replica's gm/ID at its bias."""
-        coefficient = load_pelgrom(self.sizer.kit, self.sizer.tables)["devices"][self.sizer.devices["nmos"]]["a_vt_mv_um"] * 1e-3
-        threshold = coefficient * math.sqrt(1 / (self.widths[index] * self.starve_length)
+        threshold = self.threshold_coefficient * math.sqrt(1 / (self.widths[index] * self.starve_length)
                                             + 1 / (self.replica_width * self.starve_length))
         bias = self.bias(corner, current)
         ratio = self.sizer.lookup("nmos", corner, "gm/id", self.starve_length, bias, bias, 0.0)
