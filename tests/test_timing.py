@@ -6,7 +6,8 @@ import tomllib
 import pytest
 
 from catkin_sizer.comparator import ComparatorError
-from catkin_sizer.timing import CycleBudget, TimingError, least_slack, pick_worst, smallest_residue, timing_for
+from catkin_sizer.timing import (CycleBudget, TimingError, least_slack, pick_worst, smallest_residue, timing_for,
+                                 unsettled)
 from conftest import ROOT
 
 @pytest.fixture(scope="module")
@@ -93,3 +94,12 @@ def test_operating_point_without_tail_fails(timing):
     starved["tail"]["w"] = 1e-6
     with pytest.raises(ComparatorError, match="no tail node"):
         timing.comparator.operating_point(tt, 0.70, starved)
+
+
+@pytest.mark.parametrize("offset, flagged", [(1e-12, True), (-1e-12, False)])
+def test_settling_just_past_its_share(offset, flagged):
+    print(f"timing: a settling {offset * 1e12:+.0f} ps past its share is {'flagged' if flagged else 'not flagged'}")
+    share = 600e-12
+    rows = [CycleBudget("c5", 0.8, 1e-3, 300e-12, 300e-12 + offset, 350e-12, 50e-12),
+            CycleBudget("c0", 0.8, 1e-3, 700e-12, 0.0, 0.0, 0.0)]
+    assert unsettled(rows, share) == (["c5"] if flagged else [])

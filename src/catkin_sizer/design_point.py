@@ -19,7 +19,7 @@ from catkin_sizer.sensitivity import largest_share
 from catkin_sizer.report import render_report
 from catkin_sizer.sizer import MIDSCALE_DNL_SIGMA, SETTLING_LSB, Sizer, midscale_sigma
 from catkin_sizer.spectrum import coherent_sine, spectrum_figures
-from catkin_sizer.timing import least_slack, timing_for
+from catkin_sizer.timing import least_slack, timing_for, unsettled
 from catkin_sizer.trajectory import CAPACITORS, COMPARATORS, derive_step
 
 KIT_TITLES = {"sg13g2": "SG13G2", "sky130": "SKY130"}
@@ -394,6 +394,7 @@ def timing_figures(sizer, design):
             "slack_ps": round(slack * 1e12),
             "least_slack": rows[least_slack(slacks)].comparator,
             "negative": [row.comparator for row, cycle_slack in zip(rows, slacks) if cycle_slack < 0],
+            "unsettled": unsettled(rows, available / 6 * 1e-12),
             "undecided_per_second": significant(rate, 3) if slack > 0 else None,
             "undecided_share": significant(rate / design.rate, 3) if slack > 0 else None,
             "pulse_ps": round(pulse * 1e12),

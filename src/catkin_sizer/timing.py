@@ -150,3 +150,8 @@ def least_slack(slacks):
     if not slacks:
         raise TimingError("no slacks to pick from")
     return min(range(len(slacks)), key=lambda index: slacks[index])
+
+
+def unsettled(rows, share):
+    """The cycles whose DAC step does not settle within their share of the time less their decision."""
+    return [row.comparator for row in rows if row.settling and row.settling > share - row.decision]

@@ -94,7 +94,7 @@ The sizer takes 8.13 fF of load from the tables at tt. The reset path leaves 704
 
 ### Timing at ss_hot and at the crossing
 
-The sizer's budget puts the worst conversion at ss_hot at 3212 ps of the 3800 ps for six cycles, and at ss, -40 C and 1.08 V at 4160 ps, 360 ps over (designs/sg13g2/report.md, Timing). With the testbench's OR delays in place of the sizer's, the five waits at ss_hot take 1813 ps, and the conversion 3706 ps with the model's decisions. The decision testbench runs 1.05 to 1.22 times the model (doc/comparator.md, Decision times), and with that the conversion at ss_hot comes to about 4050 ps, over the time. The converter's settling testbench judges it (``catkin_sg13g2:spec:settling``), and the clock generator sets the margin and the pulse that close or open it (design review R12, R16).
+The sizer's budget puts the worst conversion at ss_hot at 3212 ps of the 3800 ps for six cycles, and at ss, -40 C and 1.08 V at 4160 ps, 360 ps over (designs/sg13g2/report.md, Timing). Every DAC step settles within its sixth of the time less its decision at ss_hot, and at the crossing all but bit 5's, whose decision there takes 448 ps. With the testbench's OR delays in place of the sizer's, the five waits at ss_hot take 1813 ps, and the conversion 3706 ps with the model's decisions. The decision testbench runs 1.05 to 1.22 times the model (doc/comparator.md, Decision times), and with that the conversion at ss_hot comes to about 4050 ps, over the time. The converter's settling testbench judges it (``catkin_sg13g2:spec:settling``), and the clock generator sets the margin and the pulse that close or open it (design review R12, R16).
 
 ### SKY130
 

@@ -204,6 +204,7 @@ The longest conversion puts the near-zero residue in c0.
 
 The six cycles take 3212 ps, so the slack is 588 ps, which is positive. c5 has the least slack on its sixth of the time.
 The slack on a sixth is negative at c5, which borrow from the other cycles.
+Every DAC step settles within its sixth of the time less its decision.
 With the regeneration time constant of c0 the slack leaves 161 conversions a second undecided at 200 MS/s, 8.07e-07 of all conversions.
 
 In the 800 ps sampling pulse the switch settles in 751 ps, and the comparators' reset window after the OR gates' reset path is 724 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
@@ -223,6 +224,7 @@ The longest conversion puts the near-zero residue in c0.
 
 The six cycles take 4160 ps, so the slack is -360 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
 The slack on a sixth is negative at c5, c4, c3, c2, c1, c0, which borrow from the other cycles.
+The DAC step of c5 does not settle within its sixth of the time less its decision.
 
 In the 800 ps sampling pulse the switch settles in 572 ps, and the comparators' reset window after the OR gates' reset path is 725 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
 

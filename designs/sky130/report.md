@@ -203,6 +203,7 @@ The longest conversion puts the near-zero residue in c0.
 | c0 | 1438.6 | 1.00 | 299 | 0 | 0 | 0 | 299 | 1285 |
 
 The six cycles take 2319 ps, so the slack is 7181 ps, which is positive. c5 has the least slack on its sixth of the time.
+Every DAC step settles within its sixth of the time less its decision.
 With the regeneration time constant of c0 the slack leaves 1.41e-94 conversions a second undecided at 80 MS/s, 1.77e-102 of all conversions.
 
 In the 2000 ps sampling pulse the switch settles in 1628 ps, and the comparators' reset window after the OR gates' reset path is 1915 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
@@ -221,6 +222,7 @@ The longest conversion puts the near-zero residue in c0.
 | c0 | 1450.3 | 1.00 | 523 | 0 | 0 | 0 | 523 | 1060 |
 
 The six cycles take 3156 ps, so the slack is 6344 ps, which is positive. c5 has the least slack on its sixth of the time.
+Every DAC step settles within its sixth of the time less its decision.
 With the regeneration time constant of c0 the slack leaves 6.37e-33 conversions a second undecided at 80 MS/s, 7.97e-41 of all conversions.
 
 In the 2000 ps sampling pulse the switch settles in 1286 ps, and the comparators' reset window after the OR gates' reset path is 1889 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
