@@ -100,7 +100,7 @@ On SG13G2 the sensitivities bring every comparator within 8% of its 300 samples.
 
 ### Decision times
 
-The decision testbench (benches/decision.sp) finds each comparator's offset without noise, puts its input 1 mV past it, and times the decision from the clock's half-supply crossing to 0.7 VDD on outp, with the drawn cells' largest load on each output (Output loads). The sizer's model (designs/sg13g2/report.md, Timing) predicts each time, and the goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0 hold the measured time within 30% of it. The figures are from the same signoff run.
+The decision testbench (benches/decision.sp) finds each comparator's offset without noise, puts its input 1 mV past it, and times the decision from the clock's half-supply crossing to 0.7 VDD on outp, with the drawn cells' largest load on each output (Output loads). The sizer's model (designs/sg13g2/report.md, Timing) predicts each time, and the goals decision_ratio_tt_c5 to c0 and decision_ratio_ss_hot_c5 to c0 hold the measured time within 30% of it. The figures are from the clean-clone CI run of commit 28fcb56 (`signoff run signoff/catkin_sg13g2.toml`, 2026-12-21).
 
 | Cell | Predicted at tt (ps) | Measured at tt (ps) | Ratio | Predicted at ss_hot (ps) | Measured at ss_hot (ps) | Ratio |
 |---|---|---|---|---|---|---|

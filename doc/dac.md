@@ -58,7 +58,7 @@ A quarter LSB is that of the specification's full scale, scaled with the supply 
 
 ## Results
 
-The figures come from `signoff run signoff/catkin_sg13g2.toml` and `signoff run signoff/catkin_sky130.toml` on the design point of this document, 2026-12-21, with the six comparators R and C extracted on SG13G2 and every cell at schematic level on SKY130. The sizer's figures are those of designs/KIT/report.md.
+The figures come from `signoff run signoff/catkin_sg13g2.toml` and `signoff run signoff/catkin_sky130.toml` in the clean-clone CI run of commit 28fcb56, 2026-12-21, with the six comparators R and C extracted on SG13G2 and every cell at schematic level on SKY130. The sizer's figures are those of designs/KIT/report.md.
 
 ### Settling on SG13G2
 
