@@ -61,7 +61,7 @@ The figures of these cases come from the hand calculations, short ngspice runs o
      - Kickback of about 40 mV a firing on 60 fF top plates, of which a gate-drain model predicts only two thirds (Design review of the plan, R9).
      - High
      - Kickback is modelled as the input pair's whole gate-charge change, and its differential part enters the behavioural loop.
-     - The sizer's trajectory takes each firing pair's gate charge from the tables, and tests/test_sizer.py holds each comparator's charge at its own Vcm within 10% of what benches/loading.sp draws from a 60 fF source with the extracted comparator. benches/vcm.sp fires six extracted comparators on the sized DAC, and the goals vcm_error_c5 to vcm_error_c0 hold the predicted Vcm within 20 mV (signoff run, doc/converter.md). The differential part of the kick in the behavioural loop is not built yet.
+     - The sizer's trajectory takes each firing pair's gate charge from the tables, and tests/test_sizer.py holds each comparator's charge at its own Vcm within 10% of what benches/loading.sp draws from a 60 fF source with the extracted comparator. benches/vcm.sp fires six extracted comparators on the sized DAC, sampled by the drawn switches, and the goals vcm_error_CORNER_cN hold the predicted Vcm within 20 mV at tt, ss_hot and ff_cold (signoff run, doc/converter.md). The differential part of the kick in the behavioural loop is not built yet.
 
 Cases of the second review
 --------------------------
@@ -131,7 +131,7 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
      - The charge that the fired pair moves rises with the common mode, from 4.0 fC at 0.70 V to 5.2 fC at 1.05 V, so a flat kick model is 21 to 38 mV off at comparator 0, past the 20 mV tolerance of the Vcm predictions. Most of the kick arrives before the comparator's own decision (Design review of the plan, R14).
      - High
      - The kick is the input pair's whole gate-charge change at each cycle's Vcm, from cgg in the gm/ID tables scaled with the pair's width, and the fired pair's input capacitance adds to the total. A cycle's Vcm is read at the rising edge of its comparator's clock, and each comparator is sized at that Vcm less its own kick.
-     - The sizer integrates each cycle's gate charge from the tables at that cycle's Vcm (designs/KIT/report.md). tests/test_sizer.py holds each comparator's charge at its own Vcm within 10% of the loading testbench on the extracted comparators and checks that it grows with Vcm, and that a cycle's Vcm is read before its own kick. benches/vcm.sp, with six extracted comparators firing in turn on the sized DAC, holds the predicted Vcm of every cycle within 20 mV at tt through the goals vcm_error_c5 to vcm_error_c0 (signoff run).
+     - The sizer integrates each cycle's gate charge from the tables at that cycle's Vcm (designs/KIT/report.md). tests/test_sizer.py holds each comparator's charge at its own Vcm within 10% of the loading testbench on the extracted comparators and checks that it grows with Vcm, and that a cycle's Vcm is read before its own kick. benches/vcm.sp, with six extracted comparators firing in turn on the sized DAC, holds the predicted Vcm of every cycle within 20 mV at tt, ss_hot and ff_cold through the goals vcm_error_CORNER_cN (signoff run).
    * - R15
      - A budget of six decisions at 1 mV is the wrong worst case. In a binary search at most one residue of a conversion is near zero, so six decisions at 1 mV (4210 ps at ss and -40 C) overstate one at 1 mV and five at 10 mV (2824 ps), while the metastability rate goes unstated. Widening the tail, latch or reset devices moves the decision by at most 2% (Design review of the plan, R15).
      - High for the plan
@@ -166,7 +166,7 @@ The review drew a double-tail comparator at transistor level at the slow-cold cr
      - The sampling switch's channel charge and gate feedthrough drop the top plates by 140 to 210 mV over the corners (168 to 176 mV at tt on 96 fF), so comparator 5 works below its 0.70 V floor and every Vcm prediction is 7 to 10 times its 20 mV tolerance off. The pedestal's slope of -39 to -53 mV/V shrinks the sampled difference by 3.9 to 5.3% (Design review of the plan, R18).
      - High
      - The sizer takes the pedestal from the tables as the first step of the trajectory, chooses Vcm_in for the top plates after it, and sizes S0 at that level. The slope enters the full-scale bound.
-     - The sizer takes the pedestal from the tables as step zero (src/catkin_sizer/bootstrap.py), puts the inputs at the highest common mode that the supply allows, and lifts the plates with a MIM on clkse where comparator 5 would fall below its floor; the ways out are sized and timed in designs/KIT/report.md (Trials). benches/bootstrap.sp prints the pedestal at three inputs on the drawn switch at every corner, and tests/test_bootstrap.py holds the sizer's within 20 mV of recorded runs at tt, ss_hot and ff_cold. SKY130 lies within 13 mV. SG13G2 lies 16 to 49 mV beyond, because the model splits the channel charge evenly at a fast edge and the drawn gate closes in 160 to 370 ps (``misses:sg13g2:pedestal_model``). The row switch_sfdr holds the switch alone 12 dB above the converter's SFDR row. benches/vcm.sp starts from the plates' level after the pedestal and the lift. Not built yet: the settling testbench that reads vcm_c5 on the converter (``catkin_sg13g2:spec:settling``).
+     - The sizer takes the pedestal from the tables as step zero (src/catkin_sizer/bootstrap.py), puts the inputs at the highest common mode that the supply allows, and lifts the plates with a MIM on clkse where comparator 5 would fall below its floor; the ways out are sized and timed in designs/KIT/report.md (Trials). benches/bootstrap.sp prints the pedestal at three inputs on the drawn switch at every corner, and tests/test_bootstrap.py holds the sizer's within 20 mV of that testbench's second sampling phase at tt, ss_hot and ff_cold: SKY130 lies within 15 mV, and SG13G2 lies 19 to 40 mV beyond, before its boost MIM holds its steady charge (``misses:sg13g2:pedestal_model``). The row switch_sfdr holds the switch alone 12 dB above the converter's SFDR row. benches/vcm.sp samples the plates through the drawn switches at steady charge, and its common mode before the lift lies within 15 mV of the sizer's. Not built yet: the settling testbench that reads vcm_c5 on the converter (``catkin_sg13g2:spec:settling``).
    * - R19
      - The converter's full scale differs from the testbench's by several percent at every corner, so INL against the testbench's LSB is 0.92 to 1.71 LSB at codes 16 and 48 for a perfect converter, and an input set at a nominal transition gives comparator 4 a residue of 28 to 37 mV instead of 1 mV (Design review of the plan, R19).
      - High
@@ -292,7 +292,7 @@ When the bootstrapped switch, the clock generator, the ready gate and the calibr
    * - R34
      - At ss_hot the SG13G2 switch, started from the opposite extreme of the range, held a 23 mV differential error (1.2 LSB) after the 806 ps pulse with a 0.9 VDD boost, because the falling side slews on about 0.17 V of overdrive.
      - Medium
-     - The boost capacitor keeps half the load spare over the 0.9 VDD rule, and the near-Nyquist record of the switch testbench, whose samples swing across the range from one to the next, holds the switch 12 dB above the converter's SFDR row. The drawn SG13G2 switch meets the row at 55.0 dB at ss_hot, on a pulse that the clock generator stretches to 1320 ps for its slow gate, and SKY130 misses it there at 52.9 dB (``misses:sky130:switch_sfdr``).
+     - The boost capacitor keeps the whole load spare over the 0.9 VDD rule, and the near-Nyquist record of the switch testbench, whose samples swing across the range from one to the next, holds the switch 12 dB above the converter's SFDR row. The drawn SG13G2 switch meets the row at ss_hot, on a pulse that the clock generator stretches for its slow gate, and SKY130 misses it there (``misses:sky130:switch_sfdr``); doc/sampling.md gives the figures.
      - Row switch_sfdr (signoff/catkin_KIT.toml), with overdrive_min_v and the on-resistance printed at three inputs.
    * - R35
      - Calibration at fs/32 makes a calibration conversion 81 to 106 ns, so the converter's trim testbench at three corners and again in the skewed-pair fault would take 92 to 119 CPU-minutes.
@@ -321,3 +321,23 @@ When the bootstrapped switch, the clock generator, the ready gate and the calibr
      - Not tested.
 
 What this reader found sound: the SG13G2 pedestal model against ideal-gate runs (the model is the larger by 7 to 48 mV), the lift MIMs' mismatch (about 0.35 mV sigma, an offset common to every comparator), S0's resistance at comparator 5's level (2.3 to 4.3 kohm against the sizer's 3.1 to 6.5 kohm), the SKY130 switch's settling in its pulse (at most 0.4 mV) and its pulse widths (within 5% of the sizer's), the hold of d after the next clk, and the trajectory's later cycles, all well under the supply.
+
+Findings on the converter's common mode
+---------------------------------------
+
+A converter wired from the drawn SG13G2 cells found this case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R40
+     - Vcm missed by up to 46 mV: the sizer scaled a 1 um single-finger drain, 29 fF against the drawn 18 fF.
+     - High
+     - Drain table of the drawn fingers; the gate's steady overdrive.
+     - Rows vcm_CORNER_cN, three corners.

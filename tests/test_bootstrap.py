@@ -201,3 +201,26 @@ def test_bootstrap_needs_measured_corners(drawn_timing):
             Bootstrap(sizer, design)
     finally:
         rise["ff_cold"] = saved
+
+
+def test_pedestal_takes_the_steady_overdrive(sized):
+    sizer, _ = sized
+    tt = sizer.corners[0]
+    measured = sizer.kit_data["bootstrap"]["steady_overdrive"]
+    saved = measured["tt"]
+    print(f"switch: the pedestal at tt grows with the gate's steady overdrive, {saved - 0.05:.3f} against "
+          f"{saved:.3f} VDD, and a kit without it at a corner is refused")
+    try:
+        steps = {}
+        for overdrive in (saved - 0.05, saved):
+            measured["tt"] = overdrive
+            sizer.charges.clear()
+            steps[overdrive] = pedestal(sizer, tt, 10.0, 0.76, 100e-15)
+        assert steps[saved] < steps[saved - 0.05] < 0
+        measured.pop("tt")
+        sizer.charges.clear()
+        with pytest.raises(BootstrapError, match="steady overdrive"):
+            pedestal(sizer, tt, 10.0, 0.76, 100e-15)
+    finally:
+        measured["tt"] = saved
+        sizer.charges.clear()

@@ -201,8 +201,8 @@ def test_kick_against_extracted_comparators(sized):
 
 
 def test_predictions_hold_each_cycle(tmp_path):
-    print("predict: every cycle's goal holds the design point's tt Vcm within 20 mV, on a vcm row at tt, and every "
-          "comparator's offset sigma and its decision at tt and ss_hot within 30%")
+    print("predict: every cycle's goal holds the design point's Vcm within 20 mV on a vcm row at each of tt, ss_hot "
+          "and ff_cold, and every comparator's offset sigma and its decision at tt and ss_hot within 30%")
     from catkin_sizer.predict import write_predictions
 
     path = write_predictions("sg13g2", ROOT, tmp_path)
@@ -211,13 +211,15 @@ def test_predictions_hold_each_cycle(tmp_path):
     design = json.loads((ROOT / "designs" / "sg13g2" / "design.json").read_text())
     goals = {goal["figure"]: goal for goal in predictions["goal"]}
     rows = {row["name"]: row for row in predictions["spec"]}
-    for comparator, predicted in design["trajectory_mv"]["tt"].items():
-        goal = goals[f"vcm_error_{comparator}"]
-        assert goal["value"] == f"spec.vcm_{comparator} - {predicted}"
-        assert (goal["min"], goal["max"]) == (-20, 20)
-        row = rows[f"vcm_{comparator}"]
-        assert row["figure"] == f"vcm.vcm_{comparator}_mv" and row["corners"] == ["tt"] and row["stretch"]
-        assert row["at"]["cu_side"] == design["cdac"]["unit_side_um"]
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        for comparator, predicted in design["trajectory_mv"][corner].items():
+            goal = goals[f"vcm_error_{corner}_{comparator}"]
+            assert goal["value"] == f"spec.vcm_{corner}_{comparator}.schematic - {predicted}"
+            assert (goal["min"], goal["max"]) == (-20, 20)
+            row = rows[f"vcm_{corner}_{comparator}"]
+            assert row["figure"] == f"vcm.vcm_{comparator}_mv" and row["corners"] == [corner] and row["stretch"]
+            assert row["at"]["cu_side"] == design["cdac"]["unit_side_um"]
+            assert row["at"]["input_cm"] == design["input_cm"]
     for comparator, prediction in design["comparator_predictions"].items():
         goal = goals[f"offset_sigma_ratio_{comparator}"]
         assert goal["value"] == f"spec.offset_sigma_{comparator} / {prediction['offset_sigma_mv']}"

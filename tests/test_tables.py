@@ -12,7 +12,7 @@ import pytest
 
 from catkin_sizer import mismatch, tables
 from catkin_sizer.kits import KitError, load_kit
-from catkin_sizer.lookup import Table, open_table
+from catkin_sizer.lookup import DrainTable, Table, open_drain_table, open_table
 from catkin_sizer.simulate import SimulationError, environment, prepare_folder
 from catkin_sizer.tables import Grid, TableError, build_tables, read_noise, read_raw
 from conftest import PDK_ROOT, ROOT
@@ -365,3 +365,100 @@ def test_pelgrom_against_another_area(tmp_path):
     delvto = float(re.search(r"sg13g2_lv_nmos_delvto_mm\s*=\s*(\S+)", text).group(1))
     print(f"pelgrom: the kit's delvto spread {delvto * 1e3:.2f} mV um a device, {math.sqrt(2) * delvto * 1e3:.2f} a pair")
     assert coefficient == pytest.approx(math.sqrt(2) * delvto * 1e3, rel=0.15)
+
+
+# Drain table of the switch device
+
+def drain_file(folder, load=None, fingers=(1.0, 2.0), widths=(2.0, 4.0), vds=(0.0, 0.5, 1.0), drop=None):
+    """A small drain table whose load is 1 fF per finger plus 0.5 fF per um of width plus 0.1 fF per V."""
+    if load is None:
+        load = np.array([[[1e-15 * count + 0.5e-15 * count * width + 0.1e-15 * volts for volts in vds]
+                          for width in widths] for count in fingers])
+    contents = {"header": np.array(json.dumps({"device": "sg13_hv_nmos"})), "fingers": np.array(fingers),
+                "finger_width": np.array(widths), "vds": np.array(vds), "cdd": load}
+    contents.pop(drop, None)
+    path = folder / "drain.npz"
+    np.savez(path, **contents)
+    return path
+
+
+def test_drain_table_interpolates_the_finger_width(tmp_path):
+    print("lookup: the drain load of 2 fingers of 3 um at 0.25 V is 2 + 3 + 0.025 fF on a linear small table")
+    table = DrainTable(drain_file(tmp_path))
+    assert table.capacitance(6.0, 2, 0.25) == pytest.approx(5.025e-15, rel=1e-9)
+    assert table.capacitance(4.0, 1, 1.0) == pytest.approx(3.1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("width, fingers, vds, message", [
+    (4.01, 1, 0.5, "finger width = 4.01 um is outside the table's 2 to 4 um"),
+    (1.99, 1, 0.5, "finger width = 1.99 um is outside"),
+    (4.0, 1, 1.01, "vds = 1.01 V is outside the table's 0 to 1 V"),
+    (6.0, 3, 0.5, "no row for 3 fingers; it holds 1 to 2"),
+])
+def test_drain_table_refuses_a_query_past_it(tmp_path, width, fingers, vds, message):
+    print(f"lookup: a drain query of {width} um in {fingers} fingers at {vds} V fails")
+    table = DrainTable(drain_file(tmp_path))
+    with pytest.raises(TableError, match=re.escape(message)):
+        table.capacitance(width, fingers, vds)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "no drain table; build it with catkin-sizer tables --kit sg13g2"),
+    ("garbled", "unreadable drain table"),
+    ("no load", "missing cdd"),
+    ("shape", "cdd has shape"),
+    ("negative", "not a positive number"),
+    ("not a number", "not a positive number"),
+    ("axis", "axis finger_width is not increasing"),
+])
+def test_drain_table_refuses_a_bad_file(tmp_path, case, message):
+    print(f"lookup: a drain table that is {case} fails")
+    if case == "missing":
+        with pytest.raises(TableError, match=message):
+            open_drain_table("sg13g2", "sg13_hv_nmos", "tt", 27, root=tmp_path)
+        return
+    if case == "garbled":
+        path = tmp_path / "drain.npz"
+        path.write_bytes(b"not a table")
+    elif case == "no load":
+        path = drain_file(tmp_path, drop="cdd")
+    elif case == "shape":
+        path = drain_file(tmp_path, load=np.ones((2, 2, 2)) * 1e-15)
+    elif case == "axis":
+        path = drain_file(tmp_path, widths=(4.0, 2.0))
+    else:
+        load = np.ones((2, 2, 3)) * 1e-15
+        load[1, 1, 2] = -1e-15 if case == "negative" else np.nan
+        path = drain_file(tmp_path, load=load)
+    with pytest.raises(TableError, match=message):
+        DrainTable(path)
+
+
+# The drawn switch of each design point, its drain at the input's common mode
+DRAWN_SWITCH = {"sg13g2": 0.76, "sky130": 1.17}
+
+
+@pytest.mark.parametrize("kit", ["sg13g2", "sky130"])
+def test_drain_table_against_an_ac_run(tmp_path, kit):
+    kit_data = load_kit(kit)
+    design = json.loads((ROOT / "designs" / kit / "design.json").read_text())
+    switch = design["switch"]
+    device, length, vds = switch["device"], switch["l"], DRAWN_SWITCH[kit]
+    print(f"tables: the drain load of {device}, {switch['w']} um in {switch['ng']} fingers, at tt against an AC run "
+          "of the device as the netlist draws it")
+    table = open_drain_table(kit, device, "tt", 27, root=ROOT / "build" / "tables")
+    from_table = table.capacitance(switch["w"], switch["ng"], vds)
+
+    # Drive the drain alone, the other terminals at ground, and take the capacitance from the current
+    models, _ = tables.model_lines(kit_data, device, "tt")
+    deck = "\n".join(["* drain load of the drawn switch"] + models + [
+        ".temp 27",
+        tables.instance_line(kit_data, device, "x1", "d", "0", "0", "0", switch["w"], length, switch["ng"]),
+        f"vd d 0 dc {vds} ac 1", ".control", "ac lin 1 1e6 1e6", "print imag(i(vd))/(2*pi*1e6)", ".endc", ".end", ""])
+    folder = prepare_folder(tmp_path / "ac", kit_data)
+    output = single_run(folder, kit_data, deck)
+    found = re.search(r"imag\(i\(vd\)\)/\(2\*pi\*1e6\) = (\S+)", output)
+    assert found, output[-2000:]
+    measured = -float(found.group(1))
+    print(f"tables: drain table {from_table * 1e15:.3f} fF, AC run {measured * 1e15:.3f} fF")
+    assert from_table == pytest.approx(measured, rel=0.01)

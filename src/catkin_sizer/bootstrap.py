@@ -11,9 +11,11 @@ CHARGE_POINTS = 61
 # Inputs across the range for the pedestal's slope
 SLOPE_INPUTS = 3
 # Least overdrive over VDD, and the boost MIM's spare on its load
-# Keep half the load spare. The drawn SKY130 cell shared about 40% more than the tables' capacitances.
+# Keep the whole load spare. The drawn SKY130 cell shared about 40% more than the tables' capacitances, and with
+# half spare the drawn SG13G2 gate stood 0.912 VDD above the input at ss_hot and its switch sampled the
+# near-Nyquist sine at 53.6 dB, under the row switch_sfdr's 54 dB.
 OVERDRIVE = 0.9
-BOOST_MARGIN = 0.5
+BOOST_MARGIN = 1.0
 FINGER_GRID = 0.01
 
 
@@ -31,13 +33,14 @@ def channel_charge(sizer, corner, vin):
 
 
 def integrated_charge(sizer, corner, vin):
-    """Charge per um that the switch puts on its top plate when its gate falls from vin + VDD to ground.
+    """Charge per um that the switch puts on its top plate when its gate falls from its steady level to ground.
 
     It takes half the channel's inversion charge, split evenly at a fast edge, and the overlap charge from the
-    moment the device turns off. The overlap below the input's level comes from the drain's overlap capacitance
-    with the gate at ground, since the tables hold no negative VGS."""
+    moment the device turns off. The gate stands at the drawn cell's steady overdrive above the input, from the
+    kit file. The overlap below the input's level comes from the drain's overlap capacitance with the gate at
+    ground, since the tables hold no negative VGS."""
     length = sizer.settings["switch_length"]
-    gates = np.linspace(0.0, corner.vdd, CHARGE_POINTS)
+    gates = np.linspace(0.0, steady_overdrive(sizer, corner) * corner.vdd, CHARGE_POINTS)
     total = np.array([float(sizer.lookup("switch", corner, "cgg", length, gate, 0.0, vin)) for gate in gates])
     inversion = float(np.trapezoid(total - total[0], gates))
     overlap = sizer.lookup("switch", corner, "cgs", length, 0.0, 0.0, vin)
@@ -46,6 +49,15 @@ def integrated_charge(sizer, corner, vin):
     below = float(np.trapezoid([float(sizer.lookup("switch", corner, "cgd", length, 0.0, drain, 0.0)) for drain in drains],
                                drains))
     return 0.5 * inversion + overlap * threshold + below
+
+
+def steady_overdrive(sizer, corner):
+    """The drawn gate's overdrive over VDD once the boost MIM holds its steady charge, from the kit file."""
+    measured = sizer.kit_data["bootstrap"]["steady_overdrive"]
+    if corner.name not in measured:
+        raise BootstrapError(f"the kit file gives the switch's steady overdrive at {', '.join(measured)}, "
+                             f"not at {corner.name}")
+    return measured[corner.name]
 
 
 def pedestal(sizer, corner, width, vin, node):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from catkin_sizer.tables import QUANTITIES, TableError, table_name
+from catkin_sizer.tables import QUANTITIES, TableError, drain_name, table_name
 
 AXES = ("length", "vsb", "vds", "vgs")
 UNITS = {"length": "um", "vsb": "V", "vds": "V", "vgs": "V"}
@@ -134,6 +134,56 @@ class Table:
     def at_gm_id(self, expression, gm_id, length, vds, vsb=0.0):
         """A quantity at the VGS that gives a gm/ID, for example the current density."""
         return self.lookup(expression, length, self.vgs_at(gm_id, length, vds, vsb), vds, vsb)
+
+
+class DrainTable:
+    """The switch device's off-state drain load at one corner, on (fingers, finger width, VDS), in F."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.exists():
+            raise TableError(f"{self.path}: no drain table")
+        try:
+            with np.load(self.path, allow_pickle=False) as stored:
+                contents = {name: stored[name] for name in stored.files}
+            self.header = json.loads(str(contents["header"]))
+            self.fingers = np.asarray(contents["fingers"], dtype=float)
+            self.widths = np.asarray(contents["finger_width"], dtype=float)
+            self.vds = np.asarray(contents["vds"], dtype=float)
+            self.load = np.asarray(contents["cdd"], dtype=float)
+        except KeyError as error:
+            raise TableError(f"{self.path}: missing {error.args[0]}") from error
+        except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
+            raise TableError(f"{self.path}: unreadable drain table ({error})") from error
+        shape = (self.fingers.size, self.widths.size, self.vds.size)
+        if self.load.shape != shape:
+            raise TableError(f"{self.path}: cdd has shape {self.load.shape}, not {shape}")
+        if not np.all(np.isfinite(self.load)) or np.any(self.load <= 0):
+            raise TableError(f"{self.path}: a drain load that is not a positive number")
+        for name, axis in (("fingers", self.fingers), ("finger_width", self.widths), ("vds", self.vds)):
+            if axis.size < 2 or np.any(np.diff(axis) <= 0):
+                raise TableError(f"{self.path}: axis {name} is not increasing")
+
+    def capacitance(self, width, fingers, vds):
+        """The drain load of a device of the given total width (um) in the given fingers, its drain at vds (V)."""
+        matches = np.flatnonzero(np.abs(self.fingers - fingers) < TOLERANCE)
+        if matches.size != 1:
+            raise TableError(f"{self.path.name}: no row for {fingers} fingers; it holds 1 to {self.fingers[-1]:g}")
+        finger = width / fingers
+        for name, value, axis, unit in (("finger width", finger, self.widths, "um"), ("vds", vds, self.vds, "V")):
+            if not axis[0] - TOLERANCE <= value <= axis[-1] + TOLERANCE:
+                raise TableError(f"{self.path.name}: {name} = {value:g} {unit} is outside the table's "
+                                 f"{axis[0]:g} to {axis[-1]:g} {unit}")
+        interpolate = RegularGridInterpolator((self.widths, self.vds), self.load[matches[0]], method="linear")
+        point = (min(max(finger, self.widths[0]), self.widths[-1]), min(max(vds, self.vds[0]), self.vds[-1]))
+        return float(interpolate([point])[0])
+
+
+def open_drain_table(kit, device, process, temperature, root="build/tables"):
+    path = Path(root) / kit / drain_name(device, process, temperature)
+    if not path.exists():
+        raise TableError(f"{path}: no drain table; build it with catkin-sizer tables --kit {kit}")
+    return DrainTable(path)
 
 
 def table_path(kit, device, process, temperature, root="build/tables"):

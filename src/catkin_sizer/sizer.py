@@ -12,7 +12,7 @@ from catkin_sizer.capacitor import load_capacitor
 from catkin_sizer.comparator import ComparatorFiles
 from catkin_sizer.design import SizingError
 from catkin_sizer.kits import load_kit
-from catkin_sizer.lookup import open_table
+from catkin_sizer.lookup import open_drain_table, open_table
 from catkin_sizer.tables import TableError
 from catkin_sizer.trajectory import BITS, CAPACITORS, COMPARATORS, trajectory
 
@@ -168,6 +168,13 @@ class Sizer:
             self.open_tables[key] = open_table(self.kit, device, corner.process, corner.temperature, self.tables)
         return self.open_tables[key]
 
+    def drain_table(self, corner):
+        device = self.devices["switch"]
+        key = ("drain", device, corner.process, corner.temperature)
+        if key not in self.open_tables:
+            self.open_tables[key] = open_drain_table(self.kit, device, corner.process, corner.temperature, self.tables)
+        return self.open_tables[key]
+
     def capacitor(self, corner):
         return self.capacitors[corner.cap_process]
 
@@ -262,9 +269,10 @@ class Sizer:
         conductance = [self.lookup("switch", corner, "gds", length, corner.vdd, 0.0, max(vin, 0.0)) for vin in inputs]
         return 1 / (width * min(conductance))
 
-    def switch_off_capacitance(self, corner, width, vcm_in):
-        length = self.settings["switch_length"]
-        return width * self.lookup("switch", corner, "cdd", length, 0.0, vcm_in, 0.0)
+    def switch_off_capacitance(self, corner, width, plate):
+        """The open switch's load on its plate, drawn in the fewest fingers of at most the kit's finger width."""
+        fingers = math.ceil(width / self.settings["switch_finger_max"] - 1e-9)
+        return self.drain_table(corner).capacitance(width, fingers, plate)
 
     def calibration_switch(self, vcm_in):
         """Width of the calibration transmission gate's NMOS (the PMOS is twice as wide) for its resistance at tt."""

@@ -27,6 +27,13 @@ SAVED = {
 }
 
 
+# Drain table of the switch device: finger widths as shares of the kit's largest finger
+# Interpolate in the finger width. The kit's diffusion areas and perimeters grow linearly with it at a fixed count.
+DRAIN_SHARES = (0.25, 0.5, 1.0)
+DRAIN_STEP = 0.05
+DRAIN_VARIABLES = ("cdd", "cgdol", "cjd", "cgdo", "capbd")
+
+
 class TableError(ValueError):
     pass
 
@@ -102,10 +109,10 @@ def model_lines(kit_data, device, process, mismatch=False):
     return lines, [str(path) for path in files]
 
 
-def instance_line(kit_data, device, name, drain, gate, source, bulk, width, length):
+def instance_line(kit_data, device, name, drain, gate, source, bulk, width, length, fingers=1):
     if kit_data["name"] == "sg13g2":
-        return f"{name} {drain} {gate} {source} {bulk} {device} w={width:g}u l={length:g}u ng=1"
-    return f"{name} {drain} {gate} {source} {bulk} {device} w={width:g} l={length:g} nf=1"
+        return f"{name} {drain} {gate} {source} {bulk} {device} w={width:g}u l={length:g}u ng={fingers}"
+    return f"{name} {drain} {gate} {source} {bulk} {device} w={width:g} l={length:g} nf={fingers}"
 
 
 def copy_source(index, terminal, direction):
@@ -273,7 +280,7 @@ def read_sweep(kit_data, sweep, folder, noise=True):
         result["cgg"] = variable("cgg") + variable("cgsol") + variable("cgdol")
         result["cgs"] = variable("cgs") + variable("cgsol")
         result["cgd"] = variable("cgd") + variable("cgdol")
-        result["cdd"] = variable("cdd") + variable("cgdol") + variable("cjd")
+        result["cdd"] = drain_load(kit_data, variable)
         result["sth"] = variable("sid")
         result["sfl"] = variable("sfl")
     else:
@@ -282,7 +289,7 @@ def read_sweep(kit_data, sweep, folder, noise=True):
         result["cgg"] = variable("cgg") + variable("cgso") + variable("cgdo")
         result["cgs"] = -variable("cgs") + variable("cgso")
         result["cgd"] = -variable("cgd") + variable("cgdo")
-        result["cdd"] = variable("cdd") + variable("cgdo") + variable("capbd")
+        result["cdd"] = drain_load(kit_data, variable)
         if noise:
             result["sth"], result["sfl"] = read_noise(Path(folder) / "noise.txt", devices, points)
         else:
@@ -295,6 +302,94 @@ def read_sweep(kit_data, sweep, folder, noise=True):
     result["gmb"] = (copy_current("bulk", "down") - copy_current("bulk", "up")) / step
     result["vt"] = np.abs(variable("vth"))
     return result
+
+
+def drain_load(kit_data, variable):
+    """A drain's whole load from the saved operating-point variables: intrinsic, overlap and junction."""
+    if kit_data["name"] == "sg13g2":
+        return variable("cdd") + variable("cgdol") + variable("cjd")
+    return variable("cdd") + variable("cgdo") + variable("capbd")
+
+
+def drain_name(device, process, temperature):
+    return f"{device}_drain_{process}_{temperature}C.npz"
+
+
+def drain_axes(kit_data, device):
+    """The finger counts, finger widths (um) and drain voltages of the switch device's drain table."""
+    settings = device_settings(kit_data, device)
+    widths = tuple(round(share * kit_data["sizer"]["switch_finger_max"], 6) for share in DRAIN_SHARES)
+    count = int(round(max(settings["vds"]) / DRAIN_STEP)) + 1
+    fingers = tuple(range(1, kit_data["sizer"]["switch_drain_fingers"] + 1))
+    return fingers, widths, np.round(np.arange(count) * DRAIN_STEP, 6)
+
+
+def drain_deck(kit_data, device, process, temperature, length):
+    """One ngspice deck: the switch device off, drawn at every finger count and finger width, drain swept."""
+    settings = device_settings(kit_data, device)
+    sign = 1 if settings["polarity"] == "n" else -1
+    fingers, widths, vds = drain_axes(kit_data, device)
+    models, _ = model_lines(kit_data, device, process)
+    lines = [f"* drain load of {device} off at {process}, {temperature} C, L = {length:g} um, by fingers and finger width"]
+    lines += models
+    lines.append(f".temp {temperature}")
+    names = []
+    for count in fingers:
+        for index, width in enumerate(widths):
+            name = f"x{count}w{index}"
+            names.append(name)
+            lines.append(instance_line(kit_data, device, name, "d", "0", "0", "0", round(count * width, 6), length, count))
+    lines.append("vd d 0 0")
+    saves = " ".join(f"@{settings['instance'].format(name=name)}[{variable}]" for name in names
+                     for variable in SAVED[kit_data["name"]] if variable in DRAIN_VARIABLES)
+    lines += [".control", f"save {saves}", f"dc vd 0 {sign * vds[-1]:g} {sign * DRAIN_STEP:g}", "write run.raw",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_drain(kit_data, device, folder):
+    """The drain load of every drawn switch device, shaped (fingers, finger widths, VDS), in F."""
+    settings = device_settings(kit_data, device)
+    fingers, widths, vds = drain_axes(kit_data, device)
+    names = [f"x{count}w{index}" for count in fingers for index in range(len(widths))]
+    saved = [f"{settings['instance'].format(name=name)}[{variable}]" for name in names
+             for variable in SAVED[kit_data["name"]] if variable in DRAIN_VARIABLES]
+    raw = read_raw(Path(folder) / "run.raw", saved, len(vds))
+    load = np.zeros((len(fingers), len(widths), len(vds)))
+    for position, name in enumerate(names):
+        load[position // len(widths), position % len(widths)] = drain_load(
+            kit_data, lambda variable: raw[f"{settings['instance'].format(name=name)}[{variable}]"])
+    return load
+
+
+def build_drain_tables(kit_data, out, corners, workers=None, progress=print, generator=None):
+    """Draw the switch device's drain table at each corner."""
+    device = kit_data["devices"]["switch"]
+    length = kit_data["sizer"]["switch_length"]
+    fingers, widths, vds = drain_axes(kit_data, device)
+    runs = []
+    for process, temperature in corners:
+        folder = prepare_folder(out / "runs" / f"{device}_drain_{process}_{temperature}C", kit_data)
+        for stale in ("run.raw", "run.log"):
+            (folder / stale).unlink(missing_ok=True)
+        (folder / "deck.sp").write_text(drain_deck(kit_data, device, process, temperature, length))
+        runs.append((process, temperature, folder))
+    progress(f"tables: {len(runs)} ngspice runs for the drain load of {device}")
+    run_decks([folder / "deck.sp" for _, _, folder in runs], kit_data, workers, progress, label="drain tables")
+    written = []
+    for process, temperature, folder in runs:
+        _, files = model_lines(kit_data, device, process)
+        header = {"generator": generator, "kit": kit_data["name"], "device": device, "process": process,
+                  "temperature": temperature, "length_um": length, "model_files": files, "ngspice": ngspice_version(),
+                  "bias": "gate, source and bulk at ground", "units": {"finger_width": "um", "vds": "V", "cdd": "F"}}
+        path = out / drain_name(device, process, temperature)
+        np.savez_compressed(path, header=np.array(json.dumps(header)), fingers=np.array(fingers, dtype=float),
+                            finger_width=np.array(widths, dtype=float), vds=vds,
+                            cdd=read_drain(kit_data, device, folder))
+        (folder / "run.raw").unlink(missing_ok=True)
+        progress(f"tables: wrote {path}")
+        written.append(path)
+    return written
 
 
 def build_tables(kit, grid="sizer", out=None, workers=None, devices=None, custom_grid=None, progress=print, generator=None):
@@ -372,8 +467,13 @@ def build_tables(kit, grid="sizer", out=None, workers=None, devices=None, custom
     # Drop the raw files once read, which hold most of a full build's gigabyte
     for _, folder in sweeps:
         (folder / "run.raw").unlink(missing_ok=True)
+
+    # Draw the switch's drain load at the corners of its gm/ID tables
+    switch = kit_data["devices"]["switch"]
+    if switch in plans:
+        written += build_drain_tables(kit_data, out, plans[switch].corners, workers, progress, generator)
     return written
 
 
-__all__ = ["QUANTITIES", "TableError", "SimulationError", "Sweep", "Grid", "build_tables", "grid_of", "sweep_deck",
+__all__ = ["QUANTITIES", "TableError", "build_drain_tables", "drain_axes", "drain_deck", "drain_name", "read_drain", "SimulationError", "Sweep", "Grid", "build_tables", "grid_of", "sweep_deck",
            "read_raw", "read_noise", "read_sweep", "model_lines", "table_name"]

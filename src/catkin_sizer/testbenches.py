@@ -33,6 +33,16 @@ def extra_coupling(design):
     return f"{load['calibration_switch_coupling_ff'] + load['wiring_coupling_ff']:.4g}f"
 
 
+def wiring_load(design):
+    """Each top plate's wiring allowance to ground, beside the drawn switches that the vcm testbench places."""
+    return f"{design['top_plate_load']['tt']['wiring_ff']:.4g}f"
+
+
+def wiring_coupling(design):
+    """The wiring allowance between the top plates, beside the drawn calibration switch."""
+    return f"{design['top_plate_load']['tt']['wiring_coupling_ff']:.4g}f"
+
+
 def dac_bench(design):
     """The DAC testbench's timing, in proportion to the period: the window of each bit, the comparator-like edge
     and the print step."""
@@ -62,6 +72,7 @@ def render(deck, kit, chosen, design=None):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE_FOLDER), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     extras = {"design": design, "extra_load": extra_load(design), "extra_coupling": extra_coupling(design),
+              "wiring_load": wiring_load(design), "wiring_coupling": wiring_coupling(design),
               "dac": dac_bench(design)} if design else {}
     if deck == "bootstrap":
         extras["bootstrap_nets"] = cell_nets(kit, design, "catkin_bootstrap")

@@ -42,20 +42,21 @@ The vcm testbench checks the split. With comparator 5 fired and the others in re
 
 ## Common mode against ngspice
 
-benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, checks the trajectory on SG13G2. It draws both DACs from the PDK's cap_cmim at the design point's size, with a capacitor to ground for the switches and the wiring and one between the plates for the calibration switch's and the wiring's coupling, and puts the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 on the top plates, clocked 1 ns apart. Ideal sources in the testbench drive the bottom plates through the switching sequence of an input of +21.5 LSB. The testbench prints the common mode just before each comparator's clock edge. The stretch rows vcm_c5 to vcm_c0 read it at tt, and the goals vcm_error_c5 to vcm_error_c0 hold each within 20 mV of the prediction.
+benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, checks the trajectory on SG13G2 from the sampling on. The two drawn catkin_bootstrap cells sample an input of +21.5 LSB at the inputs' common mode, 0.76 V, through 50 ohm a side, for seven periods, so that each boost MIM reaches its steady charge; the seventh phase is held. Both DACs are drawn from the PDK's cap_cmim at the design point's size, the lift MIMs rise 500 ps after the switches open, the drawn catkin_calsw sits off between the plates, the wiring allowance adds 5 fF a plate to ground and 1 fF between them, and the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 are clocked 1 ns apart from 1 ns after the switches open. Ideal sources drive the bottom plates through the switching sequence. The testbench prints the common mode just before each comparator's clock edge, and also before the lift (sampled_mv) and each gate's steady overdrive. The stretch rows vcm_CORNER_c5 to vcm_CORNER_c0 read it at tt, ss_hot and ff_cold, and the goals vcm_error_CORNER_cN hold each on its schematic item within 20 mV of the prediction.
 
-The predictions are those of designs/sg13g2/report.md (Common mode), with the plates after sampling at 653.4 mV at tt, the input's 0.76 V less the switch's pedestal and with the lift. The simulated figures come from the signoff run of the clean-clone CI of commit b864291 (tt), on the six R and C extracted comparators, 2026-12-21. The vcm testbench sets the plates' level itself, so it checks the trajectory from step zero on and not the pedestal, which doc/sampling.md compares with the switch testbench.
+The predictions are those of designs/sg13g2/report.md (Common mode). The simulated figures come from the signoff run of catkin_sg13g2 on the tree of the commit that took the switch's drain table and the gate's steady overdrive into the sizer, 2026-12-22.
 
-| Cycle | tt, predicted (mV) | tt, ngspice (mV) |
-|---|---|---|
-| c5 | 653.4 | 653.4 |
-| c4 | 825.9 | 825.8 |
-| c3 | 903.4 | 903.9 |
-| c2 | 932.1 | 933.6 |
-| c1 | 890.3 | 892.7 |
-| c0 | 861.2 | 864.0 |
+| Cycle | tt, predicted (mV) | tt, ngspice (mV) | ss_hot, predicted (mV) | ss_hot, ngspice (mV) | ff_cold, predicted (mV) | ff_cold, ngspice (mV) |
+|---|---|---|---|---|---|---|
+| before the lift | 600.6 | 603.5 | 631.9 | 646.5 | 560.2 | 556.4 |
+| c5 | 654.5 | 658.1 | 681.7 | 695.0 | 617.6 | 614.8 |
+| c4 | 825.6 | 828.3 | 842.0 | 854.1 | 797.0 | 793.7 |
+| c3 | 900.2 | 903.4 | 913.1 | 925.1 | 873.7 | 871.3 |
+| c2 | 925.2 | 929.0 | 938.2 | 950.4 | 897.4 | 896.1 |
+| c1 | 879.1 | 883.0 | 897.3 | 909.4 | 846.0 | 844.9 |
+| c0 | 846.1 | 849.7 | 868.2 | 879.9 | 808.8 | 807.3 |
 
-Every cycle lies within 2.8 mV of its prediction at tt, where the goals judge it. The 8 Cu step of that run is 360.50 mV against the sizer's 359.56 mV.
+Every cycle lies within 13.3 mV of its prediction. The error is set before the lift, by the pedestal, and each later cycle carries it: at ss_hot the drawn switches leave the plates 14.6 mV above the sizer's level. The 8 Cu step of the tt run is 362.34 mV against the sizer's 360.16 mV.
 
 ## SKY130
 

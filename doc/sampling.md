@@ -29,11 +29,11 @@ On SG13G2 every device that meets the boosted gate, the boost MIM's top plate or
 
 On SKY130 the 5 V devices tolerate the boosted gate, so the circuit is the classic one: a charge PMOS in the boosted well, a top PMOS from holding, and a protect device over the discharge.
 
-The sizer scales every gate-circuit device with the switch's width from the drawn reference in the kit file, and sizes the boost MIM from the gate's load (the switch at VDD above the input, the devices on the gate and the junctions on the gate and the top plate, and 2 fF of wiring) so that the gate sits at least 0.9 VDD above the top of the input range with half the load to spare. The gate's rise and the time from clks rising until the gate has fallen to the input come from the switch testbench, per corner, and the clock generator sizes the pulse and the gap from them.
+The sizer scales every gate-circuit device with the switch's width from the drawn reference in the kit file, and sizes the boost MIM from the gate's load (the switch at VDD above the input, the devices on the gate and the junctions on the gate and the top plate, and 2 fF of wiring) so that the gate sits at least 0.9 VDD above the top of the input range with the whole load to spare. The gate's rise and the time from clks rising until the gate has fallen to the input come from the switch testbench, per corner, and the clock generator sizes the pulse and the gap from them.
 
 ## Common mode after sampling
 
-The inputs sit at the highest common mode whose full-scale swing stays under the supply at every corner, 0.76 V on SG13G2 and 1.17 V on SKY130. When the switch opens, half its channel charge and its overlap charge land on the plates, the pedestal, which the sizer takes from the gm/ID tables as step zero of the trajectory. On SG13G2 that leaves comparator 5 below its floor, so a lift MIM on each plate, driven from ground to VDD by clkse after the switch has closed, lifts both plates back to the floor at the crossing. The MIM is part of the plate's fixed load, so it enters the full-scale bound and the unit. The figures are in designs/KIT/report.md (Common mode).
+The inputs sit at the highest common mode whose full-scale swing stays under the supply at every corner, 0.76 V on SG13G2 and 1.17 V on SKY130. When the switch opens, half its channel charge and its overlap charge land on the plates, the pedestal, which the sizer takes from the gm/ID tables as step zero of the trajectory, with the gate at the drawn cell's steady overdrive from the kit file. The open switch's own load on the plate comes from its drain table, drawn in the netlist's fingers (doc/gmid.md). On SG13G2 that leaves comparator 5 below its floor, so a lift MIM on each plate, driven from ground to VDD by clkse after the switch has closed, lifts both plates back to the floor at the crossing. The MIM is part of the plate's fixed load, so it enters the full-scale bound and the unit. The figures are in designs/KIT/report.md (Common mode).
 
 ## Clock generator
 
@@ -74,7 +74,7 @@ The figures below come from the signoff runs in the clean-clone CI of commit a22
 | SKY130 ss_hot | 3357 | 0.928 | 642 | 910 | -16.3 | 52.9 |
 | SKY130 ff_cold | 958 | 0.915 | 277 | 387 | -19.8 | no figure: ngspice stops at 43.75 ns |
 
-At ss_hot the SG13G2 gate sits only 0.805 VDD above the top of the range, where its thick-oxide devices are weak, so the switch's resistance there is about five times the sizer's 590 ohm and the plates do not settle fully in the pulse. The sizer's pedestal lies 23 to 41 mV beyond the drawn SG13G2 switch's, because it splits the channel charge evenly at a fast edge while the drawn gate takes 157 to 353 ps to close. The SKY130 pedestal lies within 13 mV (tests/test_bootstrap.py). Each miss is listed in signoff/pending.
+At ss_hot the SG13G2 gate sits only 0.805 VDD above the top of the range, where its thick-oxide devices are weak, so the switch's resistance there is about five times the sizer's 590 ohm and the plates do not settle fully in the pulse. Against this testbench's second sampling phase, before the boost MIM holds its steady charge, the sizer's pedestal lies 19 to 40 mV beyond the drawn SG13G2 switch's and within 15 mV of SKY130's (tests/test_bootstrap.py, on the figures of the CI run of b864291). At steady charge the vcm testbench's sampled common mode lies within 15 mV of the sizer's (doc/converter.md). Each miss is listed in signoff/pending.
 
 | Kit at ss_hot | Pulse (ps) | Gap (ps) | Comparator 5 starts (ps) | ready (ps) | d leads ready (ps) | OR reset path (ps) | Reset window (ps) | Calibration wait (ns) |
 |---|---|---|---|---|---|---|---|---|

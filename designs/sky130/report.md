@@ -16,14 +16,14 @@ The full scale bound binds.
 
 ## Top-plate load
 
-Every load of a top plate that is not a MIM is split into its load to ground Cg and its coupling Cc to the other plate, per side. Both plates float once sampling ends, so a step on one plate moves the other through Cc. A differential step then sees Cg + 2 Cc and a common-mode step Cg alone, which is why the full-scale bound takes Cp,fixed = Cg + 2 Cc. The comparators' figures come from designs/sky130/comparator_schematic.toml (signoff sim signoff/catkin_sky130.toml loading --corner CORNER, schematic of the comparators that it sizes, 2026-12-21), with comparators in reset. Until the converter is laid out both sides carry the same load, so the behavioural loop takes two equal totals.
+Every load of a top plate that is not a MIM is split into its load to ground Cg and its coupling Cc to the other plate, per side. Both plates float once sampling ends, so a step on one plate moves the other through Cc. A differential step then sees Cg + 2 Cc and a common-mode step Cg alone, which is why the full-scale bound takes Cp,fixed = Cg + 2 Cc. The comparators' figures come from designs/sky130/comparator_schematic.toml (signoff sim signoff/catkin_sky130.toml loading --corner CORNER, schematic of the comparators that it sizes, 2026-12-21), with comparators in reset. The open sampling switch's figure is its drain load as the netlist draws it, 1 fingers and the kit's own diffusion areas, from the switch's drain table with the plate at the input's common mode. Until the converter is laid out both sides carry the same load, so the behavioural loop takes two equal totals.
 
 | Corner | Comparators, Cg (fF) | Comparators, Cc (fF) | Sampling switch, Cg (fF) | Calibration switch, Cg (fF) | Calibration switch, Cc (fF) | Wiring allowance, Cg (fF) | Wiring allowance, Cc (fF) | Cg (fF) | Cc (fF) | Cp,fixed (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13.87 | 0.77 | 1.24 | 3.67 | 0.00 | 5.0 | 1.0 | 23.77 | 1.77 | 27.30 |
-| ss_hot | 13.62 | 0.70 | 1.21 | 3.92 | 0.00 | 5.0 | 1.0 | 23.73 | 1.70 | 27.13 |
-| ff_cold | 14.18 | 0.83 | 1.28 | 3.45 | 0.00 | 5.0 | 1.0 | 23.89 | 1.83 | 27.56 |
-| ss_cold | 13.65 | 0.70 | 1.21 | 3.93 | 0.00 | 5.0 | 1.0 | 23.77 | 1.70 | 27.17 |
+| tt | 13.87 | 0.77 | 1.23 | 3.67 | 0.00 | 5.0 | 1.0 | 23.77 | 1.77 | 27.30 |
+| ss_hot | 13.62 | 0.70 | 1.20 | 3.92 | 0.00 | 5.0 | 1.0 | 23.72 | 1.70 | 27.13 |
+| ff_cold | 14.18 | 0.83 | 1.27 | 3.45 | 0.00 | 5.0 | 1.0 | 23.89 | 1.83 | 27.55 |
+| ss_cold | 13.65 | 0.70 | 1.20 | 3.93 | 0.00 | 5.0 | 1.0 | 23.77 | 1.70 | 27.17 |
 
 With comparator 5 fired and the others in reset, as the vcm testbench steps it at tt, the 8 Cu capacitor moves the plates apart by 545.35 mV, 8 Cu VDD / (Cg + 2 Cc).
 
@@ -31,14 +31,14 @@ With comparator 5 fired and the others in reset, as the vcm testbench steps it a
 
 The bootstrapped switch is sky130_fd_pr__nfet_g5v0d10v5 with W = 3.9 um in 1 fingers and L = 0.5 um. Its gate rides VDD above the input, so the tables give its triode conductance at VGS = VDD, VDS = 25 mV and VSB at the input. The tables are drawn at W = 1 um, where the narrow-width loss is largest, so the resistance of wider fingers errs a few percent high. At ss_hot its largest on-resistance over the input range is 2946 ohm. The total capacitance must settle to 0.25 LSB, 5.55 time constants, in the 1750 ps left of a 2000 ps pulse after the 250 ps that the gate circuit is drawn to rise in. The unit and the width are solved together, because the switch's off capacitance adds to Cp,fixed.
 
-The gate circuit scales from the kit's drawn reference of 3.7 um by 1.054. Its boost MIM of 541 fF at tt leaves the gate at the overdrive below after charge sharing with the load, at the top of the input range. The rise is the drawn cell's on the switch testbench, and the settling is the later of the rise plus the RC settling and the right unit's return to vrefm plus ln 4 time constants.
+The gate circuit scales from the kit's drawn reference of 3.7 um by 1.054. Its boost MIM of 720 fF at tt leaves the gate at the overdrive below after charge sharing with the load, at the top of the input range. The rise is the drawn cell's on the switch testbench, and the settling is the later of the rise plus the RC settling and the right unit's return to vrefm plus ln 4 time constants.
 
 | Corner | Gate load (fF) | Overdrive (VDD) | Rise (ps) | Settled (ps) |
 |---|---|---|---|---|
-| tt | 34.5 | 0.940 | 416 | 1045 |
-| ss_hot | 33.9 | 0.947 | 642 | 2055 |
-| ff_cold | 35.2 | 0.931 | 277 | 572 |
-| ss_cold | 34.0 | 0.947 | 805 | 7662 |
+| tt | 34.5 | 0.954 | 416 | 1045 |
+| ss_hot | 33.9 | 0.960 | 642 | 2055 |
+| ff_cold | 35.2 | 0.947 | 277 | 572 |
+| ss_cold | 34.0 | 0.960 | 805 | 7662 |
 
 The calibration switch is a transmission gate of an NMOS of 4.4 um and a PMOS of 8.8 um at L = 0.15 um, sized for 2700 ohm at tt with the plates at comparator 5's floor, where the pedestal and the lift leave them.
 
@@ -50,7 +50,7 @@ No makeup MIM fits: at the binding corner the fixed load alone fills the room th
 |---|---|---|---|
 | tt | 1.8 | 2.254 | 2.000 |
 | ss_hot | 1.62 | 2.224 | 1.800 |
-| ff_cold | 1.98 | 2.200 | 2.200 |
+| ff_cold | 1.98 | 2.201 | 2.200 |
 
 ## Common mode
 
@@ -58,23 +58,23 @@ Sampling is on [0, 0, 0, 1, 1/2]. Then the 8, 4 and 2 Cu of the lower side switc
 
 A firing comparator draws its input pair's whole gate-charge change from each top plate, integrated from the tables' cgg, cgs and cgd at that cycle's Vcm and scaled with the pair's width. The fired pair's larger input capacitance then joins the node. Each Vcm is read at the rising edge of that comparator's clock, before its own kick.
 
-The inputs sit at 1.17 V, the highest common mode whose full-scale swing stays under the supply at every corner. When the switch opens, its gate charge lands on the top plates as step zero: half the channel's inversion charge from the tables' cgg at VGS = VDD and VSB at the input, and the overlap charge from the moment it turns off, on each plate's whole capacitance. Comparator 5's floor is its threshold at ss, -40 C and 1.62 V plus 0.15 V of overdrive, 1.00 V (c5's pair has VT = 0.842 V at ss, -40 C, 1.62 V). The pedestal leaves the plates above that floor, so no lift MIM is drawn. The pedestal's slope on the input, -14.4 mV/V in the model at the corner where it is least steep, shrinks the sampled difference and so widens the full scale at the inputs. The full-scale bound takes no relief from it, because the model's overlap term below the input's level puts the slope about twice as steep as ngspice does on the switch alone.
+The inputs sit at 1.17 V, the highest common mode whose full-scale swing stays under the supply at every corner. When the switch opens, its gate charge lands on the top plates as step zero: half the channel's inversion charge from the tables' cgg up to the drawn gate's steady overdrive over the input (kit file) and VSB at the input, and the overlap charge from the moment it turns off, on each plate's whole capacitance. Comparator 5's floor is its threshold at ss, -40 C and 1.62 V plus 0.15 V of overdrive, 1.00 V (c5's pair has VT = 0.842 V at ss, -40 C, 1.62 V). The pedestal leaves the plates above that floor, so no lift MIM is drawn. The pedestal's slope on the input, -14.3 mV/V in the model at the corner where it is least steep, shrinks the sampled difference and so widens the full scale at the inputs. The full-scale bound takes no relief from it, because the model's overlap term below the input's level puts the slope about twice as steep as ngspice does on the switch alone.
 
 | Corner | Pedestal (mV) | Lift (mV) | Plates after sampling (V) |
 |---|---|---|---|
-| tt | -61.2 | 0.0 | 1.109 |
-| ss_hot | -46.6 | 0.0 | 1.123 |
-| ff_cold | -79.7 | 0.0 | 1.090 |
-| ss_cold | -45.9 | 0.0 | 1.124 |
+| tt | -59.6 | 0.0 | 1.110 |
+| ss_hot | -45.4 | 0.0 | 1.125 |
+| ff_cold | -77.3 | 0.0 | 1.093 |
+| ss_cold | -44.8 | 0.0 | 1.125 |
 
 | Cycle | Comparator | Vcm at tt (mV) | Vcm at ss_hot (mV) | Vcm at ff_cold (mV) | Vcm at ss_cold (mV) | Kick at tt (mV) |
 |---|---|---|---|---|---|---|
-| 1 | c5 | 1108.8 | 1123.4 | 1090.3 | 1124.1 | -43.9 |
-| 2 | c4 | 1349.7 | 1368.9 | 1314.5 | 1372.8 | -43.9 |
-| 3 | c3 | 1443.2 | 1469.3 | 1395.0 | 1475.6 | -46.3 |
-| 4 | c2 | 1463.2 | 1497.3 | 1404.2 | 1505.7 | -45.5 |
-| 5 | c1 | 1385.7 | 1427.2 | 1320.3 | 1437.6 | -40.9 |
-| 6 | c0 | 1329.3 | 1377.1 | 1258.4 | 1389.2 | -37.5 |
+| 1 | c5 | 1110.4 | 1124.6 | 1092.7 | 1125.2 | -44.0 |
+| 2 | c4 | 1351.3 | 1370.0 | 1316.7 | 1373.9 | -44.0 |
+| 3 | c3 | 1444.7 | 1470.4 | 1397.1 | 1476.6 | -46.3 |
+| 4 | c2 | 1464.7 | 1498.4 | 1406.2 | 1506.6 | -45.5 |
+| 5 | c1 | 1387.1 | 1428.3 | 1322.3 | 1438.5 | -41.0 |
+| 6 | c0 | 1330.6 | 1378.1 | 1260.2 | 1390.2 | -37.6 |
 
 ## Comparators
 
@@ -82,12 +82,12 @@ Each comparator is sized at its cycle's Vcm at tt less its own kick. Where a com
 
 | Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset model | Largest part | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| c5 | 1064.8 | 4 | 1.25 | sensitivities | pair threshold | 12.24 | 47.9 | 1.31 | 241 | 367 | 567 |
-| c4 | 1305.8 | 3.2 | 0.75 | sensitivities | pair threshold | 14.89 | 58.1 | 1.32 | 192 | 310 | 521 |
-| c3 | 1396.9 | 3.2 | 0.75 | sensitivities | pair threshold | 16.10 | 67.3 | 1.42 | 184 | 301 | 522 |
-| c2 | 1417.8 | 3.2 | 0.75 | sensitivities | pair threshold | 16.43 | 69.4 | 1.44 | 182 | 300 | 522 |
-| c1 | 1344.8 | 3.2 | 0.75 | sensitivities | pair threshold | 15.35 | 62.0 | 1.37 | 188 | 306 | 521 |
-| c0 | 1291.8 | 3.2 | 0.75 | sensitivities | pair threshold | 14.73 | 56.7 | 1.30 | 193 | 312 | 522 |
+| c5 | 1066.4 | 4 | 1.25 | sensitivities | pair threshold | 12.25 | 48.1 | 1.31 | 241 | 367 | 566 |
+| c4 | 1307.3 | 3.2 | 0.75 | sensitivities | pair threshold | 14.90 | 58.2 | 1.32 | 192 | 310 | 521 |
+| c3 | 1398.4 | 3.2 | 0.75 | sensitivities | pair threshold | 16.11 | 67.4 | 1.42 | 183 | 301 | 522 |
+| c2 | 1419.2 | 3.2 | 0.75 | sensitivities | pair threshold | 16.44 | 69.6 | 1.44 | 182 | 300 | 522 |
+| c1 | 1346.1 | 3.2 | 0.75 | sensitivities | pair threshold | 15.36 | 62.1 | 1.37 | 188 | 306 | 521 |
+| c0 | 1293.1 | 3.2 | 0.75 | sensitivities | pair threshold | 14.74 | 56.8 | 1.30 | 193 | 312 | 522 |
 
 c0 binds: its trim covers its three sigmas least.
 
@@ -95,12 +95,12 @@ The predicted sigma at tt is held against 300 mismatch samples (make mc: signoff
 
 | Comparator | Predicted sigma (mV) | Monte Carlo sigma (mV) | Predicted over Monte Carlo |
 |---|---|---|---|
-| c5 | 12.24 | 11.43 | 1.071 |
-| c4 | 14.89 | 15.23 | 0.978 |
-| c3 | 16.10 | 17.56 | 0.917 |
-| c2 | 16.43 | 18.61 | 0.883 |
-| c1 | 15.35 | 16.26 | 0.944 |
-| c0 | 14.73 | 14.76 | 0.998 |
+| c5 | 12.25 | 11.43 | 1.072 |
+| c4 | 14.90 | 15.23 | 0.978 |
+| c3 | 16.11 | 17.56 | 0.917 |
+| c2 | 16.44 | 18.61 | 0.883 |
+| c1 | 15.36 | 16.26 | 0.945 |
+| c0 | 14.74 | 14.76 | 0.999 |
 
 Every comparator lies within the aim of 15%.
 
@@ -175,7 +175,7 @@ Each OR gate precharges its dynamic node while clkse is low and pulls it down th
 | Mode | vb current (uA) | VB at tt (V) |VB at ss_hot (V) |VB at ff_cold (V) |VB at ss_cold (V) |
 |---|---|---|---|---|---|
 | normal | 20 | 1.014 |1.059 |0.972 |1.034 |
-| calibration | 0.4553 | 0.618 |0.602 |0.648 |0.692 |
+| calibration | 0.4624 | 0.619 |0.603 |0.649 |0.692 |
 
 | Mode | Corner | t_OR b5 (ps) |t_OR b4 (ps) |t_OR b3 (ps) |t_OR b2 (ps) |t_OR b1 (ps) |
 |---|---|---|---|---|---|---|
@@ -183,10 +183,10 @@ Each OR gate precharges its dynamic node while clkse is low and pulls it down th
 | normal | ss_hot | 302 |239 |179 |174 |174 |
 | normal | ff_cold | 282 |214 |149 |144 |144 |
 | normal | ss_cold | 366 |284 |206 |201 |201 |
-| calibration | tt | 6385 |3859 |1659 |1508 |1508 |
-| calibration | ss_hot | 5749 |3478 |1499 |1363 |1363 |
-| calibration | ff_cold | 6948 |4209 |1823 |1659 |1659 |
-| calibration | ss_cold | 6824 |4301 |2073 |1918 |1918 |
+| calibration | tt | 6292 |3804 |1636 |1487 |1487 |
+| calibration | ss_hot | 5666 |3429 |1479 |1345 |1345 |
+| calibration | ff_cold | 6848 |4149 |1798 |1636 |1636 |
+| calibration | ss_cold | 6730 |4244 |2047 |1895 |1895 |
 
 The clock's edge is 143 ps at ss_hot, from 10% to 90%, and the OR gates' reset path from clkse falling to the clock at half supply is 85 ps there. The bit whose OR delay leaves the least over its settling is b3 at tt (49 ps), b3 at ss_hot (30 ps), b3 at ff_cold (69 ps), b3 at ss_cold (50 ps).
 
@@ -194,10 +194,10 @@ In calibration mode each conversion must also end within the calibration period:
 
 | Corner | Calibration switch (ohm) | Time constant (ps) | Bound (ps) | Shortest OR delay (ps) | Conversion (ps) |
 |---|---|---|---|---|---|
-| tt | 1562 | 57 | 456 | 1508 | 18099 |
-| ss_hot | 1351 | 58 | 468 | 1363 | 18091 |
-| ff_cold | 1660 | 51 | 412 | 1659 | 18747 |
-| ss_cold | 3470 | 150 | 1201 | 1918 | 23720 |
+| tt | 1550 | 57 | 453 | 1487 | 17884 |
+| ss_hot | 1346 | 58 | 466 | 1345 | 17901 |
+| ff_cold | 1661 | 51 | 412 | 1636 | 18514 |
+| ss_cold | 3430 | 148 | 1187 | 1895 | 23483 |
 
 Each comparator output drives its OR gate's input device, its DAC buffer's NAND and a d buffer (catkin_dbuf, 0.42/0.84 um then 1.7/3.4 um for 20 fF). Comparator 0 drives the ready NOR and a d buffer. From the tables at tt that is 4.40, 4.40, 4.40, 4.40, 4.40, 2.20 fF on each output of c5 to c0, and every comparator testbench that loads the outputs takes the largest, 4.40 fF.
 
@@ -224,16 +224,16 @@ The six cycles have 8421 ps here. The longest conversion puts the near-zero resi
 
 | Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 1123.4 | 31.25 | 234 | 252 | 104 | 303 | 537 | 867 |
-| c4 | 1368.9 | 31.25 | 197 | 197 | 86 | 239 | 436 | 968 |
-| c3 | 1469.3 | 31.25 | 190 | 149 | 67 | 179 | 368 | 1035 |
-| c2 | 1497.3 | 31.25 | 189 | 123 | 95 | 174 | 363 | 1041 |
-| c1 | 1427.2 | 31.25 | 192 | 110 | 82 | 174 | 366 | 1037 |
-| c0 | 1377.1 | 1.00 | 303 | 0 | 0 | 0 | 303 | 1100 |
+| c5 | 1124.6 | 31.25 | 234 | 252 | 104 | 303 | 536 | 867 |
+| c4 | 1370.0 | 31.25 | 197 | 197 | 86 | 239 | 436 | 968 |
+| c3 | 1470.4 | 31.25 | 190 | 149 | 67 | 179 | 368 | 1035 |
+| c2 | 1498.4 | 31.25 | 189 | 123 | 95 | 174 | 363 | 1041 |
+| c1 | 1428.3 | 31.25 | 192 | 110 | 82 | 174 | 366 | 1037 |
+| c0 | 1378.1 | 1.00 | 303 | 0 | 0 | 0 | 303 | 1101 |
 
-The six cycles take 2373 ps, so the slack is 6048 ps, which is positive. c5 has the least slack on its sixth of the time.
+The six cycles take 2372 ps, so the slack is 6049 ps, which is positive. c5 has the least slack on its sixth of the time.
 Every DAC step settles within its sixth of the time less its decision.
-With the regeneration time constant of c0 the slack leaves 9.45e-79 conversions a second undecided at 80 MS/s, 1.18e-86 of all conversions.
+With the regeneration time constant of c0 the slack leaves 9.21e-79 conversions a second undecided at 80 MS/s, 1.15e-86 of all conversions.
 
 In the 2331 ps sampling pulse of the clock generator the switch settles in 2055 ps, and the comparators' reset window after the OR gates' reset path is 2246 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
 
@@ -243,16 +243,16 @@ The six cycles have 8454 ps here. The longest conversion puts the near-zero resi
 
 | Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 1124.1 | 31.25 | 291 | 258 | 89 | 367 | 658 | 751 |
-| c4 | 1372.8 | 31.25 | 276 | 204 | 75 | 284 | 559 | 850 |
-| c3 | 1475.6 | 31.25 | 278 | 156 | 61 | 207 | 485 | 924 |
-| c2 | 1505.7 | 31.25 | 279 | 128 | 106 | 201 | 480 | 929 |
-| c1 | 1437.6 | 31.25 | 277 | 110 | 87 | 201 | 478 | 931 |
-| c0 | 1389.2 | 1.00 | 521 | 0 | 0 | 0 | 521 | 888 |
+| c5 | 1125.2 | 31.25 | 291 | 258 | 89 | 367 | 657 | 752 |
+| c4 | 1373.9 | 31.25 | 276 | 204 | 75 | 284 | 559 | 850 |
+| c3 | 1476.6 | 31.25 | 278 | 156 | 61 | 207 | 485 | 924 |
+| c2 | 1506.6 | 31.25 | 279 | 128 | 106 | 201 | 480 | 929 |
+| c1 | 1438.5 | 31.25 | 277 | 110 | 87 | 201 | 478 | 931 |
+| c0 | 1390.2 | 1.00 | 521 | 0 | 0 | 0 | 521 | 888 |
 
-The six cycles take 3182 ps, so the slack is 5272 ps, which is positive. c5 has the least slack on its sixth of the time.
+The six cycles take 3181 ps, so the slack is 5273 ps, which is positive. c5 has the least slack on its sixth of the time.
 Every DAC step settles within its sixth of the time less its decision.
-With the regeneration time constant of c0 the slack leaves 2.12e-26 conversions a second undecided at 80 MS/s, 2.65e-34 of all conversions.
+With the regeneration time constant of c0 the slack leaves 2.12e-26 conversions a second undecided at 80 MS/s, 2.64e-34 of all conversions.
 
 In the 2334 ps sampling pulse of the clock generator the switch settles in 7662 ps, and the comparators' reset window after the OR gates' reset path is 2223 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
 
@@ -262,10 +262,10 @@ Each way out of the pedestal was sized and timed in the model: no lift, with com
 
 | Trial | Comparator 5 at the crossing (V) | Cu (fF) | Switch W (um) | Lift (fF) | ss_hot (ps) | Crossing (ps) |
 |---|---|---|---|---|---|---|
-| design point | 1.124 | 2.856 | 3.9 | 0.00 | 2373 | 3182 |
-| lifted to 1.10 V | 1.123 | 2.738 | 3.8 | 0.00 | 2360 | 3163 |
-| lifted to 1.20 V | 1.200 | 2.904 | 4 | 3.12 | 2342 | 3186 |
-| pairs and inverters twice as wide | 1.125 | 4.440 | 5.9 | 0.00 | 2301 | 3149 |
+| design point | 1.125 | 2.856 | 3.9 | 0.00 | 2372 | 3181 |
+| lifted to 1.10 V | 1.124 | 2.738 | 3.8 | 0.00 | 2359 | 3162 |
+| lifted to 1.20 V | 1.200 | 2.904 | 4 | 3.08 | 2342 | 3186 |
+| pairs and inverters twice as wide | 1.126 | 4.440 | 5.9 | 0.00 | 2301 | 3149 |
 
 The trials that finish within the time at both corners: design point, lifted to 1.10 V, lifted to 1.20 V, pairs and inverters twice as wide.
 
