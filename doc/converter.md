@@ -44,7 +44,7 @@ The vcm testbench checks the split. With comparator 5 fired and the others in re
 
 benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, checks the trajectory on SG13G2 from the sampling on. The two drawn catkin_bootstrap cells sample an input of +21.5 LSB at the inputs' common mode, 0.76 V, through 50 ohm a side, for seven periods, so that each boost MIM reaches its steady charge; the seventh phase is held. Both DACs are drawn from the PDK's cap_cmim at the design point's size, the lift MIMs rise 500 ps after the switches open, the drawn catkin_calsw sits off between the plates, the wiring allowance adds 5 fF a plate to ground and 1 fF between them, and the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 are clocked 1 ns apart from 1 ns after the switches open. Ideal sources drive the bottom plates through the switching sequence. The testbench prints the common mode just before each comparator's clock edge, and also before the lift (sampled_mv) and each gate's steady overdrive. The stretch rows vcm_CORNER_c5 to vcm_CORNER_c0 read it at tt, ss_hot and ff_cold, and the goals vcm_error_CORNER_cN hold each on its schematic item within 20 mV of the prediction.
 
-The predictions are those of designs/sg13g2/report.md (Common mode). The simulated figures come from the signoff run of catkin_sg13g2 on the tree of the commit that took the switch's drain table and the gate's steady overdrive into the sizer, 2026-12-22.
+The predictions are those of designs/sg13g2/report.md (Common mode). The simulated figures come from the signoff run in the clean-clone CI of commit 236a0e1, 2026-12-22, on the six R and C extracted comparators and the schematics of the other cells.
 
 | Cycle | tt, predicted (mV) | tt, ngspice (mV) | ss_hot, predicted (mV) | ss_hot, ngspice (mV) | ff_cold, predicted (mV) | ff_cold, ngspice (mV) |
 |---|---|---|---|---|---|---|

@@ -32,12 +32,14 @@ Each OR gate precharges its dynamic node through a PMOS while clkse is low, so t
 
 Every starving device copies the one replica in catkin_or_bias, which the current into the vb pin biases. The delays therefore follow that current and not a gate voltage near threshold, which would carry 35 times more current at ff_cold than at ss and -40 C (design review R21). You set the current for each mode.
 
-| Mode | vb current, SG13G2 | vb current, SKY130 |
-|---|---|---|
-| normal | 20 uA | 20 uA |
-| calibration | 0.1045 uA | 0.37 uA |
+| Mode | vb current, SG13G2 | vb current, SKY130 | Clock, SG13G2 | Clock, SKY130 |
+|---|---|---|---|---|
+| normal | 20 uA | 20 uA | the rate | the rate |
+| calibration | 0.03812 uA | 0.4624 uA | 1/32 of the rate | 1/8 of the rate |
 
-The starving device of each gate is the widest whose delay covers its bit's settling with 20% to spare at ss_hot and at the slow-cold crossing. In calibration the sizer lowers the current until every OR delay at every corner is at least eight time constants of the calibration switch on the two plates, with three sigmas of the starving device's current spread against the replica. Each calibration conversion must then end within the calibration period of eight sampling periods. On SG13G2 the shortest calibration OR delay is 2.84 ns at ss_hot against a bound of 1.98 ns, and the longest conversion takes 36.9 ns of the 40 ns, at ss, -40 C and 1.08 V (designs/sg13g2/report.md, OR gates).
+The calibration figures are those of designs/KIT/report.md (OR gates) at this design point; the sizer chooses them again whenever it sizes.
+
+The starving device of each gate is the widest whose delay covers its bit's settling with 20% to spare at ss_hot and at the slow-cold crossing. In calibration the sizer lowers the current until every OR delay at every corner is at least eight time constants of the calibration switch on the two plates, with three sigmas of the starving device's current spread against the replica. Each calibration conversion must then end within the calibration period, the sampling period times the calibration divider, the least power of two from 8 that holds every conversion with a tenth to spare (designs/KIT/report.md, OR gates).
 
 The starving device sits below the inputs with its source on vss. A trial drawing put it on the dynamic node, where the node shares no charge with the node below it, but its gate-drain capacitance then swung the shared vb line each time a gate fired, and the OR delays grew from 324 to 650 ps over the five bits of a conversion (`signoff sim signoff/catkin_sg13g2.toml dac --corner tt` on that drawing, not kept).
 
@@ -58,52 +60,52 @@ A quarter LSB is that of the specification's full scale, scaled with the supply 
 
 ## Results
 
-The figures come from `signoff run signoff/catkin_sg13g2.toml` and `signoff run signoff/catkin_sky130.toml` in the clean-clone CI run of commit 28fcb56, 2026-12-21, with the six comparators R and C extracted on SG13G2 and every cell at schematic level on SKY130. The sizer's figures are those of designs/KIT/report.md.
+The figures come from `signoff run signoff/catkin_sg13g2.toml` and `signoff run signoff/catkin_sky130.toml` in the clean-clone CI run of commit 236a0e1, 2026-12-22, with the six comparators R and C extracted on SG13G2 and every cell at schematic level on SKY130. The sizer's figures are those of designs/KIT/report.md.
 
 ### Settling on SG13G2
 
 | Bit | tt, sizer (ps) | tt, testbench (ps) | ss_hot, sizer (ps) | ss_hot, testbench (ps) | ff_cold, sizer (ps) | ff_cold, testbench (ps) |
 |---|---|---|---|---|---|---|
-| b5 | 179.9 | 183.7 | 281.9 | 277.3 | 116.9 | 128.4 |
-| b4 | 139.6 | 133.2 | 219.7 | 207.7 | 90.7 | 88.8 |
-| b3 | 105.3 | 95.3 | 166.2 | 149.9 | 68.5 | 65.3 |
-| b2 | 97.0 | 111.3 | 153.3 | 179.0 | 64.8 | 64.9 |
-| b1 | 103.2 | 101.3 | 160.9 | 157.9 | 70.6 | 70.8 |
+| b5 | 198.7 | 200.4 | 311.7 | 306.5 | 128.9 | 134.5 |
+| b4 | 152.5 | 143.8 | 240.1 | 224.5 | 99.2 | 95.6 |
+| b3 | 113.2 | 100.9 | 178.3 | 158.7 | 74.0 | 69.3 |
+| b2 | 102.3 | 115.5 | 162.5 | 187.5 | 68.0 | 67.0 |
+| b1 | 116.4 | 110.4 | 181.2 | 172.4 | 79.4 | 77.1 |
 
-The testbench lies within 0.90 to 1.17 times the sizer at tt and ss_hot, where the goals settling_ratio_tt_b5 to b1 and settling_ratio_ss_hot_b5 to b1 hold it within 30%. tests/test_dac.py holds bit 5 at ss_hot to a hand calculation of the saturated charge and the triode tail (0.78 of the sizer) and to an ngspice run of its drawn driver alone. The on-resistance alone, times the node and ln 64, gives 96 ps against the sizer's 167 ps after the buffer, because the driver carries its saturation current over most of the swing, so that test is listed as a miss.
+The testbench lies within 0.89 to 1.15 times the sizer at tt and ss_hot, where the goals settling_ratio_tt_b5 to b1 and settling_ratio_ss_hot_b5 to b1 hold it within 30%. tests/test_dac.py holds bit 5 at ss_hot to a hand calculation of the saturated charge and the triode tail and to an ngspice run of its drawn driver alone. The on-resistance alone, times the node and ln 64, falls well short of the sizer's settling after the buffer, because the driver carries its saturation current over most of the swing, so that test is listed as a miss.
 
 ### OR delays on SG13G2
 
 | Bit | tt, sizer (ps) | tt, testbench (ps) | ss_hot, sizer (ps) | ss_hot, testbench (ps) | ff_cold, sizer (ps) | ff_cold, testbench (ps) | Least over settling, testbench (ps) |
 |---|---|---|---|---|---|---|---|
-| b5 | 266.8 | 333.6 | 342.5 | 438.4 | 211.8 | 290.2 | 149.9 |
-| b4 | 196.7 | 246.1 | 265.2 | 360.8 | 149.3 | 190.5 | 101.7 |
-| b3 | 171.0 | 224.2 | 237.2 | 337.8 | 126.1 | 161.7 | 96.4 |
-| b2 | 171.0 | 224.3 | 237.2 | 337.8 | 126.1 | 161.8 | 96.9 |
-| b1 | 171.0 | 224.3 | 237.2 | 337.9 | 126.1 | 161.8 | 91.0 |
+| b5 | 299.7 | 381.8 | 378.7 | 480.9 | 240.7 | 340.4 | 174.4 |
+| b4 | 218.8 | 270.1 | 289.6 | 383.3 | 169.1 | 220.2 | 124.6 |
+| b3 | 171.0 | 224.3 | 237.2 | 337.9 | 126.1 | 161.7 | 92.4 |
+| b2 | 171.0 | 224.4 | 237.2 | 337.9 | 126.1 | 161.8 | 94.8 |
+| b1 | 171.0 | 224.4 | 237.2 | 338.0 | 126.1 | 161.8 | 84.7 |
 
-Every OR delay lies above its bit's settling at every corner, and the goals or_over_settling_b5 to b1 hold the least of the three corners above zero. The sizer's OR delays run 20 to 24% short at tt and 22 to 30% short at ss_hot, so the drawn gates wait longer than the budget says (design review R29). Bits 3 to 1 sit at the widest starving device, where the three inverters set the delay.
+Every OR delay lies above its bit's settling at every corner, and the goals or_over_settling_b5 to b1 hold the least of the three corners above zero. The sizer's OR delays run 19 to 24% short at tt and 21 to 30% short at ss_hot, so the drawn gates wait longer than the budget says (design review R29). Bits 3 to 1 sit at the widest starving device, where the three inverters set the delay.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| next clock's edge, 10% to 90% | 48.6 to 49.5 ps | 72.6 to 73.3 ps | 33.7 to 35.1 ps |
-| reset path, clkse to the next clock | 61.4 ps | 96.4 ps | 40.0 ps |
-| load of one comparator output | 8.22 to 8.23 fF | 7.79 to 7.80 fF | 8.68 to 8.69 fF |
+| next clock's edge, 10% to 90% | 48.0 to 49.4 ps | 71.7 to 72.6 ps | 33.3 to 35.4 ps |
+| reset path, clkse to the next clock | 61.4 ps | 96.4 to 96.5 ps | 40.0 ps |
+| load of one comparator output | 8.20 to 8.23 fF | 7.77 to 7.80 fF | 8.65 to 8.69 fF |
 
-The sizer takes 8.13 fF of load from the tables at tt. The reset path leaves 704 ps of the 800 ps pulse at ss_hot for the comparators' reset, against the 700 ps that comparator 5 needs.
+The sizer takes 8.13 fF of load from the tables at tt.
 
 ### Timing at ss_hot and at the crossing
 
-The sizer's budget puts the worst conversion at ss_hot at 3212 ps of the 3800 ps for six cycles, and at ss, -40 C and 1.08 V at 4160 ps, 360 ps over (designs/sg13g2/report.md, Timing). Every DAC step settles within its sixth of the time less its decision at ss_hot, and at the crossing all but bit 5's, whose decision there takes 448 ps. With the testbench's OR delays in place of the sizer's, the five waits at ss_hot take 1813 ps, and the conversion 3706 ps with the model's decisions. The decision testbench runs 1.05 to 1.22 times the model (doc/comparator.md, Decision times), and with that the conversion at ss_hot comes to about 4050 ps, over the time. The converter's settling testbench judges it (``catkin_sg13g2:spec:settling``), and the clock generator sets the margin and the pulse that close or open it (design review R12, R16).
+The sizer's budget puts the worst conversion at ss_hot at 3405 ps of the 2710 ps that the six cycles have, 695 ps over, and at ss, -40 C and 1.08 V at 4453 ps of 2715 ps, 1738 ps over (designs/sg13g2/report.md, Timing). The converter's settling testbench judges it (``catkin_sg13g2:spec:settling``), and the miss is listed (``misses:sg13g2:timing_ss_hot``).
 
 ### SKY130
 
 | Bit | Settling at ss_hot, sizer (ps) | testbench (ps) | OR delay at ss_hot, sizer (ps) | testbench (ps) | Least over settling, testbench (ps) |
 |---|---|---|---|---|---|
-| b5 | 241.6 | 228.7 | 290.6 | 364.5 | 135.8 |
-| b4 | 190.1 | 174.2 | 228.8 | 301.3 | 112.2 |
-| b3 | 143.5 | 123.9 | 174.1 | 263.6 | 86.0 |
-| b2 | 121.0 | 153.5 | 174.1 | 263.6 | 88.0 |
-| b1 | 108.2 | 113.7 | 174.1 | 263.6 | 94.4 |
+| b5 | 252.0 | 235.8 | 302.5 | 379.3 | 143.5 |
+| b4 | 197.2 | 178.9 | 239.2 | 310.1 | 120.6 |
+| b3 | 148.6 | 126.6 | 178.6 | 266.1 | 87.3 |
+| b2 | 122.6 | 156.5 | 174.1 | 263.6 | 87.8 |
+| b1 | 109.9 | 114.7 | 174.1 | 263.6 | 93.8 |
 
-The goals or_over_settling_b5 to b1 of signoff/catkin_sky130.toml hold every OR delay above its settling at every corner on the schematic. The six cycles have 9500 ps at 80 MS/s, so the OR delays that the three inverters set leave SKY130 far inside its time.
+The goals or_over_settling_b5 to b1 of signoff/catkin_sky130.toml hold every OR delay above its settling at every corner on the schematic. At ss_hot the sizer's six cycles take 2372 ps of the 8421 ps that they have at 80 MS/s, and at ss, -40 C and 1.62 V 3181 ps of 8454 ps (designs/sky130/report.md, Timing), so the OR delays that the three inverters set leave SKY130 far inside its time.

@@ -63,24 +63,24 @@ The switch testbench drives clks from an ideal source with the clock generator's
 
 ## Results
 
-The figures below come from the signoff runs in the clean-clone CI of commit a220a40 (2026-12-21), which ran the switch testbench at tt, ss_hot and ff_cold and the clock testbench at ss_hot, on the schematics. The SFDR figures come from the CI of commit 89c20bc, whose record waits five periods before its first sample. SG13G2 meets the row switch_sfdr at its three corners only because the clock generator stretches the pulse for the slow gate.
+The figures below come from the signoff runs in the clean-clone CI of commit 236a0e1 (2026-12-22), which ran the switch testbench at tt, ss_hot and ff_cold and the clock testbench at ss_hot, on the schematics. The switch testbench reads the on-resistance, the overdrive, the rise and the closing in its second sampling phase after start, before the boost MIM has its full charge; at ss the lower input's boost needs up to about ten periods to charge. The SFDR comes from its record, which waits five periods before its first sample. SG13G2 meets the row switch_sfdr at its three corners only because the clock generator stretches the pulse for the slow gate.
 
 | Kit, corner | On-resistance, worst (ohm) | Overdrive, least (VDD) | Rise, worst (ps) | Closing, worst (ps) | Pedestal slope (mV/V) | SFDR (dB) |
 |---|---|---|---|---|---|---|
-| SG13G2 tt | 236 | 0.859 | 395 | 226 | -48.3 | 63.3 |
-| SG13G2 ss_hot | 2851 | 0.805 | 601 | 352 | -60.0 | 55.0 |
-| SG13G2 ff_cold | 95 | 0.920 | 350 | 157 | -64.2 | 60.1 |
-| SKY130 tt | 1729 | 0.923 | 416 | 583 | -18.3 | 58.8 |
-| SKY130 ss_hot | 3357 | 0.928 | 642 | 910 | -16.3 | 52.9 |
-| SKY130 ff_cold | 958 | 0.915 | 277 | 387 | -19.8 | no figure: ngspice stops at 43.75 ns |
+| SG13G2 tt | 266 | 0.852 | 417 | 226 | -70.6 | 63.4 |
+| SG13G2 ss_hot | 4112 | 0.790 | 606 | 354 | -68.4 | 55.1 |
+| SG13G2 ff_cold | 111 | 0.934 | 350 | 155 | -63.8 | 59.5 |
+| SKY130 tt | 1635 | 0.941 | 416 | 587 | -19.3 | 58.7 |
+| SKY130 ss_hot | 3128 | 0.944 | 641 | 916 | -17.3 | 52.7 |
+| SKY130 ff_cold | 914 | 0.935 | 277 | 390 | -20.8 | no figure: ngspice stops at 43.75 ns |
 
-At ss_hot the SG13G2 gate sits only 0.805 VDD above the top of the range, where its thick-oxide devices are weak, so the switch's resistance there is about five times the sizer's 590 ohm and the plates do not settle fully in the pulse. Against this testbench's second sampling phase, before the boost MIM holds its steady charge, the sizer's pedestal lies 19 to 40 mV beyond the drawn SG13G2 switch's and within 15 mV of SKY130's (tests/test_bootstrap.py, on the figures of the CI run of b864291). At steady charge the vcm testbench's sampled common mode lies within 15 mV of the sizer's (doc/converter.md). Each miss is listed in signoff/pending.
+At ss_hot the SG13G2 gate sits only 0.790 VDD above the top of the range in that phase, where its thick-oxide devices are weak, so the switch's resistance there is about seven times the sizer's. Once the boost MIM holds its steady charge the gate stands 0.920 VDD above the input at ss_hot (the vcm testbench's overdrive_p and overdrive_n). Against this testbench's second sampling phase, before the boost MIM holds its steady charge, the sizer's pedestal lies 19 to 40 mV beyond the drawn SG13G2 switch's and within 15 mV of SKY130's (tests/test_bootstrap.py, on the figures of the CI run of b864291). At steady charge the vcm testbench's sampled common mode lies within 15 mV of the sizer's (doc/converter.md). Each miss is listed in signoff/pending.
 
 | Kit at ss_hot | Pulse (ps) | Gap (ps) | Comparator 5 starts (ps) | ready (ps) | d leads ready (ps) | OR reset path (ps) | Reset window (ps) | Calibration wait (ns) |
 |---|---|---|---|---|---|---|---|---|
-| SG13G2 | 1320 | 426 | 2238 | 301 | 77 | 138 | 1699 | 72.9 |
-| SKY130 | 2325 | 1141 | 3859 | 273 | 51 | 168 | 3230 | 6.2 |
+| SG13G2 | 1323 | 439 | 2232 | 301 | 77 | 137 | 1700 | 44.4 |
+| SKY130 | 2325 | 1141 | 3859 | 273 | 51 | 168 | 3230 | 6.1 |
 
-The SG13G2 ready delay is 301 ps on the testbench against the 201 ps that the sizer takes from the kit file, which was measured before the two lag inverters, and the calibration wait is about twice what the OR model gives. Both are listed in signoff/pending.
+The SG13G2 ready delay is 301 ps on the testbench against the 201 ps that the sizer takes from the kit file, which was measured before the two lag inverters, and the calibration wait is 44.4 ns against the 37.4 ns of the OR model's bit-5 delay at the calibration current at ss_hot (designs/sg13g2/report.md, OR gates). Both are listed in signoff/pending.
 
-The thin-oxide check holds every SG13G2 device within the kit's limits in every run but one term: the release device's drain-bulk junction reaches 1.797 V against 1.6 V in the first sampling phase after start, at tt with the top input, before the boost MIM has its charge. That term is a listed miss, and SKY130's check is a listed miss for want of limits in its model files.
+The thin-oxide check holds every SG13G2 device within the kit's limits in every run but one term: the release device's drain-bulk junction reaches 1.682 V against 1.6 V in the first sampling phase after start at tt, before the boost MIM has its charge, and 1.657 to 1.669 V in steady sampling at ss_hot with the top input and in the sine record, where the kick MIM holds the top device's gate below the bottom plate while the boost MIM's top plate stands high (CI run of 236a0e1). That term is a listed miss, and SKY130's check is a listed miss for want of limits in its model files.

@@ -52,6 +52,8 @@ No makeup MIM fits: at the binding corner the fixed load alone fills the room th
 | ss_hot | 1.08 | 1.350 | 1.260 |
 | ff_cold | 1.32 | 1.541 | 1.540 |
 
+The full scale here is that of the plates. It leaves out the drawn switch's sampling gain and the pedestal's slope, which widen the converter's full scale at its inputs.
+
 ## Common mode
 
 Sampling is on [0, 0, 0, 1, 1/2]. Then the 8, 4 and 2 Cu of the lower side switch from ground to VDD, the left Cu of the higher side from VDD to ground and the right Cu from VDD/2 to ground. Charge conservation on a top plate gives the step of that plate when the bottom plate of C_k moves by Delta_V_b, and the common mode moves by half of it: Delta_V_top = C_k*Delta_V_b/(C_k + C_p + C_rest).
@@ -187,6 +189,8 @@ Each OR gate precharges its dynamic node while clkse is low and pulls it down th
 | calibration | ss_hot | 37400 |17590 |6828 |6828 |6828 |
 | calibration | ff_cold | 48760 |23690 |10140 |10140 |10140 |
 | calibration | ss_cold | 42380 |20600 |8666 |8666 |8666 |
+
+These are the OR model's delays. In calibration mode the model leaves out the charge that the dynamic node shares with the node below the inputs at the input edge, so the drawn gates fire sooner than its calibration rows and the column Shortest OR delay below say.
 
 The clock's edge is 57 ps at ss_hot, from 10% to 90%, and the OR gates' reset path from clkse falling to the clock at half supply is 76 ps there. The bit whose OR delay leaves the least over its settling is b1 at tt (55 ps), b4 at ss_hot (50 ps), b1 at ff_cold (47 ps), b1 at ss_cold (63 ps).
 
