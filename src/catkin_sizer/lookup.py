@@ -24,18 +24,23 @@ NAMED = {
 }
 
 
+def read_stored(path, kind):
+    """Every array of a stored table, failing on a file that is missing or unreadable."""
+    if not path.exists():
+        raise TableError(f"{path}: no {kind}")
+    try:
+        with np.load(path, allow_pickle=False) as stored:
+            return {name: stored[name] for name in stored.files}
+    except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
+        raise TableError(f"{path}: unreadable {kind} ({error})") from error
+
+
 class Table:
     """One device at one corner: quantities on (L, VSB, VDS, VGS), per 1 um of width."""
 
     def __init__(self, path):
         self.path = Path(path)
-        if not self.path.exists():
-            raise TableError(f"{self.path}: no table")
-        try:
-            with np.load(self.path, allow_pickle=False) as stored:
-                contents = {name: stored[name] for name in stored.files}
-        except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
-            raise TableError(f"{self.path}: unreadable table ({error})") from error
+        contents = read_stored(self.path, "table")
         missing = [name for name in ("header",) + AXES + QUANTITIES if name not in contents]
         if missing:
             raise TableError(f"{self.path}: missing {', '.join(missing)}")
@@ -141,11 +146,8 @@ class DrainTable:
 
     def __init__(self, path):
         self.path = Path(path)
-        if not self.path.exists():
-            raise TableError(f"{self.path}: no drain table")
+        contents = read_stored(self.path, "drain table")
         try:
-            with np.load(self.path, allow_pickle=False) as stored:
-                contents = {name: stored[name] for name in stored.files}
             self.header = json.loads(str(contents["header"]))
             self.fingers = np.asarray(contents["fingers"], dtype=float)
             self.widths = np.asarray(contents["finger_width"], dtype=float)
@@ -153,8 +155,8 @@ class DrainTable:
             self.load = np.asarray(contents["cdd"], dtype=float)
         except KeyError as error:
             raise TableError(f"{self.path}: missing {error.args[0]}") from error
-        except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
-            raise TableError(f"{self.path}: unreadable drain table ({error})") from error
+        except ValueError as error:
+            raise TableError(f"{self.path}: unreadable header ({error})") from error
         shape = (self.fingers.size, self.widths.size, self.vds.size)
         if self.load.shape != shape:
             raise TableError(f"{self.path}: cdd has shape {self.load.shape}, not {shape}")
