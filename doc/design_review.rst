@@ -337,7 +337,7 @@ A converter wired from the drawn SG13G2 cells found this case.
      - Fix
      - Test or run that covers it
    * - R40
-     - Vcm missed by up to 46 mV: the sizer scaled a 1 um single-finger drain, 29 fF against the drawn 18 fF.
+     - Vcm missed by up to 33 mV (vcm testbench): the sizer scaled a 1 um single-finger drain, 29 fF against the drawn 18 fF.
      - High
      - Drain table of the drawn fingers; the gate's steady overdrive.
      - Rows vcm_CORNER_cN, three corners.

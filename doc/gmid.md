@@ -4,7 +4,7 @@ The sizer reads every device from gm/ID tables of the kits' own models, built by
 
 You build the tables with `catkin-sizer tables --kit sg13g2` (or `--kit sky130`), or both kits with `make tables`. They land in build/tables/KIT/, one file a device and corner (for example sg13_lv_nmos_ss_85C.npz), each with a header that gives the kit, device, corner, model files, ngspice version and the command that made it. `--grid sizer` builds only the points that the sizer reads, which is what CI builds (`make tables-sizer`).
 
-The same command draws the sampling switch's drain table, one file a corner (for example sg13_hv_nmos_drain_tt_27C.npz): the open switch's whole drain load, intrinsic, overlap and junction, with gate, source and bulk at ground and the drain swept from 0 V in 50 mV steps. The device is drawn as the netlists draw it, in 1 to 32 fingers (1 to 3 on SKY130) of a quarter, a half and the whole of the kit's largest finger, with the kit's own diffusion areas and perimeters. Those grow linearly with the finger width at a fixed count, so the sizer interpolates in the finger width. A table at W = 1 um in one finger, scaled by width, gives a switch of 43.78 um in 11 fingers about 1.7 times the drawn junction area and perimeter, 29.25 fF against the drawn 18.47 fF at tt. tests/test_tables.py holds the table to an AC run of each design point's switch within 1%. SKY130 stops at three fingers because nfet_g5v0d10v5 of 15 to 20 um in two or more fingers fails BSIM4's parameter check at L = 0.5 um.
+The same command draws the sampling switch's drain table, one file a corner (for example sg13_hv_nmos_drain_tt_27C.npz): the open switch's whole drain load, intrinsic, overlap and junction, with gate, source and bulk at ground and the drain swept from 0 V in 50 mV steps. The device is drawn as the netlists draw it, in 1 to 32 fingers (1 to 3 on SKY130) of a quarter, a half and the whole of the kit's largest finger, with the kit's own diffusion areas and perimeters. Those grow linearly with the finger width at a fixed count, so the sizer interpolates in the finger width. A table at W = 1 um in one finger, scaled by width, gives a switch of 43.78 um in 11 fingers about 1.7 times the drawn junction area and perimeter, 29.25 fF against the drawn 18.47 fF at tt (the sizer's lookups and an AC run of the device alone, 2026-12-22). tests/test_tables.py holds the table to an AC run of each design point's switch within 1%. SKY130 stops at three fingers because nfet_g5v0d10v5 of 15 to 20 um in two or more fingers fails BSIM4's parameter check at L = 0.5 um.
 
 ## Devices and axes
 

@@ -74,7 +74,7 @@ The figures below come from the signoff runs in the clean-clone CI of commit 236
 | SKY130 ss_hot | 3128 | 0.944 | 641 | 916 | -17.3 | 52.7 |
 | SKY130 ff_cold | 914 | 0.935 | 277 | 390 | -20.8 | no figure: ngspice stops at 43.75 ns |
 
-At ss_hot the SG13G2 gate sits only 0.790 VDD above the top of the range in that phase, where its thick-oxide devices are weak, so the switch's resistance there is about seven times the sizer's. Once the boost MIM holds its steady charge the gate stands 0.920 VDD above the input at ss_hot (the vcm testbench's overdrive_p and overdrive_n). Against this testbench's second sampling phase, before the boost MIM holds its steady charge, the sizer's pedestal lies 19 to 40 mV beyond the drawn SG13G2 switch's and within 15 mV of SKY130's (tests/test_bootstrap.py, on the figures of the CI run of b864291). At steady charge the vcm testbench's sampled common mode lies within 15 mV of the sizer's (doc/converter.md). Each miss is listed in signoff/pending.
+At ss_hot the SG13G2 gate sits only 0.790 VDD above the top of the range in that phase, where its thick-oxide devices are weak, so the switch's resistance there is about seven times the sizer's. Once the boost MIM holds its steady charge the gate stands 0.920 VDD above the input at ss_hot (the vcm testbench's overdrive_p and overdrive_n, CI run of 236a0e1). Against this testbench's second sampling phase, before the boost MIM holds its steady charge, the sizer's pedestal lies 19 to 40 mV beyond the drawn SG13G2 switch's and within 15 mV of SKY130's (tests/test_bootstrap.py, on the figures of the CI run of b864291). At steady charge the vcm testbench's sampled common mode lies within 15 mV of the sizer's (doc/converter.md). Each miss is listed in signoff/pending.
 
 | Kit at ss_hot | Pulse (ps) | Gap (ps) | Comparator 5 starts (ps) | ready (ps) | d leads ready (ps) | OR reset path (ps) | Reset window (ps) | Calibration wait (ns) |
 |---|---|---|---|---|---|---|---|---|
