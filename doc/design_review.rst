@@ -322,10 +322,10 @@ When the bootstrapped switch, the clock generator, the ready gate and the calibr
 
 What this reader found sound: the SG13G2 pedestal model against ideal-gate runs (the model is the larger by 7 to 48 mV), the lift MIMs' mismatch (about 0.35 mV sigma, an offset common to every comparator), S0's resistance at comparator 5's level (2.3 to 4.3 kohm against the sizer's 3.1 to 6.5 kohm), the SKY130 switch's settling in its pulse (at most 0.4 mV) and its pulse widths (within 5% of the sizer's), the hold of d after the next clk, and the trajectory's later cycles, all well under the supply.
 
-Findings on the converter's common mode
----------------------------------------
+Findings on the wired converter
+-------------------------------
 
-A converter wired from the drawn SG13G2 cells found this case.
+A converter wired from the drawn SG13G2 cells found these cases.
 
 .. list-table::
    :header-rows: 1
@@ -341,3 +341,8 @@ A converter wired from the drawn SG13G2 cells found this case.
      - High
      - Drain table of the drawn fingers; the gate's steady overdrive.
      - Rows vcm_CORNER_cN, three corners.
+   * - R41
+     - At 1/32 of the rate, calibration conversions overran the period at tt and ff_cold: the budget took comparator 5's wait as one bound.
+     - High
+     - Budget the bit-5 wait gate's settled delay; 1/64.
+     - Rows calibration_fired, calibration_spare.

@@ -6,7 +6,7 @@ import math
 import pytest
 
 from catkin_sizer.dac import SETTLING_LSB, DacError, check_settled, residual_lsb, worst_bit
-from catkin_sizer.design import DesignError
+from catkin_sizer.design import DesignError, SizingError
 from catkin_sizer.kits import KitError, load_kit
 from catkin_sizer.netlist import render_cell, write_netlists
 from catkin_sizer.simulate import expand
@@ -214,6 +214,37 @@ def test_calibration_bounds(drawn):
         conversion = gates.calibration_conversion(corner, decisions, timing.pulse(corner))
         print(f"or: {corner.name}, a calibration conversion takes {conversion * 1e9:.1f} ns of {period * 1e9:.0f} ns")
         assert conversion <= period
+
+
+def test_calibration_wait_is_the_settled_bit5_gate(drawn):
+    sizer, design, timing = drawn
+    gates = timing.or_gates
+    current = gates.calibration_current
+    print("or: comparator 5 waits for bit 5's settled calibration delay, and the conversion adds it by hand")
+    for corner in sizer.corners + [sizer.crossing]:
+        settled = gates.settled(corner)
+        wait = gates.calibration_wait(corner)
+        bit5 = gates.delay(corner, 0, current=current).total
+        assert wait == pytest.approx(settled * bit5, rel=1e-9)
+        assert wait > 10 * gates.calibration_bound(corner)
+        decisions = [0.5e-9, 0.4e-9, 0.3e-9, 0.3e-9, 0.3e-9, 0.3e-9]
+        chain = sum(gates.delay(corner, index, current=current).total for index in range(5))
+        hand = 1e-9 + settled * bit5 + sum(decisions) + settled * chain
+        assert gates.calibration_conversion(corner, decisions, 1e-9) == pytest.approx(hand, rel=1e-9)
+
+    # Take the largest factor at the crossing, whichever corner holds it
+    table = sizer.kit_data["logic"]["or_calibration_settled"]
+    saved = dict(table)
+    try:
+        for values in ((1.1, 1.5, 1.2), (1.5, 1.1, 1.2)):
+            table.update(zip(("tt", "ss_hot", "ff_cold"), values))
+            assert gates.settled(sizer.crossing) == 1.5
+        table.clear()
+        with pytest.raises(SizingError, match="or_calibration_settled"):
+            gates.settled(sizer.crossing)
+    finally:
+        table.clear()
+        table.update(saved)
 
 
 def test_or_delay_covers_settling_at_the_sizing_corners(drawn):

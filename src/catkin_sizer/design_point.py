@@ -232,6 +232,8 @@ def or_gate_figures(sizer, design, timing):
             "time_constant_ps": round(gates.time_constant(corner) * 1e12),
             "bound_ps": round(gates.calibration_bound(corner) * 1e12),
             "shortest_ps": round(min(delays["calibration"][corner.name].values())),
+            "settled": gates.settled(corner),
+            "wait_ps": round(gates.calibration_wait(corner) * 1e12),
             "conversion_ps": round(conversions[corner.name] * 1e12),
         })
     tightest = {}

@@ -13,6 +13,8 @@ from catkin_sizer.mismatch import load_pelgrom
 # sigmas of its starving device's mismatch against the replica
 CALIBRATION_TIME_CONSTANTS = 8
 MISMATCH_SIGMAS = 3
+# The calibration wait gate copies bit 5's OR gate
+WAIT_INDEX = 0
 # The calibration clock's divisions of the sampling rate, the least first
 CALIBRATION_DIVIDERS = (8, 16, 32, 64)
 # Widest starving device tried, in replica widths, so that the node below the inputs shares little charge
@@ -226,11 +228,24 @@ class OrGates:
         ratio = self.sizer.lookup("nmos", corner, "gm/id", self.starve_length, bias, bias, 0.0)
         return ratio * threshold
 
+    def settled(self, corner):
+        """The drawn gates' delay in repeated calibration conversions over the OR model's, from the kit file. The
+        crossing, which no testbench runs, takes the largest."""
+        table = self.logic["or_calibration_settled"]
+        if not table:
+            raise OrGateError("the kit file gives no or_calibration_settled")
+        return table.get(corner.name, max(table.values()))
+
+    def calibration_wait(self, corner):
+        """Comparator 5's wait in calibration mode: the wait gate, a second bit-5 OR gate, at the calibration
+        current, as it settles over repeated conversions."""
+        return self.settled(corner) * self.delay(corner, WAIT_INDEX, current=self.calibration_current).total
+
     def calibration_conversion(self, corner, decisions, pulse):
-        """A calibration conversion: the sampling pulse, comparator 5's wait of the calibration bound, six
-        decisions and five calibration OR delays."""
+        """A calibration conversion: the sampling pulse, comparator 5's wait, six decisions and five calibration
+        OR delays, the wait and the delays as they settle over repeated conversions."""
         delays = [self.delay(corner, index, current=self.calibration_current).total for index in range(len(BIT_NAMES))]
-        return pulse + self.calibration_bound(corner) + sum(decisions) + sum(delays)
+        return pulse + self.calibration_wait(corner) + sum(decisions) + self.settled(corner) * sum(delays)
 
     def calibration_period(self):
         return self.divider / self.design.rate

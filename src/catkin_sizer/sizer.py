@@ -259,6 +259,17 @@ class Sizer:
 
         return charge
 
+    def steady_kick(self, corner, index):
+        """A comparator's kick when it fires in every conversion over its first firing's, from the kit file. The
+        crossing takes ss_hot's, the corner of the same process and supply."""
+        table = self.settings.get("steady_kick")
+        if not table or "ss_hot" not in table:
+            raise SizingError(f"{self.kit}: [sizer] gives no steady_kick at ss_hot")
+        values = table.get(corner.name, table["ss_hot"])
+        if len(values) != len(COMPARATORS):
+            raise SizingError(f"{self.kit}: steady_kick at {corner.name} has {len(values)} values, not {len(COMPARATORS)}")
+        return values[index]
+
     # Sampling and calibration switches
 
     def switch_resistance(self, corner, width, vcm_in, full_scale):
@@ -431,7 +442,8 @@ class Sizer:
             # Take the full scale from the differential steps, which see the coupling twice
             corner_beta = 16 * unit / (node + 2 * design.coupling[corner.name])
             design.full_scales[corner.name] = 2 * corner_beta * corner.vdd
-            kicks = [self.kick_charge(corner, load.width_of(index), load.pair_length) for index in range(6)]
+            kicks = [steady(self.kick_charge(corner, load.width_of(index), load.pair_length), self.steady_kick(corner, index))
+                     for index in range(6)]
             extras = [load.firing_of(corner.name, index) - load.reset_of(corner.name, index) for index in range(6)]
             design.trajectories[corner.name] = trajectory(unit, node - 16 * unit, corner.vdd, start, kicks, extras)
         return design
@@ -513,6 +525,11 @@ class Sizer:
         """A top plate's capacitance as a differential step sees it, with the coupling twice."""
         return (self.total(corner, side, makeup_side, load, width, design)
                 + 2 * self.coupling_load(corner, load, design))
+
+
+def steady(kick_charge, ratio):
+    """A kick charge function scaled to a comparator's steady firing."""
+    return lambda vcm: ratio * kick_charge(vcm)
 
 
 def pick_binding(bounds):

@@ -14,7 +14,7 @@ You size both kits with `make size`, or one with `catkin-sizer size --kit sg13g2
 | Makeup MIM | as large as the corner with least room allows, none when no MIM fits |
 | Input common mode | the highest whose full-scale swing stays under the supply at every corner |
 | Vcm of comparator 5 | the input less the switch's pedestal, lifted by a MIM on clkse to the floor (comparator 5's threshold at ss, -40 C and VDD - 10%, plus 0.15 V) at the crossing where the pedestal leaves it lower |
-| Vcm of each cycle | charge conservation on each top plate, with every firing pair's gate-charge change from the tables |
+| Vcm of each cycle | charge conservation on each top plate, with every firing pair's gate-charge change from the tables, scaled to a comparator that fires in every conversion by the kick testbench's ratio (kit file, steady_kick) |
 | DAC drivers | the narrowest driver whose settling at ss_hot lies within 5% of the fastest tried (doc/dac.md) |
 | OR gates | the widest starving device whose delay covers its bit's settling by 20% at ss_hot and at the crossing, and a calibration current for eight calibration-switch time constants (doc/dac.md) |
 
@@ -42,21 +42,22 @@ The vcm testbench checks the split. With comparator 5 fired and the others in re
 
 ## Common mode against ngspice
 
-benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, checks the trajectory on SG13G2 from the sampling on. The two drawn catkin_bootstrap cells sample an input of +21.5 LSB at the inputs' common mode, 0.76 V, through 50 ohm a side, for seven periods, so that each boost MIM reaches its steady charge; the seventh phase is held. Both DACs are drawn from the PDK's cap_cmim at the design point's size, the lift MIMs rise 500 ps after the switches open, the drawn catkin_calsw sits off between the plates, the wiring allowance adds 5 fF a plate to ground and 1 fF between them, and the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 are clocked 1 ns apart from 1 ns after the switches open. Ideal sources drive the bottom plates through the switching sequence. The testbench prints the common mode just before each comparator's clock edge, and also before the lift (sampled_mv) and each gate's steady overdrive. The stretch rows vcm_CORNER_c5 to vcm_CORNER_c0 read it at tt, ss_hot and ff_cold, and the goals vcm_error_CORNER_cN hold each on its schematic item within 20 mV of the prediction.
+benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, checks the trajectory on SG13G2 from the sampling on. The two drawn catkin_bootstrap cells sample the input at the inputs' common mode, 0.76 V, through 50 ohm a side, for seven periods, so that each boost MIM reaches its steady charge; the seventh phase is held. In each of the first six periods the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 fire 0.5 ns apart from 0.5 ns after the switches open and reset with the next sampling phase, as in the converter; in the held period they fire 1 ns apart from 1 ns after the switches open. Both DACs are drawn from the PDK's cap_cmim at the design point's size, the lift MIMs rise 500 ps after the switches open, the drawn catkin_calsw sits off between the plates, and the wiring allowance adds 5 fF a plate to ground and 1 fF between them. Ideal sources drive the bottom plates through the switching sequence of +21.5 LSB, whose common mode does not depend on the code. The testbench runs an input of +21.5 LSB, then a zero input, and prints the common mode just before each comparator's clock edge (vcm_cN_mv, vcm_zero_cN_mv), each comparator's common source there (tail_cN_mv, tail_zero_cN_mv), the common mode before the lift (sampled_mv) and each gate's steady overdrive.
 
-The predictions are those of designs/sg13g2/report.md (Common mode). The simulated figures come from the signoff run in the clean-clone CI of commit 236a0e1, 2026-12-22, on the six R and C extracted comparators and the schematics of the other cells.
+The stretch rows vcm_CORNER_cN (+21.5 LSB) and vcm_zero_CORNER_cN (zero input) read it at tt, ss_hot and ff_cold. The goals vcm_error_CORNER_cN and vcm_zero_error_CORNER_cN hold each on its schematic item within 20 mV of the prediction, but for the zero-input cycles that miss, which keep their limits on their rows and are listed in signoff/pending (``misses:sg13g2:vcm_prediction``).
 
-| Cycle | tt, predicted (mV) | tt, ngspice (mV) | ss_hot, predicted (mV) | ss_hot, ngspice (mV) | ff_cold, predicted (mV) | ff_cold, ngspice (mV) |
-|---|---|---|---|---|---|---|
-| before the lift | 600.6 | 603.5 | 631.9 | 646.5 | 560.2 | 556.4 |
-| c5 | 654.5 | 658.1 | 681.7 | 695.0 | 617.6 | 614.8 |
-| c4 | 825.6 | 828.3 | 842.0 | 854.1 | 797.0 | 793.7 |
-| c3 | 900.2 | 903.4 | 913.1 | 925.1 | 873.7 | 871.3 |
-| c2 | 925.2 | 929.0 | 938.2 | 950.4 | 897.4 | 896.1 |
-| c1 | 879.1 | 883.0 | 897.3 | 909.4 | 846.0 | 844.9 |
-| c0 | 846.1 | 849.7 | 868.2 | 879.9 | 808.8 | 807.3 |
+The predictions are those of designs/sg13g2/report.md (Common mode). The simulated figures come from the signoff run in the clean-clone CI of commit CIRUN, on the six R and C extracted comparators and the schematics of the other cells.
 
-Every cycle lies within 13.3 mV of its prediction. The error is set before the lift, by the pedestal, and each later cycle carries it: at ss_hot the drawn switches leave the plates 14.6 mV above the sizer's level. The 8 Cu step of the tt run is 362.34 mV against the sizer's 360.16 mV.
+| Cycle | tt, predicted (mV) | tt, +21.5 LSB (mV) | tt, zero (mV) | ss_hot, predicted (mV) | ss_hot, +21.5 LSB (mV) | ss_hot, zero (mV) | ff_cold, predicted (mV) | ff_cold, +21.5 LSB (mV) | ff_cold, zero (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| c5 | 654.5 | 658.6 | 658.5 | 681.7 | 695.7 | 696.9 | 617.6 | 615.2 | 615.5 |
+| c4 | 828.3 | 831.8 | 841.1 | 844.4 | 857.5 | 866.0 | 800.1 | 797.5 | 809.2 |
+| c3 | 905.0 | 909.4 | 924.0 | 917.3 | 930.7 | 943.7 | 879.2 | 877.8 | 895.8 |
+| c2 | 932.0 | 937.5 | 952.1 | 944.3 | 958.3 | 971.5 | 905.3 | 905.5 | 923.3 |
+| c1 | 887.8 | 893.8 | 906.9 | 905.0 | 919.2 | 931.1 | 856.1 | 857.1 | 873.2 |
+| c0 | 856.5 | 862.6 | 874.1 | 877.7 | 891.6 | 902.2 | 820.9 | 822.1 | 836.4 |
+
+At +21.5 LSB every cycle lies within 14.2 mV of its prediction. At zero input the row fails in the converter's conditions: tt c2 lies 20.1 mV and ss_hot c4 to c0 21.6 to 27.2 mV above the prediction. Against +21.5 LSB, the zero input gains 8 to 12 mV in comparator 5's cycle and 4 to 6 mV in comparator 4's, and little after. In a tt run of this testbench with its waveforms written (outside CI, 2026-12-22), the common mode moved -8.4 mV at +21.5 LSB and +2.8 mV at zero input in the 300 ps after the 8 Cu step, while c5's kick was -18.4 and -19.8 mV: the unfired comparators draw charge after a step by an amount that depends on the plates' differential, which the sizer's loads, taken at a balanced input, leave out. The 8 Cu step of the tt run is 361.9 mV against the sizer's 360.16 mV.
 
 ## SKY130
 

@@ -35,11 +35,11 @@ Every starving device copies the one replica in catkin_or_bias, which the curren
 | Mode | vb current, SG13G2 | vb current, SKY130 | Clock, SG13G2 | Clock, SKY130 |
 |---|---|---|---|---|
 | normal | 20 uA | 20 uA | the rate | the rate |
-| calibration | 0.03812 uA | 0.4624 uA | 1/32 of the rate | 1/8 of the rate |
+| calibration | 0.03812 uA | 0.4624 uA | 1/64 of the rate | 1/8 of the rate |
 
 The calibration figures are those of designs/KIT/report.md (OR gates) at this design point; the sizer chooses them again whenever it sizes.
 
-The starving device of each gate is the widest whose delay covers its bit's settling with 20% to spare at ss_hot and at the slow-cold crossing. In calibration the sizer lowers the current until every OR delay at every corner is at least eight time constants of the calibration switch on the two plates, with three sigmas of the starving device's current spread against the replica. Each calibration conversion must then end within the calibration period, the sampling period times the calibration divider, the least power of two from 8 that holds every conversion with a tenth to spare (designs/KIT/report.md, OR gates).
+The starving device of each gate is the widest whose delay covers its bit's settling with 20% to spare at ss_hot and at the slow-cold crossing. In calibration the sizer lowers the current until every OR delay at every corner is at least eight time constants of the calibration switch on the two plates, with three sigmas of the starving device's current spread against the replica. Each calibration conversion must then end within the calibration period, the sampling period times the calibration divider, the least power of two from 8 that holds every conversion with a tenth to spare (designs/KIT/report.md, OR gates). In calibration comparator 5 waits for the wait gate, a second bit-5 OR gate, so the budget takes bit 5's calibration delay for the wait. In repeated conversions each gate's kick leaves the vb line below its rest, and the drawn wait grows over the first three conversions. The kit file holds that growth as a settled factor, the longest wait of conversions 2 to 8 over the model's bit-5 delay, and the budget takes it on the wait and on every OR delay. SKY130 has no calibration_period testbench and takes a factor of 1.
 
 The starving device sits below the inputs with its source on vss. A trial drawing put it on the dynamic node, where the node shares no charge with the node below it, but its gate-drain capacitance then swung the shared vb line each time a gate fired, and the OR delays grew from 324 to 650 ps over the five bits of a conversion (`signoff sim signoff/catkin_sg13g2.toml dac --corner tt` on that drawing, not kept).
 
@@ -93,6 +93,18 @@ Every OR delay lies above its bit's settling at every corner, and the goals or_o
 | load of one comparator output | 8.20 to 8.23 fF | 7.77 to 7.80 fF | 8.65 to 8.69 fF |
 
 The sizer takes 8.13 fF of load from the tables at tt.
+
+### Calibration conversions on SG13G2
+
+benches/calibration_period.sp wires the converter from the drawn cells, six R and C extracted comparators among them, with the wait gate as a second bit-5 OR gate and the lift on clkse. With cal high, the vb current at its calibration setting and a zero input through 50 ohm a side, it runs eight calibration conversions in a row from start at the design point's calibration clock, and prints for each the comparators that fired, the time from the clock edge to ready's fall, comparator 5's wait after clkse and vb at the edge. The rows calibration_fired and calibration_spare read the least count and the least share of the period left, and their goals hold 6 comparators and a tenth. ngspice's gmin is 1e-13 S in this testbench, since the operating point fails at ss_hot with 1e-12 S, and its print step of 100 ps suits conversions of tens of ns.
+
+| Corner | Comparators fired, least | First conversion (ns) | Longest conversion (ns) | Wait, first (ns) | Wait, longest of conversions 2 to 8 (ns) | Share of the 320 ns left, least |
+|---|---|---|---|---|---|---|
+| tt | 6 | 131.9 | 137.7 | 52.3 | 54.9 | 0.570 |
+| ss_hot | 6 | 128.9 | 132.3 | 48.9 | 50.6 | 0.587 |
+| ff_cold | 6 | 148.3 | 150.9 | 60.1 | 62.2 | 0.529 |
+
+The settled factors of the kit file are these longest waits over the OR model's bit-5 calibration delay. The sizer's conversions (designs/sg13g2/report.md, OR gates) are 170.6, 157.2 and 195.3 ns at tt, ss_hot and ff_cold, longer than the testbench's: at tt the drawn chain from comparator 5's clock to ready takes about 81 ns, where the model with the settled factor takes 113 ns for the five OR delays.
 
 ### Timing at ss_hot and at the crossing
 

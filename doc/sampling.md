@@ -81,6 +81,6 @@ At ss_hot the SG13G2 gate sits only 0.790 VDD above the top of the range in that
 | SG13G2 | 1323 | 439 | 2232 | 301 | 77 | 137 | 1700 | 44.4 |
 | SKY130 | 2325 | 1141 | 3859 | 273 | 51 | 168 | 3230 | 6.1 |
 
-The SG13G2 ready delay is 301 ps on the testbench against the 201 ps that the sizer takes from the kit file, which was measured before the two lag inverters, and the calibration wait is 44.4 ns against the 37.4 ns of the OR model's bit-5 delay at the calibration current at ss_hot (designs/sg13g2/report.md, OR gates). Both are listed in signoff/pending.
+The SG13G2 ready delay is 301 ps on the testbench against the 201 ps that the sizer takes from the kit file, which was measured before the two lag inverters, and the calibration wait is 44.4 ns against the 37.4 ns of the OR model's bit-5 delay at the calibration current at ss_hot (designs/sg13g2/report.md, OR gates). Both are listed in signoff/pending. In repeated conversions the wait settles longer still, and the calibration divider's budget takes that (doc/dac.md, Calibration conversions on SG13G2).
 
 The thin-oxide check holds every SG13G2 device within the kit's limits in every run but one term: the release device's drain-bulk junction reaches 1.682 V against 1.6 V in the first sampling phase after start at tt, before the boost MIM has its charge, and 1.657 to 1.669 V in steady sampling at ss_hot with the top input and in the sine record, where the kick MIM holds the top device's gate below the bottom plate while the boost MIM's top plate stands high (CI run of 236a0e1). That term is a listed miss, and SKY130's check is a listed miss for want of limits in its model files.

@@ -71,12 +71,12 @@ The inputs sit at 0.76 V, the highest common mode whose full-scale swing stays u
 
 | Cycle | Comparator | Vcm at tt (mV) | Vcm at ss_hot (mV) | Vcm at ff_cold (mV) | Vcm at ss_cold (mV) | Kick at tt (mV) |
 |---|---|---|---|---|---|---|
-| 1 | c5 | 654.5 | 681.7 | 617.6 | 680.2 | -21.6 |
-| 2 | c4 | 825.6 | 842.0 | 797.0 | 841.4 | -20.8 |
-| 3 | c3 | 900.2 | 913.1 | 873.7 | 913.0 | -22.3 |
-| 4 | c2 | 925.2 | 938.2 | 897.4 | 938.5 | -22.7 |
-| 5 | c1 | 879.1 | 897.3 | 846.0 | 897.8 | -21.4 |
-| 6 | c0 | 846.1 | 868.2 | 808.8 | 869.0 | -20.5 |
+| 1 | c5 | 654.5 | 681.7 | 617.6 | 680.2 | -18.9 |
+| 2 | c4 | 828.3 | 844.4 | 800.1 | 843.7 | -18.7 |
+| 3 | c3 | 905.0 | 917.3 | 879.2 | 917.1 | -20.3 |
+| 4 | c2 | 932.0 | 944.3 | 905.3 | 944.4 | -20.8 |
+| 5 | c1 | 887.8 | 905.0 | 856.1 | 905.4 | -19.7 |
+| 6 | c0 | 856.5 | 877.7 | 820.9 | 878.3 | -18.8 |
 
 ## Comparators
 
@@ -84,12 +84,12 @@ Each comparator is sized at its cycle's Vcm at tt less its own kick. Where a com
 
 | Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset model | Largest part | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| c5 | 632.9 | 4 | 0.75 | sensitivities | pair threshold | 8.23 | 34.3 | 1.40 | 460 | 733 | 1419 |
-| c4 | 804.8 | 3.2 | 0.5 | sensitivities | pair threshold | 10.17 | 40.3 | 1.35 | 281 | 485 | 804 |
-| c3 | 877.9 | 3.2 | 0.5 | sensitivities | pair threshold | 11.02 | 46.9 | 1.45 | 254 | 454 | 762 |
-| c2 | 902.5 | 3.2 | 0.5 | sensitivities | pair threshold | 11.42 | 49.2 | 1.47 | 248 | 447 | 755 |
-| c1 | 857.7 | 3.2 | 0.5 | sensitivities | pair threshold | 10.72 | 45.0 | 1.43 | 260 | 460 | 770 |
-| c0 | 825.6 | 3.2 | 0.5 | sensitivities | pair threshold | 10.37 | 42.1 | 1.38 | 271 | 474 | 788 |
+| c5 | 635.6 | 4 | 0.75 | sensitivities | pair threshold | 8.23 | 34.5 | 1.41 | 453 | 723 | 1389 |
+| c4 | 809.6 | 3.2 | 0.5 | sensitivities | pair threshold | 10.20 | 40.7 | 1.36 | 278 | 483 | 800 |
+| c3 | 884.7 | 3.2 | 0.5 | sensitivities | pair threshold | 11.07 | 47.5 | 1.46 | 252 | 451 | 760 |
+| c2 | 911.2 | 3.2 | 0.5 | sensitivities | pair threshold | 11.50 | 50.0 | 1.49 | 246 | 445 | 753 |
+| c1 | 868.1 | 3.2 | 0.5 | sensitivities | pair threshold | 10.80 | 45.9 | 1.45 | 257 | 457 | 766 |
+| c0 | 837.7 | 3.2 | 0.5 | sensitivities | pair threshold | 10.45 | 43.2 | 1.41 | 267 | 468 | 780 |
 
 c4 binds: its trim covers its three sigmas least.
 
@@ -97,12 +97,12 @@ The predicted sigma at tt is held against 300 mismatch samples (make mc: signoff
 
 | Comparator | Predicted sigma (mV) | Monte Carlo sigma (mV) | Predicted over Monte Carlo |
 |---|---|---|---|
-| c5 | 8.23 | 8.12 | 1.013 |
-| c4 | 10.17 | 9.81 | 1.037 |
-| c3 | 11.02 | 11.01 | 1.001 |
-| c2 | 11.42 | 10.57 | 1.080 |
-| c1 | 10.72 | 9.85 | 1.088 |
-| c0 | 10.37 | 9.59 | 1.081 |
+| c5 | 8.23 | 8.12 | 1.014 |
+| c4 | 10.20 | 9.81 | 1.040 |
+| c3 | 11.07 | 11.01 | 1.005 |
+| c2 | 11.50 | 10.57 | 1.088 |
+| c1 | 10.80 | 9.85 | 1.096 |
+| c0 | 10.45 | 9.59 | 1.089 |
 
 Every comparator lies within the aim of 15%.
 
@@ -190,18 +190,18 @@ Each OR gate precharges its dynamic node while clkse is low and pulls it down th
 | calibration | ff_cold | 48760 |23690 |10140 |10140 |10140 |
 | calibration | ss_cold | 42380 |20600 |8666 |8666 |8666 |
 
-These are the OR model's delays. In calibration mode the model leaves out the charge that the dynamic node shares with the node below the inputs at the input edge, so the drawn gates fire sooner than its calibration rows and the column Shortest OR delay below say.
+These are the OR model's delays.
 
 The clock's edge is 57 ps at ss_hot, from 10% to 90%, and the OR gates' reset path from clkse falling to the clock at half supply is 76 ps there. The bit whose OR delay leaves the least over its settling is b1 at tt (55 ps), b4 at ss_hot (50 ps), b1 at ff_cold (47 ps), b1 at ss_cold (63 ps).
 
-In calibration mode each conversion must also end within the calibration period: the sampling pulse, comparator 5's wait of one bound after it, six decisions at 1 mV and five calibration OR delays. The calibration clock is the sampling rate divided by 32, the least power of two from 8 whose period of 160000 ps holds every conversion with a tenth to spare.
+In calibration mode each conversion must also end within the calibration period: the sampling pulse, comparator 5's wait, six decisions at 1 mV and five calibration OR delays. Comparator 5 waits for a second bit-5 OR gate, so its wait is bit 5's calibration delay. In repeated conversions each gate's kick on the vb line leaves the bias below its rest, so the wait and the OR delays take the kit file's settled factor, the drawn gates' delay over the model's. The calibration clock is the sampling rate divided by 64, the least power of two from 8 whose period of 320000 ps holds every conversion with a tenth to spare.
 
-| Corner | Calibration switch (ohm) | Time constant (ps) | Bound (ps) | Shortest OR delay (ps) | Conversion (ps) |
-|---|---|---|---|---|---|
-| tt | 3075 | 282 | 2259 | 8380 | 93222 |
-| ss_hot | 3580 | 349 | 2792 | 6828 | 82445 |
-| ff_cold | 1430 | 123 | 986 | 10140 | 105651 |
-| ss_cold | 6498 | 633 | 5063 | 8666 | 100212 |
+| Corner | Calibration switch (ohm) | Time constant (ps) | Bound (ps) | Shortest OR delay (ps) | Settled factor | Wait (ps) | Conversion (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 3075 | 282 | 2259 | 8380 | 1.28 | 54877 | 170683 |
+| ss_hot | 3580 | 349 | 2792 | 6828 | 1.35 | 50639 | 157004 |
+| ff_cold | 1430 | 123 | 986 | 10140 | 1.27 | 62168 | 195110 |
+| ss_cold | 6498 | 633 | 5063 | 8666 | 1.35 | 57379 | 184020 |
 
 Each comparator output drives its OR gate's input device, its DAC buffer's NAND and a d buffer (catkin_dbuf, 0.5/1 um then 2/4 um for 20 fF). Comparator 0 drives the ready NOR and a d buffer. From the tables at tt that is 8.13, 8.13, 8.13, 8.13, 8.13, 4.07 fF on each output of c5 to c0, and every comparator testbench that loads the outputs takes the largest, 8.13 fF.
 
@@ -229,13 +229,13 @@ The six cycles have 2710 ps here. The longest conversion puts the near-zero resi
 | Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
 | c5 | 681.7 | 21.88 | 434 | 312 | 126 | 379 | 812 | -361 |
-| c4 | 842.0 | 21.88 | 301 | 240 | 104 | 290 | 590 | -139 |
-| c3 | 913.1 | 21.88 | 278 | 178 | 83 | 237 | 516 | -64 |
-| c2 | 938.2 | 21.88 | 273 | 163 | 112 | 237 | 510 | -59 |
-| c1 | 897.3 | 21.88 | 282 | 181 | 145 | 237 | 519 | -68 |
-| c0 | 868.2 | 1.00 | 457 | 0 | 0 | 0 | 457 | -5 |
+| c4 | 844.4 | 21.88 | 300 | 240 | 104 | 290 | 589 | -138 |
+| c3 | 917.3 | 21.88 | 277 | 178 | 83 | 237 | 515 | -63 |
+| c2 | 944.3 | 21.88 | 272 | 163 | 112 | 237 | 509 | -58 |
+| c1 | 905.0 | 21.88 | 280 | 181 | 145 | 237 | 518 | -66 |
+| c0 | 877.7 | 1.00 | 454 | 0 | 0 | 0 | 454 | -2 |
 
-The six cycles take 3405 ps, so the slack is -695 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
+The six cycles take 3397 ps, so the slack is -687 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
 The slack on a sixth is negative at c5, c4, c3, c2, c1, c0, which borrow from the other cycles.
 The DAC step of c5, c4, c3, c1 does not settle within its sixth of the time less its decision.
 
@@ -248,13 +248,13 @@ The six cycles have 2715 ps here. The longest conversion puts the near-zero resi
 | Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
 | c5 | 680.2 | 21.88 | 691 | 291 | 120 | 391 | 1082 | -630 |
-| c4 | 841.4 | 21.88 | 417 | 225 | 100 | 295 | 712 | -259 |
-| c3 | 913.0 | 21.88 | 391 | 168 | 80 | 240 | 631 | -179 |
-| c2 | 938.5 | 21.88 | 387 | 157 | 109 | 240 | 627 | -174 |
-| c1 | 897.8 | 21.88 | 395 | 176 | 143 | 240 | 635 | -182 |
-| c0 | 869.0 | 1.00 | 765 | 0 | 0 | 0 | 765 | -313 |
+| c4 | 843.7 | 21.88 | 416 | 225 | 100 | 295 | 711 | -258 |
+| c3 | 917.1 | 21.88 | 391 | 168 | 80 | 240 | 630 | -178 |
+| c2 | 944.4 | 21.88 | 386 | 157 | 109 | 240 | 626 | -173 |
+| c1 | 905.4 | 21.88 | 393 | 176 | 143 | 240 | 633 | -181 |
+| c0 | 878.3 | 1.00 | 762 | 0 | 0 | 0 | 762 | -309 |
 
-The six cycles take 4453 ps, so the slack is -1738 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
+The six cycles take 4445 ps, so the slack is -1729 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
 The slack on a sixth is negative at c5, c4, c3, c2, c1, c0, which borrow from the other cycles.
 The DAC step of c5, c4, c3, c2, c1 does not settle within its sixth of the time less its decision.
 
@@ -266,10 +266,10 @@ Each way out of the pedestal was sized and timed in the model: no lift, with com
 
 | Trial | Comparator 5 at the crossing (V) | Cu (fF) | Switch W (um) | Lift (fF) | ss_hot (ps) | Crossing (ps) |
 |---|---|---|---|---|---|---|
-| design point | 0.680 | 6.951 | 35.82 | 7.68 | 3405 | 4453 |
-| no lift, comparator 5 where the pedestal leaves it | 0.644 | 6.506 | 33.57 | 2.15 | 3542 | 4760 |
-| lifted to 0.74 V | 0.740 | 8.093 | 41.8 | 19.63 | 3306 | 4257 |
-| lifted to 0.80 V | 0.800 | 10.006 | 51.61 | 38.00 | 3310 | 4252 |
+| design point | 0.680 | 6.951 | 35.82 | 7.68 | 3397 | 4445 |
+| no lift, comparator 5 where the pedestal leaves it | 0.644 | 6.506 | 33.57 | 2.15 | 3531 | 4747 |
+| lifted to 0.74 V | 0.740 | 8.093 | 41.8 | 19.63 | 3302 | 4255 |
+| lifted to 0.80 V | 0.800 | 10.006 | 51.61 | 38.00 | 3308 | 4252 |
 | pairs and inverters twice as wide | refused: no vb current down to 20 nA stretches the OR delays past 8 time constants | | | | | |
 
 No trial finishes within the time at both corners. A switch narrowed to 22.11 um would leave comparator 5 at its floor with no lift, but it needs a settling window of 1102 ps, 422 ps longer, which the conversion cannot give.

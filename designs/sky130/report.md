@@ -190,18 +190,18 @@ Each OR gate precharges its dynamic node while clkse is low and pulls it down th
 | calibration | ff_cold | 6848 |4149 |1798 |1636 |1636 |
 | calibration | ss_cold | 6730 |4244 |2047 |1895 |1895 |
 
-These are the OR model's delays. In calibration mode the model leaves out the charge that the dynamic node shares with the node below the inputs at the input edge, so the drawn gates fire sooner than its calibration rows and the column Shortest OR delay below say.
+These are the OR model's delays.
 
 The clock's edge is 143 ps at ss_hot, from 10% to 90%, and the OR gates' reset path from clkse falling to the clock at half supply is 85 ps there. The bit whose OR delay leaves the least over its settling is b3 at tt (49 ps), b3 at ss_hot (30 ps), b3 at ff_cold (69 ps), b3 at ss_cold (50 ps).
 
-In calibration mode each conversion must also end within the calibration period: the sampling pulse, comparator 5's wait of one bound after it, six decisions at 1 mV and five calibration OR delays. The calibration clock is the sampling rate divided by 8, the least power of two from 8 whose period of 100000 ps holds every conversion with a tenth to spare.
+In calibration mode each conversion must also end within the calibration period: the sampling pulse, comparator 5's wait, six decisions at 1 mV and five calibration OR delays. Comparator 5 waits for a second bit-5 OR gate, so its wait is bit 5's calibration delay. In repeated conversions each gate's kick on the vb line leaves the bias below its rest, so the wait and the OR delays take the kit file's settled factor, the drawn gates' delay over the model's. The calibration clock is the sampling rate divided by 8, the least power of two from 8 whose period of 100000 ps holds every conversion with a tenth to spare.
 
-| Corner | Calibration switch (ohm) | Time constant (ps) | Bound (ps) | Shortest OR delay (ps) | Conversion (ps) |
-|---|---|---|---|---|---|
-| tt | 1550 | 57 | 453 | 1487 | 17884 |
-| ss_hot | 1346 | 58 | 466 | 1345 | 17901 |
-| ff_cold | 1661 | 51 | 412 | 1636 | 18514 |
-| ss_cold | 3430 | 148 | 1187 | 1895 | 23483 |
+| Corner | Calibration switch (ohm) | Time constant (ps) | Bound (ps) | Shortest OR delay (ps) | Settled factor | Wait (ps) | Conversion (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 1550 | 57 | 453 | 1487 | 1.00 | 6292 | 23724 |
+| ss_hot | 1346 | 58 | 466 | 1345 | 1.00 | 5666 | 23102 |
+| ff_cold | 1661 | 51 | 412 | 1636 | 1.00 | 6848 | 24950 |
+| ss_cold | 3430 | 148 | 1187 | 1895 | 1.00 | 6730 | 29026 |
 
 Each comparator output drives its OR gate's input device, its DAC buffer's NAND and a d buffer (catkin_dbuf, 0.42/0.84 um then 1.7/3.4 um for 20 fF). Comparator 0 drives the ready NOR and a d buffer. From the tables at tt that is 4.40, 4.40, 4.40, 4.40, 4.40, 2.20 fF on each output of c5 to c0, and every comparator testbench that loads the outputs takes the largest, 4.40 fF.
 
