@@ -297,7 +297,7 @@ When the bootstrapped switch, the clock generator, the ready gate and the calibr
    * - R35
      - Calibration at fs/32 makes a calibration conversion 81 to 106 ns, so the converter's trim testbench at three corners and again in the skewed-pair fault would take 92 to 119 CPU-minutes.
      - Medium
-     - Not fixed. The clock testbench found the calibration wait on the drawn gate longer than the OR model says (calibration_wait_ps), so the calibration timing is set once a calibration conversion is timed on the converter.
+     - Not fixed. The calibration_period testbench times calibration conversions on the wired converter at 132 to 151 ns (R41), so the trim testbench in calibration mode stays on the six comparators.
      - Not built yet: the converter's calibration mode (``unbuilt:bench:calibration``).
    * - R36
      - The model's pedestal slope, -66 mV/V, is about twice the -27 to -31 mV/V of an ideal-gate run on SG13G2, so the relief that the full-scale bound took from it overstated the full scale by 2 to 4%.
@@ -339,8 +339,8 @@ A converter wired from the drawn SG13G2 cells found these cases.
    * - R40
      - Vcm missed by up to 33 mV (vcm testbench): the sizer scaled a 1 um single-finger drain, 29 fF against the drawn 18 fF.
      - High
-     - Drain table of the drawn fingers; the gate's steady overdrive.
-     - Rows vcm_CORNER_cN, three corners.
+     - Drain table of the drawn fingers; the gate's steady overdrive; each kick at steady firing (kick testbench).
+     - Rows vcm_CORNER_cN and vcm_zero_CORNER_cN, comparators fired every period, three corners; zero input misses (listed).
    * - R41
      - At 1/32 of the rate, calibration conversions overran the period at tt and ff_cold: the budget took comparator 5's wait as one bound.
      - High

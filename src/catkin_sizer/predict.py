@@ -56,28 +56,14 @@ def predictions_text(kit, design):
     lines += ratio_goal("step_8cu_ratio", "spec.step_8cu.schematic", design["report"]["step_8cu_mv"], STEP_TOLERANCE)
     for corner in VCM_CORNERS:
         for comparator in COMPARATORS:
-            predicted = design["trajectory_mv"][corner][comparator]
-            lines += [
-                "[[goal]]",
-                f'figure = "vcm_error_{corner}_{comparator}"',
-                f'value = "spec.vcm_{corner}_{comparator}.schematic - {predicted}"',
-                f"min = -{VCM_TOLERANCE_MV}",
-                f"max = {VCM_TOLERANCE_MV}",
-                "",
-            ]
+            lines += vcm_goal(f"vcm_error_{corner}_{comparator}", f"vcm_{corner}_{comparator}",
+                              design["trajectory_mv"][corner][comparator])
     for corner in VCM_CORNERS:
         for comparator in COMPARATORS:
             if (corner, comparator) in VCM_ZERO_MISSES:
                 continue
-            predicted = design["trajectory_mv"][corner][comparator]
-            lines += [
-                "[[goal]]",
-                f'figure = "vcm_zero_error_{corner}_{comparator}"',
-                f'value = "spec.vcm_zero_{corner}_{comparator}.schematic - {predicted}"',
-                f"min = -{VCM_TOLERANCE_MV}",
-                f"max = {VCM_TOLERANCE_MV}",
-                "",
-            ]
+            lines += vcm_goal(f"vcm_zero_error_{corner}_{comparator}", f"vcm_zero_{corner}_{comparator}",
+                              design["trajectory_mv"][corner][comparator])
     predictions = design.get("comparator_predictions", {})
     for comparator, prediction in predictions.items():
         lines += ratio_goal(f"offset_sigma_ratio_{comparator}", f"spec.offset_sigma_{comparator}", prediction["offset_sigma_mv"])
@@ -134,6 +120,18 @@ def predictions_text(kit, design):
 # Corners of the switch testbench's pedestal rows (design review R18)
 PEDESTAL_CORNERS = ("tt", "ss_hot", "ff_cold")
 PLACES = {"low": "bottom", "middle": "middle", "high": "top"}
+
+
+def vcm_goal(figure, row, predicted):
+    """A goal that holds a vcm row's schematic item within the tolerance of the prediction."""
+    return [
+        "[[goal]]",
+        f'figure = "{figure}"',
+        f'value = "spec.{row}.schematic - {predicted}"',
+        f"min = -{VCM_TOLERANCE_MV}",
+        f"max = {VCM_TOLERANCE_MV}",
+        "",
+    ]
 
 
 def vcm_row(name, about, figure, at, corner, limits=None):

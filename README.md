@@ -44,7 +44,7 @@ The pending list is signoff/pending. It holds every row of the specification tha
 | `catkin-sizer plots --kit sg13g2` | doc/figures/gmid_*.png from the tables |
 | `catkin-sizer size --kit sg13g2` | designs/sg13g2/design.json and report.md, from the tables |
 | `catkin-sizer predict --kit sg13g2` | signoff/catkin_sg13g2.predictions.toml, the predictions as sign-off goals |
-| `catkin-sizer testbenches --kit sg13g2` | benches/trim.sp, mismatch.sp, memory.sp, decision.sp, calibration.sp, vcm.sp, loading.sp, dac.sp, clock.sp and bootstrap.sp for the design point (the kit's list; SKY130's go to benches/sky130 with `--out`) |
+| `catkin-sizer testbenches --kit sg13g2` | benches/trim.sp, mismatch.sp, memory.sp, decision.sp, calibration.sp, calibration_period.sp, vcm.sp, kick.sp, loading.sp, dac.sp, clock.sp and bootstrap.sp for the design point (the kit's list; SKY130's go to benches/sky130 with `--out`) |
 | `catkin-sizer sensitivities --kit sg13g2 --run TEXT RECORDS` | designs/sg13g2/comparator_sensitivity.toml from the six sensitivity runs' records |
 | `catkin-sizer monte-carlo --kit sg13g2 --run TEXT --log FILE` | designs/sg13g2/offset_monte_carlo.toml from what `signoff sim ... mismatch --samples 300` printed |
 | `catkin-sizer netlist --kit sg13g2` | designs/sg13g2/*.spice from designs/sg13g2/design.json |

@@ -40,13 +40,25 @@ In reset the pair's sources float, so the pair couples its two gates through the
 
 The vcm testbench checks the split. With comparator 5 fired and the others in reset, the 8 Cu capacitor's differential step on both floating plates is checked by the stretch row step_8cu of the vcm testbench at tt, and the goal step_8cu_ratio holds it within 2% of the sizer's (Common mode against ngspice).
 
+## Kick in steady firing
+
+In the converter each comparator fires in every conversion, and its pair's common source has recharged only part of the way when it fires again. benches/kick.sp fires each extracted comparator five times on two 60 fF sources 1 mV apart, which a switch resamples to the trajectory's Vcm until 100 ps before each clock, and holds it in reset for as long as the converter does before each clock: comparator 5's start and six equal shares of the six cycles, at the corner. It prints each comparator's kick in its first and fifth firing, over the loading testbench's 950 ps window, and the common source at its fifth clock. The fifth kick over the first is the kit file's steady_kick, by which the sizer scales its gate-charge kick (designs/sg13g2/report.md, Common mode). The figures come from `signoff sim signoff/catkin_sg13g2.toml kick --corner CORNER` at this design point, outside CI (tests/fixtures/steady_firing.toml).
+
+| Corner | c5, first / fifth kick (mV) | c4, first / fifth kick (mV) | c3, first / fifth kick (mV) | c2, first / fifth kick (mV) | c1, first / fifth kick (mV) | c0, first / fifth kick (mV) |
+|---|---|---|---|---|---|---|
+| tt | -57.5 / -50.3 | -53.8 / -48.2 | -57.0 / -51.7 | -58.1 / -53.0 | -56.2 / -51.2 | -54.9 / -50.0 |
+| ss_hot | -53.1 / -46.2 | -49.4 / -44.0 | -52.2 / -47.0 | -53.3 / -48.2 | -51.8 / -46.7 | -50.7 / -45.7 |
+| ff_cold | -61.5 / -54.0 | -58.1 / -52.1 | -61.6 / -55.9 | -62.8 / -57.2 | -60.6 / -55.1 | -59.0 / -53.6 |
+
+At the fifth clock the common source stands at 340 to 592 mV at tt, 355 to 585 mV at ss_hot, 312 to 572 mV at ff_cold.
+
 ## Common mode against ngspice
 
 benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, checks the trajectory on SG13G2 from the sampling on. The two drawn catkin_bootstrap cells sample the input at the inputs' common mode, 0.76 V, through 50 ohm a side, for seven periods, so that each boost MIM reaches its steady charge; the seventh phase is held. In each of the first six periods the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 fire 0.5 ns apart from 0.5 ns after the switches open and reset with the next sampling phase, as in the converter; in the held period they fire 1 ns apart from 1 ns after the switches open. Both DACs are drawn from the PDK's cap_cmim at the design point's size, the lift MIMs rise 500 ps after the switches open, the drawn catkin_calsw sits off between the plates, and the wiring allowance adds 5 fF a plate to ground and 1 fF between them. Ideal sources drive the bottom plates through the switching sequence of +21.5 LSB, whose common mode does not depend on the code. The testbench runs an input of +21.5 LSB, then a zero input, and prints the common mode just before each comparator's clock edge (vcm_cN_mv, vcm_zero_cN_mv), each comparator's common source there (tail_cN_mv, tail_zero_cN_mv), the common mode before the lift (sampled_mv) and each gate's steady overdrive.
 
 The stretch rows vcm_CORNER_cN (+21.5 LSB) and vcm_zero_CORNER_cN (zero input) read it at tt, ss_hot and ff_cold. The goals vcm_error_CORNER_cN and vcm_zero_error_CORNER_cN hold each on its schematic item within 20 mV of the prediction, but for the zero-input cycles that miss, which keep their limits on their rows and are listed in signoff/pending (``misses:sg13g2:vcm_prediction``).
 
-The predictions are those of designs/sg13g2/report.md (Common mode). The simulated figures come from the signoff run in the clean-clone CI of commit CIRUN, on the six R and C extracted comparators and the schematics of the other cells.
+The predictions are those of designs/sg13g2/report.md (Common mode). The simulated figures come from `signoff sim signoff/catkin_sg13g2.toml vcm --corner CORNER` at this design point (2026-12-22, outside CI), on the six R and C extracted comparators and the schematics of the other cells.
 
 | Cycle | tt, predicted (mV) | tt, +21.5 LSB (mV) | tt, zero (mV) | ss_hot, predicted (mV) | ss_hot, +21.5 LSB (mV) | ss_hot, zero (mV) | ff_cold, predicted (mV) | ff_cold, +21.5 LSB (mV) | ff_cold, zero (mV) |
 |---|---|---|---|---|---|---|---|---|---|

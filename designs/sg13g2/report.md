@@ -58,7 +58,7 @@ The full scale here is that of the plates. It leaves out the drawn switch's samp
 
 Sampling is on [0, 0, 0, 1, 1/2]. Then the 8, 4 and 2 Cu of the lower side switch from ground to VDD, the left Cu of the higher side from VDD to ground and the right Cu from VDD/2 to ground. Charge conservation on a top plate gives the step of that plate when the bottom plate of C_k moves by Delta_V_b, and the common mode moves by half of it: Delta_V_top = C_k*Delta_V_b/(C_k + C_p + C_rest).
 
-A firing comparator draws its input pair's whole gate-charge change from each top plate, integrated from the tables' cgg, cgs and cgd at that cycle's Vcm and scaled with the pair's width. The fired pair's larger input capacitance then joins the node. Each Vcm is read at the rising edge of that comparator's clock, before its own kick.
+A firing comparator draws its input pair's whole gate-charge change from each top plate, integrated from the tables' cgg, cgs and cgd at that cycle's Vcm and scaled with the pair's width. A comparator that fires in every conversion draws less, so each kick takes the kit file's steady_kick, its kick in steady firing over its first firing's on the kick testbench. The fired pair's larger input capacitance then joins the node. Each Vcm is read at the rising edge of that comparator's clock, before its own kick.
 
 The inputs sit at 0.76 V, the highest common mode whose full-scale swing stays under the supply at every corner. When the switch opens, its gate charge lands on the top plates as step zero: half the channel's inversion charge from the tables' cgg up to the drawn gate's steady overdrive over the input (kit file) and VSB at the input, and the overlap charge from the moment it turns off, on each plate's whole capacitance. Comparator 5's floor is its threshold at ss, -40 C and 1.08 V plus 0.15 V of overdrive, 0.68 V (c5's pair has VT = 0.528 V at ss, -40 C, 1.08 V). The pedestal leaves the plates below that floor, so a lift MIM of 2.21 um a side (7.68 fF at tt), whose bottom plate rises from ground to VDD on clkse after the switch has opened, brings comparator 5 back to the floor at the crossing. It is part of Cp and so of the full-scale bound. The pedestal's slope on the input, -69.1 mV/V in the model at the corner where it is least steep, shrinks the sampled difference and so widens the full scale at the inputs. The full-scale bound takes no relief from it, because the model's overlap term below the input's level puts the slope about twice as steep as ngspice does on the switch alone.
 
@@ -76,7 +76,7 @@ The inputs sit at 0.76 V, the highest common mode whose full-scale swing stays u
 | 3 | c3 | 905.0 | 917.3 | 879.2 | 917.1 | -20.3 |
 | 4 | c2 | 932.0 | 944.3 | 905.3 | 944.4 | -20.8 |
 | 5 | c1 | 887.8 | 905.0 | 856.1 | 905.4 | -19.7 |
-| 6 | c0 | 856.5 | 877.7 | 820.9 | 878.3 | -18.8 |
+| 6 | c0 | 856.5 | 877.6 | 820.8 | 878.2 | -18.9 |
 
 ## Comparators
 
@@ -84,25 +84,25 @@ Each comparator is sized at its cycle's Vcm at tt less its own kick. Where a com
 
 | Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset model | Largest part | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| c5 | 635.6 | 4 | 0.75 | sensitivities | pair threshold | 8.23 | 34.5 | 1.41 | 453 | 723 | 1389 |
-| c4 | 809.6 | 3.2 | 0.5 | sensitivities | pair threshold | 10.20 | 40.7 | 1.36 | 278 | 483 | 800 |
-| c3 | 884.7 | 3.2 | 0.5 | sensitivities | pair threshold | 11.07 | 47.5 | 1.46 | 252 | 451 | 760 |
-| c2 | 911.2 | 3.2 | 0.5 | sensitivities | pair threshold | 11.50 | 50.0 | 1.49 | 246 | 445 | 753 |
-| c1 | 868.1 | 3.2 | 0.5 | sensitivities | pair threshold | 10.80 | 45.9 | 1.45 | 257 | 457 | 766 |
-| c0 | 837.7 | 3.2 | 0.5 | sensitivities | pair threshold | 10.45 | 43.2 | 1.41 | 267 | 468 | 780 |
+| c5 | 635.6 | 4 | 0.75 | sensitivities | pair threshold | 8.24 | 34.5 | 1.41 | 453 | 723 | 1389 |
+| c4 | 809.6 | 3.2 | 0.5 | sensitivities | pair threshold | 10.21 | 40.7 | 1.35 | 278 | 483 | 800 |
+| c3 | 884.7 | 3.2 | 0.5 | sensitivities | pair threshold | 11.13 | 47.5 | 1.46 | 252 | 451 | 760 |
+| c2 | 911.2 | 3.2 | 0.5 | sensitivities | pair threshold | 11.56 | 50.0 | 1.48 | 246 | 445 | 753 |
+| c1 | 868.1 | 3.2 | 0.5 | sensitivities | pair threshold | 10.86 | 45.9 | 1.44 | 257 | 457 | 766 |
+| c0 | 837.6 | 3.2 | 0.5 | sensitivities | pair threshold | 10.49 | 43.2 | 1.40 | 267 | 469 | 780 |
 
 c4 binds: its trim covers its three sigmas least.
 
-The predicted sigma at tt is held against 300 mismatch samples (make mc: signoff sim signoff/catkin_sg13g2.toml mismatch --samples 300, signoff's seeds, on the comparators of the working tree after 16af783 that issue 32's commit holds, at the Vcm of its trajectory, 2026-12-22). A test holds every ratio within the specification's 30%, and the project aims at 15%.
+The predicted sigma at tt is held against 300 mismatch samples (make mc: signoff sim signoff/catkin_sg13g2.toml mismatch --samples 300, signoff's seeds, at commit d056702, 2026-12-22). A test holds every ratio within the specification's 30%, and the project aims at 15%.
 
 | Comparator | Predicted sigma (mV) | Monte Carlo sigma (mV) | Predicted over Monte Carlo |
 |---|---|---|---|
-| c5 | 8.23 | 8.12 | 1.014 |
-| c4 | 10.20 | 9.81 | 1.040 |
-| c3 | 11.07 | 11.01 | 1.005 |
-| c2 | 11.50 | 10.57 | 1.088 |
-| c1 | 10.80 | 9.85 | 1.096 |
-| c0 | 10.45 | 9.59 | 1.089 |
+| c5 | 8.24 | 8.13 | 1.014 |
+| c4 | 10.21 | 9.85 | 1.037 |
+| c3 | 11.13 | 11.11 | 1.002 |
+| c2 | 11.56 | 10.67 | 1.083 |
+| c1 | 10.86 | 9.98 | 1.089 |
+| c0 | 10.49 | 9.74 | 1.077 |
 
 Every comparator lies within the aim of 15%.
 
@@ -194,7 +194,7 @@ These are the OR model's delays.
 
 The clock's edge is 57 ps at ss_hot, from 10% to 90%, and the OR gates' reset path from clkse falling to the clock at half supply is 76 ps there. The bit whose OR delay leaves the least over its settling is b1 at tt (55 ps), b4 at ss_hot (50 ps), b1 at ff_cold (47 ps), b1 at ss_cold (63 ps).
 
-In calibration mode each conversion must also end within the calibration period: the sampling pulse, comparator 5's wait, six decisions at 1 mV and five calibration OR delays. Comparator 5 waits for a second bit-5 OR gate, so its wait is bit 5's calibration delay. In repeated conversions each gate's kick on the vb line leaves the bias below its rest, so the wait and the OR delays take the kit file's settled factor, the drawn gates' delay over the model's. The calibration clock is the sampling rate divided by 64, the least power of two from 8 whose period of 320000 ps holds every conversion with a tenth to spare.
+In calibration mode each conversion must also end within the calibration period: the sampling pulse, comparator 5's wait, six decisions at 1 mV and five calibration OR delays. Comparator 5 waits for a second bit-5 OR gate, so its wait is bit 5's calibration delay. In repeated conversions each gate's kick on the vb line leaves the bias below its rest, so the wait and the OR delays take the kit file's settled factor, the drawn gates' delay over the model's on the calibration_period testbench. The calibration clock is the sampling rate divided by 64, the least power of two from 8 whose period of 320000 ps holds every conversion with a tenth to spare.
 
 | Corner | Calibration switch (ohm) | Time constant (ps) | Bound (ps) | Shortest OR delay (ps) | Settled factor | Wait (ps) | Conversion (ps) |
 |---|---|---|---|---|---|---|---|
@@ -233,7 +233,7 @@ The six cycles have 2710 ps here. The longest conversion puts the near-zero resi
 | c3 | 917.3 | 21.88 | 277 | 178 | 83 | 237 | 515 | -63 |
 | c2 | 944.3 | 21.88 | 272 | 163 | 112 | 237 | 509 | -58 |
 | c1 | 905.0 | 21.88 | 280 | 181 | 145 | 237 | 518 | -66 |
-| c0 | 877.7 | 1.00 | 454 | 0 | 0 | 0 | 454 | -2 |
+| c0 | 877.6 | 1.00 | 454 | 0 | 0 | 0 | 454 | -2 |
 
 The six cycles take 3397 ps, so the slack is -687 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
 The slack on a sixth is negative at c5, c4, c3, c2, c1, c0, which borrow from the other cycles.
@@ -252,7 +252,7 @@ The six cycles have 2715 ps here. The longest conversion puts the near-zero resi
 | c3 | 917.1 | 21.88 | 391 | 168 | 80 | 240 | 630 | -178 |
 | c2 | 944.4 | 21.88 | 386 | 157 | 109 | 240 | 626 | -173 |
 | c1 | 905.4 | 21.88 | 393 | 176 | 143 | 240 | 633 | -181 |
-| c0 | 878.3 | 1.00 | 762 | 0 | 0 | 0 | 762 | -309 |
+| c0 | 878.2 | 1.00 | 762 | 0 | 0 | 0 | 762 | -309 |
 
 The six cycles take 4445 ps, so the slack is -1729 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
 The slack on a sixth is negative at c5, c4, c3, c2, c1, c0, which borrow from the other cycles.

@@ -58,7 +58,7 @@ The full scale here is that of the plates. It leaves out the drawn switch's samp
 
 Sampling is on [0, 0, 0, 1, 1/2]. Then the 8, 4 and 2 Cu of the lower side switch from ground to VDD, the left Cu of the higher side from VDD to ground and the right Cu from VDD/2 to ground. Charge conservation on a top plate gives the step of that plate when the bottom plate of C_k moves by Delta_V_b, and the common mode moves by half of it: Delta_V_top = C_k*Delta_V_b/(C_k + C_p + C_rest).
 
-A firing comparator draws its input pair's whole gate-charge change from each top plate, integrated from the tables' cgg, cgs and cgd at that cycle's Vcm and scaled with the pair's width. The fired pair's larger input capacitance then joins the node. Each Vcm is read at the rising edge of that comparator's clock, before its own kick.
+A firing comparator draws its input pair's whole gate-charge change from each top plate, integrated from the tables' cgg, cgs and cgd at that cycle's Vcm and scaled with the pair's width. A comparator that fires in every conversion draws less, so each kick takes the kit file's steady_kick, its kick in steady firing over its first firing's, which is not measured on this kit and stands at 1. The fired pair's larger input capacitance then joins the node. Each Vcm is read at the rising edge of that comparator's clock, before its own kick.
 
 The inputs sit at 1.17 V, the highest common mode whose full-scale swing stays under the supply at every corner. When the switch opens, its gate charge lands on the top plates as step zero: half the channel's inversion charge from the tables' cgg up to the drawn gate's steady overdrive over the input (kit file) and VSB at the input, and the overlap charge from the moment it turns off, on each plate's whole capacitance. Comparator 5's floor is its threshold at ss, -40 C and 1.62 V plus 0.15 V of overdrive, 1.00 V (c5's pair has VT = 0.842 V at ss, -40 C, 1.62 V). The pedestal leaves the plates above that floor, so no lift MIM is drawn. The pedestal's slope on the input, -14.3 mV/V in the model at the corner where it is least steep, shrinks the sampled difference and so widens the full scale at the inputs. The full-scale bound takes no relief from it, because the model's overlap term below the input's level puts the slope about twice as steep as ngspice does on the switch alone.
 
@@ -194,7 +194,7 @@ These are the OR model's delays.
 
 The clock's edge is 143 ps at ss_hot, from 10% to 90%, and the OR gates' reset path from clkse falling to the clock at half supply is 85 ps there. The bit whose OR delay leaves the least over its settling is b3 at tt (49 ps), b3 at ss_hot (30 ps), b3 at ff_cold (69 ps), b3 at ss_cold (50 ps).
 
-In calibration mode each conversion must also end within the calibration period: the sampling pulse, comparator 5's wait, six decisions at 1 mV and five calibration OR delays. Comparator 5 waits for a second bit-5 OR gate, so its wait is bit 5's calibration delay. In repeated conversions each gate's kick on the vb line leaves the bias below its rest, so the wait and the OR delays take the kit file's settled factor, the drawn gates' delay over the model's. The calibration clock is the sampling rate divided by 8, the least power of two from 8 whose period of 100000 ps holds every conversion with a tenth to spare.
+In calibration mode each conversion must also end within the calibration period: the sampling pulse, comparator 5's wait, six decisions at 1 mV and five calibration OR delays. Comparator 5 waits for a second bit-5 OR gate, so its wait is bit 5's calibration delay. In repeated conversions each gate's kick on the vb line leaves the bias below its rest, so the wait and the OR delays take the kit file's settled factor, the drawn gates' delay over the model's, which is not measured on this kit and stands at 1. The calibration clock is the sampling rate divided by 8, the least power of two from 8 whose period of 100000 ps holds every conversion with a tenth to spare.
 
 | Corner | Calibration switch (ohm) | Time constant (ps) | Bound (ps) | Shortest OR delay (ps) | Settled factor | Wait (ps) | Conversion (ps) |
 |---|---|---|---|---|---|---|---|
