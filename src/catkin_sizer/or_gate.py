@@ -231,7 +231,7 @@ class OrGates:
     def settled(self, corner):
         """The drawn gates' delay in repeated calibration conversions over the OR model's, from the kit file. The
         crossing, which no testbench runs, takes the largest."""
-        table = self.logic["or_calibration_settled"]
+        table = self.logic.get("or_calibration_settled")
         if not table:
             raise OrGateError("the kit file gives no or_calibration_settled")
         return table.get(corner.name, max(table.values()))

@@ -58,7 +58,7 @@ benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, che
 
 The stretch rows vcm_CORNER_cN (+21.5 LSB) and vcm_zero_CORNER_cN (zero input) read it at tt, ss_hot and ff_cold. The goals vcm_error_CORNER_cN and vcm_zero_error_CORNER_cN hold each on its schematic item within 20 mV of the prediction, but for the zero-input cycles that miss, which keep their limits on their rows and are listed in signoff/pending (``misses:sg13g2:vcm_prediction``).
 
-The predictions are those of designs/sg13g2/report.md (Common mode). The simulated figures come from `signoff sim signoff/catkin_sg13g2.toml vcm --corner CORNER` at this design point (2026-12-22, outside CI), on the six R and C extracted comparators and the schematics of the other cells.
+The predictions are those of designs/sg13g2/report.md (Common mode). The simulated figures come from the signoff run in the clean-clone CI of commit 34767f4, 2026-12-22, on the six R and C extracted comparators and the schematics of the other cells.
 
 | Cycle | tt, predicted (mV) | tt, +21.5 LSB (mV) | tt, zero (mV) | ss_hot, predicted (mV) | ss_hot, +21.5 LSB (mV) | ss_hot, zero (mV) | ff_cold, predicted (mV) | ff_cold, +21.5 LSB (mV) | ff_cold, zero (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -67,9 +67,9 @@ The predictions are those of designs/sg13g2/report.md (Common mode). The simulat
 | c3 | 905.0 | 909.4 | 924.0 | 917.3 | 930.7 | 943.7 | 879.2 | 877.8 | 895.8 |
 | c2 | 932.0 | 937.5 | 952.1 | 944.3 | 958.3 | 971.5 | 905.3 | 905.5 | 923.3 |
 | c1 | 887.8 | 893.8 | 906.9 | 905.0 | 919.2 | 931.1 | 856.1 | 857.1 | 873.2 |
-| c0 | 856.5 | 862.6 | 874.1 | 877.7 | 891.6 | 902.2 | 820.9 | 822.1 | 836.4 |
+| c0 | 856.5 | 862.6 | 874.1 | 877.6 | 891.6 | 902.2 | 820.8 | 822.1 | 836.4 |
 
-At +21.5 LSB every cycle lies within 14.2 mV of its prediction. At zero input the row fails in the converter's conditions: tt c2 lies 20.1 mV and ss_hot c4 to c0 21.6 to 27.2 mV above the prediction. Against +21.5 LSB, the zero input gains 8 to 12 mV in comparator 5's cycle and 4 to 6 mV in comparator 4's, and little after. In a tt run of this testbench with its waveforms written (outside CI, 2026-12-22), the common mode moved -8.4 mV at +21.5 LSB and +2.8 mV at zero input in the 300 ps after the 8 Cu step, while c5's kick was -18.4 and -19.8 mV: the unfired comparators draw charge after a step by an amount that depends on the plates' differential, which the sizer's loads, taken at a balanced input, leave out. The 8 Cu step of the tt run is 361.9 mV against the sizer's 360.16 mV.
+At +21.5 LSB every cycle lies within 14.2 mV of its prediction. At zero input the row fails in the converter's conditions: tt c2 lies 20.1 mV and ss_hot c4 to c0 21.6 to 27.2 mV above the prediction. Against +21.5 LSB, the zero input gains 7 to 11 mV in comparator 5's cycle and 5 to 6 mV in comparator 4's, and little after. In a tt run of this testbench with its waveforms written (outside CI, 2026-12-22), the common mode moved -8.4 mV at +21.5 LSB and +2.8 mV at zero input in the 300 ps after the 8 Cu step, while c5's kick was -18.4 and -19.8 mV: the unfired comparators draw charge after a step by an amount that depends on the plates' differential, which the sizer's loads, taken at a balanced input, leave out. The 8 Cu step of the tt run is 361.9 mV against the sizer's 360.16 mV.
 
 ## SKY130
 

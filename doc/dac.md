@@ -96,7 +96,7 @@ The sizer takes 8.13 fF of load from the tables at tt.
 
 ### Calibration conversions on SG13G2
 
-benches/calibration_period.sp wires the converter from the drawn cells, six R and C extracted comparators among them, with the wait gate as a second bit-5 OR gate and the lift on clkse. With cal high, the vb current at its calibration setting and a zero input through 50 ohm a side, it runs eight calibration conversions in a row from start at the design point's calibration clock, and prints for each the comparators that fired, the time from the clock edge to ready's fall, comparator 5's wait after clkse and vb at the edge. The rows calibration_fired and calibration_spare read the least count and the least share of the period left, and their goals hold 6 comparators and a tenth. ngspice's gmin is 1e-13 S in this testbench, since the operating point fails at ss_hot with 1e-12 S, and its print step of 100 ps suits conversions of tens of ns.
+benches/calibration_period.sp wires the converter from the drawn cells, six R and C extracted comparators among them, with the wait gate as a second bit-5 OR gate and the lift on clkse. With cal high, the vb current at its calibration setting and a zero input through 50 ohm a side, it runs eight calibration conversions in a row from start at the design point's calibration clock, and prints for each the comparators that fired, the time from the clock edge to ready's fall, comparator 5's wait after clkse and vb at the edge. The rows calibration_fired and calibration_spare read the least count and the least share of the period left, and their goals hold 6 comparators and a tenth. The table comes from the signoff run in the clean-clone CI of commit 34767f4, 2026-12-22. ngspice's gmin is 1e-13 S in this testbench, since the operating point fails at ss_hot with 1e-12 S, and its print step of 100 ps suits conversions of tens of ns.
 
 | Corner | Comparators fired, least | First conversion (ns) | Longest conversion (ns) | Wait, first (ns) | Wait, longest of conversions 2 to 8 (ns) | Share of the 320 ns left, least |
 |---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ benches/calibration_period.sp wires the converter from the drawn cells, six R an
 | ss_hot | 6 | 128.9 | 132.3 | 48.9 | 50.6 | 0.587 |
 | ff_cold | 6 | 148.3 | 150.9 | 60.1 | 62.2 | 0.529 |
 
-The settled factors of the kit file are these longest waits over the OR model's bit-5 calibration delay. The sizer's conversions (designs/sg13g2/report.md, OR gates) are 170.6, 157.2 and 195.3 ns at tt, ss_hot and ff_cold, longer than the testbench's: at tt the drawn chain from comparator 5's clock to ready takes about 81 ns, where the model with the settled factor takes 113 ns for the five OR delays.
+The settled factors of the kit file are these longest waits over the OR model's bit-5 calibration delay. The sizer's conversions (designs/sg13g2/report.md, OR gates) are 170.7, 157.0 and 195.1 ns at tt, ss_hot and ff_cold, longer than the testbench's: at tt the drawn chain from comparator 5's clock to ready takes about 81 ns, where the model with the settled factor takes 113 ns for the five OR delays.
 
 ### Timing at ss_hot and at the crossing
 
