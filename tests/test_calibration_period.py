@@ -167,3 +167,13 @@ def test_steady_kick_refuses_a_broken_table(sized):
     finally:
         table.clear()
         table.update(saved)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as misses:sg13g2:calibration_wait_model")
+def test_model_wait_against_the_first_drawn_wait():
+    print("or: the model's bit-5 calibration delay within 30% of the drawn wait gate's first wait, each corner")
+    design = load_design("sg13g2", ROOT)
+    for corner, run in steady_firing()["calibration_period"].items():
+        model = design["or_gates"]["delay_ps"]["calibration"][corner]["b5"] * 1e-3
+        print(f"or: {corner}, model {model:.1f} ns against {run['wait_ns'][0]:.1f} ns drawn")
+        assert run["wait_ns"][0] == pytest.approx(model, rel=0.30)
