@@ -130,7 +130,7 @@ After comparator 5 was laid out, extracted and characterised, the rest of the co
    * - R14
      - The charge that the fired pair moves rises with the common mode, from 4.0 fC at 0.70 V to 5.2 fC at 1.05 V, so a flat kick model is 21 to 38 mV off at comparator 0, past the 20 mV tolerance of the Vcm predictions. Most of the kick arrives before the comparator's own decision (Design review of the plan, R14).
      - High
-     - The kick is the input pair's whole gate-charge change at each cycle's Vcm, from cgg in the gm/ID tables scaled with the pair's width, and the fired pair's input capacitance adds to the total. A cycle's Vcm is read at the rising edge of its comparator's clock, and each comparator is sized at that Vcm less its own kick.
+     - The kick is the input pair's whole gate-charge change at each cycle's Vcm, from cgg in the gm/ID tables scaled with the pair's width, and the fired pair's input capacitance adds to the total. A cycle's Vcm is read at the rising edge of its comparator's clock, and each comparator is sized at its cycle's least Vcm, a full-scale input's, less its own kick.
      - The sizer integrates each cycle's gate charge from the tables at that cycle's Vcm (designs/KIT/report.md). tests/test_sizer.py holds each comparator's charge at its own Vcm within 10% of the loading testbench on the extracted comparators and checks that it grows with Vcm, and that a cycle's Vcm is read before its own kick. benches/vcm.sp, with six extracted comparators firing in turn on the sized DAC, holds the predicted Vcm of every cycle within 20 mV at tt, ss_hot and ff_cold through the goals vcm_error_CORNER_cN (signoff run).
    * - R15
      - A budget of six decisions at 1 mV is the wrong worst case. In a binary search at most one residue of a conversion is near zero, so six decisions at 1 mV (4210 ps at ss and -40 C) overstate one at 1 mV and five at 10 mV (2824 ps), while the metastability rate goes unstated. Widening the tail, latch or reset devices moves the decision by at most 2% (Design review of the plan, R15).
@@ -337,10 +337,10 @@ A converter wired from the drawn SG13G2 cells found these cases.
      - Fix
      - Test or run that covers it
    * - R40
-     - Vcm missed by up to 33 mV (vcm testbench): the sizer scaled a 1 um single-finger drain, 29 fF against the drawn 18 fF.
+     - Vcm missed 20 mV in the converter: unfired comparators' recharging common sources push input-dependent charge.
      - High
-     - Drain table of the drawn fingers; the gate's steady overdrive; each kick at steady firing (kick testbench).
-     - Rows vcm_CORNER_cN and vcm_zero_CORNER_cN, comparators fired every period, three corners; zero input misses (listed).
+     - Drawn drain table; steady overdrive and kick; common-source recharge from the tables.
+     - Rows vcm and vcm_zero with goals, fired every period, three corners; test_common_source.
    * - R41
      - At 1/32 of the rate, calibration conversions overran the period at tt and ff_cold: the budget took comparator 5's wait as one bound.
      - High

@@ -112,3 +112,19 @@ def run_figure(deck, folder, kit, figure):
     if result.returncode != 0 or not match:
         pytest.fail(f"ngspice printed no {figure} in {folder}: {result.stdout[-500:]}")
     return float(match.group(1))
+
+
+@pytest.fixture(scope="module")
+def drawn(sized):
+    """The SG13G2 design point with its drivers and OR gates, sized as catkin-sizer size sizes them."""
+    from catkin_sizer.comparator import size_comparators
+    from catkin_sizer.design_point import choose_divider
+    from catkin_sizer.timing import timing_for
+
+    sizer, _ = sized
+    vcm_in = json.loads((ROOT / "designs" / "sg13g2" / "design.json").read_text())["vcm_in"]
+    design, sizes = size_comparators(sizer, sizer.size(vcm_in=vcm_in), progress=print)
+    design.comparator_sizes = sizes
+    timing = timing_for(sizer, design)
+    choose_divider(timing, design)
+    return sizer, design, timing

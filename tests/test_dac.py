@@ -10,24 +10,8 @@ from catkin_sizer.design import DesignError, SizingError
 from catkin_sizer.kits import KitError, load_kit
 from catkin_sizer.netlist import render_cell, write_netlists
 from catkin_sizer.simulate import expand
-from catkin_sizer.design_point import choose_divider
-from catkin_sizer.timing import timing_for
 from catkin_sizer.trajectory import CAPACITORS
 from conftest import ROOT, edit_design, run_figure
-
-
-@pytest.fixture(scope="module")
-def drawn(sized):
-    """The SG13G2 design point with its drivers and OR gates, sized as catkin-sizer size sizes them."""
-    from catkin_sizer.comparator import size_comparators
-
-    sizer, _ = sized
-    vcm_in = json.loads((ROOT / "designs" / "sg13g2" / "design.json").read_text())["vcm_in"]
-    design, sizes = size_comparators(sizer, sizer.size(vcm_in=vcm_in), progress=print)
-    design.comparator_sizes = sizes
-    timing = timing_for(sizer, design)
-    choose_divider(timing, design)
-    return sizer, design, timing
 
 
 def corner_named(sizer, name):

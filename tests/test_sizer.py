@@ -211,15 +211,17 @@ def test_predictions_hold_each_cycle(tmp_path):
     design = json.loads((ROOT / "designs" / "sg13g2" / "design.json").read_text())
     goals = {goal["figure"]: goal for goal in predictions["goal"]}
     rows = {row["name"]: row for row in predictions["spec"]}
-    for corner in ("tt", "ss_hot", "ff_cold"):
-        for comparator, predicted in design["trajectory_mv"][corner].items():
-            goal = goals[f"vcm_error_{corner}_{comparator}"]
-            assert goal["value"] == f"spec.vcm_{corner}_{comparator}.schematic - {predicted}"
-            assert (goal["min"], goal["max"]) == (-20, 20)
-            row = rows[f"vcm_{corner}_{comparator}"]
-            assert row["figure"] == f"vcm.vcm_{comparator}_mv" and row["corners"] == [corner] and row["stretch"]
-            assert row["at"]["cu_side"] == design["cdac"]["unit_side_um"]
-            assert row["at"]["input_cm"] == design["input_cm"]
+    for run, prefix in (("input", "vcm"), ("zero", "vcm_zero")):
+        for corner in ("tt", "ss_hot", "ff_cold"):
+            for comparator, predicted in design["vcm_testbench_mv"][corner][run].items():
+                goal = goals[f"{prefix}_error_{corner}_{comparator}"]
+                assert goal["value"] == f"spec.{prefix}_{corner}_{comparator}.schematic - {predicted}"
+                assert (goal["min"], goal["max"]) == (-20, 20)
+                row = rows[f"{prefix}_{corner}_{comparator}"]
+                assert row["figure"] == f"vcm.{prefix}_{comparator}_mv" and row["corners"] == [corner]
+                assert row["stretch"] and (row["min"], row["max"]) == (round(predicted - 20, 1), round(predicted + 20, 1))
+                assert row["at"]["cu_side"] == design["cdac"]["unit_side_um"]
+                assert row["at"]["input_cm"] == design["input_cm"]
     for comparator, prediction in design["comparator_predictions"].items():
         goal = goals[f"offset_sigma_ratio_{comparator}"]
         assert goal["value"] == f"spec.offset_sigma_{comparator} / {prediction['offset_sigma_mv']}"

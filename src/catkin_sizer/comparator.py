@@ -7,6 +7,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.interpolate import RegularGridInterpolator
+
 from catkin_sizer.design import SizingError, number, significant
 from catkin_sizer.logic import largest_output_load
 from catkin_sizer.mismatch import load_pelgrom
@@ -30,6 +34,8 @@ PREDICTED_DECISIONS = ("tt", "ss_hot")
 DRAIN_WIRING = 5.5e-15
 LATCH_WIRING = 3.1e-15
 DECISION_INPUT = 1e-3
+# Tolerance of the common sources' recharge, in V
+RECHARGE_TOLERANCE = 1e-4
 
 
 # The design point's device of each shifted instance
@@ -214,6 +220,82 @@ class ComparatorFiles:
     def model(self, sizer, devices=None):
         """The decision model of comparator 5's hand sizing, or of other devices, with the extracted wiring."""
         return StrongArm(sizer, devices or self.hand_devices, **self.wiring)
+
+
+class CommonSource:
+    """The common sources of the comparators that have not yet fired, as repeated conversions leave them.
+
+    A comparator's tail pulls its common source to ground when it fires. Once its clock falls at the next sampling
+    phase, the reset drains stand at VDD and the input pair recharges the node from them, led by the higher plate
+    and slowing as the pair leaves weak inversion. A rising common source lowers each input device's gate charge by
+    cgs times the rise, so it pushes that charge onto the device's plate. The node holds the pair's cgs and source
+    junctions and the tail's drain, each from the tables; the current is interpolated in its logarithm, since the
+    tables' VSB points lie 0.4 V apart.
+    """
+
+    def __init__(self, sizer, corner, widths, length, tail_width):
+        table = sizer.table("nmos", corner)
+        self.axes = table.axes
+        shape = tuple(table.axes[name].size for name in ("length", "vsb", "vds", "vgs"))
+        row = int(np.argmin(np.abs(table.axes["length"] - length)))
+        if abs(table.axes["length"][row] - length) > 1e-9:
+            raise ComparatorError(f"{sizer.kit}: the tables hold no L = {length:g} um for the common sources")
+
+        def grid(name):
+            return np.asarray(table.data[name]).reshape(shape)[row]
+
+        with np.errstate(divide="ignore"):
+            current = np.log(np.maximum(grid("id"), 1e-30))
+        stacked = np.stack([current, grid("cgs"), grid("cdd") - grid("cgd"), grid("cdd")], axis=-1)
+        self.interpolate = RegularGridInterpolator((table.axes["vsb"], table.axes["vds"], table.axes["vgs"]), stacked)
+        self.vdd = corner.vdd
+        self.widths = np.asarray(widths, dtype=float) * 1e-6
+        self.tail_width = tail_width * 1e-6
+        self.levels = np.zeros(len(widths))
+        self.fired = np.zeros(len(widths), dtype=bool)
+
+    def quantities(self, gate, sources, drain):
+        """Current, cgs, source junction and drain load per metre of width at each source."""
+        axes = self.axes
+        points = np.column_stack([np.clip(sources, axes["vsb"][0], axes["vsb"][-1]),
+                                  np.clip(drain - sources, axes["vds"][0], axes["vds"][-1]),
+                                  np.clip(gate - sources, axes["vgs"][0], axes["vgs"][-1])])
+        logarithm, cgs, junction, drain_load = self.interpolate(points).T
+        return np.exp(logarithm) / 1e-6, cgs / 1e-6, junction / 1e-6, drain_load / 1e-6
+
+    def slopes(self, sources, top_p, top_n):
+        """The rise of each unfired common source (V/s) and the charge it pushes onto each plate (C/s)."""
+        current_p, cgs_p, junction, _ = self.quantities(top_p, sources, self.vdd)
+        current_n, cgs_n, _, _ = self.quantities(top_n, sources, self.vdd)
+        # Take the tail's drain with its gate at ground
+        _, _, _, tail_drain = self.quantities(0.0 * sources, 0.0 * sources, sources)
+        widths = self.widths[~self.fired]
+        node = widths * (cgs_p + cgs_n + 2 * junction) + self.tail_width * tail_drain
+        rise = widths * (current_p + current_n) / node
+        return rise, float(np.sum(widths * cgs_p * rise)), float(np.sum(widths * cgs_n * rise))
+
+    def fire(self, index):
+        """Comparator index fires: its tail holds its common source at ground until the next conversion."""
+        self.fired[index] = True
+        self.levels[index] = 0.0
+
+    def advance(self, duration, top_p, top_n):
+        """Recharge the unfired common sources for duration (s) at fixed plates; the charge (C) pushed on each."""
+        unfired = ~self.fired
+        if duration <= 0 or not unfired.any():
+            return 0.0, 0.0
+
+        def derivative(_, state):
+            rise, push_p, push_n = self.slopes(state[:-2], top_p, top_n)
+            return np.concatenate([rise, [push_p * 1e15, push_n * 1e15]])
+
+        start = np.concatenate([self.levels[unfired], [0.0, 0.0]])
+        solved = solve_ivp(derivative, (0.0, duration), start, method="LSODA", rtol=1e-6, atol=RECHARGE_TOLERANCE)
+        if not solved.success:
+            raise ComparatorError(f"the common sources' recharge did not solve: {solved.message}")
+        end = solved.y[:, -1]
+        self.levels[unfired] = end[:-2]
+        return end[-2] * 1e-15, end[-1] * 1e-15
 
 
 def tail_operating_point(sizer, corner, vcm, pair, tail, drain):

@@ -23,7 +23,7 @@ from catkin_sizer.report import render_report
 from catkin_sizer.sizer import MIDSCALE_DNL_SIGMA, SETTLING_LSB, Sizer, midscale_sigma
 from catkin_sizer.spectrum import coherent_sine, spectrum_figures
 from catkin_sizer.timing import least_slack, timing_for, unsettled
-from catkin_sizer.trajectory import CAPACITORS, COMPARATORS, derive_step
+from catkin_sizer.trajectory import CAPACITORS, COMPARATORS, TESTBENCH_SHARE, TESTBENCH_SIDES, derive_step
 
 KIT_TITLES = {"sg13g2": "SG13G2", "sky130": "SKY130"}
 # Share of the calibration period left spare
@@ -111,8 +111,30 @@ def design_record(sizer, design):
                           for name, cycles in design.trajectories.items()},
         "kick_mv": {name: {cycle.comparator: round(cycle.kick * 1e3, 1) for cycle in cycles}
                     for name, cycles in design.trajectories.items()},
+        "trajectory_zero_mv": {corner.name: cycle_levels(sizer.trajectory(design, corner))
+                               for corner in design.corners + [design.crossing]},
+        "vcm_testbench_mv": vcm_testbench(sizer, design, timing),
         "report": report_figures(sizer, design),
     }
+
+
+def cycle_levels(cycles):
+    """Each comparator's Vcm in mV."""
+    return {cycle.comparator: round(cycle.vcm * 1e3, 1) for cycle in cycles}
+
+
+def vcm_testbench(sizer, design, timing):
+    """The sizer's Vcm at each corner for the vcm testbench's two runs, its input, then zero input with the same
+    DAC steps, each after the clock generator's sampling pulse at the corner."""
+    figures = {}
+    for corner in design.corners:
+        differential = TESTBENCH_SHARE * corner.vdd
+        pulse = timing.pulse(corner)
+        figures[corner.name] = {
+            "input": cycle_levels(sizer.trajectory(design, corner, differential, TESTBENCH_SIDES, pulse)),
+            "zero": cycle_levels(sizer.trajectory(design, corner, 0.0, TESTBENCH_SIDES, pulse)),
+        }
+    return figures
 
 
 def dac_figures(sizer, design, timing):
@@ -272,6 +294,7 @@ def report_figures(sizer, design):
     settings = sizer.settings
     beta = design.full_scale / (2 * design.vdd)
     expression, _ = derive_step()
+    timeline = sizer.timeline()
     return {
         "title": KIT_TITLES[sizer.kit],
         "beta": round(beta, 4),
@@ -287,6 +310,8 @@ def report_figures(sizer, design):
             "fast_density_ff_um2": round(sizer.capacitor(fast).area * 1e15, 3),
         },
         "comparator_load_source": design.comparator_load.source,
+        "timeline": {f"{name}_ps": round(getattr(timeline, name) * 1e12)
+                     for name in ("sampling", "lift", "cycle", "step")},
         "sampling": {
             "settling_lsb": SETTLING_LSB,
             "time_constants": round(design.time_constants, 2),

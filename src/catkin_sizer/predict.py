@@ -14,10 +14,8 @@ SIGMA_TOLERANCE = 0.30
 STEP_TOLERANCE = 0.02
 SETTLING_CORNERS = ("tt", "ss_hot")
 VCM_CORNERS = ("tt", "ss_hot", "ff_cold")
-# Zero-input cycles beyond the tolerance on the CI run of the design point, listed in signoff/pending as
-# misses:sg13g2:vcm_prediction: each keeps its row, with its limits, and no goal
-VCM_ZERO_MISSES = {("tt", "c2"), ("ss_hot", "c4"), ("ss_hot", "c3"), ("ss_hot", "c2"), ("ss_hot", "c1"),
-                   ("ss_hot", "c0")}
+# The vcm testbench's runs: its rows' prefix and figure prefix
+VCM_RUNS = (("input", "vcm", "vcm", ""), ("zero", "vcm_zero", "vcm_zero", ", zero input"))
 
 
 def predictions_text(kit, design):
@@ -27,7 +25,7 @@ def predictions_text(kit, design):
         "# The sizer's predictions on stretch rows, each with a goal:",
         "# - each cycle's Vcm at tt, ss_hot and ff_cold, at +21.5 LSB and at zero input, and the 8 Cu differential",
         "#   step at tt, on the vcm testbench, whose drawn switches sample the plates and whose comparators fire in",
-        "#   every period; the zero-input cycles in VCM_ZERO_MISSES (predict.py) have their limits and no goal;",
+        "#   every period; each cycle's row holds the specification's 20 mV about the sizer's figure;",
         "# - each comparator's offset sigma, on the specification's mismatch rows;",
         "# - each comparator's decision time at tt and ss_hot, on the decision testbench;",
         "# - each bit's settling from its comparator's output edge at tt and ss_hot, on the dac testbench.",
@@ -40,30 +38,22 @@ def predictions_text(kit, design):
     vcm_at = (f"at = {{input_cm = {design['input_cm']}, lift_side = {design['cdac']['lift_side_um']}, cu_side = {design['cdac']['unit_side_um']}, "
               f"makeup_side = {design['cdac']['makeup_side_um']}, extra_load = \"{wiring_load(design)}\", "
               f"extra_coupling = \"{wiring_coupling(design)}\"}}")
-    for corner in VCM_CORNERS:
-        for comparator in COMPARATORS:
-            lines += vcm_row(f"vcm_{corner}_{comparator}", f"Top-plate common mode at comparator {comparator[1]}\'s clock edge",
-                             f"vcm.vcm_{comparator}_mv", vcm_at, corner)
-    for corner in VCM_CORNERS:
-        for comparator in COMPARATORS:
-            predicted = design["trajectory_mv"][corner][comparator]
-            lines += vcm_row(f"vcm_zero_{corner}_{comparator}",
-                             f"Top-plate common mode at comparator {comparator[1]}\'s clock edge, zero input",
-                             f"vcm.vcm_zero_{comparator}_mv", vcm_at, corner,
-                             (round(predicted - VCM_TOLERANCE_MV, 1), round(predicted + VCM_TOLERANCE_MV, 1)))
+    for run, row, figure, about in VCM_RUNS:
+        for corner in VCM_CORNERS:
+            for comparator in COMPARATORS:
+                predicted = design["vcm_testbench_mv"][corner][run][comparator]
+                lines += vcm_row(f"{row}_{corner}_{comparator}",
+                                 f"Top-plate common mode at comparator {comparator[1]}\'s clock edge{about}",
+                                 f"vcm.{figure}_{comparator}_mv", vcm_at, corner,
+                                 (round(predicted - VCM_TOLERANCE_MV, 1), round(predicted + VCM_TOLERANCE_MV, 1)))
     lines += vcm_row("step_8cu", "Differential step of the 8 Cu capacitor on both floating plates, comparator 5 fired",
                      "vcm.step_8cu_mv", vcm_at, "tt")
     lines += ratio_goal("step_8cu_ratio", "spec.step_8cu.schematic", design["report"]["step_8cu_mv"], STEP_TOLERANCE)
-    for corner in VCM_CORNERS:
-        for comparator in COMPARATORS:
-            lines += vcm_goal(f"vcm_error_{corner}_{comparator}", f"vcm_{corner}_{comparator}",
-                              design["trajectory_mv"][corner][comparator])
-    for corner in VCM_CORNERS:
-        for comparator in COMPARATORS:
-            if (corner, comparator) in VCM_ZERO_MISSES:
-                continue
-            lines += vcm_goal(f"vcm_zero_error_{corner}_{comparator}", f"vcm_zero_{corner}_{comparator}",
-                              design["trajectory_mv"][corner][comparator])
+    for run, row, _, _ in VCM_RUNS:
+        for corner in VCM_CORNERS:
+            for comparator in COMPARATORS:
+                lines += vcm_goal(f"{row}_error_{corner}_{comparator}", f"{row}_{corner}_{comparator}",
+                                  design["vcm_testbench_mv"][corner][run][comparator])
     predictions = design.get("comparator_predictions", {})
     for comparator, prediction in predictions.items():
         lines += ratio_goal(f"offset_sigma_ratio_{comparator}", f"spec.offset_sigma_{comparator}", prediction["offset_sigma_mv"])

@@ -9,12 +9,12 @@ import numpy as np
 
 from catkin_sizer.bootstrap import input_ceiling, pedestal, pedestal_slope
 from catkin_sizer.capacitor import load_capacitor
-from catkin_sizer.comparator import ComparatorFiles
+from catkin_sizer.comparator import CommonSource, ComparatorFiles
 from catkin_sizer.design import SizingError
 from catkin_sizer.kits import load_kit
 from catkin_sizer.lookup import open_drain_table, open_table
 from catkin_sizer.tables import TableError
-from catkin_sizer.trajectory import BITS, CAPACITORS, COMPARATORS, trajectory
+from catkin_sizer.trajectory import BITS, CAPACITORS, COMPARATORS, Recharge, Timeline, trajectory
 
 BOLTZMANN = 1.380649e-23
 # Mid-scale code width per capacitor error (LSB)
@@ -442,11 +442,34 @@ class Sizer:
             # Take the full scale from the differential steps, which see the coupling twice
             corner_beta = 16 * unit / (node + 2 * design.coupling[corner.name])
             design.full_scales[corner.name] = 2 * corner_beta * corner.vdd
-            kicks = [steady(self.kick_charge(corner, load.width_of(index), load.pair_length), self.steady_kick(corner, index))
-                     for index in range(6)]
-            extras = [load.firing_of(corner.name, index) - load.reset_of(corner.name, index) for index in range(6)]
-            design.trajectories[corner.name] = trajectory(unit, node - 16 * unit, corner.vdd, start, kicks, extras)
+
+            # Size at the least common mode, a full-scale input's, whose higher plate never rises past its sample
+            design.trajectories[corner.name] = self.trajectory(design, corner, design.full_scales[corner.name] / 2)
         return design
+
+    def trajectory(self, design, corner, differential=0.0, sides=None, sampling=None):
+        """A corner's common mode at each clock edge for a sampled difference (p less n, V), each DAC step moving
+        the given side, by default the side that the difference's own decisions move, after a sampling phase of
+        sampling (s), by default the kit's."""
+        load = design.comparator_load
+        unit = self.capacitor(corner).value(design.unit_side)
+        node = self.total(corner, design.unit_side, design.makeup_side, load, design.switch_width, design)
+        kicks = [steady(self.kick_charge(corner, load.width_of(index), load.pair_length), self.steady_kick(corner, index))
+                 for index in range(len(COMPARATORS))]
+        extras = [load.firing_of(corner.name, index) - load.reset_of(corner.name, index)
+                  for index in range(len(COMPARATORS))]
+        sources = CommonSource(self, corner, [load.width_of(index) for index in range(len(COMPARATORS))],
+                               load.pair_length, self.comparator_files.hand_devices["tail"]["w"])
+        recharge = Recharge(sources, self.timeline(sampling), design.input_cm, design.lifts[corner.name],
+                            design.coupling[corner.name], differential, sides)
+        return trajectory(unit, node - 16 * unit, corner.vdd, design.sampled[corner.name], kicks, extras, recharge)
+
+    def timeline(self, sampling=None):
+        """The conversion's sequence that the common sources recharge along, from the kit file, with a sampling
+        phase of sampling (s), by default the pulse that the switch is sized for."""
+        figures = self.settings["conversion_timeline_ps"]
+        sampling = sampling if sampling is not None else self.settings["sampling_pulse_ps"] * 1e-12
+        return Timeline(sampling, figures["lift"] * 1e-12, figures["cycle"] * 1e-12, figures["step"] * 1e-12)
 
     def drawn_width(self, width):
         """A switch width as drawn: the fewest fingers of at most the kit's finger width, each on a 10 nm grid."""

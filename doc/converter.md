@@ -14,7 +14,7 @@ You size both kits with `make size`, or one with `catkin-sizer size --kit sg13g2
 | Makeup MIM | as large as the corner with least room allows, none when no MIM fits |
 | Input common mode | the highest whose full-scale swing stays under the supply at every corner |
 | Vcm of comparator 5 | the input less the switch's pedestal, lifted by a MIM on clkse to the floor (comparator 5's threshold at ss, -40 C and VDD - 10%, plus 0.15 V) at the crossing where the pedestal leaves it lower |
-| Vcm of each cycle | charge conservation on each top plate, with every firing pair's gate-charge change from the tables, scaled to a comparator that fires in every conversion by the kick testbench's ratio (kit file, steady_kick) |
+| Vcm of each cycle | charge conservation on each top plate, with every firing pair's gate-charge change from the tables, scaled to a comparator that fires in every conversion by the kick testbench's ratio (kit file, steady_kick), and the charge that the unfired comparators' recharging common sources push onto the plates |
 | DAC drivers | the narrowest driver whose settling at ss_hot lies within 5% of the fastest tried (doc/dac.md) |
 | OR gates | the widest starving device whose delay covers its bit's settling by 20% at ss_hot and at the crossing, and a calibration current for eight calibration-switch time constants (doc/dac.md) |
 
@@ -47,29 +47,27 @@ In the converter each comparator fires in every conversion, and its pair's commo
 | Corner | c5, first / fifth kick (mV) | c4, first / fifth kick (mV) | c3, first / fifth kick (mV) | c2, first / fifth kick (mV) | c1, first / fifth kick (mV) | c0, first / fifth kick (mV) |
 |---|---|---|---|---|---|---|
 | tt | -57.5 / -50.3 | -53.8 / -48.2 | -57.0 / -51.7 | -58.1 / -53.0 | -56.2 / -51.2 | -54.9 / -50.0 |
-| ss_hot | -53.1 / -46.2 | -49.4 / -44.0 | -52.2 / -47.0 | -53.3 / -48.2 | -51.8 / -46.7 | -50.7 / -45.7 |
+| ss_hot | -53.1 / -46.2 | -49.4 / -44.0 | -52.3 / -47.1 | -53.3 / -48.3 | -51.8 / -46.8 | -50.7 / -45.7 |
 | ff_cold | -61.5 / -54.0 | -58.1 / -52.1 | -61.6 / -55.9 | -62.8 / -57.2 | -60.6 / -55.1 | -59.0 / -53.6 |
 
-At the fifth clock the common source stands at 340 to 592 mV at tt, 355 to 585 mV at ss_hot, 312 to 572 mV at ff_cold.
+At the fifth clock the common source stands at 340 to 592 mV at tt, 356 to 586 mV at ss_hot, 312 to 572 mV at ff_cold.
 
 ## Common mode against ngspice
 
 benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, checks the trajectory on SG13G2 from the sampling on. The two drawn catkin_bootstrap cells sample the input at the inputs' common mode, 0.76 V, through 50 ohm a side, for seven periods, so that each boost MIM reaches its steady charge; the seventh phase is held. In each of the first six periods the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 fire 0.5 ns apart from 0.5 ns after the switches open and reset with the next sampling phase, as in the converter; in the held period they fire 1 ns apart from 1 ns after the switches open. Both DACs are drawn from the PDK's cap_cmim at the design point's size, the lift MIMs rise 500 ps after the switches open, the drawn catkin_calsw sits off between the plates, and the wiring allowance adds 5 fF a plate to ground and 1 fF between them. Ideal sources drive the bottom plates through the switching sequence of +21.5 LSB, whose common mode does not depend on the code. The testbench runs an input of +21.5 LSB, then a zero input, and prints the common mode just before each comparator's clock edge (vcm_cN_mv, vcm_zero_cN_mv), each comparator's common source there (tail_cN_mv, tail_zero_cN_mv), the common mode before the lift (sampled_mv) and each gate's steady overdrive.
 
-The stretch rows vcm_CORNER_cN (+21.5 LSB) and vcm_zero_CORNER_cN (zero input) read it at tt, ss_hot and ff_cold. The goals vcm_error_CORNER_cN and vcm_zero_error_CORNER_cN hold each on its schematic item within 20 mV of the prediction, but for the zero-input cycles that miss, which keep their limits on their rows and are listed in signoff/pending (``misses:sg13g2:vcm_prediction``).
+The stretch rows vcm_CORNER_cN (+21.5 LSB) and vcm_zero_CORNER_cN (zero input) read it at tt, ss_hot and ff_cold, and the goals vcm_error_CORNER_cN and vcm_zero_error_CORNER_cN hold each on its schematic item within 20 mV of the prediction. The predictions (designs/sg13g2/design.json, vcm_testbench_mv) follow the testbench: its DAC steps for both inputs, its timeline and the clock generator's sampling pulse at the corner, with the common sources' recharge of designs/sg13g2/report.md (Common mode). The simulated figures come from `signoff sim signoff/catkin_sg13g2.toml vcm --corner CORNER` at this design point, on 2026-12-22, outside CI, on the six R and C extracted comparators and the schematics of the other cells.
 
-The predictions are those of designs/sg13g2/report.md (Common mode). The simulated figures come from the signoff run in the clean-clone CI of commit 34767f4, 2026-12-22, on the six R and C extracted comparators and the schematics of the other cells.
+| Corner and input | c5, predicted / simulated (mV) | c4 (mV) | c3 (mV) | c2 (mV) | c1 (mV) | c0 (mV) |
+|---|---|---|---|---|---|---|
+| tt, +21.5 LSB | 654.5 / 658.6 | 828.4 / 831.8 | 905.3 / 909.4 | 932.5 / 937.5 | 888.4 / 893.8 | 857.1 / 862.6 |
+| tt, zero | 654.5 / 658.5 | 838.4 / 841.1 | 922.6 / 924.0 | 950.6 / 952.1 | 906.3 / 906.9 | 874.7 / 874.1 |
+| ss_hot, +21.5 LSB | 681.8 / 695.7 | 844.6 / 857.5 | 917.8 / 930.7 | 945.1 / 958.3 | 906.0 / 919.2 | 878.6 / 891.6 |
+| ss_hot, zero | 681.8 / 696.9 | 852.5 / 866.0 | 931.7 / 943.7 | 959.8 / 971.5 | 920.5 / 931.2 | 892.9 / 902.2 |
+| ff_cold, +21.5 LSB | 617.6 / 615.2 | 800.1 / 797.5 | 879.3 / 877.8 | 905.4 / 905.5 | 856.2 / 857.1 | 821.0 / 822.1 |
+| ff_cold, zero | 617.6 / 615.5 | 812.0 / 809.2 | 900.0 / 895.8 | 927.0 / 923.3 | 877.5 / 873.2 | 841.7 / 836.4 |
 
-| Cycle | tt, predicted (mV) | tt, +21.5 LSB (mV) | tt, zero (mV) | ss_hot, predicted (mV) | ss_hot, +21.5 LSB (mV) | ss_hot, zero (mV) | ff_cold, predicted (mV) | ff_cold, +21.5 LSB (mV) | ff_cold, zero (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| c5 | 654.5 | 658.6 | 658.5 | 681.7 | 695.7 | 696.9 | 617.6 | 615.2 | 615.5 |
-| c4 | 828.3 | 831.8 | 841.1 | 844.4 | 857.5 | 866.0 | 800.1 | 797.5 | 809.2 |
-| c3 | 905.0 | 909.4 | 924.0 | 917.3 | 930.7 | 943.7 | 879.2 | 877.8 | 895.8 |
-| c2 | 932.0 | 937.5 | 952.1 | 944.3 | 958.3 | 971.5 | 905.3 | 905.5 | 923.3 |
-| c1 | 887.8 | 893.8 | 906.9 | 905.0 | 919.2 | 931.1 | 856.1 | 857.1 | 873.2 |
-| c0 | 856.5 | 862.6 | 874.1 | 877.6 | 891.6 | 902.2 | 820.8 | 822.1 | 836.4 |
-
-At +21.5 LSB every cycle lies within 14.2 mV of its prediction. At zero input the row fails in the converter's conditions: tt c2 lies 20.1 mV and ss_hot c4 to c0 21.6 to 27.2 mV above the prediction. Against +21.5 LSB, the zero input gains 7 to 11 mV in comparator 5's cycle and 5 to 6 mV in comparator 4's, and little after. In a tt run of this testbench with its waveforms written (outside CI, 2026-12-22), the common mode moved -8.4 mV at +21.5 LSB and +2.8 mV at zero input in the 300 ps after the 8 Cu step, while c5's kick was -18.4 and -19.8 mV: the unfired comparators draw charge after a step by an amount that depends on the plates' differential, which the sizer's loads, taken at a balanced input, leave out. The 8 Cu step of the tt run is 361.9 mV against the sizer's 360.16 mV.
+Every cycle lies within 15.1 mV of its prediction. At ss_hot the error is there before the lift, ahead of any kick or step: the plates stand at 647.1 mV in ngspice (sampled_mv) against the model's 632.0 mV, so the switch's pedestal is 15.1 mV smaller than the model's. The common sources of the unfired comparators, tail_cN_mv and tail_zero_cN_mv, are held against the model's in tests/test_common_source.py (tests/fixtures/vcm_tails.toml): the model stands up to 55 mV higher at comparator 5, and each input's figure less zero input's lies within 16 mV of ngspice's. The 8 Cu step of the tt run is 361.9 mV against the sizer's 360.16 mV.
 
 ## SKY130
 

@@ -35,7 +35,7 @@ Every starving device copies the one replica in catkin_or_bias, which the curren
 | Mode | vb current, SG13G2 | vb current, SKY130 | Clock, SG13G2 | Clock, SKY130 |
 |---|---|---|---|---|
 | normal | 20 uA | 20 uA | the rate | the rate |
-| calibration | 0.03812 uA | 0.4624 uA | 1/64 of the rate | 1/8 of the rate |
+| calibration | 0.03817 uA | 0.4639 uA | 1/64 of the rate | 1/8 of the rate |
 
 The calibration figures are those of designs/KIT/report.md (OR gates) at this design point; the sizer chooses them again whenever it sizes.
 

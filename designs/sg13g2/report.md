@@ -60,6 +60,8 @@ Sampling is on [0, 0, 0, 1, 1/2]. Then the 8, 4 and 2 Cu of the lower side switc
 
 A firing comparator draws its input pair's whole gate-charge change from each top plate, integrated from the tables' cgg, cgs and cgd at that cycle's Vcm and scaled with the pair's width. A comparator that fires in every conversion draws less, so each kick takes the kit file's steady_kick, its kick in steady firing over its first firing's on the kick testbench. The fired pair's larger input capacitance then joins the node. Each Vcm is read at the rising edge of that comparator's clock, before its own kick.
 
+A comparator's tail holds its pair's common source at ground from its firing until the next sampling phase. Then the pair recharges that node from the reset drains at VDD, led by the higher plate, so the unfired comparators' common sources still rise through the conversion. A rising common source lowers each input device's gate charge by cgs times its rise and pushes that charge onto the device's plate. The sizer integrates each node from ground, from the start of the sampling phase, with the pair's current and cgs, the source junctions and the tail's drain from the tables. The switches open after the 800 ps pulse that the switch is sized for, the lift rises 500 ps later, clock edges follow 1000 ps apart and each DAC step comes 700 ps after its edge, as on the vcm testbench, whose predictions take the clock generator's pulse at each corner instead. Where a step lifts the higher plate past its sampled level, the nodes follow it, so the common mode depends on the input. A full-scale input's higher plate never rises past its sample, which gives the least Vcm of each cycle, and the comparators are sized there. A zero input gives the greatest.
+
 The inputs sit at 0.76 V, the highest common mode whose full-scale swing stays under the supply at every corner. When the switch opens, its gate charge lands on the top plates as step zero: half the channel's inversion charge from the tables' cgg up to the drawn gate's steady overdrive over the input (kit file) and VSB at the input, and the overlap charge from the moment it turns off, on each plate's whole capacitance. Comparator 5's floor is its threshold at ss, -40 C and 1.08 V plus 0.15 V of overdrive, 0.68 V (c5's pair has VT = 0.528 V at ss, -40 C, 1.08 V). The pedestal leaves the plates below that floor, so a lift MIM of 2.21 um a side (7.68 fF at tt), whose bottom plate rises from ground to VDD on clkse after the switch has opened, brings comparator 5 back to the floor at the crossing. It is part of Cp and so of the full-scale bound. The pedestal's slope on the input, -69.1 mV/V in the model at the corner where it is least steep, shrinks the sampled difference and so widens the full scale at the inputs. The full-scale bound takes no relief from it, because the model's overlap term below the input's level puts the slope about twice as steep as ngspice does on the switch alone.
 
 | Corner | Pedestal (mV) | Lift (mV) | Plates after sampling (V) |
@@ -69,27 +71,27 @@ The inputs sit at 0.76 V, the highest common mode whose full-scale swing stays u
 | ff_cold | -199.8 | 57.4 | 0.618 |
 | ss_cold | -129.6 | 49.8 | 0.680 |
 
-| Cycle | Comparator | Vcm at tt (mV) | Vcm at ss_hot (mV) | Vcm at ff_cold (mV) | Vcm at ss_cold (mV) | Kick at tt (mV) |
+| Cycle | Comparator | Vcm at tt, full scale / zero (mV) | Vcm at ss_hot, full scale / zero (mV) | Vcm at ff_cold, full scale / zero (mV) | Vcm at ss_cold, full scale / zero (mV) | Kick at tt (mV) |
 |---|---|---|---|---|---|---|
-| 1 | c5 | 654.5 | 681.7 | 617.6 | 680.2 | -18.9 |
-| 2 | c4 | 828.3 | 844.4 | 800.1 | 843.7 | -18.7 |
-| 3 | c3 | 905.0 | 917.3 | 879.2 | 917.1 | -20.3 |
-| 4 | c2 | 932.0 | 944.3 | 905.3 | 944.4 | -20.8 |
-| 5 | c1 | 887.8 | 905.0 | 856.1 | 905.4 | -19.7 |
-| 6 | c0 | 856.5 | 877.6 | 820.8 | 878.2 | -18.9 |
+| 1 | c5 | 654.6 / 654.5 | 682.0 / 681.9 | 617.6 / 617.6 | 680.3 / 680.2 | -18.9 |
+| 2 | c4 | 828.4 / 838.5 | 844.8 / 853.6 | 800.1 / 811.1 | 843.8 / 854.7 | -18.7 |
+| 3 | c3 | 905.2 / 917.3 | 917.9 / 928.6 | 879.3 / 892.1 | 917.2 / 929.8 | -20.3 |
+| 4 | c2 | 932.2 / 944.5 | 944.9 / 955.8 | 905.4 / 918.3 | 944.6 / 957.2 | -20.8 |
+| 5 | c1 | 888.0 / 900.1 | 905.6 / 916.5 | 856.1 / 868.8 | 905.5 / 918.0 | -19.7 |
+| 6 | c0 | 856.7 / 868.6 | 878.3 / 888.9 | 820.9 / 833.3 | 878.4 / 890.6 | -18.9 |
 
 ## Comparators
 
-Each comparator is sized at its cycle's Vcm at tt less its own kick. Where a comparator's offset sensitivities are measured (designs/sg13g2/comparator_sensitivity.toml), its offset sigma adds every device's threshold spread from the Pelgrom coefficients times that device's sensitivity, and the input devices' current-factor spread and the PDK's width and length spread of each of their two halves, divided by the pair's gm/ID and times their sensitivity. A sensitivity other than the input devices' is scaled by the preamplifier gain, gm/ID of the pair times the latch threshold, at its testbench's pair and Vcm over the gain at the size tried. Where none is measured, the offset sigma adds the pair's threshold and current-factor spread, the PDK's width and length spread of each of the pair's two halves, and the latch pairs' spread divided by the preamplifier gain. The trim reach scales comparator 5's extracted reach (designs/sg13g2/comparator_extracted.toml) by varactor area over drain capacitance, and by the pair's gm/ID at the reference's 0.70 V over that at its own Vcm. The sizer takes the narrowest pair whose offset a varactor covers three times with a fifth to spare, and whose decision at ss_hot on one LSB is at most a tenth slower than comparator 5's hand sizing at the same Vcm. The other devices keep comparator 5's hand sizes.
+Each comparator is sized at its cycle's least Vcm at tt less its own kick. Where a comparator's offset sensitivities are measured (designs/sg13g2/comparator_sensitivity.toml), its offset sigma adds every device's threshold spread from the Pelgrom coefficients times that device's sensitivity, and the input devices' current-factor spread and the PDK's width and length spread of each of their two halves, divided by the pair's gm/ID and times their sensitivity. A sensitivity other than the input devices' is scaled by the preamplifier gain, gm/ID of the pair times the latch threshold, at its testbench's pair and Vcm over the gain at the size tried. Where none is measured, the offset sigma adds the pair's threshold and current-factor spread, the PDK's width and length spread of each of the pair's two halves, and the latch pairs' spread divided by the preamplifier gain. The trim reach scales comparator 5's extracted reach (designs/sg13g2/comparator_extracted.toml) by varactor area over drain capacitance, and by the pair's gm/ID at the reference's 0.70 V over that at its own Vcm. The sizer takes the narrowest pair whose offset a varactor covers three times with a fifth to spare, and whose decision at ss_hot on one LSB is at most a tenth slower than comparator 5's hand sizing at the same Vcm. The other devices keep comparator 5's hand sizes.
 
 | Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset model | Largest part | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| c5 | 635.6 | 4 | 0.75 | sensitivities | pair threshold | 8.24 | 34.5 | 1.41 | 453 | 723 | 1389 |
-| c4 | 809.6 | 3.2 | 0.5 | sensitivities | pair threshold | 10.21 | 40.7 | 1.35 | 278 | 483 | 800 |
-| c3 | 884.7 | 3.2 | 0.5 | sensitivities | pair threshold | 11.13 | 47.5 | 1.46 | 252 | 451 | 760 |
-| c2 | 911.2 | 3.2 | 0.5 | sensitivities | pair threshold | 11.56 | 50.0 | 1.48 | 246 | 445 | 753 |
-| c1 | 868.1 | 3.2 | 0.5 | sensitivities | pair threshold | 10.86 | 45.9 | 1.44 | 257 | 457 | 766 |
-| c0 | 837.6 | 3.2 | 0.5 | sensitivities | pair threshold | 10.49 | 43.2 | 1.40 | 267 | 469 | 780 |
+| c5 | 635.7 | 4 | 0.75 | sensitivities | pair threshold | 8.24 | 34.5 | 1.41 | 453 | 723 | 1388 |
+| c4 | 809.7 | 3.2 | 0.5 | sensitivities | pair threshold | 10.22 | 40.7 | 1.35 | 278 | 482 | 800 |
+| c3 | 884.9 | 3.2 | 0.5 | sensitivities | pair threshold | 11.13 | 47.5 | 1.46 | 252 | 451 | 760 |
+| c2 | 911.4 | 3.2 | 0.5 | sensitivities | pair threshold | 11.56 | 50.0 | 1.48 | 246 | 444 | 753 |
+| c1 | 868.3 | 3.2 | 0.5 | sensitivities | pair threshold | 10.87 | 46.0 | 1.44 | 257 | 457 | 766 |
+| c0 | 837.8 | 3.2 | 0.5 | sensitivities | pair threshold | 10.49 | 43.2 | 1.40 | 267 | 468 | 780 |
 
 c4 binds: its trim covers its three sigmas least.
 
@@ -98,10 +100,10 @@ The predicted sigma at tt is held against 300 mismatch samples (make mc: signoff
 | Comparator | Predicted sigma (mV) | Monte Carlo sigma (mV) | Predicted over Monte Carlo |
 |---|---|---|---|
 | c5 | 8.24 | 8.13 | 1.014 |
-| c4 | 10.21 | 9.85 | 1.037 |
+| c4 | 10.22 | 9.85 | 1.038 |
 | c3 | 11.13 | 11.11 | 1.002 |
 | c2 | 11.56 | 10.67 | 1.083 |
-| c1 | 10.86 | 9.98 | 1.089 |
+| c1 | 10.87 | 9.98 | 1.090 |
 | c0 | 10.49 | 9.74 | 1.077 |
 
 Every comparator lies within the aim of 15%.
@@ -177,7 +179,7 @@ Each OR gate precharges its dynamic node while clkse is low and pulls it down th
 | Mode | vb current (uA) | VB at tt (V) |VB at ss_hot (V) |VB at ff_cold (V) |VB at ss_cold (V) |
 |---|---|---|---|---|---|
 | normal | 20 | 0.604 |0.676 |0.537 |0.643 |
-| calibration | 0.03812 | 0.181 |0.173 |0.194 |0.291 |
+| calibration | 0.03817 | 0.181 |0.173 |0.194 |0.291 |
 
 | Mode | Corner | t_OR b5 (ps) |t_OR b4 (ps) |t_OR b3 (ps) |t_OR b2 (ps) |t_OR b1 (ps) |
 |---|---|---|---|---|---|---|
@@ -185,10 +187,10 @@ Each OR gate precharges its dynamic node while clkse is low and pulls it down th
 | normal | ss_hot | 379 |290 |237 |237 |237 |
 | normal | ff_cold | 241 |169 |126 |126 |126 |
 | normal | ss_cold | 391 |295 |240 |240 |240 |
-| calibration | tt | 42840 |20460 |8380 |8380 |8380 |
-| calibration | ss_hot | 37400 |17590 |6828 |6828 |6828 |
-| calibration | ff_cold | 48760 |23690 |10140 |10140 |10140 |
-| calibration | ss_cold | 42380 |20600 |8666 |8666 |8666 |
+| calibration | tt | 42780 |20440 |8369 |8369 |8369 |
+| calibration | ss_hot | 37350 |17570 |6820 |6820 |6820 |
+| calibration | ff_cold | 48700 |23660 |10130 |10130 |10130 |
+| calibration | ss_cold | 42320 |20580 |8657 |8657 |8657 |
 
 These are the OR model's delays.
 
@@ -198,10 +200,10 @@ In calibration mode each conversion must also end within the calibration period:
 
 | Corner | Calibration switch (ohm) | Time constant (ps) | Bound (ps) | Shortest OR delay (ps) | Settled factor | Wait (ps) | Conversion (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 3075 | 282 | 2259 | 8380 | 1.28 | 54877 | 170683 |
-| ss_hot | 3580 | 349 | 2792 | 6828 | 1.35 | 50639 | 157004 |
-| ff_cold | 1430 | 123 | 986 | 10140 | 1.27 | 62168 | 195110 |
-| ss_cold | 6498 | 633 | 5063 | 8666 | 1.35 | 57379 | 184020 |
+| tt | 3073 | 282 | 2258 | 8369 | 1.28 | 54892 | 170731 |
+| ss_hot | 3572 | 348 | 2785 | 6820 | 1.36 | 50650 | 157037 |
+| ff_cold | 1430 | 123 | 986 | 10130 | 1.28 | 62136 | 195011 |
+| ss_cold | 6491 | 632 | 5057 | 8657 | 1.36 | 57392 | 184065 |
 
 Each comparator output drives its OR gate's input device, its DAC buffer's NAND and a d buffer (catkin_dbuf, 0.5/1 um then 2/4 um for 20 fF). Comparator 0 drives the ready NOR and a d buffer. From the tables at tt that is 8.13, 8.13, 8.13, 8.13, 8.13, 4.07 fF on each output of c5 to c0, and every comparator testbench that loads the outputs takes the largest, 8.13 fF.
 
@@ -228,14 +230,14 @@ The six cycles have 2710 ps here. The longest conversion puts the near-zero resi
 
 | Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 681.7 | 21.88 | 434 | 312 | 126 | 379 | 812 | -361 |
-| c4 | 844.4 | 21.88 | 300 | 240 | 104 | 290 | 589 | -138 |
-| c3 | 917.3 | 21.88 | 277 | 178 | 83 | 237 | 515 | -63 |
-| c2 | 944.3 | 21.88 | 272 | 163 | 112 | 237 | 509 | -58 |
-| c1 | 905.0 | 21.88 | 280 | 181 | 145 | 237 | 518 | -66 |
-| c0 | 877.6 | 1.00 | 454 | 0 | 0 | 0 | 454 | -2 |
+| c5 | 682.0 | 21.88 | 433 | 312 | 126 | 379 | 812 | -360 |
+| c4 | 844.8 | 21.88 | 300 | 240 | 104 | 290 | 589 | -138 |
+| c3 | 917.9 | 21.88 | 277 | 178 | 83 | 237 | 515 | -63 |
+| c2 | 944.9 | 21.88 | 272 | 163 | 112 | 237 | 509 | -58 |
+| c1 | 905.6 | 21.88 | 280 | 181 | 145 | 237 | 517 | -66 |
+| c0 | 878.3 | 1.00 | 453 | 0 | 0 | 0 | 453 | -2 |
 
-The six cycles take 3397 ps, so the slack is -687 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
+The six cycles take 3396 ps, so the slack is -686 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
 The slack on a sixth is negative at c5, c4, c3, c2, c1, c0, which borrow from the other cycles.
 The DAC step of c5, c4, c3, c1 does not settle within its sixth of the time less its decision.
 
@@ -247,14 +249,14 @@ The six cycles have 2715 ps here. The longest conversion puts the near-zero resi
 
 | Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 680.2 | 21.88 | 691 | 291 | 120 | 391 | 1082 | -630 |
-| c4 | 843.7 | 21.88 | 416 | 225 | 100 | 295 | 711 | -258 |
-| c3 | 917.1 | 21.88 | 391 | 168 | 80 | 240 | 630 | -178 |
-| c2 | 944.4 | 21.88 | 386 | 157 | 109 | 240 | 626 | -173 |
-| c1 | 905.4 | 21.88 | 393 | 176 | 143 | 240 | 633 | -181 |
-| c0 | 878.2 | 1.00 | 762 | 0 | 0 | 0 | 762 | -309 |
+| c5 | 680.3 | 21.88 | 691 | 291 | 120 | 391 | 1082 | -630 |
+| c4 | 843.8 | 21.88 | 416 | 225 | 100 | 295 | 711 | -258 |
+| c3 | 917.2 | 21.88 | 391 | 168 | 80 | 240 | 630 | -178 |
+| c2 | 944.6 | 21.88 | 386 | 157 | 109 | 240 | 626 | -173 |
+| c1 | 905.5 | 21.88 | 393 | 176 | 143 | 240 | 633 | -180 |
+| c0 | 878.4 | 1.00 | 762 | 0 | 0 | 0 | 762 | -309 |
 
-The six cycles take 4445 ps, so the slack is -1729 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
+The six cycles take 4444 ps, so the slack is -1729 ps, which is negative, so the conversion does not finish in time. c5 has the least slack on its sixth of the time.
 The slack on a sixth is negative at c5, c4, c3, c2, c1, c0, which borrow from the other cycles.
 The DAC step of c5, c4, c3, c2, c1 does not settle within its sixth of the time less its decision.
 
@@ -266,10 +268,10 @@ Each way out of the pedestal was sized and timed in the model: no lift, with com
 
 | Trial | Comparator 5 at the crossing (V) | Cu (fF) | Switch W (um) | Lift (fF) | ss_hot (ps) | Crossing (ps) |
 |---|---|---|---|---|---|---|
-| design point | 0.680 | 6.951 | 35.82 | 7.68 | 3397 | 4445 |
-| no lift, comparator 5 where the pedestal leaves it | 0.644 | 6.506 | 33.57 | 2.15 | 3531 | 4747 |
-| lifted to 0.74 V | 0.740 | 8.093 | 41.8 | 19.63 | 3302 | 4255 |
-| lifted to 0.80 V | 0.800 | 10.006 | 51.61 | 38.00 | 3308 | 4252 |
+| design point | 0.680 | 6.951 | 35.82 | 7.68 | 3396 | 4444 |
+| no lift, comparator 5 where the pedestal leaves it | 0.644 | 6.506 | 33.57 | 2.15 | 3530 | 4747 |
+| lifted to 0.74 V | 0.740 | 8.093 | 41.8 | 19.63 | 3300 | 4253 |
+| lifted to 0.80 V | 0.800 | 10.006 | 51.61 | 38.00 | 3305 | 4250 |
 | pairs and inverters twice as wide | refused: no vb current down to 20 nA stretches the OR delays past 8 time constants | | | | | |
 
 No trial finishes within the time at both corners. A switch narrowed to 22.11 um would leave comparator 5 at its floor with no lift, but it needs a settling window of 1102 ps, 422 ps longer, which the conversion cannot give.

@@ -60,6 +60,8 @@ Sampling is on [0, 0, 0, 1, 1/2]. Then the 8, 4 and 2 Cu of the lower side switc
 
 A firing comparator draws its input pair's whole gate-charge change from each top plate, integrated from the tables' cgg, cgs and cgd at that cycle's Vcm and scaled with the pair's width. A comparator that fires in every conversion draws less, so each kick takes the kit file's steady_kick, its kick in steady firing over its first firing's, which is not measured on this kit and stands at 1. The fired pair's larger input capacitance then joins the node. Each Vcm is read at the rising edge of that comparator's clock, before its own kick.
 
+A comparator's tail holds its pair's common source at ground from its firing until the next sampling phase. Then the pair recharges that node from the reset drains at VDD, led by the higher plate, so the unfired comparators' common sources still rise through the conversion. A rising common source lowers each input device's gate charge by cgs times its rise and pushes that charge onto the device's plate. The sizer integrates each node from ground, from the start of the sampling phase, with the pair's current and cgs, the source junctions and the tail's drain from the tables. The switches open after the 2000 ps pulse that the switch is sized for, the lift rises 500 ps later, clock edges follow 1000 ps apart and each DAC step comes 700 ps after its edge, as on the vcm testbench, whose predictions take the clock generator's pulse at each corner instead. Where a step lifts the higher plate past its sampled level, the nodes follow it, so the common mode depends on the input. A full-scale input's higher plate never rises past its sample, which gives the least Vcm of each cycle, and the comparators are sized there. A zero input gives the greatest.
+
 The inputs sit at 1.17 V, the highest common mode whose full-scale swing stays under the supply at every corner. When the switch opens, its gate charge lands on the top plates as step zero: half the channel's inversion charge from the tables' cgg up to the drawn gate's steady overdrive over the input (kit file) and VSB at the input, and the overlap charge from the moment it turns off, on each plate's whole capacitance. Comparator 5's floor is its threshold at ss, -40 C and 1.62 V plus 0.15 V of overdrive, 1.00 V (c5's pair has VT = 0.842 V at ss, -40 C, 1.62 V). The pedestal leaves the plates above that floor, so no lift MIM is drawn. The pedestal's slope on the input, -14.3 mV/V in the model at the corner where it is least steep, shrinks the sampled difference and so widens the full scale at the inputs. The full-scale bound takes no relief from it, because the model's overlap term below the input's level puts the slope about twice as steep as ngspice does on the switch alone.
 
 | Corner | Pedestal (mV) | Lift (mV) | Plates after sampling (V) |
@@ -69,27 +71,27 @@ The inputs sit at 1.17 V, the highest common mode whose full-scale swing stays u
 | ff_cold | -77.3 | 0.0 | 1.093 |
 | ss_cold | -44.8 | 0.0 | 1.125 |
 
-| Cycle | Comparator | Vcm at tt (mV) | Vcm at ss_hot (mV) | Vcm at ff_cold (mV) | Vcm at ss_cold (mV) | Kick at tt (mV) |
+| Cycle | Comparator | Vcm at tt, full scale / zero (mV) | Vcm at ss_hot, full scale / zero (mV) | Vcm at ff_cold, full scale / zero (mV) | Vcm at ss_cold, full scale / zero (mV) | Kick at tt (mV) |
 |---|---|---|---|---|---|---|
-| 1 | c5 | 1110.4 | 1124.6 | 1092.7 | 1125.2 | -44.0 |
-| 2 | c4 | 1351.3 | 1370.0 | 1316.7 | 1373.9 | -44.0 |
-| 3 | c3 | 1444.7 | 1470.4 | 1397.1 | 1476.6 | -46.3 |
-| 4 | c2 | 1464.7 | 1498.4 | 1406.2 | 1506.6 | -45.5 |
-| 5 | c1 | 1387.1 | 1428.3 | 1322.3 | 1438.5 | -41.0 |
-| 6 | c0 | 1330.6 | 1378.1 | 1260.2 | 1390.2 | -37.6 |
+| 1 | c5 | 1110.7 / 1110.8 | 1125.1 / 1125.1 | 1092.8 / 1092.8 | 1125.4 / 1125.4 | -44.0 |
+| 2 | c4 | 1351.6 / 1383.3 | 1370.6 / 1396.7 | 1316.8 / 1352.5 | 1374.2 / 1404.9 | -44.0 |
+| 3 | c3 | 1445.1 / 1478.4 | 1471.1 / 1499.4 | 1397.3 / 1433.7 | 1476.9 / 1509.3 | -46.3 |
+| 4 | c2 | 1465.0 / 1497.4 | 1499.0 / 1526.7 | 1406.4 / 1441.2 | 1506.9 / 1538.4 | -45.5 |
+| 5 | c1 | 1387.4 / 1418.5 | 1428.9 / 1455.8 | 1322.4 / 1355.6 | 1438.8 / 1469.2 | -41.0 |
+| 6 | c0 | 1330.9 / 1360.8 | 1378.6 / 1404.6 | 1260.3 / 1292.0 | 1390.4 / 1419.8 | -37.6 |
 
 ## Comparators
 
-Each comparator is sized at its cycle's Vcm at tt less its own kick. Where a comparator's offset sensitivities are measured (designs/sky130/comparator_sensitivity.toml), its offset sigma adds every device's threshold spread from the Pelgrom coefficients times that device's sensitivity, and the input devices' current-factor spread and the PDK's width and length spread of each of their two halves, divided by the pair's gm/ID and times their sensitivity. A sensitivity other than the input devices' is scaled by the preamplifier gain, gm/ID of the pair times the latch threshold, at its testbench's pair and Vcm over the gain at the size tried. Where none is measured, the offset sigma adds the pair's threshold and current-factor spread, the PDK's width and length spread of each of the pair's two halves, and the latch pairs' spread divided by the preamplifier gain. The trim reach scales comparator 5's reach on the schematic, with the drain wiring of a layout added, since this kit has no layout yet (designs/sky130/comparator_schematic.toml) by varactor area over drain capacitance, and by the pair's gm/ID at the reference's 0.90 V over that at its own Vcm. The sizer takes the narrowest pair whose offset a varactor covers three times with a fifth to spare, and whose decision at ss_hot on one LSB is at most a tenth slower than comparator 5's hand sizing at the same Vcm. The other devices keep comparator 5's hand sizes.
+Each comparator is sized at its cycle's least Vcm at tt less its own kick. Where a comparator's offset sensitivities are measured (designs/sky130/comparator_sensitivity.toml), its offset sigma adds every device's threshold spread from the Pelgrom coefficients times that device's sensitivity, and the input devices' current-factor spread and the PDK's width and length spread of each of their two halves, divided by the pair's gm/ID and times their sensitivity. A sensitivity other than the input devices' is scaled by the preamplifier gain, gm/ID of the pair times the latch threshold, at its testbench's pair and Vcm over the gain at the size tried. Where none is measured, the offset sigma adds the pair's threshold and current-factor spread, the PDK's width and length spread of each of the pair's two halves, and the latch pairs' spread divided by the preamplifier gain. The trim reach scales comparator 5's reach on the schematic, with the drain wiring of a layout added, since this kit has no layout yet (designs/sky130/comparator_schematic.toml) by varactor area over drain capacitance, and by the pair's gm/ID at the reference's 0.90 V over that at its own Vcm. The sizer takes the narrowest pair whose offset a varactor covers three times with a fifth to spare, and whose decision at ss_hot on one LSB is at most a tenth slower than comparator 5's hand sizing at the same Vcm. The other devices keep comparator 5's hand sizes.
 
 | Comparator | Vcm (mV) | Pair W (um) | Varactor L (um) | Offset model | Largest part | Offset sigma at tt (mV) | Reach at ss_hot (mV) | Reach over 3 sigma | Decision at tt, 1 mV (ps) | Decision at ss_hot, 1 mV (ps) | Decision at the crossing, 1 mV (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| c5 | 1066.4 | 4 | 1.25 | sensitivities | pair threshold | 12.25 | 48.1 | 1.31 | 241 | 367 | 566 |
-| c4 | 1307.3 | 3.2 | 0.75 | sensitivities | pair threshold | 14.90 | 58.2 | 1.32 | 192 | 310 | 521 |
-| c3 | 1398.4 | 3.2 | 0.75 | sensitivities | pair threshold | 16.11 | 67.4 | 1.42 | 183 | 301 | 522 |
-| c2 | 1419.2 | 3.2 | 0.75 | sensitivities | pair threshold | 16.44 | 69.6 | 1.44 | 182 | 300 | 522 |
-| c1 | 1346.1 | 3.2 | 0.75 | sensitivities | pair threshold | 15.36 | 62.1 | 1.37 | 188 | 306 | 521 |
-| c0 | 1293.1 | 3.2 | 0.75 | sensitivities | pair threshold | 14.74 | 56.8 | 1.30 | 193 | 312 | 522 |
+| c5 | 1066.7 | 4 | 1.25 | sensitivities | pair threshold | 12.25 | 48.1 | 1.31 | 241 | 366 | 565 |
+| c4 | 1307.6 | 3.2 | 0.75 | sensitivities | pair threshold | 14.90 | 58.3 | 1.32 | 192 | 310 | 521 |
+| c3 | 1398.7 | 3.2 | 0.75 | sensitivities | pair threshold | 16.12 | 67.5 | 1.42 | 183 | 301 | 522 |
+| c2 | 1419.5 | 3.2 | 0.75 | sensitivities | pair threshold | 16.44 | 69.6 | 1.44 | 182 | 300 | 522 |
+| c1 | 1346.4 | 3.2 | 0.75 | sensitivities | pair threshold | 15.36 | 62.2 | 1.37 | 188 | 306 | 521 |
+| c0 | 1293.4 | 3.2 | 0.75 | sensitivities | pair threshold | 14.74 | 56.9 | 1.30 | 193 | 312 | 522 |
 
 c0 binds: its trim covers its three sigmas least.
 
@@ -99,7 +101,7 @@ The predicted sigma at tt is held against 300 mismatch samples (make mc: signoff
 |---|---|---|---|
 | c5 | 12.25 | 11.43 | 1.072 |
 | c4 | 14.90 | 15.23 | 0.978 |
-| c3 | 16.11 | 17.56 | 0.917 |
+| c3 | 16.12 | 17.56 | 0.918 |
 | c2 | 16.44 | 18.61 | 0.883 |
 | c1 | 15.36 | 16.26 | 0.945 |
 | c0 | 14.74 | 14.76 | 0.999 |
@@ -177,7 +179,7 @@ Each OR gate precharges its dynamic node while clkse is low and pulls it down th
 | Mode | vb current (uA) | VB at tt (V) |VB at ss_hot (V) |VB at ff_cold (V) |VB at ss_cold (V) |
 |---|---|---|---|---|---|
 | normal | 20 | 1.014 |1.059 |0.972 |1.034 |
-| calibration | 0.4624 | 0.619 |0.603 |0.649 |0.692 |
+| calibration | 0.4639 | 0.619 |0.603 |0.649 |0.693 |
 
 | Mode | Corner | t_OR b5 (ps) |t_OR b4 (ps) |t_OR b3 (ps) |t_OR b2 (ps) |t_OR b1 (ps) |
 |---|---|---|---|---|---|---|
@@ -185,10 +187,10 @@ Each OR gate precharges its dynamic node while clkse is low and pulls it down th
 | normal | ss_hot | 302 |239 |179 |174 |174 |
 | normal | ff_cold | 282 |214 |149 |144 |144 |
 | normal | ss_cold | 366 |284 |206 |201 |201 |
-| calibration | tt | 6292 |3804 |1636 |1487 |1487 |
-| calibration | ss_hot | 5666 |3429 |1479 |1345 |1345 |
-| calibration | ff_cold | 6848 |4149 |1798 |1636 |1636 |
-| calibration | ss_cold | 6730 |4244 |2047 |1895 |1895 |
+| calibration | tt | 6273 |3792 |1631 |1483 |1483 |
+| calibration | ss_hot | 5649 |3419 |1475 |1341 |1341 |
+| calibration | ff_cold | 6827 |4136 |1792 |1631 |1631 |
+| calibration | ss_cold | 6711 |4232 |2042 |1890 |1890 |
 
 These are the OR model's delays.
 
@@ -198,10 +200,10 @@ In calibration mode each conversion must also end within the calibration period:
 
 | Corner | Calibration switch (ohm) | Time constant (ps) | Bound (ps) | Shortest OR delay (ps) | Settled factor | Wait (ps) | Conversion (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 1550 | 57 | 453 | 1487 | 1.00 | 6292 | 23724 |
-| ss_hot | 1346 | 58 | 466 | 1345 | 1.00 | 5666 | 23102 |
-| ff_cold | 1661 | 51 | 412 | 1636 | 1.00 | 6848 | 24950 |
-| ss_cold | 3430 | 148 | 1187 | 1895 | 1.00 | 6730 | 29026 |
+| tt | 1548 | 57 | 452 | 1483 | 1.00 | 6273 | 23660 |
+| ss_hot | 1344 | 58 | 465 | 1341 | 1.00 | 5649 | 23045 |
+| ff_cold | 1661 | 51 | 412 | 1631 | 1.00 | 6827 | 24881 |
+| ss_cold | 3422 | 148 | 1185 | 1890 | 1.00 | 6711 | 28960 |
 
 Each comparator output drives its OR gate's input device, its DAC buffer's NAND and a d buffer (catkin_dbuf, 0.42/0.84 um then 1.7/3.4 um for 20 fF). Comparator 0 drives the ready NOR and a d buffer. From the tables at tt that is 4.40, 4.40, 4.40, 4.40, 4.40, 2.20 fF on each output of c5 to c0, and every comparator testbench that loads the outputs takes the largest, 4.40 fF.
 
@@ -228,16 +230,16 @@ The six cycles have 8421 ps here. The longest conversion puts the near-zero resi
 
 | Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 1124.6 | 31.25 | 234 | 252 | 104 | 303 | 536 | 867 |
-| c4 | 1370.0 | 31.25 | 197 | 197 | 86 | 239 | 436 | 968 |
-| c3 | 1470.4 | 31.25 | 190 | 149 | 67 | 179 | 368 | 1035 |
-| c2 | 1498.4 | 31.25 | 189 | 123 | 95 | 174 | 363 | 1041 |
-| c1 | 1428.3 | 31.25 | 192 | 110 | 82 | 174 | 366 | 1037 |
-| c0 | 1378.1 | 1.00 | 303 | 0 | 0 | 0 | 303 | 1101 |
+| c5 | 1125.1 | 31.25 | 234 | 252 | 104 | 303 | 536 | 867 |
+| c4 | 1370.6 | 31.25 | 196 | 197 | 86 | 239 | 436 | 968 |
+| c3 | 1471.1 | 31.25 | 190 | 149 | 67 | 179 | 368 | 1035 |
+| c2 | 1499.0 | 31.25 | 189 | 123 | 95 | 174 | 363 | 1041 |
+| c1 | 1428.9 | 31.25 | 192 | 110 | 82 | 174 | 366 | 1037 |
+| c0 | 1378.6 | 1.00 | 303 | 0 | 0 | 0 | 303 | 1101 |
 
 The six cycles take 2372 ps, so the slack is 6049 ps, which is positive. c5 has the least slack on its sixth of the time.
 Every DAC step settles within its sixth of the time less its decision.
-With the regeneration time constant of c0 the slack leaves 9.21e-79 conversions a second undecided at 80 MS/s, 1.15e-86 of all conversions.
+With the regeneration time constant of c0 the slack leaves 9.11e-79 conversions a second undecided at 80 MS/s, 1.14e-86 of all conversions.
 
 In the 2331 ps sampling pulse of the clock generator the switch settles in 2055 ps, and the comparators' reset window after the OR gates' reset path is 2246 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
 
@@ -247,16 +249,16 @@ The six cycles have 8454 ps here. The longest conversion puts the near-zero resi
 
 | Cycle | Vcm (mV) | Residue (mV) | Decision (ps) | DAC settling (ps) | of which buffer (ps) | OR delay (ps) | Cycle (ps) | Slack on a sixth (ps) |
 |---|---|---|---|---|---|---|---|---|
-| c5 | 1125.2 | 31.25 | 291 | 258 | 89 | 367 | 657 | 752 |
-| c4 | 1373.9 | 31.25 | 276 | 204 | 75 | 284 | 559 | 850 |
-| c3 | 1476.6 | 31.25 | 278 | 156 | 61 | 207 | 485 | 924 |
-| c2 | 1506.6 | 31.25 | 279 | 128 | 106 | 201 | 480 | 929 |
-| c1 | 1438.5 | 31.25 | 277 | 110 | 87 | 201 | 478 | 931 |
-| c0 | 1390.2 | 1.00 | 521 | 0 | 0 | 0 | 521 | 888 |
+| c5 | 1125.4 | 31.25 | 291 | 258 | 89 | 367 | 657 | 752 |
+| c4 | 1374.2 | 31.25 | 276 | 204 | 75 | 284 | 559 | 850 |
+| c3 | 1476.9 | 31.25 | 278 | 156 | 61 | 207 | 485 | 924 |
+| c2 | 1506.9 | 31.25 | 279 | 128 | 106 | 201 | 480 | 929 |
+| c1 | 1438.8 | 31.25 | 277 | 110 | 87 | 201 | 478 | 931 |
+| c0 | 1390.4 | 1.00 | 521 | 0 | 0 | 0 | 521 | 888 |
 
 The six cycles take 3181 ps, so the slack is 5273 ps, which is positive. c5 has the least slack on its sixth of the time.
 Every DAC step settles within its sixth of the time less its decision.
-With the regeneration time constant of c0 the slack leaves 2.12e-26 conversions a second undecided at 80 MS/s, 2.64e-34 of all conversions.
+With the regeneration time constant of c0 the slack leaves 2.11e-26 conversions a second undecided at 80 MS/s, 2.64e-34 of all conversions.
 
 In the 2334 ps sampling pulse of the clock generator the switch settles in 7662 ps, and the comparators' reset window after the OR gates' reset path is 2223 ps, against the 700 ps that comparator 5 on SG13G2 needs at ss_hot for a full reset (design review R13).
 
@@ -268,7 +270,7 @@ Each way out of the pedestal was sized and timed in the model: no lift, with com
 |---|---|---|---|---|---|---|
 | design point | 1.125 | 2.856 | 3.9 | 0.00 | 2372 | 3181 |
 | lifted to 1.10 V | 1.124 | 2.738 | 3.8 | 0.00 | 2359 | 3162 |
-| lifted to 1.20 V | 1.200 | 2.904 | 4 | 3.08 | 2342 | 3186 |
+| lifted to 1.20 V | 1.200 | 2.904 | 4 | 3.08 | 2341 | 3186 |
 | pairs and inverters twice as wide | 1.126 | 4.440 | 5.9 | 0.00 | 2301 | 3149 |
 
 The trials that finish within the time at both corners: design point, lifted to 1.10 V, lifted to 1.20 V, pairs and inverters twice as wide.
