@@ -56,7 +56,7 @@ At the fifth clock the common source stands at 340 to 592 mV at tt, 356 to 586 m
 
 benches/vcm.sp, written by `catkin-sizer testbenches` from the design point, checks the trajectory on SG13G2 from the sampling on. The two drawn catkin_bootstrap cells sample the input at the inputs' common mode, 0.76 V, through 50 ohm a side, for seven periods, so that each boost MIM reaches its steady charge; the seventh phase is held. In each of the first six periods the six extracted comparators catkin_cmp_c5 to catkin_cmp_c0 fire 0.5 ns apart from 0.5 ns after the switches open and reset with the next sampling phase, as in the converter; in the held period they fire 1 ns apart from 1 ns after the switches open. Both DACs are drawn from the PDK's cap_cmim at the design point's size, the lift MIMs rise 500 ps after the switches open, the drawn catkin_calsw sits off between the plates, and the wiring allowance adds 5 fF a plate to ground and 1 fF between them. Ideal sources drive the bottom plates through the switching sequence of +21.5 LSB, whose common mode does not depend on the code. The testbench runs an input of +21.5 LSB, then a zero input, and prints the common mode just before each comparator's clock edge (vcm_cN_mv, vcm_zero_cN_mv), each comparator's common source there (tail_cN_mv, tail_zero_cN_mv), the common mode before the lift (sampled_mv) and each gate's steady overdrive.
 
-The stretch rows vcm_CORNER_cN (+21.5 LSB) and vcm_zero_CORNER_cN (zero input) read it at tt, ss_hot and ff_cold, and the goals vcm_error_CORNER_cN and vcm_zero_error_CORNER_cN hold each on its schematic item within 20 mV of the prediction. The predictions (designs/sg13g2/design.json, vcm_testbench_mv) follow the testbench: its DAC steps for both inputs, its timeline and the clock generator's sampling pulse at the corner, with the common sources' recharge of designs/sg13g2/report.md (Common mode). The simulated figures come from `signoff sim signoff/catkin_sg13g2.toml vcm --corner CORNER` at this design point, on 2026-12-22, outside CI, on the six R and C extracted comparators and the schematics of the other cells.
+The stretch rows vcm_CORNER_cN (+21.5 LSB) and vcm_zero_CORNER_cN (zero input) read it at tt, ss_hot and ff_cold, and the goals vcm_error_CORNER_cN and vcm_zero_error_CORNER_cN hold each on its schematic item within 20 mV of the prediction. The predictions (designs/sg13g2/design.json, vcm_testbench_mv) follow the testbench: its DAC steps for both inputs, its timeline and the clock generator's sampling pulse at the corner, with the common sources' recharge of designs/sg13g2/report.md (Common mode). The simulated figures come from the signoff run in the clean-clone CI of commit 162ef67, 2026-12-22, on the six R and C extracted comparators and the schematics of the other cells.
 
 | Corner and input | c5, predicted / simulated (mV) | c4 (mV) | c3 (mV) | c2 (mV) | c1 (mV) | c0 (mV) |
 |---|---|---|---|---|---|---|
