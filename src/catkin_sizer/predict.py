@@ -14,8 +14,8 @@ SIGMA_TOLERANCE = 0.30
 STEP_TOLERANCE = 0.02
 SETTLING_CORNERS = ("tt", "ss_hot")
 VCM_CORNERS = ("tt", "ss_hot", "ff_cold")
-# The vcm testbench's runs: its rows' prefix and figure prefix
-VCM_RUNS = (("input", "vcm", "vcm", ""), ("zero", "vcm_zero", "vcm_zero", ", zero input"))
+# The vcm testbench's runs: the prefix of their rows and figures
+VCM_RUNS = (("input", "vcm", ""), ("zero", "vcm_zero", ", zero input"))
 
 
 def predictions_text(kit, design):
@@ -38,21 +38,21 @@ def predictions_text(kit, design):
     vcm_at = (f"at = {{input_cm = {design['input_cm']}, lift_side = {design['cdac']['lift_side_um']}, cu_side = {design['cdac']['unit_side_um']}, "
               f"makeup_side = {design['cdac']['makeup_side_um']}, extra_load = \"{wiring_load(design)}\", "
               f"extra_coupling = \"{wiring_coupling(design)}\"}}")
-    for run, row, figure, about in VCM_RUNS:
+    for run, prefix, about in VCM_RUNS:
         for corner in VCM_CORNERS:
             for comparator in COMPARATORS:
                 predicted = design["vcm_testbench_mv"][corner][run][comparator]
-                lines += vcm_row(f"{row}_{corner}_{comparator}",
+                lines += vcm_row(f"{prefix}_{corner}_{comparator}",
                                  f"Top-plate common mode at comparator {comparator[1]}\'s clock edge{about}",
-                                 f"vcm.{figure}_{comparator}_mv", vcm_at, corner,
+                                 f"vcm.{prefix}_{comparator}_mv", vcm_at, corner,
                                  (round(predicted - VCM_TOLERANCE_MV, 1), round(predicted + VCM_TOLERANCE_MV, 1)))
     lines += vcm_row("step_8cu", "Differential step of the 8 Cu capacitor on both floating plates, comparator 5 fired",
                      "vcm.step_8cu_mv", vcm_at, "tt")
     lines += ratio_goal("step_8cu_ratio", "spec.step_8cu.schematic", design["report"]["step_8cu_mv"], STEP_TOLERANCE)
-    for run, row, _, _ in VCM_RUNS:
+    for run, prefix, _ in VCM_RUNS:
         for corner in VCM_CORNERS:
             for comparator in COMPARATORS:
-                lines += vcm_goal(f"{row}_error_{corner}_{comparator}", f"{row}_{corner}_{comparator}",
+                lines += vcm_goal(f"{prefix}_error_{corner}_{comparator}", f"{prefix}_{corner}_{comparator}",
                                   design["vcm_testbench_mv"][corner][run][comparator])
     predictions = design.get("comparator_predictions", {})
     for comparator, prediction in predictions.items():
