@@ -67,7 +67,7 @@ The stretch rows vcm_CORNER_cN (+21.5 LSB) and vcm_zero_CORNER_cN (zero input) r
 | ff_cold, +21.5 LSB | 617.6 / 615.2 | 800.1 / 797.5 | 879.3 / 877.8 | 905.4 / 905.5 | 856.2 / 857.1 | 821.0 / 822.1 |
 | ff_cold, zero | 617.6 / 615.5 | 812.0 / 809.2 | 900.0 / 895.8 | 927.0 / 923.3 | 877.5 / 873.2 | 841.7 / 836.4 |
 
-Every cycle lies within 15.1 mV of its prediction. At ss_hot the error is there before the lift, ahead of any kick or step: the plates stand at 647.1 mV in ngspice (sampled_mv) against the model's 632.0 mV, so the switch's pedestal is 15.1 mV smaller than the model's. The common sources of the unfired comparators, tail_cN_mv and tail_zero_cN_mv, are held against the model's in tests/test_common_source.py (tests/fixtures/vcm_tails.toml): the model stands up to 55 mV higher at comparator 5, and each input's figure less zero input's lies within 16 mV of ngspice's. The 8 Cu step of the tt run is 361.9 mV against the sizer's 360.16 mV.
+Every cycle lies within 15.1 mV of its prediction. At ss_hot the error is there before the lift, ahead of any kick or step: the plates stand at 647.1 mV in ngspice (sampled_mv) against the model's 631.9 mV, 0.76 V less its pedestal of -128.1 mV (designs/sg13g2/report.md, Common mode), so ngspice's pedestal is 15.2 mV smaller. The common sources of the unfired comparators, tail_cN_mv and tail_zero_cN_mv, are held against the model's in tests/test_common_source.py (tests/fixtures/vcm_tails.toml): the model stands up to 55 mV higher at comparator 5, and each input's figure less zero input's lies within 16 mV of ngspice's. The 8 Cu step of the tt run is 361.9 mV against the sizer's 360.16 mV.
 
 ## SKY130
 
